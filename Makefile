@@ -9,7 +9,7 @@ SYSTEM_PYTHON ?= python3
 # benches' post scripts call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup lut lut-benchmark design netlist layout signoff crossings test clean
+.PHONY: setup lut lut-benchmark design-lut model model-report design netlist layout signoff crossings test clean
 
 setup: $(VENV)/.installed
 
@@ -26,6 +26,18 @@ lut: setup
 # speed of the tables against one ngspice start a device and length, outside CI
 lut-benchmark: setup
 	$(PYTHON) benchmarks/lut_speed.py
+
+# tables at the lengths and widths of the design, at the processes of the corner table, for the model
+DESIGN_TABLES := build/lut/$(NAME)
+design-lut: netlist
+	$(PYTHON) -m icecap.cli lut --design $(BUILD) --corners tt,ss,ff --out $(DESIGN_TABLES)
+
+# predictions of the small-signal model at every corner, and its report against simulation (outside CI)
+model: design-lut
+	$(PYTHON) -m icecap.cli model $(BUILD) --tables $(DESIGN_TABLES)
+
+model-report: design-lut
+	$(PYTHON) doc/small_signal_model.py --tables $(DESIGN_TABLES) --out doc/small_signal_model.md
 
 netlist: setup
 	mkdir -p $(BUILD)
@@ -57,7 +69,7 @@ crossings: design
 	$(PYTHON) -m icecap.crossings signoff/crossings.toml build/signoff/crossings doc/crossings.md \
 		--corners $(CROSSINGS) --benches $(CROSSING_BENCHES) --command '$(CROSSING_RUN), once for each crossing' && exit $$status
 
-test: netlist lut
+test: netlist lut design-lut
 	$(PYTHON) -m pytest
 
 clean:

@@ -33,7 +33,11 @@ A pending row is named where the part is not built yet.
      - Cc is sized with the zero taken as cancelled and no credit for z2, so it does not depend on Rc. A fault the
        row cannot catch stays listed with its measured change, and may be caught by an own test of Rc·gm1.
      - first cut (doc/first_cut.md) sizes Cc that way; pending rows icecap:tool:size, icecap:fault:rc_max_load,
-       icecap:fault:rc_short
+       icecap:fault:rc_short. The small-signal model (doc/small_signal_model.md, section Faults) gives the change
+       before sign-off: a shorted Rc lowers the phase margin at 0.1 mA by 1.7 to 3.8 deg over the five corners
+       (1.8 to 3.9 deg measured after extraction), Rc at the maximum load by 1.6 to 3.7 deg, and no fault takes it
+       below 53.0 deg against 45, so neither Rc fault can be caught by pm_0p1ma; tests/test_model_agreement.py
+       compares the shorted-Rc change with a simulation at tt (2.58 deg in the model, 2.66 deg simulated)
    * - DR3
      - Nine corners at three temperatures gave about 96 minutes of CI on 2 cores against 60.
      - high
@@ -120,7 +124,12 @@ A pending row is named where the part is not built yet.
        out (see R3-2 to R3-6 for the measure).
      - benches/ring.sp, tests/test_measure.py (ring arithmetic), tests/test_loop_methods.py (a stand-in cell whose
        inner loop the probe passes at 92 deg and the ring bench fails), signoff rows ring_excess, ring_decay,
-       ring_residual, ring_quiet and ring_shift
+       ring_residual, ring_quiet and ring_shift. The small-signal model solves the inner loop on its own, with the
+       probe between VOUT and Rc and VSNS at AC ground: its phase margin is at least 61 deg over every load, CLOAD
+       and corner (doc/small_signal_model.md, section Poles, zeros and the inner loop; tests/test_model.py for the
+       margin arithmetic). tests/test_model_agreement.py probes the inner loop of the schematic netlist the same way
+       at tt: 62.4 deg simulated against 66.1 deg in the model at 1 mA with no CLOAD, the lowest case at tt, and
+       93.4 against 93.5 deg at 0.1 mA with 100 pF
    * - R3-1
      - The pfet-mirror feed MB4 was cascoded by MB10 with its gate on `vcn`, while `vcn` was biased from the pfet
        mirror. The loop had a state with no current: with VIN, VREF and IBIAS ramped from zero in 10 us, VOUT sat at

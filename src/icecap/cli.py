@@ -6,6 +6,7 @@ import sys
 from icecap import pdk
 from icecap.design import DesignError
 from icecap.lut import LutError
+from icecap.model import ModelError
 from icecap.pdk import PdkError
 from icecap.spice import SpiceError
 
@@ -23,6 +24,11 @@ def _layout(args):
 def _lut(args):
     from icecap import lut_build
     return lut_build.main(args)
+
+
+def _model(args):
+    from icecap import model
+    return model.main(args)
 
 
 def _lookup(args):
@@ -49,6 +55,7 @@ def parser():
     tables.add_argument("--devices", default=",".join(lut.DEVICES), help="kit MOS devices, comma-separated")
     tables.add_argument("--L", default=",".join(f"{value:g}" for value in lut.LENGTHS), help="lengths in um")
     tables.add_argument("--W", default=",".join(f"{value:g}" for value in lut.WIDTHS), help="finger widths in um")
+    tables.add_argument("--design", help="design folder; its transistors give the devices, lengths and widths")
     tables.add_argument("--temps", default=None, help="temperatures in C (default: those of the locked corner table)")
     tables.add_argument("-j", "--jobs", type=int, default=default_jobs(), help="corners run at once")
     tables.add_argument("--out", default=str(lut.FOLDER), help="folder of the tables")
@@ -69,6 +76,12 @@ def parser():
     lookup.add_argument("--id", dest="current", type=float, help="drain current in A, to size the device")
     lookup.add_argument("--folder", default=str(lut.FOLDER), help="folder of the tables")
     lookup.set_defaults(run=_lookup, kit=True)
+    model = commands.add_parser("model", help="predict loop gain, poles and zeros, supply rejection and the faults from the small-signal model")
+    model.add_argument("folder", help="design folder holding sizes.toml, such as build/ldo_analog_rail")
+    model.add_argument("--tables", help="folder of the device tables with the design's lengths and widths "
+                       "(default: build/lut/NAME, made by icecap lut --design FOLDER)")
+    model.add_argument("--corners", help="corners of the corner table, comma-separated (default: all)")
+    model.set_defaults(run=_model, kit=True)
     return top
 
 
@@ -80,7 +93,7 @@ def main(argv=None):
         if args.kit:
             pdk.root()
         return args.run(args) or 0
-    except (DesignError, LutError, PdkError, SpiceError) as error:
+    except (DesignError, LutError, ModelError, PdkError, SpiceError) as error:
         print(f"icecap: {error}", file=sys.stderr)
         return 2
 

@@ -295,11 +295,19 @@ class Table:
             upper = int(min(max(np.searchsorted(axis, value, side="right"), 1), len(axis) - 1))
             return upper - 1, (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
 
+        # keep each curve along VDS once built, since a bias search returns to the same few curves
+        curves = {}
+
+        def curve(body, gate):
+            if (body, gate) not in curves:
+                curves[body, gate] = PchipInterpolator(vds_axis, values[body, :, gate])
+            return curves[body, gate]
+
         def lookup(point):
             vsb, vds, vgs = point[0]
             vgs_index, vgs_share = bracket(vgs_axis, vgs)
             vsb_index, vsb_share = bracket(vsb_axis, vsb)
-            corners = np.array([[float(PchipInterpolator(vds_axis, values[body, :, gate])(vds))
+            corners = np.array([[float(curve(body, gate)(vds))
                                  for gate in (vgs_index, vgs_index + 1)] for body in (vsb_index, vsb_index + 1)])
             weights = np.outer([1 - vsb_share, vsb_share], [1 - vgs_share, vgs_share])
             if np.all(corners > 0):

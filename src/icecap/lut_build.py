@@ -414,12 +414,27 @@ def _names(text, what):
     return values
 
 
+def design_sizes(folder):
+    """Devices, lengths and finger widths of every transistor of a design folder's sizes.toml."""
+    from icecap import design as record
+
+    transistors = [device for device in record.load(folder).devices if device.kind in ("nfet_01v8", "pfet_01v8")]
+    if not transistors:
+        raise LutError(f"{folder}: the design has no transistors")
+    devices = tuple(sorted({device.kind for device in transistors}))
+    lengths = tuple(sorted({device.l for device in transistors}))
+    widths = tuple(sorted({device.w for device in transistors}))
+    return devices, lengths, widths
+
+
 def grids(args):
     """The grid of every corner asked for, after checking each name and size against the kit."""
     corners = _names(args.corners, "corners")
     devices = _names(args.devices, "devices")
     lengths = _numbers(args.L, "L")
     widths = _numbers(args.W, "W")
+    if getattr(args, "design", None):
+        devices, lengths, widths = design_sizes(args.design)
     temps = _numbers(args.temps, "temps") if args.temps else default_temps()
 
     known = kit_corners()

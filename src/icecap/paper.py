@@ -1,0 +1,73 @@
+"""Expressions 2 to 8 of the paper, as printed"""
+
+import math
+
+# Each function keeps the printed form of one expression of section 3 of "Internally compensated LDO regulator
+# based on the Cascoded FVF". Values are in ohm, S, F and rad/s. R_B1, R_B2 and R_B3 are the output resistances
+# of the bias sources IBIAS1, IBIAS2 and IBIAS3.
+
+
+def parallel(*resistances):
+    """Resistances in parallel; an infinite one drops out."""
+    conductance = sum(1 / value for value in resistances if not math.isinf(value))
+    return math.inf if conductance == 0 else 1 / conductance
+
+
+def expression_2(gm_pass_min_load):
+    """Rc = 1 / gm of the pass device at the minimum load."""
+    return 1 / gm_pass_min_load
+
+
+def expression_3(gbw, p2, z2):
+    """Phase margin in degrees, 90 - atan(GBW/p2) + atan(GBW/z2), with GBW, p2 and z2 in the same unit."""
+    return 90 - math.degrees(math.atan(gbw / p2)) + math.degrees(math.atan(gbw / z2))
+
+
+def expression_4(s, a0, z1, z2, p2):
+    """Open-loop response A0 (1 + s/z1)(1 + s/z2) / (1 + s/p2).
+
+    As printed, the denominator has no dominant pole p1, so the magnitude never falls to 1, and z1 enters as a
+    left-half-plane zero, although the feedforward through Cgd1 gives a right-half-plane one.
+    """
+    return a0 * (1 + s / z1) * (1 + s / z2) / (1 + s / p2)
+
+
+def expression_5(gm1, cgd1):
+    """z1 = gm1 / Cgd1."""
+    return gm1 / cgd1
+
+
+def expression_6(rc, cc):
+    """z2 = 1 / (Rc Cc).
+
+    The printed form leaves out the 1/gm1 that the output node adds to Rc in series with Cc, so it holds only
+    for Rc much larger than 1/gm1. With Rc = 1/gm1 at the minimum load (expression 2), that is exactly where it
+    fails.
+    """
+    return 1 / (rc * cc)
+
+
+def expression_7(rb1, rb2, rb3, ro1, ro2, ro3, gm1, gm2, gm3, cgs1, cgb1, cgd1, cdb3, cgd3, cc):
+    """p1 as printed, a negative root.
+
+    Dimensionally inconsistent as printed. In ro3 + (1 + gm3 ro3) a pure number is added to a resistance, where the
+    cascode's output resistance needs (1 + gm3 ro3) times the resistance at its source, and the same factor is
+    missing in ro2 + (1 + gm2 ro2). The two bracketed resistances are then multiplied, which gives ohm squared, so
+    the time constant is not a time. R_B2 is placed at node A, although IBIAS2 loads node B.
+    """
+    node_b = parallel(rb3, ro3 + (1 + gm3 * ro3))
+    node_a = parallel(rb2, rb1, ro2 + (1 + gm2 * ro2)) * ro1
+    capacitance = cgs1 + cgb1 + (1 + gm1 * ro1) * cgd1 + cdb3 + cgd3 + cc
+    return -1 / (node_b * node_a * capacitance)
+
+
+def expression_8(ro1, rload, ro2, rb1, rb2, ro3, rb3, gm2, gm3, cload, cgs1, cgb1, cgd1, cdb1):
+    """p2 as printed.
+
+    The resistance is that of the output node with the loop open: ro1, the load, and the source of M2 looking
+    through M3 into node B. Cc is left out, so the pole splitting of the Miller loop, which ties the output to
+    gm1 through Cc, does not appear. Cgs1 and Cgb1 are counted at the output, although they hang on the gate.
+    """
+    into_m2 = (ro2 + parallel(rb1, rb2, (ro3 + rb3) / (1 + gm3 * ro3))) / (1 + gm2 * ro2)
+    resistance = parallel(ro1, rload, into_m2)
+    return 1 / (resistance * (cload + cgs1 + cgb1 + cgd1 + cdb1))

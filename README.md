@@ -21,7 +21,7 @@ listed in signoff/pending, which is the list of what is not met or not built yet
 
 | tool | used for |
 |---|---|
-| Python 3.11 with venv, and PyPI | the `icecap` package, klayout (klayout.db), NumPy, SciPy, pytest |
+| Python 3.11 with venv, and PyPI | the `icecap` package, klayout (klayout.db), NumPy, SciPy, SymPy, pytest |
 | sky130A under `$PDK_ROOT` | models, xschem symbols, DRC and extraction decks |
 | xschem | netlisting the schematic |
 | ngspice 45 | the testbenches |
@@ -52,6 +52,21 @@ used: going by its documentation, its look-up reads one table of a single width 
 or pickle layout and interpolates across L, which sky130 selects by model bin, and it has no inverse in whole
 fingers.
 
+### The small-signal model
+
+`icecap model` solves the small-signal circuit of the core by nodal analysis, with the operating points read
+from device tables at the design's bias, and writes the predicted A0, UGF, phase margin, poles and zeros, PSRR and
+the phase margin of the inner loop at every corner, load and CLOAD to model.json in the design folder:
+
+    make design-lut    # tables at the design's own lengths and widths, at tt, ss and ff
+    icecap model build/ldo_analog_rail --tables build/lut/ldo_analog_rail
+
+It also prints the expressions 5 to 8 of the paper beside the model, and the phase-margin and load-regulation
+changes of the three faults of the specification. Where the poles are not 10 times apart, the expressions' own
+assumption fails, and the tool says so and uses the model. `make model-report` runs the loop and psrr testbenches
+at the five corners with `signoff sim` and writes doc/small_signal_model.md, which compares the two. The exact
+poles and zeros come from the determinant of the nodal matrix, solved with SymPy.
+
 `make design` copies the committed first cut, design/ldo_analog_rail/sizes.toml, into build/ldo_analog_rail and
 runs the netlist and layout steps. `make signoff` runs `make design` and then `signoff run`.
 
@@ -67,5 +82,5 @@ runs the netlist and layout steps. `make signoff` runs `make design` and then `s
 | benchmarks/ | the speed benchmark of the device tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | src/icecap/ | the package |
-| doc/ | the first-cut calculation, the device tables, their speed and the design review table |
+| doc/ | the first-cut calculation, the device tables, their speed, the small-signal model and the design review table |
 | tests/ | pytest tests, their inputs (tests/cases) and deliberate test bugs (tests/faults) |
