@@ -3,13 +3,12 @@
 import json
 import math
 import sys
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from icecap import lut, spice
-from icecap.design import DesignError
 
 MOS = ("pfet_01v8", "nfet_01v8")
 
@@ -85,17 +84,6 @@ class Bias:
     iload: float
     vin: float
     steps: int
-
-
-@dataclass
-class Circuit:
-    """Small-signal circuit of the cell at one bias, with its passives and load."""
-    bias: Bias
-    rc: float
-    cc: float
-    cload: float
-    rload: float = math.inf
-    elements: list = field(default_factory=list)
 
 
 # Device tables
