@@ -5,11 +5,13 @@ import re
 import subprocess
 import sys
 from argparse import Namespace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from icecap import lut, lut_build, lut_check, spice
+from icecap.design import DesignError
 from icecap.lut import Grid, LutError
 
 
@@ -325,3 +327,26 @@ def test_table_that_disagrees_with_the_second_simulation_is_refused(tmp_path, mo
 def test_release_of_ngspice():
     assert lut_build._release("ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970") == "ngspice-45"
     assert lut_build.ngspice_release().startswith("ngspice-")
+
+
+def test_design_sizes_are_those_of_the_committed_transistors():
+    folder = Path(__file__).resolve().parents[1] / "design" / "ldo_analog_rail"
+    devices, lengths, widths = lut_build.design_sizes(folder)
+    assert devices == ("nfet_01v8", "pfet_01v8")
+    assert lengths == (0.18, 0.35, 0.5, 2.0, 8.0)
+    assert 10.5 in widths and 2.75 in widths and 1.0 in widths
+
+
+def test_design_without_transistors_fails(tmp_path):
+    text = (Path(__file__).resolve().parents[1] / "design" / "ldo_analog_rail" / "sizes.toml").read_text()
+    blocks = text.split("[[device]]")
+    kept = [block for block in blocks if not any(f'kind = "{kind}"' in block for kind in lut.DEVICES)]
+    assert len(kept) < len(blocks)
+    (tmp_path / "sizes.toml").write_text("[[device]]".join(kept))
+    with pytest.raises(LutError, match="no transistors"):
+        lut_build.design_sizes(tmp_path)
+
+
+def test_design_sizes_of_a_missing_folder_fail(tmp_path):
+    with pytest.raises(DesignError, match="nothing: no such file"):
+        lut_build.design_sizes(tmp_path / "nothing")

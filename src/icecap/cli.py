@@ -55,7 +55,8 @@ def parser():
     tables.add_argument("--devices", default=",".join(lut.DEVICES), help="kit MOS devices, comma-separated")
     tables.add_argument("--L", default=",".join(f"{value:g}" for value in lut.LENGTHS), help="lengths in um")
     tables.add_argument("--W", default=",".join(f"{value:g}" for value in lut.WIDTHS), help="finger widths in um")
-    tables.add_argument("--design", help="design folder; its transistors give the devices, lengths and widths")
+    tables.add_argument("--design", help="design folder; its transistors give the devices, lengths and widths, "
+                        "in place of --devices, --L and --W")
     tables.add_argument("--temps", default=None, help="temperatures in C (default: those of the locked corner table)")
     tables.add_argument("-j", "--jobs", type=int, default=default_jobs(), help="corners run at once")
     tables.add_argument("--out", default=str(lut.FOLDER), help="folder of the tables")

@@ -418,7 +418,7 @@ def design_sizes(folder):
     """Devices, lengths and finger widths of every transistor of a design folder's sizes.toml."""
     from icecap import design as record
 
-    transistors = [device for device in record.load(folder).devices if device.kind in ("nfet_01v8", "pfet_01v8")]
+    transistors = [device for device in record.load(folder).devices if device.kind in lut.DEVICES]
     if not transistors:
         raise LutError(f"{folder}: the design has no transistors")
     devices = tuple(sorted({device.kind for device in transistors}))

@@ -10,7 +10,7 @@ import numpy as np
 
 from icecap import lut, spice
 
-MOS = ("pfet_01v8", "nfet_01v8")
+MOS = lut.DEVICES
 
 # rails of the cell: fixed in the bias, AC ground or VIN in the small-signal circuit
 GROUND = "VSS"
