@@ -9,7 +9,10 @@ SYSTEM_PYTHON ?= python3
 # benches' post scripts call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup lut lut-benchmark design-lut model model-report design netlist layout signoff crossings test clean
+# a sizing that stops leaves no sizes.toml behind
+.DELETE_ON_ERROR:
+
+.PHONY: setup lut lut-benchmark design-lut model model-report design netlist layout signoff sizing-study crossings test clean
 
 setup: $(VENV)/.installed
 
@@ -29,7 +32,7 @@ lut-benchmark: setup
 
 # tables at the lengths and widths of the design, at the processes of the corner table, for the model
 DESIGN_TABLES := build/lut/$(NAME)
-design-lut: netlist
+design-lut: design
 	$(PYTHON) -m icecap.cli lut --design $(BUILD) --corners tt,ss,ff --out $(DESIGN_TABLES)
 
 # predictions of the small-signal model at every corner, and its report against simulation (outside CI)
@@ -39,23 +42,32 @@ model: design-lut
 model-report: design-lut
 	$(PYTHON) doc/small_signal_model.py --tables $(DESIGN_TABLES) --out doc/small_signal_model.md
 
-netlist: setup
-	mkdir -p $(BUILD)
-	cp design/$(NAME)/sizes.toml $(BUILD)/sizes.toml
+# sizing from the specification and the tables; the tables are built first where one is missing
+LUT_TABLES := $(foreach corner,tt ss ff sf fs,build/lut/sky130A_$(corner).npz)
+SIZED_FROM := specs/$(NAME).toml xschem/$(NAME).sch signoff/$(NAME).limits.toml $(wildcard src/icecap/*.py)
+$(BUILD)/sizes.toml: $(SIZED_FROM) $(wildcard $(LUT_TABLES)) | setup
+	@for table in $(LUT_TABLES); do test -f $$table || { $(MAKE) lut; break; }; done
+	$(PYTHON) -m icecap.cli size specs/$(NAME).toml -o $(BUILD) --model-tables $(DESIGN_TABLES)
+
+netlist: $(BUILD)/sizes.toml
 	$(PYTHON) -m icecap.cli netlist $(BUILD)
 
-layout: netlist
+layout: $(BUILD)/sizes.toml
 	$(PYTHON) -m icecap.cli layout $(BUILD)
 
-design: netlist layout
+design: $(BUILD)/sizes.toml layout
 
 signoff: design
 	signoff run signoff/$(NAME).toml
 
+# what Rc and Cc each buy, on schematic variants of the sized design (outside CI)
+sizing-study: design
+	$(PYTHON) doc/sizing.py -j $(SIGNOFF_JOBS) --out doc/sizing.md
+
 # corner crossings, outside CI
 comma := ,
 CROSSINGS := sf_1v62_cold,sf_1v62_hot,sf_1v98_cold,sf_1v98_hot,fs_1v62_cold,fs_1v62_hot,fs_1v98_cold,fs_1v98_hot,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot,ff_hot_1v62
-CROSSING_BENCHES := load_reg dc loop psrr startup ring
+CROSSING_BENCHES := load_reg dc loop psrr startup ring load_step
 SIGNOFF_JOBS ?= 2
 CROSSING_RUN := signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --schematic --samples 0 --corner CROSSING --out build/signoff/crossings/CROSSING -j $(SIGNOFF_JOBS)
 
@@ -69,7 +81,7 @@ crossings: design
 	$(PYTHON) -m icecap.crossings signoff/crossings.toml build/signoff/crossings doc/crossings.md \
 		--corners $(CROSSINGS) --benches $(CROSSING_BENCHES) --command '$(CROSSING_RUN), once for each crossing' && exit $$status
 
-test: netlist lut design-lut
+test: lut design design-lut
 	$(PYTHON) -m pytest
 
 clean:

@@ -32,12 +32,15 @@ A pending row is named where the part is not built yet.
      - high
      - Cc is sized with the zero taken as cancelled and no credit for z2, so it does not depend on Rc. A fault the
        row cannot catch stays listed with its measured change, and may be caught by an own test of Rc·gm1.
-     - first cut (doc/first_cut.md) sizes Cc that way; pending rows icecap:tool:size, icecap:fault:rc_max_load,
-       icecap:fault:rc_short. The small-signal model (doc/small_signal_model.md, section Faults) gives the change
-       before sign-off: a shorted Rc lowers the phase margin at 0.1 mA by 1.7 to 3.8 deg over the five corners
-       (1.8 to 3.9 deg measured after extraction), Rc at the maximum load by 1.6 to 3.7 deg, and no fault takes it
-       below 53.0 deg against 45, so neither Rc fault can be caught by pm_0p1ma; tests/test_model_agreement.py
-       compares the shorted-Rc change with a simulation at tt (2.58 deg in the model, 2.66 deg simulated)
+     - `icecap size` sizes Cc by expression 3 with no credit for z2 (tests/test_size.py: Cc is unchanged when Rc is
+       tripled). Fault entries rc_max_load (spec:pm_0p1ma) and rc_max_load_rc_gm1, whose command
+       `python -m icecap.rc_check` measures gm1 by an operating point of the built netlist at 0.1 mA and fails
+       when Rc·gm1 is not within 10 % of 1 (tests/test_rc_check.py: 1.099 and 0.901 pass, 1.101 and 0.899 fail).
+       In the sign-off run of 2026-12-24 on the sized design, rc_max_load_rc_gm1 caught the fault (Rc·gm1 of
+       0.023, against 1.012 clean), while pm_0p1ma moved by 2.2 to 5.6 deg (52.0 deg at worst against 45) and stays
+       listed as ldo_analog_rail:faults:rc_max_load; a shorted Rc moved it by 2.3 to 5.7 deg. doc/sizing.md shows the same on
+       the schematic: 52.6 to 57.0 deg at ff_hot from Rc shorted to Rc doubled. tests/test_model_agreement.py
+       compares the shorted-Rc change with a simulation at tt (3.29 deg in the model, 3.38 deg simulated)
    * - DR3
      - Nine corners at three temperatures gave about 96 minutes of CI on 2 cores against 60.
      - high
@@ -67,7 +70,8 @@ A pending row is named where the part is not built yet.
      - high
      - An explicit corner table in the locked limits with res and cap per corner, and the crossings run apart.
      - tests/test_spec.py (corners equal to the locked table), `make crossings` (doc/crossings.md, 13 crossings);
-       pending rows icecap:tool:check, icecap:crossing:sf_1v62_cold
+       pending row icecap:tool:check; the crossings of the sized design
+       meet every binding row, the load step included (`make crossings` of 2026-12-24)
    * - DR8
      - The mismatch row set no load current, so every sample stopped on an undefined parameter.
      - high
@@ -79,7 +83,9 @@ A pending row is named where the part is not built yet.
        drawn.
      - medium
      - Small values are drawn as parallel segments.
-     - tests/test_layout_passive.py (parallel segments); pending row icecap:fault:rc_max_load
+     - tests/test_layout_passive.py (parallel segments). `icecap size` draws an Rc below one segment of the
+       least length as parallel segments: fault rc_max_load gives 11.4 ohm as 18 segments of 0.53 um, which the
+       fault builds of the sign-off run of 2026-12-24 drew, extracted and simulated
    * - DR10
      - The check could simulate an extracted netlist older than the layout.
      - medium
@@ -89,7 +95,9 @@ A pending row is named where the part is not built yet.
      - The committed symbol had no built copy to compare with.
      - medium
      - The symbol, the LEF and sizes.toml are built into build/NAME before the sign-off run and compared.
-     - the LEF is built by `make design` and compared by the rebuilt check (views/ldo_analog_rail.lef); pending row
+     - `make design` builds the LEF and sizes.toml (written by `icecap size`), and two [[rebuilt]] entries compare
+       them with views/ldo_analog_rail.lef and design/ldo_analog_rail/sizes.toml (both passed in the sign-off run
+       of 2026-12-24); tests/test_size.py holds the sizer's output equal to the committed sizes; pending row
        icecap:view:symbol
    * - DR12
      - The DC-sweep cgd of a device table may leave out the overlap capacitance.
@@ -125,11 +133,11 @@ A pending row is named where the part is not built yet.
      - benches/ring.sp, tests/test_measure.py (ring arithmetic), tests/test_loop_methods.py (a stand-in cell whose
        inner loop the probe passes at 92 deg and the ring bench fails), signoff rows ring_excess, ring_decay,
        ring_residual, ring_quiet and ring_shift. The small-signal model solves the inner loop on its own, with the
-       probe between VOUT and Rc and VSNS at AC ground: its phase margin is at least 61 deg over every load, CLOAD
+       probe between VOUT and Rc and VSNS at AC ground: its phase margin is at least 60.9 deg over every load, CLOAD
        and corner (doc/small_signal_model.md, section Poles, zeros and the inner loop; tests/test_model.py for the
        margin arithmetic). tests/test_model_agreement.py probes the inner loop of the schematic netlist the same way
-       at tt: 62.4 deg simulated against 66.1 deg in the model at 1 mA with no CLOAD, the lowest case at tt, and
-       93.4 against 93.5 deg at 0.1 mA with 100 pF
+       at tt: 62.1 deg simulated against 65.6 deg in the model at 1 mA with no CLOAD, the lowest case at tt, and
+       93.2 against 93.3 deg at 0.1 mA with 100 pF
    * - R3-1
      - The pfet-mirror feed MB4 was cascoded by MB10 with its gate on `vcn`, while `vcn` was biased from the pfet
        mirror. The loop had a state with no current: with VIN, VREF and IBIAS ramped from zero in 10 us, VOUT sat at

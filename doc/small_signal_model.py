@@ -19,9 +19,10 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 LOAD_TEXT = {1e-4: "0.1m", 1e-3: "1m", 1e-2: "10m"}
 CLOAD_TEXT = {0.0: "0", 100e-12: "100p"}
 
-# shifts of the faults measured after extraction at the five corners by the sign-off of the first cut
-MEASURED_RC_SHORT_DEG = (1.8, 3.9)
-MEASURED_HALF_PASS_MV_PER_MA = (0.007, 0.016)
+# shifts of the faults measured after extraction at the five corners by the sign-off of the sized design
+MEASURED_RC_SHORT_DEG = (2.3, 5.7)
+MEASURED_RC_MAX_LOAD_DEG = (2.2, 5.6)
+MEASURED_HALF_PASS_MV_PER_MA = (0.005, 0.015)
 
 
 def log(text):
@@ -320,14 +321,16 @@ def report(design, built, cases, faults, commands, commit, args, rc, cc):
     lines += [
         f"In the model, a shorted Rc lowers the phase margin at 0.1 mA by {min(shorted):.1f} to {max(shorted):.1f} "
         f"deg, against {MEASURED_RC_SHORT_DEG[0]} to {MEASURED_RC_SHORT_DEG[1]} deg measured after extraction by "
-        f"the sign-off of the first cut. Rc at the maximum load lowers it by {min(max_load):.1f} to "
-        f"{max(max_load):.1f} deg, and half the pass fingers raise load regulation by {min(half):.4f} to "
+        f"the sign-off of the sized design. Rc at the maximum load lowers it by {min(max_load):.1f} to "
+        f"{max(max_load):.1f} deg, against {MEASURED_RC_MAX_LOAD_DEG[0]} to {MEASURED_RC_MAX_LOAD_DEG[1]} deg "
+        f"measured, and half the pass fingers raise load regulation by {min(half):.4f} to "
         f"{max(half):.4f} mV/mA, against {MEASURED_HALF_PASS_MV_PER_MA[0]} to {MEASURED_HALF_PASS_MV_PER_MA[1]} "
         f"mV/mA measured. The lowest phase margin of any fault at any corner is {lowest:.1f} deg, above the 45 deg "
         "limit, and the highest load regulation is "
         f"{max(fault['half_pass_load_reg_mv_per_ma'] for fault in faults):.3f} mV/mA against 0.5 mV/mA. The model "
         "therefore expects none of the three rows (pm_0p1ma for the two faults of Rc, load_regulation for half the "
-        "pass fingers) to catch its fault. LVS catches the two layout faults, and fault 1 needs a check of its own.",
+        "pass fingers) to catch its fault. LVS catches the two layout faults, and the check of Rc·gm1 at 0.1 mA "
+        "(`python -m icecap.rc_check`) catches fault 1.",
         "",
     ]
     return "\n".join(lines)

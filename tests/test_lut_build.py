@@ -74,7 +74,7 @@ def deck_text():
 
 def test_deck_has_one_instance_a_device_length_and_width(deck_text):
     instances = [line for line in deck_text.splitlines() if line.startswith("x")]
-    assert len(instances) == 2 * 3 * 2
+    assert len(instances) == len(lut.DEVICES) * len(lut.LENGTHS) * len(lut.WIDTHS)
     assert sum("sky130_fd_pr__pfet_01v8 l=0.15 w=8 ad=1.12" in line for line in instances) == 1
     assert all(" m=" not in line and " nf=" not in line and " nrd=" not in line for line in instances)
 
@@ -334,7 +334,7 @@ def test_design_sizes_are_those_of_the_committed_transistors():
     devices, lengths, widths = lut_build.design_sizes(folder)
     assert devices == ("nfet_01v8", "pfet_01v8")
     assert lengths == (0.18, 0.35, 0.5, 2.0, 8.0)
-    assert 10.5 in widths and 2.75 in widths and 1.0 in widths
+    assert 11.0 in widths and 2.2 in widths and 0.95 in widths
 
 
 def test_design_without_transistors_fails(tmp_path):

@@ -40,7 +40,7 @@ def test_table_matches_the_kit_and_the_default_grid(checked):
 
 def test_second_simulation_agrees(checked):
     corner, _, comparisons = checked
-    assert len(comparisons) == 2 * 3 * 2 * (11 + 8 + 5 + 3)
+    assert len(comparisons) == len(lut.DEVICES) * len(lut.LENGTHS) * len(lut.WIDTHS) * (11 + 8 + 5 + 3)
     failed = [item.describe() for item in comparisons if not item.ok]
     assert not failed, failed[0]
 

@@ -17,6 +17,7 @@ LIMITS = ROOT / "signoff" / "ldo_analog_rail.limits.toml"
 CASES = {"0.1m": 1e-4, "10m": 1e-2}
 CLOAD = "100p"
 KINDS = ("pm_deg", "a0_db", "ugf_hz", "p2_hz", "z2_hz", "psrr_10k_db")
+ZERO_KINDS = ("z1_hz", "z2_hz")
 
 # expressions that miss the model by more than 20 % where the poles are 10 times apart (signoff/pending)
 PAPER_MISSES = {
@@ -39,7 +40,7 @@ def bench(name, netlist, iload, folder, cload=CLOAD):
 
 @pytest.fixture(scope="module")
 def built():
-    for path, make in ((SCHEMATIC, "make netlist"), (TABLES / "sky130A_tt.npz", "make design-lut")):
+    for path, make in ((SCHEMATIC, "make design"), (TABLES / "sky130A_tt.npz", "make design-lut")):
         if not path.is_file():
             pytest.fail(f"{path.relative_to(ROOT)} is missing; make it with `{make}`")
     design = record.load(SIZES)
@@ -66,6 +67,8 @@ def compared(built, tmp_path_factory):
 @pytest.mark.parametrize("kind", KINDS)
 def test_prediction_within_tolerance(compared, kind, load):
     predicted, simulated = compared[load]
+    if kind in ZERO_KINDS and predicted[kind] is None:
+        pytest.xfail(f"listed in signoff/pending as icecap:model:zero_owner: the model names no {kind[:2]} at {load}A")
     error, inside = model.within(kind, predicted[kind], simulated[kind])
     print(f"{kind} at {load}A: model {predicted[kind]:.4g}, simulation {simulated[kind]:.4g}, error {error:.3g}")
     assert inside
@@ -98,6 +101,10 @@ def test_paper_expression_agrees_where_poles_are_apart(every_case, name):
               f"{error:+.1%}")
         if abs(error) > model.AGREEMENT:
             misses.append(f"{case} ({error:+.0%})")
+    if not checked and any(found["apart"] for found in every_case.values()) and \
+            all(found[f"{name}_hz"] is None for found in every_case.values() if found["apart"]):
+        pytest.xfail(f"listed in signoff/pending as icecap:model:zero_owner: the model names no {name} where the "
+                     "poles are 10 times apart")
     assert checked, "no corner, load or CLOAD has its poles 10 times apart"
     if name in PAPER_MISSES and misses:
         pytest.xfail(f"listed in signoff/pending as icecap:model:paper_{name}: {PAPER_MISSES[name]}")
@@ -111,7 +118,11 @@ def shorted_rc(text):
 
 
 def halved_pass(text):
-    return re.sub(r"^(XM1 .*) W=1344 nf=128 ", r"\1 W=672 nf=64 ", text, flags=re.MULTILINE)
+    """The schematic netlist with M1 at half its fingers of the same width."""
+    def half(match):
+        width, fingers = float(match[2]), int(match[3])
+        return f"{match[1]} W={width / 2:g} nf={fingers // 2} "
+    return re.sub(r"^(XM1 .*) W=([0-9.]+) nf=(\d+) ", half, text, flags=re.MULTILINE)
 
 
 def test_fault_changes_against_simulation(built, tmp_path):

@@ -26,6 +26,11 @@ def _lut(args):
     return lut_build.main(args)
 
 
+def _size(args):
+    from icecap import size
+    return size.main(args)
+
+
 def _model(args):
     from icecap import model
     return model.main(args)
@@ -77,6 +82,14 @@ def parser():
     lookup.add_argument("--id", dest="current", type=float, help="drain current in A, to size the device")
     lookup.add_argument("--folder", default=str(lut.FOLDER), help="folder of the tables")
     lookup.set_defaults(run=_lookup, kit=True)
+    sizing = commands.add_parser("size", help="size the core from a specification and predict its loop at every corner")
+    sizing.add_argument("spec", help="specification, such as specs/ldo_analog_rail.toml")
+    sizing.add_argument("-o", "--out", required=True, help="design folder to write, such as build/ldo_analog_rail")
+    sizing.add_argument("--tables", default=str(lut.FOLDER), help="folder of the device tables of icecap lut")
+    sizing.add_argument("--model-tables", help="folder for the tables at the design's sizes (default: build/lut/NAME)")
+    sizing.add_argument("-j", "--jobs", type=int, default=default_jobs(), help="corners run at once")
+    sizing.set_defaults(run=_size, kit=True)
+
     model = commands.add_parser("model", help="predict loop gain, poles and zeros, supply rejection and the faults from the small-signal model")
     model.add_argument("folder", help="design folder holding sizes.toml, such as build/ldo_analog_rail")
     model.add_argument("--tables", help="folder of the device tables with the design's lengths and widths "

@@ -177,3 +177,38 @@ def write_atomic(path, text):
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
+
+
+# Writing
+
+def _value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, float):
+        return f"{value:g}" if "e" not in f"{value:g}" else repr(value)
+    return str(value)
+
+
+def text(record, header=(), comments=None):
+    """sizes.toml of a design, with `header` as its first comment lines and `comments` {device name: line} above
+    a device; design.load reads it back to an equal record."""
+    comments = comments or {}
+    lines = [f"# {line}" if line else "#" for line in header]
+    lines += ["", "[cell]", f'name = "{record.name}"', "ports = [" + ", ".join(f'"{port}"' for port in record.ports) + "]"]
+    for device in record.devices:
+        lines.append("")
+        if device.name in comments:
+            lines.append(f"# {comments[device.name]}")
+        lines += ["[[device]]", f'name = "{device.name}"', f'kind = "{device.kind}"']
+        if device.group:
+            lines.append(f'group = "{device.group}"')
+        if device.role:
+            lines.append(f'role = "{device.role}"')
+        pins = ", ".join(f'{pin} = "{net}"' for pin, net in device.pins.items())
+        lines += [f"pins = {{{pins}}}", f"w = {_value(float(device.w))}", f"l = {_value(float(device.l))}"]
+        for key in ("nf", "series", "parallel"):
+            if getattr(device, key) != 1 or (key == "nf" and device.kind in KINDS and device.kind.endswith("fet_01v8")):
+                lines.append(f"{key} = {getattr(device, key)}")
+    if record.notes:
+        lines += ["", "[notes]"] + [f"{key} = {_value(value)}" for key, value in record.notes.items()]
+    return "\n".join(lines) + "\n"

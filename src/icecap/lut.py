@@ -19,7 +19,7 @@ FOLDER = Path("build/lut")
 # Default grid of `icecap lut`
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 DEVICES = ("nfet_01v8", "pfet_01v8")
-LENGTHS = (0.15, 0.5, 1.0)
+LENGTHS = (0.15, 0.18, 0.35, 0.5, 1.0, 2.0, 8.0)
 WIDTHS = (1.0, 8.0)
 VGS = tuple(round(0.025 * step, 3) for step in range(73))
 VDS = tuple(round(0.05 * step, 2) for step in range(37))

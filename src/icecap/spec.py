@@ -54,6 +54,7 @@ class Spec:
     corners: list
     rows: list
     path: Path = None
+    sizing: dict = field(default_factory=dict)
 
     def row(self, name):
         for row in self.rows:
@@ -97,4 +98,7 @@ def load(path):
             raise DesignError(f"{path}: no {key}")
     corners = [_corner(entry, path) for entry in table["corner"]]
     rows = [_row(entry, path) for entry in table["row"]]
-    return Spec(table["name"], table["kit"], dict(table["conditions"]), corners, rows, path)
+    sizing = table.get("sizing", {})
+    if not isinstance(sizing, dict):
+        raise DesignError(f"{path}: sizing must be a table")
+    return Spec(table["name"], table["kit"], dict(table["conditions"]), corners, rows, path, dict(sizing))

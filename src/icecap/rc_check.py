@@ -1,0 +1,115 @@
+"""Check of Rc against gm1 at the least load"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from icecap import spice
+from icecap.spice import SpiceError
+
+TOLERANCE = 0.1
+LEAST_LOAD_A = 0.1e-3
+CORNER = "tt"
+PASS_DEVICE = "xm1"
+RESISTOR = "xrc"
+TEST_NODE = "rt"
+
+DECK = """operating point of {name} at the least load, and its Rc apart
+vin VIN 0 {vdd}
+vref VREF 0 1.2
+ibias VIN IBIAS 2u
+iload VOUT 0 {load}
+xdut VIN VOUT VOUT VREF IBIAS 0 {name}
+{resistor}
+vrc {test}_p 0 1
+.control
+op
+print @m.xdut.{device}.msky130_fd_pr__pfet_01v8[gm]
+print -1/i(vrc)
+.endc
+.end
+"""
+
+
+class CheckError(Exception):
+    """A check that cannot be made; the message is one line."""
+
+
+def judge(rc_ohm, gm1_s):
+    """Rc·gm1 and whether it lies within TOLERANCE of 1."""
+    for name, value in (("Rc", rc_ohm), ("gm1", gm1_s)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise CheckError(f"{name} is {value!r}, not a positive number")
+    product = rc_ohm * gm1_s
+    return product, abs(product - 1) <= TOLERANCE
+
+
+def resistor_lines(netlist):
+    """The element lines of Rc from a netlist, moved onto test nodes between rt_p and rt_n."""
+    lines = [line for line in Path(netlist).read_text().splitlines() if re.match(rf"{RESISTOR}(_\w+)?\s", line, re.I)]
+    if not lines:
+        raise CheckError(f"{netlist}: no Rc element (X{RESISTOR[1:].capitalize()}) in the netlist")
+    moved = []
+    for line in lines:
+        words = line.split()
+        if len(words) < 5:
+            raise CheckError(f"{netlist}: Rc line cannot be read: {line}")
+        name, nodes, rest = words[0], words[1:4], words[4:]
+        renamed = [{"VOUT": f"{TEST_NODE}_p", "vc": f"{TEST_NODE}_n", "VSS": "0"}.get(node, f"{TEST_NODE}_{node}")
+                   for node in nodes]
+        moved.append(" ".join([f"{name}_test", *renamed, *rest]))
+
+    # ground the far end, so the source sees Rc alone
+    moved.append(f"vrn {TEST_NODE}_n 0 0")
+    return "\n".join(moved)
+
+
+def measure(folder, netlist, name):
+    """gm1 in S and Rc in ohm at the least load at tt, from one ngspice operating point."""
+    corner = spice.corners()[CORNER]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = DECK.format(name=name, vdd=corner.vdd, load=LEAST_LOAD_A, resistor=resistor_lines(netlist),
+                       test=TEST_NODE, device=PASS_DEVICE)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    (folder / "run.sp").write_text(spice.compose(folder / "deck.sp", netlist, corner))
+    log = spice.batch(folder, "run.sp", f"Rc and gm1 of {name}")
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*(@m\.\S+\[gm\]|-1/i\(vrc\))\s*=\s*(\S+)", line)
+        if match:
+            values["gm" if match[1].startswith("@") else "rc"] = float(match[2])
+    if set(values) != {"gm", "rc"}:
+        raise CheckError(f"{folder / 'run.log'}: no gm of M1 or no Rc in the output")
+    return values["gm"], values["rc"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m icecap.rc_check",
+                                     description="Rc against 1/gm1 of M1 at 0.1 mA on a built netlist")
+    parser.add_argument("folder", help="design folder holding NAME.spice, such as build/ldo_analog_rail")
+    parser.add_argument("--name", default="ldo_analog_rail", help="cell name")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    netlist = folder / f"{args.name}.spice"
+    try:
+        if not netlist.is_file():
+            raise CheckError(f"{netlist}: no such netlist")
+        gm1, rc = measure(folder / "rc_check", netlist, args.name)
+        product, inside = judge(rc, gm1)
+    except (CheckError, SpiceError) as error:
+        print(f"rc_check: {error}", file=sys.stderr)
+        return 2
+    print(f"rc_check: gm1 {gm1 * 1e3:.4g} mS at {LEAST_LOAD_A * 1e3:g} mA, Rc {rc:.4g} ohm at {CORNER}")
+    if inside:
+        print(f"rc_check: Rc·gm1 is {product:.3f}, within {TOLERANCE:.0%} of 1")
+        return 0
+    print(f"rc_check: Rc·gm1 is {product:.3f}, outside {TOLERANCE:.0%} of 1")
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,824 @@
+"""Sizing of the regulator core"""
+
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from icecap import design as record
+from icecap import lut, paper, spec as specification, spice
+from icecap.design import Design, DesignError, Device
+
+# Choices of the [sizing] table of a specification: currents in uA, lengths and widths in um, gm/ID in 1/V
+CHOICES = {
+    "pm_margin_deg": "phase margin sized above the limit",
+    "headroom_v": "least VDS above vdsat of every biasing device",
+    "unit_ua": "current of one finger of the core and the mirrors",
+    "error_ua": "M2",
+    "cascode_ua": "M3",
+    "ibias3_ua": "IBIAS3",
+    "replica_ua": "MR",
+    "feed_ua": "feed of the pfet mirror",
+    "cascode_bias_ua": "bias of vcn",
+    "bleeder_ua": "bleeder on VOUT",
+    "pass_l": "length of M1",
+    "pass_max_w": "widest finger of M1",
+    "gate_low_v": "lowest vg that M3 and IBIAS1 pull to at dropout",
+    "error_l": "length of M2 and MR",
+    "error_gm_id": "gm/ID of M2 and MR",
+    "cascode_l": "length of M3",
+    "cascode_gm_id": "gm/ID of M3",
+    "nmirror_l": "length of the nfet mirror",
+    "nmirror_gm_id": "gm/ID of the nfet mirror",
+    "pmirror_l": "length of the pfet mirror",
+    "pmirror_gm_id": "gm/ID of the pfet mirror",
+    "bias_l": "length of MB9 and MB10",
+    "bias_gm_id": "gm/ID of MB9",
+    "cc_unit_um": "side of the largest cap_mim_m3_1 unit",
+    "rc_w": "width of the res_xhigh_po segments of Rc",
+}
+
+# sizing point and limits
+SIZING_CORNER = "tt"
+PASS_FINGERS = 128
+DROPOUT_FRACTION = 0.02
+WIDTH_STEP_UM = 0.05
+LENGTH_STEP_UM = 0.01
+MIN_WIDTH_UM = 0.42
+RC_MIN_LENGTH_UM = 0.51
+MIRROR_VDS_V = 0.3
+CASCODE_VDS_V = 0.5
+ERROR_VDS_V = 0.9
+BISECTIONS = 50
+SETTLE_STEPS = 4
+
+# MB10 has at most vbp - VREF + Vth above its vdsat whatever its size, so its headroom is printed and does not stop
+UNBOUNDED = ("MB10 at vbp",)
+
+# schematic of the core: name, kind, pins, group and role of each device
+TOPOLOGY = [
+    ("M1", "pfet_01v8", {"d": "VOUT", "g": "vg", "s": "VIN", "b": "VIN"}, "", "pass"),
+    ("M2", "pfet_01v8", {"d": "va", "g": "vset", "s": "VSNS", "b": "VSNS"}, "", "error"),
+    ("MR", "pfet_01v8", {"d": "vset", "g": "vset", "s": "VREF", "b": "VREF"}, "", "replica"),
+    ("M3", "nfet_01v8", {"d": "vg", "g": "vcn", "s": "va", "b": "VSS"}, "", "cascode"),
+    ("MB1", "nfet_01v8", {"d": "IBIAS", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "reference"),
+    ("MB2", "nfet_01v8", {"d": "va", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "ibias1"),
+    ("MB3", "nfet_01v8", {"d": "vg", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "ibias3"),
+    ("MB4", "nfet_01v8", {"d": "vbn", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "pfet mirror feed"),
+    ("MB5", "nfet_01v8", {"d": "vset", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "replica sink"),
+    ("MB11", "nfet_01v8", {"d": "VOUT", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "output bleeder"),
+    ("MB6", "pfet_01v8", {"d": "vbp", "g": "vbp", "s": "VIN", "b": "VIN"}, "pmirror", "pfet mirror reference"),
+    ("MB7", "pfet_01v8", {"d": "vg", "g": "vbp", "s": "VIN", "b": "VIN"}, "pmirror", "ibias2"),
+    ("MB8", "pfet_01v8", {"d": "vcn", "g": "vbp", "s": "VIN", "b": "VIN"}, "pmirror", "cascode bias feed"),
+    ("MB9", "nfet_01v8", {"d": "vcn", "g": "vcn", "s": "VSS", "b": "VSS"}, "", "cascode bias diode"),
+    ("MB10", "nfet_01v8", {"d": "vbp", "g": "VREF", "s": "vbn", "b": "VSS"}, "", "pfet mirror feed cascode"),
+    ("Rc", "res_xhigh_po", {"p": "VOUT", "n": "vc"}, "", ""),
+    ("Cc", "cap_mim_m3_1", {"top": "vg", "bottom": "vc"}, "", ""),
+]
+COMMENTS = {"M1": "Core", "MB1": "Bias mirrors from IBIAS, one unit current a finger", "MB9": "Cascode bias",
+            "Rc": "Miller compensation"}
+
+
+class SizingError(Exception):
+    """A specification that the sizer cannot meet or read; the message is one line."""
+
+
+# Specification
+
+def choices(spec):
+    """The [sizing] table of a specification, each choice a positive number."""
+    table = spec.sizing
+    if not table:
+        raise SizingError(f"{spec.path}: no [sizing] table")
+    unknown = sorted(set(table) - set(CHOICES))
+    if unknown:
+        raise SizingError(f"{spec.path}: [sizing] has unknown key {unknown[0]}")
+    for key in CHOICES:
+        if key not in table:
+            raise SizingError(f"{spec.path}: [sizing] has no {key} ({CHOICES[key]})")
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise SizingError(f"{spec.path}: sizing.{key} must be a positive number, not {value!r}")
+    return {key: float(table[key]) for key in CHOICES}
+
+
+def condition(spec, key, count=None):
+    value = spec.conditions.get(key)
+    values = value if isinstance(value, list) else [value]
+    if value is None or not all(isinstance(item, (int, float)) and not isinstance(item, bool) for item in values) \
+            or (count and len(values) != count):
+        shape = f"a list of {count} numbers" if count else "a number"
+        raise SizingError(f"{spec.path}: conditions.{key} must be {shape}, not {value!r}")
+    return [float(item) for item in values] if count else float(value)
+
+
+def limit(spec, name, side):
+    """A limit of a row of the specification."""
+    try:
+        row = spec.row(name)
+    except DesignError as error:
+        raise SizingError(str(error)) from None
+    value = getattr(row, side)
+    if value is None:
+        raise SizingError(f"{spec.path}: row {name} has no {side}")
+    return float(value)
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text, where):
+    """A SPICE value such as 100p or 0.1m."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", str(text).strip().lower())
+    if not match:
+        raise SizingError(f"{where}: {text!r} is not a SPICE value")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def loop_cases(spec):
+    """Loads in A and CLOAD values in F of the phase-margin rows."""
+    loads, cloads = set(), set()
+    for row in spec.rows:
+        if row.figure == "loop.pm_deg" and not row.stretch:
+            for value in row.at.get("iload", []):
+                loads.add(spice_number(value, f"{spec.path}: row {row.name}"))
+            for value in row.at.get("cload", []):
+                cloads.add(spice_number(value, f"{spec.path}: row {row.name}"))
+    if not loads or not cloads:
+        raise SizingError(f"{spec.path}: no binding loop.pm_deg row with iload and cload")
+    return sorted(loads), sorted(cloads)
+
+
+# Device tables
+
+class Tables:
+    """The tables of every process of the corner table, read at any finger width.
+
+    A table holds figures per um at finger widths of 1 and 8 um. The sizer reads them at other widths by
+    interpolating linearly in 1/W, which holds the narrow-width part of the threshold and the edge capacitances.
+    """
+
+    def __init__(self, folder, corners, lengths):
+        self.folder = Path(folder)
+        self.tables = {}
+        for corner in corners.values():
+            if corner.process not in self.tables:
+                self.tables[corner.process] = lut.load(corner.process, self.folder)
+            table = self.tables[corner.process]
+            if not any(abs(temp - corner.temp) < 1e-9 for temp in table.grid.temps):
+                raise SizingError(f"{table.path}: no table at {corner.temp:g} C for corner {corner.name}")
+            for length in lengths:
+                if not any(abs(known - length) < 1e-9 for known in table.grid.lengths):
+                    raise SizingError(f"{table.path}: no table at L {length:g} um (it has "
+                                      f"{', '.join(f'{known:g}' for known in table.grid.lengths)} um); run icecap lut "
+                                      f"--L with it")
+            for kind in ("nfet_01v8", "pfet_01v8"):
+                if kind not in table.grid.devices:
+                    raise SizingError(f"{table.path}: no table of {kind}")
+
+    def figure(self, corner, kind, quantity, length, width, vgs, vds, vsb=0.0):
+        """A figure per um of width (or vth, vdsat) of one finger `width` um wide."""
+        table = self.tables[corner.process]
+        narrow, wide = min(table.grid.widths), max(table.grid.widths)
+        read = lambda at: table.value(kind, quantity, length, at, corner.temp, vgs, vds, vsb)
+        if narrow == wide:
+            return read(narrow)
+        share = (1 / width - 1 / wide) / (1 / narrow - 1 / wide)
+        return read(wide) + share * (read(narrow) - read(wide))
+
+    def vgs(self, corner, kind, length, width, density, vds, vsb=0.0, diode=False):
+        """VGS at which a finger carries `density` A/um; a diode has VDS equal to VGS."""
+        grid = self.tables[corner.process].grid
+        low, high = grid.vgs[0], grid.vgs[-1]
+        current = lambda gate: self.figure(corner, kind, "id", length, width, gate, gate if diode else vds, vsb)
+        if not current(low) < density < current(high):
+            raise SizingError(f"{self.folder}: {density * 1e6:.3g} uA/um is outside what {kind} L {length:g} um "
+                              f"carries at corner {corner.name}")
+        for _ in range(BISECTIONS):
+            middle = (low + high) / 2
+            low, high = (middle, high) if current(middle) < density else (low, middle)
+        return (low + high) / 2
+
+    def width_for(self, corner, kind, length, current, gm_id, vds, vsb=0.0):
+        """Width of one finger that carries `current` A at a target gm/ID."""
+        width = 8.0
+        for _ in range(SETTLE_STEPS):
+            ratio = lambda gate: (self.figure(corner, kind, "gm", length, width, gate, vds, vsb)
+                                  / self.figure(corner, kind, "id", length, width, gate, vds, vsb))
+            grid = self.tables[corner.process].grid
+            low, high = grid.vgs[1], grid.vgs[-1]
+            if not ratio(high) < gm_id < ratio(low):
+                raise SizingError(f"gm/ID {gm_id:g} /V is outside what {kind} L {length:g} um reaches at corner "
+                                  f"{corner.name} ({ratio(high):.1f} to {ratio(low):.1f} /V)")
+            for _ in range(BISECTIONS):
+                middle = (low + high) / 2
+                low, high = (middle, high) if ratio(middle) > gm_id else (low, middle)
+            gate = (low + high) / 2
+            width = max(current / self.figure(corner, kind, "id", length, width, gate, vds, vsb), MIN_WIDTH_UM)
+        return width
+
+
+def step(value, grid=WIDTH_STEP_UM):
+    """A width on the sizing grid, the nearest step."""
+    return round(round(value / grid) * grid, 6)
+
+
+def step_up(value, grid=WIDTH_STEP_UM):
+    return round(math.ceil(value / grid - 1e-9) * grid, 6)
+
+
+# Result
+
+@dataclass
+class Check:
+    """One figure of a device at its worst corner against its limit."""
+    what: str
+    value: float
+    limit: float
+    corner: str
+    unit: str
+    higher: bool = True
+    stops: bool = True
+
+    @property
+    def margin(self):
+        return self.value - self.limit if self.higher else self.limit - self.value
+
+
+@dataclass
+class Sizing:
+    design: Design
+    currents: dict
+    choices: dict
+    checks: list = field(default_factory=list)
+
+
+def worst(values, lowest=True):
+    """The (corner, value) with the lowest or highest value; the first of equal values."""
+    if not values:
+        raise SizingError("no corner to pick a worst value from")
+    pick = min if lowest else max
+    found = pick(values.values())
+    return next((corner, value) for corner, value in values.items() if value == found)
+
+
+def _device(name, **sizes):
+    for entry in TOPOLOGY:
+        if entry[0] == name:
+            _, kind, pins, group, role = entry
+            return Device(name, kind, dict(pins), group=group, role=role, **sizes)
+    raise SizingError(f"no device {name} in the core")
+
+
+# Sizing steps
+
+class Sizer:
+    def __init__(self, spec, tables, corners, work):
+        self.spec = spec
+        self.tables = tables
+        self.corners = corners
+        self.work = Path(work)
+        self.choice = choices(spec)
+        self.typical = corners[SIZING_CORNER] if SIZING_CORNER in corners else next(iter(corners.values()))
+        self.vout = condition(spec, "vout_v")
+        self.vref = condition(spec, "vref_v")
+        self.ibias = condition(spec, "ibias_ua") * 1e-6
+        self.loads = [value * 1e-3 for value in condition(spec, "iload_ma", 2)]
+
+    def fingers(self, current_ua, what):
+        unit = self.choice["unit_ua"]
+        count = current_ua / unit
+        if abs(count - round(count)) > 1e-9 or round(count) < 1:
+            raise SizingError(f"{self.spec.path}: {what} of {current_ua:g} uA is not a whole number of "
+                              f"{unit:g} uA fingers")
+        return int(round(count))
+
+    def currents(self):
+        """Branch currents in uA and the quiescent current against the iq row."""
+        c = self.choice
+        found = {"ibias": self.ibias * 1e6, "ibias1": c["error_ua"] + c["cascode_ua"],
+                 "ibias2": c["cascode_ua"] + c["ibias3_ua"], "ibias3": c["ibias3_ua"], "error": c["error_ua"],
+                 "cascode": c["cascode_ua"], "replica": c["replica_ua"], "feed": c["feed_ua"],
+                 "cascode_bias": c["cascode_bias_ua"], "bleeder": c["bleeder_ua"]}
+
+        # IBIAS2 and the M2 current end in IBIAS1, so they are not counted again
+        found["iq"] = (found["ibias"] + found["ibias1"] + found["ibias3"] + found["feed"] + found["cascode_bias"]
+                       + found["bleeder"] + found["replica"])
+        ceiling = limit(self.spec, "iq", "max")
+        if found["iq"] > ceiling:
+            raise SizingError(f"{self.spec.path}: the bias needs {found['iq']:g} uA of quiescent current, above the "
+                              f"iq limit of {ceiling:g} uA")
+        return found
+
+    def size(self):
+        c, tt, tables = self.choice, self.typical, self.tables
+        currents = self.currents()
+        unit = c["unit_ua"] * 1e-6
+        devices = {}
+
+        # mirrors: one unit a finger at their gm/ID
+        nw = step(tables.width_for(tt, "nfet_01v8", c["nmirror_l"], unit, c["nmirror_gm_id"], MIRROR_VDS_V))
+        pw = step(tables.width_for(tt, "pfet_01v8", c["pmirror_l"], unit, c["pmirror_gm_id"], MIRROR_VDS_V))
+        for name, current in (("MB1", "ibias"), ("MB2", "ibias1"), ("MB3", "ibias3"), ("MB4", "feed"),
+                              ("MB5", "replica"), ("MB11", "bleeder")):
+            devices[name] = _device(name, w=nw, l=c["nmirror_l"], nf=self.fingers(currents[current], name))
+        for name, current in (("MB6", "feed"), ("MB7", "ibias2"), ("MB8", "cascode_bias")):
+            devices[name] = _device(name, w=pw, l=c["pmirror_l"], nf=self.fingers(currents[current], name))
+
+        # error transistor and its replica at one current density
+        ew = step(tables.width_for(tt, "pfet_01v8", c["error_l"], unit, c["error_gm_id"], ERROR_VDS_V))
+        devices["M2"] = _device("M2", w=ew, l=c["error_l"], nf=self.fingers(c["error_ua"], "M2"))
+        devices["MR"] = _device("MR", w=ew, l=c["error_l"], nf=self.fingers(c["replica_ua"], "MR"))
+
+        # cascode bias diode, then the cascode at the va it sets
+        bias_current = c["cascode_bias_ua"] * 1e-6
+        bw = step(tables.width_for(tt, "nfet_01v8", c["bias_l"], bias_current, c["bias_gm_id"], 1.0))
+        devices["MB9"] = _device("MB9", w=bw, l=c["bias_l"], nf=1)
+        vcn = tables.vgs(tt, "nfet_01v8", c["bias_l"], bw, bias_current / bw, 0, diode=True)
+        va = vcn / 3
+        for _ in range(SETTLE_STEPS):
+            cw = tables.width_for(tt, "nfet_01v8", c["cascode_l"], unit, c["cascode_gm_id"], CASCODE_VDS_V, va)
+            va = vcn - tables.vgs(tt, "nfet_01v8", c["cascode_l"], cw, unit / cw, CASCODE_VDS_V, va)
+        devices["M3"] = _device("M3", w=step(cw), l=c["cascode_l"], nf=self.fingers(c["cascode_ua"], "M3"))
+
+        devices["MB10"] = _device("MB10", w=self.feed_cascode(devices), l=c["bias_l"], nf=1)
+        devices["M1"] = self.pass_device()
+        design = Design("placeholder", record.PORTS, [devices[entry[0]] for entry in TOPOLOGY[:-2]])
+        return design, currents
+
+    # cascode of the pfet mirror feed
+
+    def feed_nodes(self, corner, devices, width):
+        """vbp, vbn and the headroom of MB10 and MB4 above their vdsat at one corner."""
+        c, tables = self.choice, self.tables
+        feed = c["feed_ua"] * 1e-6
+        mb6, mb4 = devices["MB6"], devices["MB4"]
+        vsg6 = tables.vgs(corner, "pfet_01v8", mb6.l, mb6.w, feed / mb6.total_width, 0, diode=True)
+        vbp = corner.vdd - vsg6
+        vbn = 0.2
+        for _ in range(SETTLE_STEPS):
+            vgs10 = tables.vgs(corner, "nfet_01v8", c["bias_l"], width, feed / width, max(vbp - vbn, 0.05), vbn)
+            vbn = min(max(self.vref - vgs10, 0.0), 0.9)
+        vdsat10 = tables.figure(corner, "nfet_01v8", "vdsat", c["bias_l"], width, vgs10, max(vbp - vbn, 0.05), vbn)
+        vgs4 = tables.vgs(corner, "nfet_01v8", mb4.l, mb4.w, feed / mb4.total_width, 0, diode=True)
+        vdsat4 = tables.figure(corner, "nfet_01v8", "vdsat", mb4.l, mb4.w, vgs4, max(vbn, 0.05))
+        return vbp, vbn, vbp - vbn - vdsat10, vbn - vdsat4
+
+    def feed_cascode(self, devices):
+        """Width of MB10 that leaves MB4 `headroom_v` above its vdsat at every corner.
+
+        The gate of MB10 is on VREF, so MB10 can have at most vbp - VREF + Vth of its own above vdsat whatever its
+        size. A narrower MB10 needs more VGS, so vbn falls and MB4 gives MB10 all the room it can take.
+        """
+        low_width, high_width = MIN_WIDTH_UM, 40.0
+        for _ in range(30):
+            middle = math.sqrt(low_width * high_width)
+            below = min(self.feed_nodes(corner, devices, middle)[3] for corner in self.corners.values())
+            low_width, high_width = (middle, high_width) if below < self.choice["headroom_v"] else (low_width, middle)
+        return step_up(high_width)
+
+    # pass device
+
+    def pass_device(self):
+        """M1 for 10 mA at the dropout limit at the slowest corner, in at most 128 fingers."""
+        c, tables = self.choice, self.tables
+        dropout = limit(self.spec, "dropout", "max") * 1e-3
+        current = self.loads[1] + (c["bleeder_ua"] + c["error_ua"]) * 1e-6
+        vin = self.vout * (1 - DROPOUT_FRACTION) + dropout
+        vsg = vin - c["gate_low_v"]
+        needed = {name: current / tables.figure(corner, "pfet_01v8", "id", c["pass_l"], 8.0, vsg, dropout)
+                  for name, corner in self.corners.items()}
+        slowest, total = worst(needed, lowest=False)
+
+        # the finger width follows from the count, then the per-um figure at that width
+        width = step_up(total / PASS_FINGERS)
+        for _ in range(SETTLE_STEPS):
+            total = current / tables.figure(self.corners[slowest], "pfet_01v8", "id", c["pass_l"], width, vsg, dropout)
+            width = step_up(total / PASS_FINGERS)
+        if width > c["pass_max_w"]:
+            raise SizingError(f"{self.spec.path}: the dropout limit of {dropout * 1e3:g} mV needs M1 {total:.0f} um "
+                              f"wide at {slowest}, above {PASS_FINGERS} fingers of {c['pass_max_w']:g} um")
+        fingers = math.ceil(total / width - 1e-9)
+        self.notes_pass = {"corner": slowest, "total_um": total, "vsg_v": vsg, "vsd_v": dropout, "current_a": current}
+        return _device("M1", w=width, l=c["pass_l"], nf=fingers)
+
+    # operating points read from the tables at nominal currents
+
+    def vsg_pass(self, corner, device, current):
+        return self.tables.vgs(corner, "pfet_01v8", device.l, device.w, current / device.total_width,
+                               corner.vdd - self.vout)
+
+    def gm_pass(self, corner, device, load):
+        """gm of M1 at a load current, with the bleeder and M2 current it also carries."""
+        current = load + (self.choice["bleeder_ua"] + self.choice["error_ua"]) * 1e-6
+        vsg = self.vsg_pass(corner, device, current)
+        return self.tables.figure(corner, "pfet_01v8", "gm", device.l, device.w, vsg, corner.vdd - self.vout) \
+            * device.total_width
+
+    def nodes(self, corner, design):
+        """Bias voltages of one corner and the headroom of each biasing device above its vdsat."""
+        c, tables, unit = self.choice, self.tables, self.choice["unit_ua"] * 1e-6
+        get = design.device
+        figure = lambda device, quantity, vgs, vds, vsb=0.0: tables.figure(
+            corner, device.kind, quantity, device.l, device.w, vgs, vds, vsb)
+        density = lambda device, current: current / device.total_width
+
+        # cascode bias and va
+        mb9, m3 = get("MB9"), get("M3")
+        vcn = tables.vgs(corner, "nfet_01v8", mb9.l, mb9.w, density(mb9, c["cascode_bias_ua"] * 1e-6), 0, diode=True)
+        va = vcn / 3
+        for _ in range(SETTLE_STEPS):
+            vgs3 = tables.vgs(corner, "nfet_01v8", m3.l, m3.w, density(m3, c["cascode_ua"] * 1e-6), CASCODE_VDS_V, va)
+            va = max(vcn - vgs3, 0.0)
+
+        # replica, error transistor and the VOUT they set
+        mr, m2 = get("MR"), get("M2")
+        vsg_replica = tables.vgs(corner, "pfet_01v8", mr.l, mr.w, density(mr, c["replica_ua"] * 1e-6), 0, diode=True)
+        vset = self.vref - vsg_replica
+        vsg_error = tables.vgs(corner, "pfet_01v8", m2.l, m2.w, density(m2, c["error_ua"] * 1e-6), self.vout - va)
+        vout = vset + vsg_error
+
+        # gate of M1 at the two loads
+        m1 = get("M1")
+        extra = (c["bleeder_ua"] + c["error_ua"]) * 1e-6
+        vg = {load: corner.vdd - self.vsg_pass(corner, m1, load + extra) for load in self.loads}
+
+        # mirror fingers at one unit
+        mb1, mb6 = get("MB1"), get("MB6")
+        vgs_n = tables.vgs(corner, "nfet_01v8", mb1.l, mb1.w, unit / mb1.w, 0, diode=True)
+        vsg_p = tables.vgs(corner, "pfet_01v8", mb6.l, mb6.w, unit / mb6.w, 0, diode=True)
+        vdsat_n = lambda vds: figure(mb1, "vdsat", vgs_n, max(vds, 0.05))
+        vdsat_p = lambda vds: figure(mb6, "vdsat", vsg_p, max(vds, 0.05))
+        vdsat3 = figure(m3, "vdsat", vgs3, max(vg[self.loads[1]] - va, 0.05), va)
+        vbp, vbn, own, below = self.feed_nodes(corner, {"MB6": mb6, "MB4": get("MB4")}, get("MB10").w)
+
+        headroom = {
+            "MB2 at va": va - vdsat_n(va),
+            "MB5 at vset": vset - vdsat_n(vset),
+            "M3 at full load": vg[self.loads[1]] - va - vdsat3,
+            "MB3 at full load": vg[self.loads[1]] - vdsat_n(vg[self.loads[1]]),
+            "MB7 at the least load": corner.vdd - vg[self.loads[0]] - vdsat_p(corner.vdd - vg[self.loads[0]]),
+            "MB4 at vbn": below,
+            "MB10 at vbp": own,
+        }
+        voltages = {"vcn": vcn, "va": va, "vset": vset, "vout": vout, "vbp": vbp, "vbn": vbn,
+                    "vg_least_load": vg[self.loads[0]], "vg_full_load": vg[self.loads[1]]}
+        return voltages, headroom
+
+    def bias_checks(self, design):
+        """Headroom of every biasing device and VOUT at each corner, with the worst corner of each."""
+        found = {name: self.nodes(corner, design) for name, corner in self.corners.items()}
+        checks = []
+        for what in next(iter(found.values()))[1]:
+            corner, value = worst({name: found[name][1][what] for name in found})
+            checks.append(Check(f"headroom of {what}", value, self.choice["headroom_v"], corner, "V",
+                                stops=what not in UNBOUNDED))
+        vout = {name: found[name][0]["vout"] for name in found}
+        for lowest in (True, False):
+            corner, value = worst(vout, lowest)
+            band = self.vout * (1 - 0.01) if lowest else self.vout * (1 + 0.01)
+            checks.append(Check("VOUT, lowest" if lowest else "VOUT, highest", value, band, corner, "V", lowest))
+        return checks, {name: dict(found[name][0], **{f"headroom {key}": value for key, value in found[name][1].items()})
+                        for name in found}
+
+    # Miller compensation
+
+    def passive_values(self, corner, rc, cc):
+        """Rc in ohm and Cc in F at a corner, from the kit's models."""
+        from icecap import model
+        trial = Design("passives", record.PORTS, [rc, cc], Path(self.spec.path))
+        folder = self.work / "passives" / f"{corner.name}-{rc.l:g}-{rc.parallel}-{cc.w:g}-{cc.parallel}"
+        try:
+            return model.passives(trial, corner, folder)
+        except model.ModelError as error:
+            raise SizingError(str(error)) from None
+
+    def rc_device(self, resistance):
+        """Rc drawn as parallel res_xhigh_po segments of one length, the fewest that reach the kit's least length."""
+        tt, width = self.typical, self.choice["rc_w"]
+        if not any(abs(width - known) < 1e-9 for known in record.XHIGH_PO_WIDTHS):
+            raise SizingError(f"{self.spec.path}: sizing.rc_w = {width:g} um is not a res_xhigh_po width")
+        probe = lambda length: self.passive_values(tt, _device("Rc", w=width, l=length),
+                                                   _device("Cc", w=self.choice["cc_unit_um"], l=self.choice["cc_unit_um"]))[0]
+        short, long = probe(1.0), probe(3.0)
+        per_um = (long - short) / 2.0
+        heads = short - per_um
+        parallel = 1
+        while heads + per_um * RC_MIN_LENGTH_UM > parallel * resistance:
+            parallel += 1
+        length = max(step((parallel * resistance - heads) / per_um, LENGTH_STEP_UM), RC_MIN_LENGTH_UM)
+        return _device("Rc", w=width, l=length, parallel=parallel)
+
+    def cc_device(self, design, target):
+        """Cc by expression 3 with no credit for z2: UGF = gm2/(2 pi Cc), p2 = gm1/(2 pi (CLOAD + Cout))."""
+        c, tables = self.choice, self.tables
+        m1, m2, mb11 = design.device("M1"), design.device("M2"), design.device("MB11")
+        loads, cloads = loop_cases(self.spec)
+        ratio = math.tan(math.radians(90 - target))
+        side = c["cc_unit_um"]
+        unit = _device("Cc", w=side, l=side)
+        resistor = design.device("Rc")
+
+        needed = {}
+        for name, corner in self.corners.items():
+            unit_farad = self.passive_values(corner, resistor, unit)[1]
+            density = c["error_ua"] * 1e-6 / m2.total_width
+            vsg2 = tables.vgs(corner, "pfet_01v8", m2.l, m2.w, density, ERROR_VDS_V)
+            gm2 = tables.figure(corner, "pfet_01v8", "gm", m2.l, m2.w, vsg2, ERROR_VDS_V) * m2.total_width
+            for load in loads:
+                gm1 = self.gm_pass(corner, m1, load)
+                vsg1 = self.vsg_pass(corner, m1, load + (c["bleeder_ua"] + c["error_ua"]) * 1e-6)
+                cdd1 = tables.figure(corner, "pfet_01v8", "cdd", m1.l, m1.w, vsg1, corner.vdd - self.vout)
+                vgs11 = tables.vgs(corner, "nfet_01v8", mb11.l, mb11.w, c["unit_ua"] * 1e-6 / mb11.w, 0, diode=True)
+                cdd11 = tables.figure(corner, "nfet_01v8", "cdd", mb11.l, mb11.w, vgs11, self.vout)
+                output = cdd1 * m1.total_width + cdd11 * mb11.total_width
+                for cload in cloads:
+                    needed[(name, load, cload)] = (gm2 * (cload + output) / (ratio * gm1), unit_farad)
+
+        # whole units of the largest side, then the side that reaches the need at every corner
+        (corner_name, load, cload), (farad, unit_farad) = max(needed.items(), key=lambda item: item[1][0] / item[1][1])
+        count = math.ceil(farad / unit_farad - 1e-9)
+        side = step_up(c["cc_unit_um"] * math.sqrt(farad / unit_farad / count), 0.1)
+        while True:
+            trial = _device("Cc", w=side, l=side, parallel=count)
+            short = [key for key, (farad, _) in needed.items()
+                     if self.passive_values(self.corners[key[0]], resistor, trial)[1] < farad]
+            if not short:
+                break
+            if side >= c["cc_unit_um"]:
+                count, side = count + 1, step_up(c["cc_unit_um"] * math.sqrt(farad / unit_farad / (count + 1)), 0.1)
+            else:
+                side = round(side + 0.1, 6)
+        self.cc_need = {"corner": corner_name, "iload_a": load, "cload_f": cload, "farad": farad,
+                        "units_needed": farad / unit_farad}
+        return trial
+
+    def pm_limit(self):
+        found = [row.min for row in self.spec.rows if row.figure == "loop.pm_deg" and not row.stretch and row.min is not None]
+        if not found:
+            raise SizingError(f"{self.spec.path}: no binding loop.pm_deg row with a min")
+        return float(max(found))
+
+    def compensate(self, design):
+        """Rc by expression 2 at the least load, and Cc by expression 3 at the phase-margin target."""
+        m1 = design.device("M1")
+        gm1 = self.gm_pass(self.typical, m1, self.loads[0])
+        resistance = paper.expression_2(gm1)
+        self.rc_target = {"gm1_s": gm1, "rc_ohm": resistance}
+        devices = [device for device in design.devices if device.kind in ("pfet_01v8", "nfet_01v8")]
+        with_rc = replace(design, devices=devices + [self.rc_device(resistance), _device("Cc", w=1.0, l=1.0)])
+        target = self.pm_limit() + self.choice["pm_margin_deg"]
+        cc = self.cc_device(with_rc, target)
+        return replace(with_rc, devices=devices + [with_rc.device("Rc"), cc])
+
+
+# Predictions of the small-signal model
+
+def _predict_corner(task):
+    """Every loop case of one corner from the model, run in a worker process."""
+    from icecap.model import Model, ModelError
+    design, corner, corners, tables, work, loads, cloads = task
+    model = Model(design, corners, tables, work)
+    try:
+        cases = [model.predict(corner, load, cload) for load in loads for cload in cloads]
+        faults = model.faults(corner, corners[SIZING_CORNER] if SIZING_CORNER in corners else corner)
+    except ModelError as error:
+        raise SizingError(f"model at {corner.name}: {error}") from None
+    return cases, faults
+
+
+def predict(design, corners, tables, work, loads, cloads, jobs):
+    """Model predictions at every corner, load and CLOAD, and the planted faults' phase margins."""
+    from concurrent.futures import ProcessPoolExecutor
+    import multiprocessing
+
+    tasks = [(design, corner, corners, tables, Path(work) / "model", loads, cloads) for corner in corners.values()]
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks))),
+                             mp_context=multiprocessing.get_context("fork")) as pool:
+        results = list(pool.map(_predict_corner, tasks))
+    cases = [case for found, _ in results for case in found]
+    faults = [fault for _, fault in results]
+    return cases, faults
+
+
+def gain_needed_db(spec, gm1):
+    """Loop gain at which the closed-loop output resistance 1/(gm1 (1 + A0)) equals the load-regulation limit."""
+    ohms = limit(spec, "load_regulation", "max")
+    return 20 * math.log10(max(1 / (gm1 * ohms) - 1, 1e-30))
+
+
+def case_rows(cases, pm_limit, gain_needed):
+    """For each load and CLOAD, each figure at its worst corner with its margin."""
+    rows = []
+    keys = sorted({(case["iload_ma"], case["cload_pf"]) for case in cases})
+    for load, cload in keys:
+        here = [case for case in cases if (case["iload_ma"], case["cload_pf"]) == (load, cload)]
+        by = lambda figure: {case["corner"]: case for case in here if case.get(figure) is not None}
+
+        def pick(figure, score, lowest=True):
+            found = by(figure)
+            if not found:
+                return None
+            corner, _ = worst({name: score(case) for name, case in found.items()}, lowest)
+            return found[corner]
+
+        entries = []
+        case = pick("a0_db", lambda case: case["a0_db"] - gain_needed[(case["corner"], load)])
+        entries.append(("A0", "dB", case, "a0_db", None, case["a0_db"] - gain_needed[(case["corner"], load)],
+                        f"dB over the {gain_needed[(case['corner'], load)]:.1f} dB that load regulation needs"))
+        case = pick("z1_hz", lambda case: case["z1_hz"])
+        entries.append(("z1", "Hz", case, "z1_hz", "paper_z1_hz", None, "expression 5"))
+        case = pick("z2_hz", lambda case: case["z2_hz"] / case["p2_hz"] if case.get("p2_hz") else math.inf, lowest=False)
+        entries.append(("z2", "Hz", case, "z2_hz", "paper_z2_hz",
+                        case and case["z2_hz"] / case["p2_hz"] if case and case.get("p2_hz") else None,
+                        "times p2 (expression 6)"))
+        case = pick("p1_hz", lambda case: case["p1_hz"])
+        entries.append(("p1", "Hz", case, "p1_hz", "paper_p1_hz", None, "expression 7"))
+        case = pick("p2_hz", lambda case: case["p2_hz"] / case["ugf_hz"])
+        entries.append(("p2", "Hz", case, "p2_hz", "paper_p2_hz", case and case["p2_hz"] / case["ugf_hz"],
+                        "times the UGF (expression 8)"))
+        case = pick("ugf_hz", lambda case: case["ugf_hz"], lowest=False)
+        entries.append(("UGF", "Hz", case, "ugf_hz", None, None, "highest"))
+        case = pick("pm_deg", lambda case: case["pm_deg"])
+        entries.append(("PM", "deg", case, "pm_deg", "paper_pm_deg", case["pm_deg"] - pm_limit,
+                        f"deg over the {pm_limit:g} deg limit (paper: expression 3)"))
+        rows.append(((load, cload), entries))
+    return rows
+
+
+def _si(value, unit):
+    if value is None:
+        return "-"
+    if unit == "Hz":
+        for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1, ""), (1e-3, "m"), (1e-6, "u")):
+            if abs(value) >= scale:
+                return f"{value / scale:.3g} {prefix}Hz"
+        return f"{value:.3g} Hz"
+    return f"{value:.1f} {unit}"
+
+
+# Outputs
+
+HEADER = [
+    "Sizes of {name}",
+    "Written by icecap size from {spec}; the tool rewrites this file, so change the specification instead.",
+    "Widths and lengths in um, w is the width of one finger.",
+]
+
+
+def write_outputs(sizing, folder, spec_path):
+    """sizes.toml, the parameter file and the netlist, each through a temporary file."""
+    from icecap import netlist, pdk
+    folder = Path(folder)
+    name = sizing.design.name
+    header = [line.format(name=name, spec=spec_path) for line in HEADER]
+    record.write_atomic(folder / "sizes.toml", record.text(sizing.design, header, COMMENTS))
+    written = record.load(folder / "sizes.toml")
+    if written.devices != sizing.design.devices:
+        raise SizingError(f"{folder / 'sizes.toml'}: reads back differently from the sizes written")
+    schematic = netlist.ROOT / "xschem" / f"{name}.sch"
+    if not schematic.is_file():
+        raise SizingError(f"{schematic}: no such schematic")
+    record.write_atomic(folder / "params.spice", netlist.params_text(written))
+    raw = netlist.run_xschem(schematic, folder, name, pdk.tech("xschem", "xschemrc"))
+    record.write_atomic(folder / f"{name}.spice", netlist.netlist_text(written, raw, schematic))
+    return written
+
+
+def design_tables(folder, tables, corners, jobs):
+    """Tables at the lengths and widths of the sized design, for the model."""
+    from icecap import cli, lut_build
+    processes = ",".join(sorted({corner.process for corner in corners.values()}))
+    argv = ["lut", "--design", str(folder), "--corners", processes, "--out", str(tables), "-j", str(jobs)]
+    args = cli.parser().parse_args(argv)
+    args.argv = argv[1:]
+    lut_build.main(args)
+
+
+def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
+    spec = specification.load(spec_path)
+    corners = spice.corners()
+    names = [corner["name"] for corner in spec.corners]
+    if names != list(corners):
+        raise SizingError(f"{spec_path}: corners {', '.join(names)} differ from the locked table's {', '.join(corners)}")
+    chosen = choices(spec)
+    lengths = sorted({chosen[key] for key in chosen if key.endswith("_l")})
+    out = Path(out)
+    work = Path(work) if work else out / "size"
+    tables = Tables(tables_folder, corners, lengths)
+    sizer = Sizer(spec, tables, corners, work)
+
+    # size the transistors, check their bias, then compensate
+    print(f"icecap size: {spec.name} from {spec_path} with the tables in {tables_folder}")
+    transistors, currents = sizer.size()
+    transistors = replace(transistors, name=spec.name)
+    checks, voltages = sizer.bias_checks(transistors)
+    sized = sizer.compensate(transistors)
+    sizing = Sizing(sized, currents, chosen, checks)
+    print_sizing(sizer, sizing)
+    failing = [check for check in checks if check.margin < 0 and check.stops]
+    if failing:
+        check = failing[0]
+        raise SizingError(f"{spec_path}: {check.what} is {check.value:.3f} {check.unit} at {check.corner}, "
+                          f"{'below' if check.higher else 'above'} {check.limit:.3f} {check.unit}")
+
+    # outputs, then the model on tables at the design's own sizes
+    written = write_outputs(sizing, out, spec_path)
+    print(f"icecap size: wrote {out / 'sizes.toml'}, {out / 'params.spice'} and {out / (spec.name + '.spice')}")
+    design_tables(out, model_tables, corners, jobs)
+    loads, cloads = loop_cases(spec)
+    cases, faults = predict(written, corners, model_tables, work, loads, cloads, jobs)
+    pm_limit = sizer.pm_limit()
+    gain_needed = {(name, load * 1e3): gain_needed_db(spec, sizer.gm_pass(corner, written.device("M1"), load))
+                   for name, corner in corners.items() for load in loads}
+    rows = case_rows(cases, pm_limit, gain_needed)
+    print_predictions(rows, faults, pm_limit)
+
+    prediction = {
+        "design": spec.name, "specification": str(spec_path), "tables": str(tables_folder),
+        "model_tables": str(model_tables), "choices": chosen, "currents_ua": currents,
+        "pass": sizer.notes_pass, "rc": sizer.rc_target, "cc": sizer.cc_need,
+        "checks": [dict(check.__dict__, margin=check.margin) for check in checks],
+        "bias": voltages, "predictions": cases, "faults": faults,
+    }
+    record.write_atomic(out / "prediction.json", json.dumps(prediction, indent=1, default=float) + "\n")
+    print(f"icecap size: wrote {out / 'prediction.json'}")
+
+    target = pm_limit + chosen["pm_margin_deg"]
+    low = min(cases, key=lambda case: case["pm_deg"])
+    if low["pm_deg"] < pm_limit:
+        raise SizingError(f"the model gives {low['pm_deg']:.1f} deg of phase margin at {low['corner']}, "
+                          f"{low['iload_ma']:g} mA, {low['cload_pf']:g} pF, below the {pm_limit:g} deg limit")
+    if low["pm_deg"] < target:
+        print(f"icecap size: note: the model's lowest phase margin, {low['pm_deg']:.1f} deg at {low['corner']}, "
+              f"is below the {target:g} deg target")
+    return 0
+
+
+def print_sizing(sizer, sizing):
+    c = sizing.choices
+    currents = sizing.currents
+    print("\nBranch currents (uA)")
+    for key in ("ibias", "ibias1", "ibias2", "ibias3", "error", "cascode", "replica", "feed", "cascode_bias", "bleeder"):
+        print(f"  {key:14s} {currents[key]:6.1f}")
+    print(f"  {'quiescent':14s} {currents['iq']:6.1f}  (iq limit {limit(sizer.spec, 'iq', 'max'):g})")
+
+    print("\nDevices")
+    print(f"  {'device':6s} {'kind':12s} {'L':>6s} {'w':>7s} {'nf':>4s}  {'gm/ID':>6s}  choice")
+    targets = {"M2": "error_gm_id", "MR": "error_gm_id", "M3": "cascode_gm_id", "MB9": "bias_gm_id"}
+    for device in sizing.design.devices:
+        if device.kind not in ("pfet_01v8", "nfet_01v8"):
+            continue
+        key = targets.get(device.name) or {"nmirror": "nmirror_gm_id", "pmirror": "pmirror_gm_id"}.get(device.group)
+        choice = f"{c[key]:6.1f}" if key else "     -"
+        reason = {"M1": "10 mA at the dropout limit at {corner}".format(**sizer.notes_pass),
+                  "MB10": "MB4 headroom at every corner"}.get(device.name, "")
+        print(f"  {device.name:6s} {device.kind:12s} {device.l:6g} {device.w:7g} {device.nf:4d}  {choice}  {reason}")
+    rc, cc = sizing.design.device("Rc"), sizing.design.device("Cc")
+    print(f"\nRc {sizer.rc_target['rc_ohm']:.1f} ohm = 1/gm1 at the least load (expression 2, gm1 "
+          f"{sizer.rc_target['gm1_s'] * 1e3:.3f} mS at {sizer.typical.name}): {rc.parallel} x res_xhigh_po "
+          f"{rc.w:g} x {rc.l:g} um")
+    need = sizer.cc_need
+    print(f"Cc {need['farad'] * 1e12:.2f} pF needed (expression 3 with no z2 credit, "
+          f"{sizer.pm_limit() + c['pm_margin_deg']:g} deg, at {need['corner']}, {need['iload_a'] * 1e3:g} mA, "
+          f"{need['cload_f'] * 1e12:g} pF): {cc.parallel} x cap_mim_m3_1 {cc.w:g} x {cc.l:g} um")
+
+    print("\nBias at the worst corner")
+    for check in sizing.checks:
+        print(f"  {check.what:34s} {check.value:7.3f} {check.unit}  limit {check.limit:.3f}  margin "
+              f"{check.margin:+.3f}  at {check.corner}")
+
+
+def print_predictions(rows, faults, pm_limit):
+    print("\nLoop at the worst corner of each figure (model, and the paper's expressions)")
+    print(f"  {'load':>7s} {'CLOAD':>6s}  {'figure':6s} {'model':>11s} {'paper':>11s}  {'corner':8s} margin")
+    for (load, cload), entries in rows:
+        for figure, unit, case, key, paper_key, margin, words in entries:
+            if case is None:
+                print(f"  {load:5g}mA {cload:4g}pF  {figure:6s} {'-':>11s}")
+                continue
+            paper_value = case.get(paper_key) if paper_key else None
+            shown = f"{margin:+.1f} {words}" if margin is not None and unit == "dB" or figure == "PM" else (
+                f"{margin:.2f} {words}" if margin is not None else words)
+            print(f"  {load:5g}mA {cload:4g}pF  {figure:6s} {_si(case[key], unit):>11s} "
+                  f"{_si(paper_value, unit) if paper_value is not None else '-':>11s}  {case['corner']:8s} {shown}")
+    print("\nPlanted faults in the model (phase margin at 0.1 mA, worst CLOAD)")
+    print(f"  {'corner':8s} {'design':>7s} {'Rc at full load':>16s} {'Rc shorted':>11s} {'half M1':>8s}")
+    for fault in faults:
+        print(f"  {fault['corner']:8s} {fault['pm_deg']:7.1f} {fault['rc_max_load_pm_deg']:16.1f} "
+              f"{fault['rc_short_pm_deg']:11.1f} {fault['half_pass_pm_deg']:8.1f}")
+    lowest = min(min(fault["rc_max_load_pm_deg"], fault["rc_short_pm_deg"]) for fault in faults)
+    print(f"  lowest faulted phase margin {lowest:.1f} deg against the {pm_limit:g} deg limit: "
+          f"{'pm_0p1ma can catch a fault' if lowest < pm_limit else 'pm_0p1ma catches neither Rc fault'}")
+
+
+def main(args):
+    """`icecap size`: size the core from a specification."""
+    try:
+        return run(args.spec, args.out, args.tables, args.model_tables or Path(lut.FOLDER) / Path(args.out).name,
+                   args.jobs)
+    except (SizingError, DesignError, lut.LutError, spice.SpiceError) as error:
+        print(f"icecap size: {error}", file=sys.stderr)
+        return 2

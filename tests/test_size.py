@@ -1,0 +1,249 @@
+"""Sizer of the core"""
+
+import math
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from icecap import design as record
+from icecap import size, spec as specification, spice
+from icecap.size import SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "ldo_analog_rail.toml"
+TABLES = ROOT / "build" / "lut"
+SIZES = ROOT / "design" / "ldo_analog_rail" / "sizes.toml"
+LIMITS = ROOT / "signoff" / "ldo_analog_rail.limits.toml"
+
+
+def spec_with(tmp_path, old, new):
+    """A copy of the specification with the first match of a pattern replaced."""
+    text = SPEC.read_text()
+    assert re.search(old, text, re.M), old
+    path = tmp_path / "spec.toml"
+    path.write_text(re.sub(old, new, text, count=1, flags=re.M))
+    return path
+
+
+def icecap_size(spec_path, tmp_path, tables=TABLES):
+    """Run `icecap size` as you would, from the project's root."""
+    print(f"running icecap size on {Path(spec_path).name}")
+    return subprocess.run([sys.executable, "-m", "icecap.cli", "size", str(spec_path), "-o", str(tmp_path / "out"),
+                           "--tables", str(tables), "--model-tables", str(tmp_path / "model"), "-j", "1"],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def stops(result, *words):
+    """The run ended with status 2 and one line of stderr holding every word."""
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode == 2, result.stdout[-2000:] + result.stderr[-2000:]
+    assert len(lines) == 1, result.stderr
+    for word in words:
+        assert word in lines[0], lines[0]
+    assert not (Path(result.args[5]) / "sizes.toml").exists()
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    """The transistors and passives of the default specification, without the model."""
+    if not (TABLES / "sky130A_tt.npz").is_file():
+        pytest.fail("build/lut has no tables; make them with `make lut`")
+    spec = specification.load(SPEC)
+    corners = spice.corners(LIMITS)
+    chosen = size.choices(spec)
+    tables = size.Tables(TABLES, corners, {chosen[key] for key in chosen if key.endswith("_l")})
+    sizer = size.Sizer(spec, tables, corners, tmp_path_factory.mktemp("sizer"))
+    print("sizing the transistors")
+    transistors, currents = sizer.size()
+    checks, voltages = sizer.bias_checks(replace(transistors, name=spec.name))
+    print("sizing Rc and Cc")
+    design = sizer.compensate(replace(transistors, name=spec.name))
+    return sizer, design, currents, checks, voltages
+
+
+# Sizes
+
+def test_sizer_gives_the_committed_design(sized):
+    _, design, _, _, _ = sized
+    assert design.devices == record.load(SIZES).devices
+
+
+def test_pass_device_within_128_fingers(sized):
+    assert sized[1].device("M1").nf <= size.PASS_FINGERS
+
+
+def test_replica_at_the_current_density_of_m2(sized):
+    sizer, design, _, _, _ = sized
+    m2, mr = design.device("M2"), design.device("MR")
+    assert (m2.w, m2.l) == (mr.w, mr.l)
+    assert math.isclose(sizer.choice["error_ua"] / m2.nf, sizer.choice["replica_ua"] / mr.nf)
+
+
+def test_quiescent_current_within_the_limit(sized):
+    _, _, currents, _, _ = sized
+    assert currents["iq"] == 56.0
+    assert currents["iq"] <= 60
+
+
+def test_mirror_counts_follow_the_currents(sized):
+    _, design, currents, _, _ = sized
+    assert design.device("MB2").nf == currents["ibias1"]
+    assert design.device("MB7").nf == currents["ibias2"]
+    assert design.device("MB11").nf == currents["bleeder"]
+
+
+def test_cc_does_not_depend_on_rc(sized):
+    sizer, design, _, _, _ = sized
+    other = replace(design, devices=[replace(device, l=device.l * 3) if device.name == "Rc" else device
+                                     for device in design.devices])
+    assert sizer.cc_device(other, sizer.pm_limit() + sizer.choice["pm_margin_deg"]) == design.device("Cc")
+
+
+# Second simulations
+
+DECK = """{title}
+{header}
+{body}
+.control
+op
+{prints}
+.endc
+.end
+"""
+
+
+def ngspice(folder, title, corner, body, prints):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    (folder / "run.sp").write_text(DECK.format(title=title, header=spice.header(corner), body=body, prints=prints))
+    log = spice.batch(folder, "run.sp", title)
+    return {match[1].lower(): float(match[2]) for match in re.finditer(r"^\s*(\S+)\s*=\s*(\S+)", log, re.M)}
+
+
+def test_pass_width_carries_full_load_at_the_dropout_limit(sized, tmp_path):
+    sizer, design, _, _, _ = sized
+    m1 = design.device("M1")
+    note = sizer.notes_pass
+    corner = sizer.corners[note["corner"]]
+    body = (f"vs s 0 {corner.vdd}\nvg g 0 {corner.vdd - note['vsg_v']}\nvd d 0 {corner.vdd - note['vsd_v']}\n"
+            f"xm1 d g s s sky130_fd_pr__pfet_01v8 L={m1.l} W={m1.w} nf=1\n" * 1)
+    found = ngspice(tmp_path, "one finger of M1 at the dropout point", corner, body, "print -i(vs)")
+    carried = found["-i(vs)"] * m1.nf
+    print(f"M1 carries {carried * 1e3:.3f} mA at {corner.name}, {note['current_a'] * 1e3:.3f} mA asked")
+    assert note["current_a"] <= carried <= 1.05 * note["current_a"]
+
+
+def test_rc_and_gm1_against_an_operating_point(sized, tmp_path):
+    from icecap import rc_check
+    sizer, design, _, _, _ = sized
+    folder = ROOT / "build" / "ldo_analog_rail"
+    if not (folder / "ldo_analog_rail.spice").is_file():
+        pytest.fail("build/ldo_analog_rail has no netlist; make it with `make design`")
+    gm1, rc = rc_check.measure(tmp_path, folder / "ldo_analog_rail.spice", "ldo_analog_rail")
+    print(f"gm1 {gm1 * 1e3:.4f} mS simulated, {sizer.rc_target['gm1_s'] * 1e3:.4f} mS from the tables; "
+          f"Rc {rc:.1f} ohm simulated, {sizer.rc_target['rc_ohm']:.1f} ohm asked")
+    assert gm1 == pytest.approx(sizer.rc_target["gm1_s"], rel=0.03)
+    assert rc == pytest.approx(sizer.rc_target["rc_ohm"], rel=0.01)
+
+
+def test_bias_voltages_against_an_operating_point(sized, tmp_path):
+    sizer, _, _, _, voltages = sized
+    netlist = ROOT / "build" / "ldo_analog_rail" / "ldo_analog_rail.spice"
+    corner = sizer.corners["tt"]
+    body = (f".include {netlist}\nvin VIN 0 {corner.vdd}\nvref VREF 0 1.2\nibias VIN IBIAS 2u\niload VOUT 0 10m\n"
+            "xdut VIN VOUT VOUT VREF IBIAS 0 ldo_analog_rail")
+    nodes = ("va", "vset", "vcn", "vbp", "vbn")
+    found = ngspice(tmp_path, "bias of the cell at full load", corner, body,
+                    "print " + " ".join(f"v(xdut.{node})" for node in nodes) + " v(VOUT) v(xdut.vg)")
+    predicted = voltages["tt"]
+    for node in nodes:
+        print(f"{node}: {found[f'v(xdut.{node})']:.3f} V simulated, {predicted[node]:.3f} V from the tables")
+        assert found[f"v(xdut.{node})"] == pytest.approx(predicted[node], abs=0.03)
+    assert found["v(vout)"] == pytest.approx(predicted["vout"], abs=0.005)
+    assert found["v(xdut.vg)"] == pytest.approx(predicted["vg_full_load"], abs=0.03)
+
+
+# Stops
+
+def test_quiescent_limit_below_the_bias_stops(tmp_path):
+    path = spec_with(tmp_path, r"^max = 60$", "max = 50")
+    stops(icecap_size(path, tmp_path), "iq limit of 50 uA", "56 uA")
+
+
+def test_quiescent_limit_just_above_the_bias_passes(tmp_path):
+    spec = specification.load(spec_with(tmp_path, r"^max = 60$", "max = 56"))
+    sizer = size.Sizer(spec, None, spice.corners(LIMITS), tmp_path)
+    assert sizer.currents()["iq"] == 56
+
+
+def test_dropout_below_128_fingers_stops(tmp_path):
+    path = spec_with(tmp_path, r"^max = 200$", "max = 20")
+    stops(icecap_size(path, tmp_path), "dropout limit of 20 mV", "128 fingers")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (r"^error_gm_id = .*$", "", ("no error_gm_id",)),
+    (r"^error_gm_id = .*$", 'error_gm_id = "fifteen"', ("error_gm_id must be a positive number",)),
+    (r"^error_gm_id = .*$", "error_gm_id = 15\nerror_gain = 3", ("unknown key error_gain",)),
+    (r"^\[sizing\]$", "[sizing", ("not valid TOML",)),
+    (r"^vout_v = .*$", 'vout_v = "1.2"', ("conditions.vout_v",)),
+    (r"^pass_l = .*$", "pass_l = 0.77", ("no table at L 0.77 um",)),
+])
+def test_garbled_specification_stops(tmp_path, old, new, words):
+    stops(icecap_size(spec_with(tmp_path, old, new), tmp_path), *words)
+
+
+def test_tables_without_a_corner_stop(tmp_path):
+    tables = tmp_path / "tables"
+    tables.mkdir()
+    (tables / "sky130A_tt.npz").symlink_to(TABLES / "sky130A_tt.npz")
+    stops(icecap_size(SPEC, tmp_path, tables), "no table for corner ss")
+
+
+def test_missing_specification_stops(tmp_path):
+    stops(icecap_size(tmp_path / "none.toml", tmp_path), "no such file")
+
+
+# Worst picks
+
+def test_worst_picks_in_both_orders():
+    assert size.worst({"tt": 1.0, "ss": 2.0}) == ("tt", 1.0)
+    assert size.worst({"ss": 2.0, "tt": 1.0}) == ("tt", 1.0)
+    assert size.worst({"tt": 1.0, "ss": 2.0}, lowest=False) == ("ss", 2.0)
+    assert size.worst({"ss": 2.0, "tt": 1.0}, lowest=False) == ("ss", 2.0)
+
+
+def case(corner, pm, p2=10e6, ugf=1e6, z2=50e6, a0=70.0):
+    return {"corner": corner, "iload_ma": 0.1, "cload_pf": 100.0, "pm_deg": pm, "ugf_hz": ugf, "p2_hz": p2,
+            "z2_hz": z2, "z1_hz": 1e9, "p1_hz": 100.0, "a0_db": a0, "paper_z1_hz": 1e9, "paper_z2_hz": 1e8,
+            "paper_p1_hz": 1e-5, "paper_p2_hz": 1e6, "paper_pm_deg": pm}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_case_rows_pick_the_worst_corner_in_both_orders(order):
+    cases = [case("tt", 60.0, p2=5e6, a0=80.0), case("ff_hot", 52.0, p2=8e6, z2=90e6, a0=65.0)][::order]
+    needed = {("tt", 0.1): 60.0, ("ff_hot", 0.1): 60.0}
+    (_, entries), = size.case_rows(cases, 45.0, needed)
+    found = {entry[0]: entry for entry in entries}
+    assert found["PM"][2]["corner"] == "ff_hot" and found["PM"][5] == pytest.approx(7.0)
+    assert found["A0"][2]["corner"] == "ff_hot" and found["A0"][5] == pytest.approx(5.0)
+    assert found["p2"][2]["corner"] == "tt" and found["p2"][5] == pytest.approx(5.0)
+    assert found["z2"][2]["corner"] == "ff_hot" and found["z2"][5] == pytest.approx(90 / 8)
+
+
+def test_gain_needed_by_load_regulation():
+    spec = specification.load(SPEC)
+    # 1/(gm1 (1 + A0)) = 0.5 ohm with gm1 = 2 mS gives 1 + A0 = 1000
+    assert size.gain_needed_db(spec, 2e-3) == pytest.approx(20 * math.log10(999))
+
+
+def test_spice_numbers():
+    assert size.spice_number("0.1m", "here") == pytest.approx(1e-4)
+    assert size.spice_number("100p", "here") == pytest.approx(1e-10)
+    assert size.spice_number("0", "here") == 0
+    with pytest.raises(SizingError, match="not a SPICE value"):
+        size.spice_number("10 pF", "here")

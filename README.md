@@ -33,7 +33,8 @@ listed in signoff/pending, which is the list of what is not met or not built yet
 | step | command | writes |
 |---|---|---|
 | device tables | `icecap lut` | build/lut/sky130A_CORNER.npz, gm/ID, gm/gds and fT tables of nfet_01v8 and pfet_01v8 |
-| netlist | `icecap netlist build/ldo_analog_rail` | params.spice and ldo_analog_rail.spice from sizes.toml and the xschem schematic |
+| sizing | `icecap size specs/ldo_analog_rail.toml -o build/ldo_analog_rail` | sizes.toml, params.spice, ldo_analog_rail.spice and prediction.json |
+| netlist | `icecap netlist build/ldo_analog_rail` | params.spice and ldo_analog_rail.spice from sizes.toml and the xschem schematic, after you edit sizes.toml |
 | layout | `icecap layout build/ldo_analog_rail` | ldo_analog_rail.gds, drawn from sizes.toml with the project's own primitives, and its LEF abstract |
 | sign-off | `signoff run signoff/ldo_analog_rail.toml` | build/signoff/ldo_analog_rail/report.json and the tables |
 
@@ -67,20 +68,46 @@ assumption fails, and the tool says so and uses the model. `make model-report` r
 at the five corners with `signoff sim` and writes doc/small_signal_model.md, which compares the two. The exact
 poles and zeros come from the determinant of the nodal matrix, solved with SymPy.
 
-`make design` copies the committed first cut, design/ldo_analog_rail/sizes.toml, into build/ldo_analog_rail and
-runs the netlist and layout steps. `make signoff` runs `make design` and then `signoff run`.
+### Sizing
+
+`icecap size` sizes the core from the specification and the device tables:
+
+    icecap size specs/ldo_analog_rail.toml -o build/ldo_analog_rail
+
+The [sizing] table of the specification holds the designer's choices: the branch currents, the gm/ID and length
+of each device group, and the design margin of the phase margin. Every device but M1 is built of fingers that
+carry one unit current (1 uA), so a finger count sets a current and gm/ID sets the finger width. The sizer checks
+the quiescent current against the iq row, gives M1 the width for 10 mA at the dropout limit at the slowest corner
+in at most 128 fingers, runs MR at the current density of M2, and sizes the cascode MB10 of the pfet-mirror feed
+for the headroom of MB4. Rc is 1/gm1 at the least load (expression 2 of the paper), and Cc is the smallest
+capacitor that meets the phase-margin limit plus the design margin by expression 3 with no credit for z2, at
+every corner, load and CLOAD, with the capacitor corners applied. The sizer then builds tables at the design's
+own sizes, runs the small-signal model at every corner and prints A0, the poles and zeros, UGF and phase margin
+beside the paper's expressions with the worst corner and margin of each, and the phase margin under each planted
+fault. A specification that no design can meet, a missing or garbled key, and tables that lack a corner or a
+length stop it with one line and exit status 2.
+
+`make design` builds the tables when one is missing, then runs `icecap size` and `icecap layout`.
+design/ldo_analog_rail/sizes.toml is the committed copy of what `icecap size` writes, and sign-off holds the two
+equal. doc/first_cut.md keeps the hand calculation of the first cut beside the sized values, and doc/sizing.md
+(`make sizing-study`, outside CI) shows what Rc and Cc each buy. `make signoff` runs `make design` and then
+`signoff run`.
+
+`python -m icecap.rc_check build/ldo_analog_rail` measures gm1 of the built netlist at 0.1 mA with ngspice and
+Rc apart, and fails when Rc·gm1 is not within 10 % of 1. Sign-off runs it against the planted fault of Rc sized at
+the maximum load, which the phase margin alone cannot catch (DR2).
 
 ## Files
 
 | path | contents |
 |---|---|
 | specs/ | the specification, held equal to the locked limits by a test |
-| design/ldo_analog_rail/ | the committed first-cut sizes |
+| design/ldo_analog_rail/ | the committed sizes written by `icecap size` |
 | xschem/ | the schematic and the script that wrote it |
 | views/ | the committed LEF abstract, held equal to the rebuilt one at sign-off |
 | benches/ | ngspice testbenches |
 | benchmarks/ | the speed benchmark of the device tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | src/icecap/ | the package |
-| doc/ | the first-cut calculation, the device tables, their speed, the small-signal model and the design review table |
+| doc/ | the first-cut calculation, the sizing study, the device tables, their speed, the small-signal model and the design review table |
 | tests/ | pytest tests, their inputs (tests/cases) and deliberate test bugs (tests/faults) |

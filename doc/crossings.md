@@ -8,9 +8,9 @@ specification allow beside the five sign-off corners ("icecap-sizer architecture
 Every figure below comes from one run of the schematic netlist, without layout parasitics, made by this
 command:
 
-    signoff sim signoff/crossings.toml load_reg dc loop psrr startup ring --schematic --samples 0 --corner CROSSING --out build/signoff/crossings/CROSSING -j 7, once for each crossing
+    signoff sim signoff/crossings.toml load_reg dc loop psrr startup ring load_step --schematic --samples 0 --corner CROSSING --out build/signoff/crossings/CROSSING -j 4, once for each crossing
 
-The run ended at 2026-12-24 06:53 UTC. Each figure is the worst value over the conditions of its row at that crossing.
+The run ended at 2026-12-24 16:13 UTC. Each figure is the worst value over the conditions of its row at that crossing.
 Rows of testbenches that the command does not name are not covered here.
 
 ## Crossings
@@ -21,9 +21,9 @@ Rows of testbenches that the command does not name are not covered here.
 | sf_1v62_hot | sf | 1.62 | 125 | nominal | every binding row met |
 | sf_1v98_cold | sf | 1.98 | -40 | nominal | every binding row met |
 | sf_1v98_hot | sf | 1.98 | 125 | nominal | every binding row met |
-| fs_1v62_cold | fs | 1.62 | -40 | nominal | failed: startup_settle, startup_overshoot |
+| fs_1v62_cold | fs | 1.62 | -40 | nominal | every binding row met |
 | fs_1v62_hot | fs | 1.62 | 125 | nominal | every binding row met |
-| fs_1v98_cold | fs | 1.98 | -40 | nominal | failed: startup_settle, startup_overshoot |
+| fs_1v98_cold | fs | 1.98 | -40 | nominal | every binding row met |
 | fs_1v98_hot | fs | 1.98 | 125 | nominal | every binding row met |
 | ss_rclow_cold | ss | 1.62 | -40 | low | every binding row met |
 | ss_rclow_hot | ss | 1.62 | 125 | low | every binding row met |
@@ -35,217 +35,256 @@ Rows of testbenches that the command does not name are not covered here.
 
 | crossing | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|---|
-| sf_1v62_cold | iq | at most 60 | 51.511 | uA | iload=0.1m | met |
-| sf_1v62_cold | pm_0p1ma | at least 45 | 59.852 | deg | cload=100p iload=0.1m | met |
-| sf_1v62_cold | pm_1ma | at least 45 | 84.732 | deg | cload=100p iload=1m | met |
-| sf_1v62_cold | pm_10ma | at least 45 | 89.241 | deg | cload=100p iload=10m | met |
-| sf_1v62_cold | psrr_10k | at least 40 | 40.966 | dB | cload=0 iload=10m | met |
-| sf_1v62_cold | load_regulation | at most 0.5 | 0.065303 | mV/mA |  | met |
-| sf_1v62_cold | line_regulation | at most 5 | 1.1173 | mV/V | iload=0.1m | met |
-| sf_1v62_cold | dropout | at most 200 | 131.53 | mV | iload=10m | met (stretch) |
-| sf_1v62_cold | psrr_1meg | at least 20 | 8.7523 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v62_cold | ring_excess | at most 59.7 | 15.275 | % | cload=100p iload=0.1m | met |
+| sf_1v62_cold | iq | at most 60 | 54.859 | uA | iload=0.1m | met |
+| sf_1v62_cold | pm_0p1ma | at least 45 | 60.521 | deg | cload=100p iload=0.1m | met |
+| sf_1v62_cold | pm_1ma | at least 45 | 85.638 | deg | cload=100p iload=1m | met |
+| sf_1v62_cold | pm_10ma | at least 45 | 90.256 | deg | cload=100p iload=10m | met |
+| sf_1v62_cold | load_step_undershoot | at most 150 | 69.886 | mV | cload=100p | met |
+| sf_1v62_cold | load_step_overshoot | at most 150 | 64.531 | mV | cload=0 | met |
+| sf_1v62_cold | psrr_10k | at least 40 | 45.421 | dB | cload=0 iload=10m | met |
+| sf_1v62_cold | load_regulation | at most 0.5 | 0.059102 | mV/mA |  | met |
+| sf_1v62_cold | line_regulation | at most 5 | 0.12296 | mV/V | iload=10m | met |
+| sf_1v62_cold | dropout | at most 200 | 124.98 | mV | iload=10m | met (stretch) |
+| sf_1v62_cold | psrr_1meg | at least 20 | 9.0821 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v62_cold | ring_excess | at most 59.7 | 14.434 | % | cload=100p iload=0.1m | met |
 | sf_1v62_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | sf_1v62_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
 | sf_1v62_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v62_cold | ring_shift | at most 1 | 0.02707 | mV | cload=0 iload=10m | met |
-| sf_1v62_cold | startup_settle | at most 20 | 9.8387 | us | cload=0 iload=10m | met |
-| sf_1v62_cold | startup_overshoot | at most 24 | 4.43 | mV | cload=100p iload=0.1m | met |
-| sf_1v62_hot | iq | at most 60 | 52.583 | uA | iload=0.1m | met |
-| sf_1v62_hot | pm_0p1ma | at least 45 | 58.133 | deg | cload=100p iload=0.1m | met |
-| sf_1v62_hot | pm_1ma | at least 45 | 83.746 | deg | cload=100p iload=1m | met |
-| sf_1v62_hot | pm_10ma | at least 45 | 88.781 | deg | cload=100p iload=10m | met |
-| sf_1v62_hot | psrr_10k | at least 40 | 44.67 | dB | cload=0 iload=10m | met |
-| sf_1v62_hot | load_regulation | at most 0.5 | 0.1288 | mV/mA |  | met |
-| sf_1v62_hot | line_regulation | at most 5 | 1.2497 | mV/V | iload=10m | met |
-| sf_1v62_hot | dropout | at most 200 | 83.603 | mV | iload=10m | met (stretch) |
-| sf_1v62_hot | psrr_1meg | at least 20 | 5.9762 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v62_hot | ring_excess | at most 59.7 | 18.588 | % | cload=100p iload=0.1m | met |
+| sf_1v62_cold | ring_shift | at most 1 | 0.023999 | mV | cload=0 iload=10m | met |
+| sf_1v62_cold | startup_settle | at most 20 | 9.9143 | us | cload=0 iload=10m | met |
+| sf_1v62_cold | startup_overshoot | at most 24 | 4.4717 | mV | cload=100p iload=0.1m | met |
+| sf_1v62_cold | vout_dc | 1.188 to 1.212 | 1.1938 | V | iload=10m | met |
+| sf_1v62_hot | iq | at most 60 | 56.161 | uA | iload=0.1m | met |
+| sf_1v62_hot | pm_0p1ma | at least 45 | 58.165 | deg | cload=100p iload=0.1m | met |
+| sf_1v62_hot | pm_1ma | at least 45 | 84.248 | deg | cload=100p iload=1m | met |
+| sf_1v62_hot | pm_10ma | at least 45 | 89.561 | deg | cload=100p iload=10m | met |
+| sf_1v62_hot | load_step_undershoot | at most 150 | 132.37 | mV | cload=100p | met |
+| sf_1v62_hot | load_step_overshoot | at most 150 | 126.03 | mV | cload=0 | met |
+| sf_1v62_hot | psrr_10k | at least 40 | 45.294 | dB | cload=0 iload=10m | met |
+| sf_1v62_hot | load_regulation | at most 0.5 | 0.11459 | mV/mA |  | met |
+| sf_1v62_hot | line_regulation | at most 5 | 0.97153 | mV/V | iload=10m | met |
+| sf_1v62_hot | dropout | at most 200 | 78.721 | mV | iload=10m | met (stretch) |
+| sf_1v62_hot | psrr_1meg | at least 20 | 6.4271 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v62_hot | ring_excess | at most 59.7 | 18.759 | % | cload=100p iload=0.1m | met |
 | sf_1v62_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | sf_1v62_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v62_hot | ring_quiet | at most 0.1 | 0.00012753 | % | cload=100p iload=0.1m | met |
-| sf_1v62_hot | ring_shift | at most 1 | 0.040465 | mV | cload=0 iload=10m | met |
-| sf_1v62_hot | startup_settle | at most 20 | 9.9569 | us | cload=0 iload=10m | met |
-| sf_1v62_hot | startup_overshoot | at most 24 | 6.9132 | mV | cload=100p iload=0.1m | met |
-| sf_1v98_cold | iq | at most 60 | 51.642 | uA | iload=0.1m | met |
-| sf_1v98_cold | pm_0p1ma | at least 45 | 59.665 | deg | cload=100p iload=0.1m | met |
-| sf_1v98_cold | pm_1ma | at least 45 | 84.766 | deg | cload=100p iload=1m | met |
-| sf_1v98_cold | pm_10ma | at least 45 | 89.305 | deg | cload=100p iload=10m | met |
-| sf_1v98_cold | psrr_10k | at least 40 | 47.671 | dB | cload=0 iload=10m | met |
-| sf_1v98_cold | load_regulation | at most 0.5 | 0.06123 | mV/mA |  | met |
-| sf_1v98_cold | line_regulation | at most 5 | 1.1173 | mV/V | iload=0.1m | met |
-| sf_1v98_cold | dropout | at most 200 | 131.53 | mV | iload=10m | met (stretch) |
-| sf_1v98_cold | psrr_1meg | at least 20 | 8.7078 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v98_cold | ring_excess | at most 59.7 | 16.179 | % | cload=0 iload=1m | met |
+| sf_1v62_hot | ring_quiet | at most 0.1 | 0.0040513 | % | cload=100p iload=0.1m | met |
+| sf_1v62_hot | ring_shift | at most 1 | 0.035359 | mV | cload=0 iload=10m | met |
+| sf_1v62_hot | startup_settle | at most 20 | 9.9657 | us | cload=0 iload=10m | met |
+| sf_1v62_hot | startup_overshoot | at most 24 | 6.5387 | mV | cload=100p iload=0.1m | met |
+| sf_1v62_hot | vout_dc | 1.188 to 1.212 | 1.1888 | V | iload=10m | met |
+| sf_1v98_cold | iq | at most 60 | 54.971 | uA | iload=0.1m | met |
+| sf_1v98_cold | pm_0p1ma | at least 45 | 60.207 | deg | cload=100p iload=0.1m | met |
+| sf_1v98_cold | pm_1ma | at least 45 | 85.647 | deg | cload=100p iload=1m | met |
+| sf_1v98_cold | pm_10ma | at least 45 | 90.353 | deg | cload=100p iload=10m | met |
+| sf_1v98_cold | load_step_undershoot | at most 150 | 70.83 | mV | cload=100p | met |
+| sf_1v98_cold | load_step_overshoot | at most 150 | 65.158 | mV | cload=0 | met |
+| sf_1v98_cold | psrr_10k | at least 40 | 48.064 | dB | cload=0 iload=10m | met |
+| sf_1v98_cold | load_regulation | at most 0.5 | 0.054721 | mV/mA |  | met |
+| sf_1v98_cold | line_regulation | at most 5 | 0.12296 | mV/V | iload=10m | met |
+| sf_1v98_cold | dropout | at most 200 | 124.98 | mV | iload=10m | met (stretch) |
+| sf_1v98_cold | psrr_1meg | at least 20 | 9.0478 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v98_cold | ring_excess | at most 59.7 | 17.129 | % | cload=0 iload=1m | met |
 | sf_1v98_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | sf_1v98_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
 | sf_1v98_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v98_cold | ring_shift | at most 1 | 0.022735 | mV | cload=0 iload=10m | met |
-| sf_1v98_cold | startup_settle | at most 20 | 9.8234 | us | cload=0 iload=10m | met |
-| sf_1v98_cold | startup_overshoot | at most 24 | 6.2285 | mV | cload=100p iload=0.1m | met |
-| sf_1v98_hot | iq | at most 60 | 52.639 | uA | iload=0.1m | met |
-| sf_1v98_hot | pm_0p1ma | at least 45 | 57.813 | deg | cload=100p iload=0.1m | met |
-| sf_1v98_hot | pm_1ma | at least 45 | 83.636 | deg | cload=100p iload=1m | met |
-| sf_1v98_hot | pm_10ma | at least 45 | 88.764 | deg | cload=100p iload=10m | met |
-| sf_1v98_hot | psrr_10k | at least 40 | 44.756 | dB | cload=0 iload=10m | met |
-| sf_1v98_hot | load_regulation | at most 0.5 | 0.12534 | mV/mA |  | met |
-| sf_1v98_hot | line_regulation | at most 5 | 1.2497 | mV/V | iload=10m | met |
-| sf_1v98_hot | dropout | at most 200 | 83.603 | mV | iload=10m | met (stretch) |
-| sf_1v98_hot | psrr_1meg | at least 20 | 6.1256 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v98_hot | ring_excess | at most 59.7 | 19.278 | % | cload=100p iload=0.1m | met |
+| sf_1v98_cold | ring_shift | at most 1 | 0.020063 | mV | cload=0 iload=10m | met |
+| sf_1v98_cold | startup_settle | at most 20 | 9.8937 | us | cload=100p iload=10m | met |
+| sf_1v98_cold | startup_overshoot | at most 24 | 6.1906 | mV | cload=100p iload=0.1m | met |
+| sf_1v98_cold | vout_dc | 1.188 to 1.212 | 1.1938 | V | iload=10m | met |
+| sf_1v98_hot | iq | at most 60 | 56.222 | uA | iload=0.1m | met |
+| sf_1v98_hot | pm_0p1ma | at least 45 | 57.894 | deg | cload=100p iload=0.1m | met |
+| sf_1v98_hot | pm_1ma | at least 45 | 84.161 | deg | cload=100p iload=1m | met |
+| sf_1v98_hot | pm_10ma | at least 45 | 89.579 | deg | cload=100p iload=10m | met |
+| sf_1v98_hot | load_step_undershoot | at most 150 | 133.22 | mV | cload=100p | met |
+| sf_1v98_hot | load_step_overshoot | at most 150 | 127.03 | mV | cload=0 | met |
+| sf_1v98_hot | psrr_10k | at least 40 | 45.302 | dB | cload=0 iload=10m | met |
+| sf_1v98_hot | load_regulation | at most 0.5 | 0.11181 | mV/mA |  | met |
+| sf_1v98_hot | line_regulation | at most 5 | 0.97153 | mV/V | iload=10m | met |
+| sf_1v98_hot | dropout | at most 200 | 78.721 | mV | iload=10m | met (stretch) |
+| sf_1v98_hot | psrr_1meg | at least 20 | 6.5608 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v98_hot | ring_excess | at most 59.7 | 19.352 | % | cload=100p iload=0.1m | met |
 | sf_1v98_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | sf_1v98_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v98_hot | ring_quiet | at most 0.1 | 0.021443 | % | cload=100p iload=0.1m | met |
-| sf_1v98_hot | ring_shift | at most 1 | 0.036603 | mV | cload=0 iload=10m | met |
-| sf_1v98_hot | startup_settle | at most 20 | 9.9268 | us | cload=0 iload=10m | met |
-| sf_1v98_hot | startup_overshoot | at most 24 | 8.9023 | mV | cload=100p iload=0.1m | met |
-| fs_1v62_cold | iq | at most 60 | 52.996 | uA | iload=0.1m | met |
-| fs_1v62_cold | pm_0p1ma | at least 45 | 58.239 | deg | cload=100p iload=0.1m | met |
-| fs_1v62_cold | pm_1ma | at least 45 | 83.987 | deg | cload=100p iload=1m | met |
-| fs_1v62_cold | pm_10ma | at least 45 | 88.926 | deg | cload=100p iload=10m | met |
-| fs_1v62_cold | psrr_10k | at least 40 | 48.864 | dB | cload=0 iload=10m | met |
-| fs_1v62_cold | load_regulation | at most 0.5 | 0.058599 | mV/mA |  | met |
-| fs_1v62_cold | line_regulation | at most 5 | 1.0615 | mV/V | iload=10m | met |
-| fs_1v62_cold | dropout | at most 200 | 76.423 | mV | iload=10m | met (stretch) |
-| fs_1v62_cold | psrr_1meg | at least 20 | 9.3987 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v62_cold | ring_excess | at most 59.7 | 18.477 | % | cload=100p iload=0.1m | met |
+| sf_1v98_hot | ring_quiet | at most 0.1 | 0.018851 | % | cload=100p iload=0.1m | met |
+| sf_1v98_hot | ring_shift | at most 1 | 0.032142 | mV | cload=100p iload=10m | met |
+| sf_1v98_hot | startup_settle | at most 20 | 9.9378 | us | cload=0 iload=10m | met |
+| sf_1v98_hot | startup_overshoot | at most 24 | 8.4815 | mV | cload=100p iload=0.1m | met |
+| sf_1v98_hot | vout_dc | 1.188 to 1.212 | 1.1891 | V | iload=10m | met |
+| fs_1v62_cold | iq | at most 60 | 56.444 | uA | iload=0.1m | met |
+| fs_1v62_cold | pm_0p1ma | at least 45 | 59.048 | deg | cload=100p iload=0.1m | met |
+| fs_1v62_cold | pm_1ma | at least 45 | 85.013 | deg | cload=100p iload=1m | met |
+| fs_1v62_cold | pm_10ma | at least 45 | 90.074 | deg | cload=100p iload=10m | met |
+| fs_1v62_cold | load_step_undershoot | at most 150 | 66.269 | mV | cload=100p | met |
+| fs_1v62_cold | load_step_overshoot | at most 150 | 62.296 | mV | cload=0 | met |
+| fs_1v62_cold | psrr_10k | at least 40 | 49.15 | dB | cload=0 iload=10m | met |
+| fs_1v62_cold | load_regulation | at most 0.5 | 0.052774 | mV/mA |  | met |
+| fs_1v62_cold | line_regulation | at most 5 | 0.93747 | mV/V | iload=10m | met |
+| fs_1v62_cold | dropout | at most 200 | 72.932 | mV | iload=10m | met (stretch) |
+| fs_1v62_cold | psrr_1meg | at least 20 | 9.7012 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v62_cold | ring_excess | at most 59.7 | 17.239 | % | cload=100p iload=0.1m | met |
 | fs_1v62_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | fs_1v62_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
 | fs_1v62_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v62_cold | ring_shift | at most 1 | 0.022944 | mV | cload=0 iload=10m | met |
-| fs_1v62_cold | startup_settle | at most 20 |  | us |  | not measured in 4 of 4 runs |
-| fs_1v62_cold | startup_overshoot | at most 24 |  | mV |  | not measured in 4 of 4 runs |
-| fs_1v62_hot | iq | at most 60 | 53.518 | uA | iload=0.1m | met |
-| fs_1v62_hot | pm_0p1ma | at least 45 | 56.729 | deg | cload=100p iload=0.1m | met |
-| fs_1v62_hot | pm_1ma | at least 45 | 83.092 | deg | cload=100p iload=1m | met |
-| fs_1v62_hot | pm_10ma | at least 45 | 88.496 | deg | cload=100p iload=10m | met |
-| fs_1v62_hot | psrr_10k | at least 40 | 45.099 | dB | cload=0 iload=10m | met |
-| fs_1v62_hot | load_regulation | at most 0.5 | 0.13412 | mV/mA |  | met |
-| fs_1v62_hot | line_regulation | at most 5 | 1.1973 | mV/V | iload=10m | met |
-| fs_1v62_hot | dropout | at most 200 | 63.619 | mV | iload=10m | met (stretch) |
-| fs_1v62_hot | psrr_1meg | at least 20 | 6.4124 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v62_hot | ring_excess | at most 59.7 | 21.547 | % | cload=100p iload=0.1m | met |
+| fs_1v62_cold | ring_shift | at most 1 | 0.020405 | mV | cload=0 iload=10m | met |
+| fs_1v62_cold | startup_settle | at most 20 | 10.131 | us | cload=100p iload=0.1m | met |
+| fs_1v62_cold | startup_overshoot | at most 24 | 4.0208 | mV | cload=100p iload=0.1m | met |
+| fs_1v62_cold | vout_dc | 1.188 to 1.212 | 1.2105 | V | iload=0.1m | met |
+| fs_1v62_hot | iq | at most 60 | 57.137 | uA | iload=0.1m | met |
+| fs_1v62_hot | pm_0p1ma | at least 45 | 56.794 | deg | cload=100p iload=0.1m | met |
+| fs_1v62_hot | pm_1ma | at least 45 | 83.624 | deg | cload=100p iload=1m | met |
+| fs_1v62_hot | pm_10ma | at least 45 | 89.312 | deg | cload=100p iload=10m | met |
+| fs_1v62_hot | load_step_undershoot | at most 150 | 128.06 | mV | cload=100p | met |
+| fs_1v62_hot | load_step_overshoot | at most 150 | 124.62 | mV | cload=0 | met |
+| fs_1v62_hot | psrr_10k | at least 40 | 45.763 | dB | cload=0 iload=10m | met |
+| fs_1v62_hot | load_regulation | at most 0.5 | 0.12029 | mV/mA |  | met |
+| fs_1v62_hot | line_regulation | at most 5 | 1.0055 | mV/V | iload=10m | met |
+| fs_1v62_hot | dropout | at most 200 | 59.91 | mV | iload=10m | met (stretch) |
+| fs_1v62_hot | psrr_1meg | at least 20 | 6.8852 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v62_hot | ring_excess | at most 59.7 | 21.629 | % | cload=100p iload=0.1m | met |
 | fs_1v62_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | fs_1v62_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v62_hot | ring_quiet | at most 0.1 | 8.8508e-05 | % | cload=100p iload=0.1m | met |
-| fs_1v62_hot | ring_shift | at most 1 | 0.039076 | mV | cload=0 iload=10m | met |
-| fs_1v62_hot | startup_settle | at most 20 | 10.103 | us | cload=100p iload=0.1m | met |
-| fs_1v62_hot | startup_overshoot | at most 24 | 6.4056 | mV | cload=100p iload=0.1m | met |
-| fs_1v98_cold | iq | at most 60 | 53.077 | uA | iload=0.1m | met |
-| fs_1v98_cold | pm_0p1ma | at least 45 | 57.762 | deg | cload=100p iload=0.1m | met |
-| fs_1v98_cold | pm_1ma | at least 45 | 83.903 | deg | cload=100p iload=1m | met |
-| fs_1v98_cold | pm_10ma | at least 45 | 88.941 | deg | cload=100p iload=10m | met |
-| fs_1v98_cold | psrr_10k | at least 40 | 48.642 | dB | cload=0 iload=10m | met |
-| fs_1v98_cold | load_regulation | at most 0.5 | 0.055715 | mV/mA |  | met |
-| fs_1v98_cold | line_regulation | at most 5 | 1.0615 | mV/V | iload=10m | met |
-| fs_1v98_cold | dropout | at most 200 | 76.423 | mV | iload=10m | met (stretch) |
-| fs_1v98_cold | psrr_1meg | at least 20 | 9.5412 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v98_cold | ring_excess | at most 59.7 | 19.459 | % | cload=100p iload=0.1m | met |
+| fs_1v62_hot | ring_quiet | at most 0.1 | 0.00029955 | % | cload=100p iload=1m | met |
+| fs_1v62_hot | ring_shift | at most 1 | 0.034046 | mV | cload=100p iload=10m | met |
+| fs_1v62_hot | startup_settle | at most 20 | 10.159 | us | cload=100p iload=0.1m | met |
+| fs_1v62_hot | startup_overshoot | at most 24 | 6.1956 | mV | cload=100p iload=0.1m | met |
+| fs_1v62_hot | vout_dc | 1.188 to 1.212 | 1.2091 | V | iload=0.1m | met |
+| fs_1v98_cold | iq | at most 60 | 56.529 | uA | iload=0.1m | met |
+| fs_1v98_cold | pm_0p1ma | at least 45 | 58.626 | deg | cload=100p iload=0.1m | met |
+| fs_1v98_cold | pm_1ma | at least 45 | 84.973 | deg | cload=100p iload=1m | met |
+| fs_1v98_cold | pm_10ma | at least 45 | 90.147 | deg | cload=100p iload=10m | met |
+| fs_1v98_cold | load_step_undershoot | at most 150 | 66.834 | mV | cload=100p | met |
+| fs_1v98_cold | load_step_overshoot | at most 150 | 62.898 | mV | cload=0 | met |
+| fs_1v98_cold | psrr_10k | at least 40 | 48.955 | dB | cload=0 iload=10m | met |
+| fs_1v98_cold | load_regulation | at most 0.5 | 0.050208 | mV/mA |  | met |
+| fs_1v98_cold | line_regulation | at most 5 | 0.93747 | mV/V | iload=10m | met |
+| fs_1v98_cold | dropout | at most 200 | 72.932 | mV | iload=10m | met (stretch) |
+| fs_1v98_cold | psrr_1meg | at least 20 | 9.8151 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v98_cold | ring_excess | at most 59.7 | 18.076 | % | cload=100p iload=0.1m | met |
 | fs_1v98_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | fs_1v98_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v98_cold | ring_quiet | at most 0.1 | 0.00026807 | % | cload=100p iload=0.1m | met |
-| fs_1v98_cold | ring_shift | at most 1 | 0.020592 | mV | cload=0 iload=10m | met |
-| fs_1v98_cold | startup_settle | at most 20 |  | us |  | not measured in 4 of 4 runs |
-| fs_1v98_cold | startup_overshoot | at most 24 |  | mV |  | not measured in 4 of 4 runs |
-| fs_1v98_hot | iq | at most 60 | 53.573 | uA | iload=0.1m | met |
-| fs_1v98_hot | pm_0p1ma | at least 45 | 56.393 | deg | cload=100p iload=0.1m | met |
-| fs_1v98_hot | pm_1ma | at least 45 | 82.971 | deg | cload=100p iload=1m | met |
-| fs_1v98_hot | pm_10ma | at least 45 | 88.466 | deg | cload=100p iload=10m | met |
-| fs_1v98_hot | psrr_10k | at least 40 | 45.381 | dB | cload=0 iload=10m | met |
-| fs_1v98_hot | load_regulation | at most 0.5 | 0.13372 | mV/mA |  | met |
-| fs_1v98_hot | line_regulation | at most 5 | 1.1973 | mV/V | iload=10m | met |
-| fs_1v98_hot | dropout | at most 200 | 63.619 | mV | iload=10m | met (stretch) |
-| fs_1v98_hot | psrr_1meg | at least 20 | 6.6002 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v98_hot | ring_excess | at most 59.7 | 22.301 | % | cload=100p iload=0.1m | met |
+| fs_1v98_cold | ring_quiet | at most 0.1 | 4.4329e-06 | % | cload=100p iload=0.1m | met |
+| fs_1v98_cold | ring_shift | at most 1 | 0.018309 | mV | cload=0 iload=10m | met |
+| fs_1v98_cold | startup_settle | at most 20 | 10.128 | us | cload=100p iload=0.1m | met |
+| fs_1v98_cold | startup_overshoot | at most 24 | 5.5477 | mV | cload=100p iload=0.1m | met |
+| fs_1v98_cold | vout_dc | 1.188 to 1.212 | 1.2108 | V | iload=0.1m | met |
+| fs_1v98_hot | iq | at most 60 | 57.196 | uA | iload=0.1m | met |
+| fs_1v98_hot | pm_0p1ma | at least 45 | 56.496 | deg | cload=100p iload=0.1m | met |
+| fs_1v98_hot | pm_1ma | at least 45 | 83.524 | deg | cload=100p iload=1m | met |
+| fs_1v98_hot | pm_10ma | at least 45 | 89.322 | deg | cload=100p iload=10m | met |
+| fs_1v98_hot | load_step_undershoot | at most 150 | 128.93 | mV | cload=100p | met |
+| fs_1v98_hot | load_step_overshoot | at most 150 | 125.62 | mV | cload=0 | met |
+| fs_1v98_hot | psrr_10k | at least 40 | 45.957 | dB | cload=0 iload=10m | met |
+| fs_1v98_hot | load_regulation | at most 0.5 | 0.11888 | mV/mA |  | met |
+| fs_1v98_hot | line_regulation | at most 5 | 1.0055 | mV/V | iload=10m | met |
+| fs_1v98_hot | dropout | at most 200 | 59.91 | mV | iload=10m | met (stretch) |
+| fs_1v98_hot | psrr_1meg | at least 20 | 7.0594 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v98_hot | ring_excess | at most 59.7 | 22.287 | % | cload=100p iload=0.1m | met |
 | fs_1v98_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | fs_1v98_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v98_hot | ring_quiet | at most 0.1 | 0.00023445 | % | cload=100p iload=0.1m | met |
-| fs_1v98_hot | ring_shift | at most 1 | 0.036481 | mV | cload=0 iload=10m | met |
-| fs_1v98_hot | startup_settle | at most 20 | 10.142 | us | cload=100p iload=0.1m | met |
-| fs_1v98_hot | startup_overshoot | at most 24 | 8.5402 | mV | cload=100p iload=0.1m | met |
-| ss_rclow_cold | iq | at most 60 | 52.647 | uA | iload=0.1m | met |
-| ss_rclow_cold | pm_0p1ma | at least 45 | 54.544 | deg | cload=100p iload=0.1m | met |
-| ss_rclow_cold | pm_1ma | at least 45 | 81.925 | deg | cload=100p iload=1m | met |
-| ss_rclow_cold | pm_10ma | at least 45 | 87.563 | deg | cload=100p iload=10m | met |
-| ss_rclow_cold | psrr_10k | at least 40 | 44.9 | dB | cload=0 iload=10m | met |
-| ss_rclow_cold | load_regulation | at most 0.5 | 0.059666 | mV/mA |  | met |
-| ss_rclow_cold | line_regulation | at most 5 | 0.47453 | mV/V | iload=10m | met |
-| ss_rclow_cold | dropout | at most 200 | 114.7 | mV | iload=10m | met (stretch) |
-| ss_rclow_cold | psrr_1meg | at least 20 | 10.316 | dB | cload=100p iload=10m | missed (stretch) |
-| ss_rclow_cold | ring_excess | at most 59.7 | 26.656 | % | cload=100p iload=0.1m | met |
+| fs_1v98_hot | ring_quiet | at most 0.1 | 0.00041954 | % | cload=100p iload=10m | met |
+| fs_1v98_hot | ring_shift | at most 1 | 0.031856 | mV | cload=100p iload=10m | met |
+| fs_1v98_hot | startup_settle | at most 20 | 10.188 | us | cload=100p iload=0.1m | met |
+| fs_1v98_hot | startup_overshoot | at most 24 | 7.9764 | mV | cload=100p iload=0.1m | met |
+| fs_1v98_hot | vout_dc | 1.188 to 1.212 | 1.2094 | V | iload=0.1m | met |
+| ss_rclow_cold | iq | at most 60 | 56.071 | uA | iload=0.1m | met |
+| ss_rclow_cold | pm_0p1ma | at least 45 | 55.309 | deg | cload=100p iload=0.1m | met |
+| ss_rclow_cold | pm_1ma | at least 45 | 82.844 | deg | cload=100p iload=1m | met |
+| ss_rclow_cold | pm_10ma | at least 45 | 88.575 | deg | cload=100p iload=10m | met |
+| ss_rclow_cold | load_step_undershoot | at most 150 | 66.65 | mV | cload=100p | met |
+| ss_rclow_cold | load_step_overshoot | at most 150 | 60.488 | mV | cload=0 | met |
+| ss_rclow_cold | psrr_10k | at least 40 | 49.348 | dB | cload=0 iload=10m | met |
+| ss_rclow_cold | load_regulation | at most 0.5 | 0.054118 | mV/mA |  | met |
+| ss_rclow_cold | line_regulation | at most 5 | 0.67823 | mV/V | iload=10m | met |
+| ss_rclow_cold | dropout | at most 200 | 109.22 | mV | iload=10m | met (stretch) |
+| ss_rclow_cold | psrr_1meg | at least 20 | 10.59 | dB | cload=100p iload=10m | missed (stretch) |
+| ss_rclow_cold | ring_excess | at most 59.7 | 25.204 | % | cload=100p iload=0.1m | met |
 | ss_rclow_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | ss_rclow_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
 | ss_rclow_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| ss_rclow_cold | ring_shift | at most 1 | 0.024775 | mV | cload=0 iload=10m | met |
-| ss_rclow_cold | startup_settle | at most 20 | 10.168 | us | cload=100p iload=0.1m | met |
-| ss_rclow_cold | startup_overshoot | at most 24 | 3.889 | mV | cload=100p iload=0.1m | met |
-| ss_rclow_hot | iq | at most 60 | 53.297 | uA | iload=0.1m | met |
-| ss_rclow_hot | pm_0p1ma | at least 45 | 53.702 | deg | cload=100p iload=0.1m | met |
-| ss_rclow_hot | pm_1ma | at least 45 | 81.346 | deg | cload=100p iload=1m | met |
-| ss_rclow_hot | pm_10ma | at least 45 | 87.485 | deg | cload=100p iload=10m | met |
-| ss_rclow_hot | psrr_10k | at least 40 | 46.078 | dB | cload=0 iload=10m | met |
-| ss_rclow_hot | load_regulation | at most 0.5 | 0.12156 | mV/mA |  | met |
-| ss_rclow_hot | line_regulation | at most 5 | 1.1749 | mV/V | iload=10m | met |
-| ss_rclow_hot | dropout | at most 200 | 79.846 | mV | iload=10m | met (stretch) |
-| ss_rclow_hot | psrr_1meg | at least 20 | 7.2018 | dB | cload=100p iload=10m | missed (stretch) |
-| ss_rclow_hot | ring_excess | at most 59.7 | 28.659 | % | cload=100p iload=0.1m | met |
+| ss_rclow_cold | ring_shift | at most 1 | 0.022054 | mV | cload=0 iload=10m | met |
+| ss_rclow_cold | startup_settle | at most 20 | 9.8563 | us | cload=100p iload=10m | met |
+| ss_rclow_cold | startup_overshoot | at most 24 | 3.8335 | mV | cload=100p iload=0.1m | met |
+| ss_rclow_cold | vout_dc | 1.188 to 1.212 | 1.2028 | V | iload=0.1m | met |
+| ss_rclow_hot | iq | at most 60 | 56.897 | uA | iload=0.1m | met |
+| ss_rclow_hot | pm_0p1ma | at least 45 | 53.739 | deg | cload=100p iload=0.1m | met |
+| ss_rclow_hot | pm_1ma | at least 45 | 81.754 | deg | cload=100p iload=1m | met |
+| ss_rclow_hot | pm_10ma | at least 45 | 88.184 | deg | cload=100p iload=10m | met |
+| ss_rclow_hot | load_step_undershoot | at most 150 | 125.78 | mV | cload=100p | met |
+| ss_rclow_hot | load_step_overshoot | at most 150 | 116.94 | mV | cload=0 | met |
+| ss_rclow_hot | psrr_10k | at least 40 | 46.844 | dB | cload=0 iload=10m | met |
+| ss_rclow_hot | load_regulation | at most 0.5 | 0.1076 | mV/mA |  | met |
+| ss_rclow_hot | line_regulation | at most 5 | 0.89762 | mV/V | iload=10m | met |
+| ss_rclow_hot | dropout | at most 200 | 74.768 | mV | iload=10m | met (stretch) |
+| ss_rclow_hot | psrr_1meg | at least 20 | 7.6868 | dB | cload=100p iload=10m | missed (stretch) |
+| ss_rclow_hot | ring_excess | at most 59.7 | 28.794 | % | cload=100p iload=0.1m | met |
 | ss_rclow_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | ss_rclow_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| ss_rclow_hot | ring_quiet | at most 0.1 | 0.00010975 | % | cload=100p iload=0.1m | met |
-| ss_rclow_hot | ring_shift | at most 1 | 0.038548 | mV | cload=0 iload=10m | met |
-| ss_rclow_hot | startup_settle | at most 20 | 9.8826 | us | cload=0 iload=10m | met |
-| ss_rclow_hot | startup_overshoot | at most 24 | 6.1465 | mV | cload=100p iload=0.1m | met |
-| ff_rchigh_cold | iq | at most 60 | 51.983 | uA | iload=0.1m | met |
-| ff_rchigh_cold | pm_0p1ma | at least 45 | 63.421 | deg | cload=100p iload=0.1m | met |
-| ff_rchigh_cold | pm_1ma | at least 45 | 86.493 | deg | cload=100p iload=1m | met |
-| ff_rchigh_cold | pm_10ma | at least 45 | 90.429 | deg | cload=100p iload=10m | met |
-| ff_rchigh_cold | psrr_10k | at least 40 | 46.773 | dB | cload=0 iload=10m | met |
-| ff_rchigh_cold | load_regulation | at most 0.5 | 0.06161 | mV/mA |  | met |
-| ff_rchigh_cold | line_regulation | at most 5 | 0.48015 | mV/V | iload=10m | met |
-| ff_rchigh_cold | dropout | at most 200 | 82.382 | mV | iload=10m | met (stretch) |
-| ff_rchigh_cold | psrr_1meg | at least 20 | 7.9207 | dB | cload=100p iload=10m | missed (stretch) |
-| ff_rchigh_cold | ring_excess | at most 59.7 | 14.134 | % | cload=0 iload=1m | met |
+| ss_rclow_hot | ring_quiet | at most 0.1 | 0.01933 | % | cload=100p iload=0.1m | met |
+| ss_rclow_hot | ring_shift | at most 1 | 0.033574 | mV | cload=0 iload=10m | met |
+| ss_rclow_hot | startup_settle | at most 20 | 9.8726 | us | cload=100p iload=10m | met |
+| ss_rclow_hot | startup_overshoot | at most 24 | 5.9102 | mV | cload=100p iload=0.1m | met |
+| ss_rclow_hot | vout_dc | 1.188 to 1.212 | 1.201 | V | iload=0.1m | met |
+| ff_rchigh_cold | iq | at most 60 | 55.354 | uA | iload=0.1m | met |
+| ff_rchigh_cold | pm_0p1ma | at least 45 | 64.066 | deg | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | pm_1ma | at least 45 | 87.535 | deg | cload=100p iload=1m | met |
+| ff_rchigh_cold | pm_10ma | at least 45 | 91.636 | deg | cload=100p iload=10m | met |
+| ff_rchigh_cold | load_step_undershoot | at most 150 | 69.099 | mV | cload=100p | met |
+| ff_rchigh_cold | load_step_overshoot | at most 150 | 66.203 | mV | cload=0 | met |
+| ff_rchigh_cold | psrr_10k | at least 40 | 47.167 | dB | cload=0 iload=10m | met |
+| ff_rchigh_cold | load_regulation | at most 0.5 | 0.054791 | mV/mA |  | met |
+| ff_rchigh_cold | line_regulation | at most 5 | 0.79756 | mV/V | iload=10m | met |
+| ff_rchigh_cold | dropout | at most 200 | 78.305 | mV | iload=10m | met (stretch) |
+| ff_rchigh_cold | psrr_1meg | at least 20 | 8.2602 | dB | cload=100p iload=10m | missed (stretch) |
+| ff_rchigh_cold | ring_excess | at most 59.7 | 13.638 | % | cload=0 iload=1m | met |
 | ff_rchigh_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | ff_rchigh_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
 | ff_rchigh_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| ff_rchigh_cold | ring_shift | at most 1 | 0.022484 | mV | cload=0 iload=10m | met |
-| ff_rchigh_cold | startup_settle | at most 20 | 10.114 | us | cload=100p iload=0.1m | met |
-| ff_rchigh_cold | startup_overshoot | at most 24 | 6.6408 | mV | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | iq | at most 60 | 52.86 | uA | iload=0.1m | met |
-| ff_rchigh_hot | pm_0p1ma | at least 45 | 60.963 | deg | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | pm_1ma | at least 45 | 85.18 | deg | cload=100p iload=1m | met |
-| ff_rchigh_hot | pm_10ma | at least 45 | 89.628 | deg | cload=100p iload=10m | met |
-| ff_rchigh_hot | psrr_10k | at least 40 | 43.737 | dB | cload=0 iload=10m | met |
-| ff_rchigh_hot | load_regulation | at most 0.5 | 0.14312 | mV/mA |  | met |
-| ff_rchigh_hot | line_regulation | at most 5 | 1.3817 | mV/V | iload=0.1m | met |
-| ff_rchigh_hot | dropout | at most 200 | 64.864 | mV | iload=10m | met (stretch) |
-| ff_rchigh_hot | psrr_1meg | at least 20 | 5.3883 | dB | cload=100p iload=10m | missed (stretch) |
-| ff_rchigh_hot | ring_excess | at most 59.7 | 13.076 | % | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | ring_shift | at most 1 | 0.019741 | mV | cload=0 iload=10m | met |
+| ff_rchigh_cold | startup_settle | at most 20 | 9.8521 | us | cload=0 iload=10m | met |
+| ff_rchigh_cold | startup_overshoot | at most 24 | 6.4645 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | vout_dc | 1.188 to 1.212 | 1.2007 | V | iload=0.1m | met |
+| ff_rchigh_hot | iq | at most 60 | 56.459 | uA | iload=0.1m | met |
+| ff_rchigh_hot | pm_0p1ma | at least 45 | 61.1 | deg | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | pm_1ma | at least 45 | 85.83 | deg | cload=100p iload=1m | met |
+| ff_rchigh_hot | pm_10ma | at least 45 | 90.555 | deg | cload=100p iload=10m | met |
+| ff_rchigh_hot | load_step_undershoot | at most 150 | 133.63 | mV | cload=100p | met |
+| ff_rchigh_hot | load_step_overshoot | at most 150 | 132.25 | mV | cload=0 | met |
+| ff_rchigh_hot | psrr_10k | at least 40 | 44.288 | dB | cload=0 iload=10m | met |
+| ff_rchigh_hot | load_regulation | at most 0.5 | 0.12796 | mV/mA |  | met |
+| ff_rchigh_hot | line_regulation | at most 5 | 1.1692 | mV/V | iload=0.1m | met |
+| ff_rchigh_hot | dropout | at most 200 | 61.381 | mV | iload=10m | met (stretch) |
+| ff_rchigh_hot | psrr_1meg | at least 20 | 5.8121 | dB | cload=100p iload=10m | missed (stretch) |
+| ff_rchigh_hot | ring_excess | at most 59.7 | 14.248 | % | cload=0 iload=1m | met |
 | ff_rchigh_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| ff_rchigh_hot | ring_residual | at most 5 | 2.6825e-06 | % | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | ring_quiet | at most 0.1 | 0.00045334 | % | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | ring_shift | at most 1 | 0.038554 | mV | cload=0 iload=10m | met |
-| ff_rchigh_hot | startup_settle | at most 20 | 9.8677 | us | cload=0 iload=10m | met |
-| ff_rchigh_hot | startup_overshoot | at most 24 | 9.6126 | mV | cload=100p iload=0.1m | met |
-| ff_hot_1v62 | iq | at most 60 | 52.802 | uA | iload=0.1m | met |
-| ff_hot_1v62 | pm_0p1ma | at least 45 | 55.222 | deg | cload=100p iload=0.1m | met |
-| ff_hot_1v62 | pm_1ma | at least 45 | 82.305 | deg | cload=100p iload=1m | met |
-| ff_hot_1v62 | pm_10ma | at least 45 | 87.866 | deg | cload=100p iload=10m | met |
-| ff_hot_1v62 | psrr_10k | at least 40 | 45.424 | dB | cload=0 iload=10m | met |
-| ff_hot_1v62 | load_regulation | at most 0.5 | 0.14211 | mV/mA |  | met |
-| ff_hot_1v62 | line_regulation | at most 5 | 1.3817 | mV/V | iload=0.1m | met |
-| ff_hot_1v62 | dropout | at most 200 | 64.858 | mV | iload=10m | met (stretch) |
-| ff_hot_1v62 | psrr_1meg | at least 20 | 6.6912 | dB | cload=100p iload=10m | missed (stretch) |
-| ff_hot_1v62 | ring_excess | at most 59.7 | 24.904 | % | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
+| ff_rchigh_hot | ring_quiet | at most 0.1 | 0.00047417 | % | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | ring_shift | at most 1 | 0.033769 | mV | cload=100p iload=10m | met |
+| ff_rchigh_hot | startup_settle | at most 20 | 9.8618 | us | cload=0 iload=10m | met |
+| ff_rchigh_hot | startup_overshoot | at most 24 | 9.1588 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | vout_dc | 1.188 to 1.212 | 1.1972 | V | iload=10m | met |
+| ff_hot_1v62 | iq | at most 60 | 56.398 | uA | iload=0.1m | met |
+| ff_hot_1v62 | pm_0p1ma | at least 45 | 55.188 | deg | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | pm_1ma | at least 45 | 82.662 | deg | cload=100p iload=1m | met |
+| ff_hot_1v62 | pm_10ma | at least 45 | 88.513 | deg | cload=100p iload=10m | met |
+| ff_hot_1v62 | load_step_undershoot | at most 150 | 127.04 | mV | cload=100p | met |
+| ff_hot_1v62 | load_step_overshoot | at most 150 | 117.84 | mV | cload=0 | met |
+| ff_hot_1v62 | psrr_10k | at least 40 | 46.116 | dB | cload=0 iload=10m | met |
+| ff_hot_1v62 | load_regulation | at most 0.5 | 0.12647 | mV/mA |  | met |
+| ff_hot_1v62 | line_regulation | at most 5 | 1.1692 | mV/V | iload=0.1m | met |
+| ff_hot_1v62 | dropout | at most 200 | 61.39 | mV | iload=10m | met (stretch) |
+| ff_hot_1v62 | psrr_1meg | at least 20 | 7.1665 | dB | cload=100p iload=10m | missed (stretch) |
+| ff_hot_1v62 | ring_excess | at most 59.7 | 25.231 | % | cload=100p iload=0.1m | met |
 | ff_hot_1v62 | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| ff_hot_1v62 | ring_residual | at most 5 | 2.756e-06 | % | cload=100p iload=0.1m | met |
-| ff_hot_1v62 | ring_quiet | at most 0.1 | 0.00026734 | % | cload=100p iload=0.1m | met |
-| ff_hot_1v62 | ring_shift | at most 1 | 0.041011 | mV | cload=0 iload=10m | met |
-| ff_hot_1v62 | startup_settle | at most 20 | 9.9071 | us | cload=0 iload=10m | met |
-| ff_hot_1v62 | startup_overshoot | at most 24 | 6.3412 | mV | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
+| ff_hot_1v62 | ring_quiet | at most 0.1 | 0.043828 | % | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | ring_shift | at most 1 | 0.035821 | mV | cload=0 iload=10m | met |
+| ff_hot_1v62 | startup_settle | at most 20 | 9.899 | us | cload=0 iload=10m | met |
+| ff_hot_1v62 | startup_overshoot | at most 24 | 6.0813 | mV | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | vout_dc | 1.188 to 1.212 | 1.1968 | V | iload=10m | met |
 
 ## Misses
 
-At fs_1v62_cold, startup_settle was not measured in 4 of 4 runs. At least one run of startup.startup_settle_us there gave no value, and signoff then leaves the row out of its table; the run logs of that crossing say why. At fs_1v62_cold, startup_overshoot was not measured in 4 of 4 runs. At least one run of startup.startup_overshoot_mv there gave no value, and signoff then leaves the row out of its table; the run logs of that crossing say why. At fs_1v98_cold, startup_settle was not measured in 4 of 4 runs. At least one run of startup.startup_settle_us there gave no value, and signoff then leaves the row out of its table; the run logs of that crossing say why. At fs_1v98_cold, startup_overshoot was not measured in 4 of 4 runs. At least one run of startup.startup_overshoot_mv there gave no value, and signoff then leaves the row out of its table; the run logs of that crossing say why. A crossing with a miss must be mended and kept as a corner, or listed as pending.
+Every binding row was met at every crossing.
 
 Stretch rows not met at some crossing, which gate nothing: psrr_1meg.

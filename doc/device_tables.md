@@ -3,7 +3,10 @@
 The sizer, the small-signal model and the check read the devices of sky130A from tables rather than from fresh
 simulations. `icecap lut` builds them with ngspice, one process a process corner:
 
-    icecap lut --corners tt,ss,ff,sf,fs --devices nfet_01v8,pfet_01v8 --L 0.15,0.5,1.0
+    icecap lut --corners tt,ss,ff,sf,fs --devices nfet_01v8,pfet_01v8 --L 0.15,0.18,0.35,0.5,1,2,8
+
+The lengths are those that `icecap size` may choose (the [sizing] table of the specification), with 0.15, 0.5 and
+1 um beside them. A length that the sizer asks for and the tables lack stops it with one line.
 
 The deck of a corner includes the files of the corner's section of `libs.tech/combined/sky130.lib.spice` once and
 holds one instance of each device, length and finger width (`--W`, 1 and 8 um by default). Every instance shares
@@ -26,7 +29,7 @@ status 2.
 
 ## What a table holds
 
-Each corner is one file, build/lut/sky130A_CORNER.npz, of about 16 MB. It holds float32 arrays indexed by length,
+Each corner is one file, build/lut/sky130A_CORNER.npz, of about 37 MB. It holds float32 arrays indexed by length,
 width, temperature, VSB, VDS and VGS, together with the grid, the ngspice version, a SHA-256 hash of the model
 files read, the command that built it and the results of its second simulation.
 

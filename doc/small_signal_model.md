@@ -4,14 +4,14 @@
 
 The model solves the small-signal circuit of the regulator core by nodal analysis and compares what it predicts with simulations of the committed design. Its operating points come from the device tables: the bias of every node is found from the tables' drain currents, and gm, gmb, gds and the pin capacitances are then read at that bias and scaled by the fingers of each device. Rc and Cc are the kit's values at each corner, found by an operating point and an AC point of the two devices alone.
 
-This report was made at commit 27cfa32 by `make model-report`, which runs `icecap lut --design build/ldo_analog_rail --corners tt,ss,ff --out build/lut/ldo_analog_rail` and `python3 doc/small_signal_model.py --tables build/lut/ldo_analog_rail`. The script runs these simulations on the schematic netlist:
+This report was made at commit c240906 with uncommitted changes by `make model-report`, which runs `icecap lut --design build/ldo_analog_rail --corners tt,ss,ff --out build/lut/ldo_analog_rail` and `python3 doc/small_signal_model.py --tables build/lut/ldo_analog_rail`. The script runs these simulations on the schematic netlist:
 
 - `signoff sim signoff/ldo_analog_rail.toml loop --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/model-report/loop -j 2`
 - `signoff sim signoff/ldo_analog_rail.toml psrr --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at iload=0.1m,1m,10m --out build/model-report/psrr -j 2`
 
 ## Circuit
 
-Every transistor of the cell appears with gm, gmb, gds and its gate-source, gate-drain, gate-bulk, drain-bulk and source-bulk capacitances, the bias mirrors included. The nets IBIAS, `vbn` and `vbp` of the mirrors' gates stay nodes of the circuit, so each mirror is more than its output conductance. A first form of the model held those gates still and kept each mirror output as its output conductance and capacitance alone. In a run of this script on that form, whose report was not kept, it missed the simulated PSRR at 10 kHz by 2.8 dB at ss_cold. There MB10, the cascode of the sink that feeds the diode MB6, has 20 mV across it at ss_cold and 0.1 mA, out of saturation, so `vbp` no longer follows VIN and the supply reaches VOUT through the mirrors MB7 and MB8. With the gates as nodes the model gives 44.1 dB there at 0.1 mA and 100 pF, against 44.0 dB simulated. VREF and VSS are AC ground, and VIN is the supply's input. The load is CLOAD and, where given, RLOAD, because the load current source of the testbenches has no conductance.
+Every transistor of the cell appears with gm, gmb, gds and its gate-source, gate-drain, gate-bulk, drain-bulk and source-bulk capacitances, the bias mirrors included. The nets IBIAS, `vbn` and `vbp` of the mirrors' gates stay nodes of the circuit, so each mirror is more than its output conductance. A first form of the model held those gates still and kept each mirror output as its output conductance and capacitance alone. In a run of this script on that form, whose report was not kept, it missed the simulated PSRR at 10 kHz by 2.8 dB at ss_cold. There MB10, the cascode of the sink that feeds the diode MB6, has 245 mV across it at ss_cold and 0.1 mA, out of saturation, so `vbp` no longer follows VIN and the supply reaches VOUT through the mirrors MB7 and MB8. With the gates as nodes the model gives 47.4 dB there at 0.1 mA and 100 pF, against 47.6 dB simulated. VREF and VSS are AC ground, and VIN is the supply's input. The load is CLOAD and, where given, RLOAD, because the load current source of the testbenches has no conductance.
 
 The nodal equations of the closed loop are shown below, with `s` the Laplace variable and `v(VIN)` the supply's input. The loop testbench's probe splits VSNS from VOUT, so for the loop gain the terms of M2's source move to a node VSNS of their own.
 
@@ -19,7 +19,7 @@ The nodal equations of the closed loop are shown below, with `s` the Laplace var
 IBIAS: (gds_MB1 + gm_MB1 + s*(Cdb_MB1 + Cgb_MB1 + Cgb_MB11 + Cgb_MB2 + Cgb_MB3 + Cgb_MB4 + Cgb_MB5 + Cgd_MB11 + Cgd_MB2 + Cgd_MB3 + Cgd_MB4 + Cgd_MB5 + Cgs_MB1 + Cgs_MB11 + Cgs_MB2 + Cgs_MB3 + Cgs_MB4 + Cgs_MB5)) v(IBIAS) + (-Cgd_MB11*s) v(VOUT) + (-Cgd_MB2*s) v(va) + (-Cgd_MB4*s) v(vbn) + (-Cgd_MB3*s) v(vg) + (-Cgd_MB5*s) v(vset) = 0
 VOUT: (-Cgd_MB11*s + gm_MB11) v(IBIAS) + (G_Rc + gds_M1 + gds_M2 + gds_MB11 + gm_M2 + s*(C_LOAD + Cdb_M1 + Cdb_M2 + Cdb_MB11 + Cgb_M2 + Cgd_M1 + Cgd_MB11 + Cgs_M2)) v(VOUT) + (-Cdb_M2*s - gds_M2) v(va) + (-G_Rc) v(vc) + (-Cgd_M1*s + gm_M1) v(vg) + (-gm_M2 - s*(Cgb_M2 + Cgs_M2)) v(vset) + (-Cdb_M1*s - gds_M1 - gm_M1) v(VIN) = 0
 va: (-Cgd_MB2*s + gm_MB2) v(IBIAS) + (-Cdb_M2*s - gds_M2 - gm_M2) v(VOUT) + (gds_M2 + gds_M3 + gds_MB2 + gm_M3 + gmb_M3 + s*(Cdb_M2 + Cdb_MB2 + Cgd_M2 + Cgd_MB2 + Cgs_M3 + Csb_M3)) v(va) + (-Cgs_M3*s - gm_M3) v(vcn) + (-gds_M3) v(vg) + (-Cgd_M2*s + gm_M2) v(vset) = 0
-vbn: (-Cgd_MB4*s + gm_MB4) v(IBIAS) + (gds_MB10 + gds_MB4 + gm_MB10 + gmb_MB10 + s*(Cdb_MB4 + Cgd_MB4 + Cgs_MB10 + Csb_MB10)) v(vbn) + (-gds_MB10) v(vbp) = 0
+vbn: (-Cgd_MB4*s + gm_MB4) v(IBIAS) + (gds_MB10 + gds_MB4 + gm_MB10 + gmb_MB10 + s*(Cdb_MB4 + Cgd_MB4 + Cgs_MB10)) v(vbn) + (-gds_MB10) v(vbp) = 0
 vbp: (-gds_MB10 - gm_MB10 - gmb_MB10) v(vbn) + (gds_MB10 + gds_MB6 + gm_MB6 + s*(Cdb_MB10 + Cdb_MB6 + Cgb_MB6 + Cgb_MB7 + Cgb_MB8 + Cgd_MB10 + Cgd_MB7 + Cgd_MB8 + Cgs_MB6 + Cgs_MB7 + Cgs_MB8)) v(vbp) + (-Cgd_MB8*s) v(vcn) + (-Cgd_MB7*s) v(vg) + (-gds_MB6 - gm_MB6 - s*(Cdb_MB6 + Cgb_MB6 + Cgb_MB7 + Cgb_MB8 + Cgs_MB6 + Cgs_MB7 + Cgs_MB8)) v(VIN) = 0
 vc: (-G_Rc) v(VOUT) + (C_Cc*s + G_Rc) v(vc) + (-C_Cc*s) v(vg) = 0
 vcn: (-Cgs_M3*s) v(va) + (-Cgd_MB8*s + gm_MB8) v(vbp) + (gds_MB8 + gds_MB9 + gm_MB9 + s*(Cdb_MB8 + Cdb_MB9 + Cgb_M3 + Cgb_MB9 + Cgd_M3 + Cgd_MB8 + Cgs_M3 + Cgs_MB9)) v(vcn) + (-Cgd_M3*s) v(vg) + (-Cdb_MB8*s - gds_MB8 - gm_MB8) v(VIN) = 0
@@ -43,49 +43,49 @@ The simulated p2 and z2 are read from a rational fit (vector fitting, at most 12
 
 | corner | ILOAD (mA) | CLOAD (pF) | A0 (dB) | UGF | PM (deg) | p2 | z2 | PSRR 10 kHz (dB) | PSRR 1 MHz (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.1 | 0 | 69.92 / 69.93 | 2.09 MHz / 2.09 MHz | 86.21 / 86.2 | 39.6 MHz / 38.4 MHz | 454 MHz / 350 MHz | 46.73 / 46.74 | 7.8 / 7.8 |
-| tt | 0.1 | 100 | 69.92 / 69.93 | 1.82 MHz / 1.83 MHz | 57.8 / 57.74 | 3.78 MHz / 3.84 MHz | 454 MHz / 350 MHz | 46.73 / 46.74 | 6.7 / 6.7 |
-| tt | 1 | 0 | 76.47 / 76.48 | 2.23 MHz / 2.23 MHz | 89.52 / 89.52 | 37.6 MHz / 36.1 MHz | 44.3 MHz / 42.8 MHz | 46.7 / 46.71 | 7.78 / 7.79 |
-| tt | 1 | 100 | 76.47 / 76.48 | 2.22 MHz / 2.22 MHz | 84 / 83.98 | 25.2 MHz / 26.5 MHz | 44.3 MHz / 43.4 MHz | 46.7 / 46.71 | 7.64 / 7.64 |
-| tt | 10 | 0 | 76.67 / 76.66 | 2.21 MHz / 2.21 MHz | 89.98 / 89.98 | 275 MHz / 278 MHz | 39.4 MHz / 38.2 MHz | 46.53 / 46.53 | 7.66 / 7.66 |
-| tt | 10 | 100 | 76.67 / 76.66 | 2.21 MHz / 2.21 MHz | 88.95 / 88.93 | 174 MHz / 170 MHz | 39.4 MHz / 38.2 MHz | 46.53 / 46.53 | 7.64 / 7.64 |
-| ss_hot | 0.1 | 0 | 67.98 / 68.03 | 1.57 MHz / 1.59 MHz | 86.58 / 86.53 | 35.5 MHz / 34.4 MHz | 219 MHz / 213 MHz | 44.39 / 44.5 | 5.85 / 5.93 |
-| ss_hot | 0.1 | 100 | 67.98 / 68.03 | 1.4 MHz / 1.41 MHz | 60.22 / 59.97 | 3.16 MHz / 3.21 MHz | 219 MHz / 210 MHz | 44.38 / 44.5 | 4.31 / 4.41 |
-| ss_hot | 1 | 0 | 75.94 / 76.03 | 1.66 MHz / 1.69 MHz | 89.88 / 89.87 | 232 MHz / 233 MHz | 36 MHz / 34.6 MHz | 44.33 / 44.45 | 5.82 / 5.91 |
-| ss_hot | 1 | 100 | 75.94 / 76.03 | 1.66 MHz / 1.68 MHz | 84.7 / 84.61 | 19.8 MHz / 20.5 MHz | 36 MHz / 35.4 MHz | 44.33 / 44.45 | 5.61 / 5.7 |
-| ss_hot | 10 | 0 | 75.11 / 75.15 | 1.63 MHz / 1.65 MHz | 90.36 / 90.36 | 233 MHz / 234 MHz | 31.3 MHz / 30.4 MHz | 44.04 / 44.15 | 5.64 / 5.72 |
-| ss_hot | 10 | 100 | 75.11 / 75.15 | 1.63 MHz / 1.65 MHz | 89.46 / 89.43 | 151 MHz / 147 MHz | 31.3 MHz / 30.4 MHz | 44.04 / 44.15 | 5.6 / 5.68 |
-| ss_cold | 0.1 | 0 | 72.76 / 72.88 | 2.3 MHz / 2.35 MHz | 87.61 / 87.58 | 41.1 MHz / 38.4 MHz | 97.6 MHz / 78.8 MHz | 44.1 / 44.02 | 8.55 / 8.75 |
-| ss_cold | 0.1 | 100 | 72.76 / 72.88 | 2.06 MHz / 2.1 MHz | 61.75 / 61.37 | 4.6 MHz / 4.67 MHz | 97.6 MHz / 78.8 MHz | 44.1 / 44.02 | 7.75 / 7.97 |
-| ss_cold | 1 | 0 | 79.68 / 79.86 | 2.44 MHz / 2.5 MHz | 90.79 / 90.83 | 39.3 MHz / 34.9 MHz | 32.9 MHz / 30.7 MHz | 44.11 / 44.02 | 8.54 / 8.75 |
-| ss_cold | 1 | 100 | 79.68 / 79.86 | 2.43 MHz / 2.49 MHz | 85.85 / 85.77 | 36.9 MHz / 35.1 MHz | 32.9 MHz / 30.9 MHz | 44.11 / 44.02 | 8.43 / 8.64 |
-| ss_cold | 10 | 0 | 77.74 / 77.91 | 2.4 MHz / 2.46 MHz | 91.21 / 91.25 | 39.1 MHz / 35.5 MHz | 30.5 MHz / 29.4 MHz | 44.22 / 44.14 | 8.36 / 8.57 |
-| ss_cold | 10 | 100 | 77.74 / 77.91 | 2.4 MHz / 2.46 MHz | 90.18 / 90.18 | 39.2 MHz / 35.6 MHz | 30.5 MHz / 29.4 MHz | 44.22 / 44.14 | 8.34 / 8.54 |
-| ff_cold | 0.1 | 0 | 69.65 / 69.53 | 2.79 MHz / 2.74 MHz | 85.71 / 85.8 | 43.2 MHz / 41 MHz | 363 MHz / 423 MHz | 48.94 / 48.76 | 9.92 / 9.77 |
-| ff_cold | 0.1 | 100 | 69.65 / 69.53 | 2.41 MHz / 2.38 MHz | 56.51 / 56.8 | 4.69 MHz / 4.73 MHz | 363 MHz / 423 MHz | 48.94 / 48.76 | 9.23 / 9.06 |
-| ff_cold | 1 | 0 | 74.34 / 74.17 | 2.96 MHz / 2.9 MHz | 88.73 / 88.8 | 41 MHz / 39.7 MHz | 58.2 MHz / 56.6 MHz | 48.91 / 48.73 | 9.9 / 9.75 |
-| ff_cold | 1 | 100 | 74.34 / 74.17 | 2.94 MHz / 2.89 MHz | 82.88 / 83.04 | 32.4 MHz / 31.6 MHz | 58.2 MHz / 56.1 MHz | 48.91 / 48.73 | 9.81 / 9.66 |
-| ff_cold | 10 | 0 | 74.82 / 74.64 | 2.95 MHz / 2.89 MHz | 89.15 / 89.22 | 40.9 MHz / 37.2 MHz | 52.3 MHz / 50.8 MHz | 48.79 / 48.61 | 9.81 / 9.66 |
-| ff_cold | 10 | 100 | 74.82 / 74.64 | 2.95 MHz / 2.89 MHz | 87.98 / 88.05 | 40.9 MHz / 37.2 MHz | 52.3 MHz / 50.8 MHz | 48.79 / 48.61 | 9.79 / 9.64 |
-| ff_hot | 0.1 | 0 | 63.07 / 62.98 | 1.92 MHz / 1.89 MHz | 85.08 / 85.13 | 36 MHz / 35.5 MHz | 92.5 MHz / 80.4 MHz | 45.94 / 45.8 | 7.15 / 7.05 |
-| ff_hot | 0.1 | 100 | 63.07 / 62.98 | 1.63 MHz / 1.61 MHz | 54.67 / 54.86 | 2.4 MHz / 2.44 MHz | 92.5 MHz / 80.4 MHz | 45.94 / 45.8 | 5.7 / 5.58 |
-| ff_hot | 1 | 0 | 70.46 / 70.35 | 2.03 MHz / 2.01 MHz | 88.37 / 88.41 | 34.1 MHz / 33.4 MHz | 65.7 MHz / 62.9 MHz | 45.91 / 45.79 | 7.11 / 7.01 |
-| ff_hot | 1 | 100 | 70.46 / 70.35 | 2.02 MHz / 1.99 MHz | 82.07 / 82.17 | 19.4 MHz / 19.6 MHz | 65.7 MHz / 62.9 MHz | 45.91 / 45.79 | 6.92 / 6.82 |
-| ff_hot | 10 | 0 | 72.4 / 72.28 | 2.02 MHz / 1.99 MHz | 88.87 / 88.89 | 34 MHz / 33.3 MHz | 53.9 MHz / 52.2 MHz | 45.79 / 45.66 | 7.01 / 6.91 |
-| ff_hot | 10 | 100 | 72.4 / 72.28 | 2.02 MHz / 1.99 MHz | 87.79 / 87.82 | 34 MHz / 33.3 MHz | 53.9 MHz / 52.2 MHz | 45.79 / 45.66 | 6.98 / 6.87 |
+| tt | 0.1 | 0 | 69.96 / 69.97 | 2.18 MHz / 2.18 MHz | 86.5 / 86.56 | 49.3 MHz / 46.9 MHz | none / none (miss) | 47.22 / 47.22 | 8.2 / 8.2 |
+| tt | 0.1 | 100 | 69.96 / 69.97 | 1.9 MHz / 1.9 MHz | 58.03 / 58.02 | 3.77 MHz / 3.78 MHz | none / none (miss) | 47.22 / 47.22 | 7.18 / 7.18 |
+| tt | 1 | 0 | 77.17 / 77.18 | 2.35 MHz / 2.35 MHz | 90.39 / 90.47 | 46.3 MHz / 44.6 MHz | 35.8 MHz / 35.1 MHz | 47.2 / 47.2 | 8.19 / 8.2 |
+| tt | 1 | 100 | 77.17 / 77.18 | 2.34 MHz / 2.34 MHz | 84.68 / 84.74 | 26 MHz / 26.1 MHz | 35.8 MHz / 31.9 MHz | 47.2 / 47.2 | 8.06 / 8.07 |
+| tt | 10 | 0 | 77.68 / 77.69 | 2.34 MHz / 2.34 MHz | 90.92 / 91.01 | 46.1 MHz / 43.3 MHz | 32.3 MHz / 31.4 MHz | 47.05 / 47.05 | 8.09 / 8.09 |
+| tt | 10 | 100 | 77.68 / 77.69 | 2.34 MHz / 2.34 MHz | 89.87 / 89.93 | 46.1 MHz / 45.4 MHz | 32.3 MHz / 29.2 MHz | 47.05 / 47.05 | 8.06 / 8.07 |
+| ss_hot | 0.1 | 0 | 67.92 / 67.97 | 1.65 MHz / 1.67 MHz | 86.82 / 86.82 | 44.2 MHz / 42.3 MHz | 327 MHz / 382 MHz | 45.03 / 45.12 | 6.28 / 6.36 |
+| ss_hot | 0.1 | 100 | 67.92 / 67.97 | 1.47 MHz / 1.48 MHz | 60.28 / 60.11 | 3.18 MHz / 3.21 MHz | 327 MHz / 382 MHz | 45.03 / 45.12 | 4.85 / 4.93 |
+| ss_hot | 1 | 0 | 76.58 / 76.66 | 1.77 MHz / 1.79 MHz | 90.73 / 90.78 | 41.5 MHz / 39.7 MHz | 29.1 MHz / 28.2 MHz | 44.99 / 45.09 | 6.26 / 6.34 |
+| ss_hot | 1 | 100 | 76.58 / 76.66 | 1.77 MHz / 1.79 MHz | 85.32 / 85.29 | 20.3 MHz / 20.3 MHz | 29.1 MHz / 28.4 MHz | 44.99 / 45.09 | 6.06 / 6.14 |
+| ss_hot | 10 | 0 | 76.22 / 76.28 | 1.75 MHz / 1.77 MHz | 91.29 / 91.34 | 41.3 MHz / 39.5 MHz | 25.6 MHz / 25.6 MHz | 44.74 / 44.84 | 6.09 / 6.17 |
+| ss_hot | 10 | 100 | 76.22 / 76.28 | 1.75 MHz / 1.77 MHz | 90.34 / 90.37 | 41.3 MHz / 39.5 MHz | 25.6 MHz / 25.5 MHz | 44.74 / 44.84 | 6.06 / 6.13 |
+| ss_cold | 0.1 | 0 | 72.65 / 72.77 | 2.35 MHz / 2.4 MHz | 88.2 / 88.31 | 47.6 MHz / 44.5 MHz | 66.9 MHz / 55.4 MHz | 47.43 / 47.58 | 8.81 / 8.99 |
+| ss_cold | 0.1 | 100 | 72.65 / 72.77 | 2.11 MHz / 2.15 MHz | 62.54 / 62.33 | 4.64 MHz / 4.71 MHz | 66.9 MHz / 55.4 MHz | 47.43 / 47.58 | 8.06 / 8.25 |
+| ss_cold | 1 | 0 | 80.15 / 80.34 | 2.52 MHz / 2.58 MHz | 91.9 / 92.09 | 45.9 MHz / 40.8 MHz | 25.8 MHz / 26.7 MHz | 47.45 / 47.6 | 8.81 / 8.99 |
+| ss_cold | 1 | 100 | 80.15 / 80.34 | 2.52 MHz / 2.57 MHz | 86.89 / 86.97 | 34.8 MHz / 38.6 MHz | 25.8 MHz / 26.5 MHz | 47.45 / 47.6 | 8.71 / 8.89 |
+| ss_cold | 10 | 0 | 78.71 / 78.9 | 2.5 MHz / 2.55 MHz | 92.36 / 92.56 | 45.7 MHz / 40.6 MHz | 24.8 MHz / 24.5 MHz | 47.43 / 47.59 | 8.65 / 8.83 |
+| ss_cold | 10 | 100 | 78.71 / 78.9 | 2.5 MHz / 2.55 MHz | 91.33 / 91.5 | 45.8 MHz / 40.8 MHz | 24.8 MHz / 24.5 MHz | 47.43 / 47.59 | 8.63 / 8.81 |
+| ff_cold | 0.1 | 0 | 69.85 / 69.74 | 2.87 MHz / 2.82 MHz | 85.99 / 86.14 | 52.4 MHz / 49.5 MHz | none / none (miss) | 49.31 / 49.15 | 10.2 / 10.1 |
+| ff_cold | 0.1 | 100 | 69.85 / 69.74 | 2.49 MHz / 2.45 MHz | 56.94 / 57.24 | 4.72 MHz / 4.74 MHz | none / none (miss) | 49.31 / 49.15 | 9.59 / 9.43 |
+| ff_cold | 1 | 0 | 75.07 / 74.92 | 3.07 MHz / 3.02 MHz | 89.48 / 89.62 | 269 MHz / 286 MHz | 47.5 MHz / 61.7 MHz | 49.29 / 49.13 | 10.2 / 10.1 |
+| ff_cold | 1 | 100 | 75.07 / 74.92 | 3.06 MHz / 3.01 MHz | 83.53 / 83.75 | 33.3 MHz / 36.1 MHz | 47.5 MHz / 77.3 MHz (miss) | 49.29 / 49.13 | 10.1 / 9.99 |
+| ff_cold | 10 | 0 | 75.76 / 75.59 | 3.07 MHz / 3.02 MHz | 89.97 / 90.1 | 49.6 MHz / 45.1 MHz | 42.9 MHz / 41.5 MHz | 49.19 / 49.02 | 10.1 / 10 |
+| ff_cold | 10 | 100 | 75.76 / 75.59 | 3.07 MHz / 3.02 MHz | 88.79 / 88.92 | 49.6 MHz / 47.4 MHz | 42.9 MHz / 44.6 MHz | 49.19 / 49.02 | 10.1 / 9.99 |
+| ff_hot | 0.1 | 0 | 63.04 / 62.95 | 2.01 MHz / 1.98 MHz | 85.14 / 85.2 | 45.4 MHz / 44.8 MHz | 95.5 MHz / 80.1 MHz | 46.48 / 46.34 | 7.59 / 7.48 |
+| ff_hot | 0.1 | 100 | 63.04 / 62.95 | 1.71 MHz / 1.69 MHz | 54.65 / 54.84 | 3.18 MHz / 3.18 MHz | 95.5 MHz / 80.1 MHz | 46.48 / 46.34 | 6.24 / 6.12 |
+| ff_hot | 1 | 0 | 71.15 / 71.04 | 2.16 MHz / 2.13 MHz | 89 / 89.04 | 42.4 MHz / 40.6 MHz | 53 MHz / 51.1 MHz | 46.47 / 46.34 | 7.56 / 7.45 |
+| ff_hot | 1 | 100 | 71.15 / 71.04 | 2.14 MHz / 2.11 MHz | 82.43 / 82.55 | 20 MHz / 19.7 MHz | 53 MHz / 50.8 MHz | 46.47 / 46.34 | 7.38 / 7.27 |
+| ff_hot | 10 | 0 | 73.39 / 73.27 | 2.16 MHz / 2.12 MHz | 89.57 / 89.61 | 251 MHz / 260 MHz | 44.1 MHz / 41.3 MHz | 46.36 / 46.23 | 7.47 / 7.36 |
+| ff_hot | 10 | 100 | 73.39 / 73.27 | 2.15 MHz / 2.12 MHz | 88.46 / 88.5 | 175 MHz / 172 MHz | 44.1 MHz / 41.5 MHz | 46.36 / 46.23 | 7.44 / 7.33 |
 
 Each cell gives the model's figure, then the simulated one. The worst error of each kind is listed below.
 
 | figure | tolerance | worst error | where |
 |---|---|---|---|
-| pm_deg | 10 | +0.38 | ss_cold 0.1 mA 100 pF |
-| a0_db | 3 | -0.18 | ss_cold 1 mA 100 pF |
-| psrr_10k_db | 3 | +0.18 | ff_cold 10 mA 0 pF |
-| ugf_hz | 0.3 (relative) | -2.3% | ss_cold 1 mA 0 pF |
-| p2_hz | 0.3 (relative) | +12.6% | ss_cold 1 mA 0 pF |
-| z2_hz | 0.3 (relative) | +29.7% | tt 0.1 mA 0 pF |
+| pm_deg | 10 | -0.30 | ff_cold 0.1 mA 100 pF |
+| a0_db | 3 | -0.19 | ss_cold 1 mA 100 pF |
+| psrr_10k_db | 3 | +0.17 | ff_cold 10 mA 0 pF |
+| ugf_hz | 0.3 (relative) | -2.1% | ss_cold 1 mA 0 pF |
+| p2_hz | 0.3 (relative) | +12.8% | ss_cold 10 mA 0 pF |
+| z2_hz | 0.3 (relative) | -38.5% | ff_cold 1 mA 100 pF |
 
-The largest z2 error, at tt 0.1 mA 0 pF, is that of a zero 217 times above the UGF, where it has no weight in the phase margin. Out there several zeros and poles of both the model and the fit lie within a factor of two of each other, so pairing by nearness is loose, and a miss of z2 at 0.1 mA would say more about the pairing than about the circuit.
+The largest z2 error, at ff_cold 1 mA 100 pF, is that of a zero 16 times above the UGF, where it has no weight in the phase margin. Out there several zeros and poles of both the model and the fit lie within a factor of two of each other, so pairing by nearness is loose, and a miss of z2 at 0.1 mA would say more about the pairing than about the circuit.
 
 The model has no parasitics of the layout, so its figures stand for the schematic netlist. The tables describe each finger as extraction writes it, while the schematic netlist writes a device as one instance of nf fingers, so small differences of bias between the two are expected.
 
@@ -93,36 +93,36 @@ The model has no parasitics of the layout, so its figures stand for the schemati
 
 | corner | ILOAD (mA) | CLOAD (pF) | p1 | p2 | p3 | z1 | z2 | poles 10 times apart | inner PM (deg) | inner UGF |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.1 | 0 | 665 Hz | 39.6 MHz | 255 MHz | none | 454 MHz | no | 84.5 | 181 MHz |
-| tt | 0.1 | 100 | 664 Hz | 3.78 MHz | 37.1 MHz | none | 454 MHz | no | 93.5 | 2.82 MHz |
-| tt | 1 | 0 | 332 Hz | 37.6 MHz | 274 MHz | none | 44.3 MHz | no | 66.1 | 765 MHz |
-| tt | 1 | 100 | 332 Hz | 25.2 MHz | 36.7 MHz | none | 44.3 MHz | no | 89.6 | 20.9 MHz |
-| tt | 10 | 0 | 321 Hz | 275 MHz | 2.49 GHz | none | 39.4 MHz | no | 73 | 1.49 GHz |
-| tt | 10 | 100 | 321 Hz | 174 MHz | 276 MHz | none | 39.4 MHz | no | 73 | 102 MHz |
-| ss_hot | 0.1 | 0 | 625 Hz | 35.5 MHz | 215 MHz | 584 MHz | 219 MHz (right) | no | 83.5 | 152 MHz |
-| ss_hot | 0.1 | 100 | 624 Hz | 3.16 MHz | 33.3 MHz | 584 MHz | 219 MHz (right) | yes | 92.9 | 2.4 MHz |
-| ss_hot | 1 | 0 | 264 Hz | 232 MHz | 908 MHz | none | 36 MHz | no | 64 | 630 MHz |
-| ss_hot | 1 | 100 | 264 Hz | 19.8 MHz | 222 MHz | none | 36 MHz | yes | 89.5 | 16.8 MHz |
-| ss_hot | 10 | 0 | 285 Hz | 233 MHz | 2.02 GHz | none | 31.3 MHz | no | 73 | 1.2 GHz |
-| ss_hot | 10 | 100 | 285 Hz | 151 MHz | 234 MHz | none | 31.3 MHz | no | 74.3 | 85.8 MHz |
-| ss_cold | 0.1 | 0 | 527 Hz | 41.1 MHz | 270 MHz | none | 97.6 MHz | no | 79.5 | 211 MHz |
-| ss_cold | 0.1 | 100 | 526 Hz | 4.6 MHz | 38.7 MHz | none | 97.6 MHz | no | 92.3 | 3.66 MHz |
-| ss_cold | 1 | 0 | 251 Hz | 39.3 MHz | 272 MHz | none | 32.9 MHz | no | 61.2 | 787 MHz |
-| ss_cold | 1 | 100 | 251 Hz | 36.9 MHz | 200 MHz | none | 32.9 MHz | no | 86.6 | 25.9 MHz |
-| ss_cold | 10 | 0 | 309 Hz | 39.1 MHz | 273 MHz | none | 30.5 MHz | no | 73.5 | 1.33 GHz |
-| ss_cold | 10 | 100 | 309 Hz | 39.2 MHz | 167 MHz | none | 30.5 MHz | no | 68.1 | 108 MHz |
-| ff_cold | 0.1 | 0 | 915 Hz | 43.2 MHz | 289 MHz | none | 363 MHz | no | 86.8 | 222 MHz |
-| ff_cold | 0.1 | 100 | 913 Hz | 4.69 MHz | 40.5 MHz | none | 363 MHz | no | 95 | 3.51 MHz |
-| ff_cold | 1 | 0 | 563 Hz | 41 MHz | 295 MHz | none | 58.2 MHz | no | 71.6 | 910 MHz |
-| ff_cold | 1 | 100 | 563 Hz | 32.4 MHz | 39.6 MHz | none | 58.2 MHz | no | 91 | 25.5 MHz |
-| ff_cold | 10 | 0 | 530 Hz | 40.9 MHz | 295 MHz | none | 52.3 MHz | no | 78.3 | 1.69 GHz |
-| ff_cold | 10 | 100 | 530 Hz | 40.9 MHz | 205 MHz | none | 52.3 MHz | no | 74.7 | 118 MHz |
-| ff_hot | 0.1 | 0 | 1.34 kHz | 36 MHz | 200 MHz | none | 92.5 MHz (right) | no | 89.7 | 155 MHz |
-| ff_hot | 0.1 | 100 | 1.34 kHz | 2.4 MHz | 3.18 MHz | none | 92.5 MHz (right) | no | 95.5 | 2.23 MHz |
-| ff_hot | 1 | 0 | 606 Hz | 34.1 MHz | 253 MHz | none | 65.7 MHz | no | 73.6 | 720 MHz |
-| ff_hot | 1 | 100 | 606 Hz | 19.4 MHz | 33.5 MHz | none | 65.7 MHz | no | 93 | 16.2 MHz |
-| ff_hot | 10 | 0 | 482 Hz | 34 MHz | 254 MHz | none | 53.9 MHz | no | 76 | 1.58 GHz |
-| ff_hot | 10 | 100 | 482 Hz | 34 MHz | 182 MHz | none | 53.9 MHz | no | 80.1 | 91.4 MHz |
+| tt | 0.1 | 0 | 690 Hz | 49.3 MHz | 249 MHz | none | none | no | 83.8 | 177 MHz |
+| tt | 0.1 | 100 | 689 Hz | 3.77 MHz | 45.7 MHz | none | none | yes | 93.3 | 2.9 MHz |
+| tt | 1 | 0 | 323 Hz | 46.3 MHz | 260 MHz | none | 35.8 MHz | no | 65.6 | 722 MHz |
+| tt | 1 | 100 | 323 Hz | 26 MHz | 45.3 MHz | none | 35.8 MHz | no | 89 | 21.3 MHz |
+| tt | 10 | 0 | 303 Hz | 46.1 MHz | 260 MHz | none | 32.3 MHz | no | 73.4 | 1.38 GHz |
+| tt | 10 | 100 | 303 Hz | 46.1 MHz | 168 MHz | none | 32.3 MHz | no | 70.5 | 103 MHz |
+| ss_hot | 0.1 | 0 | 663 Hz | 44.2 MHz | 216 MHz | none | 327 MHz (right) | no | 82.7 | 149 MHz |
+| ss_hot | 0.1 | 100 | 661 Hz | 3.18 MHz | 40.9 MHz | none | 327 MHz (right) | yes | 92.8 | 2.47 MHz |
+| ss_hot | 1 | 0 | 261 Hz | 41.5 MHz | 228 MHz | none | 29.1 MHz | no | 63.4 | 594 MHz |
+| ss_hot | 1 | 100 | 261 Hz | 20.3 MHz | 40.7 MHz | none | 29.1 MHz | no | 89 | 17.1 MHz |
+| ss_hot | 10 | 0 | 268 Hz | 41.3 MHz | 228 MHz | none | 25.6 MHz | no | 73.4 | 1.12 GHz |
+| ss_hot | 10 | 100 | 268 Hz | 41.3 MHz | 145 MHz | none | 25.6 MHz | no | 71.9 | 86.8 MHz |
+| ss_cold | 0.1 | 0 | 546 Hz | 47.6 MHz | 246 MHz | none | 66.9 MHz | no | 78.6 | 205 MHz |
+| ss_cold | 0.1 | 100 | 545 Hz | 4.64 MHz | 43.4 MHz | none | 66.9 MHz | no | 92.1 | 3.75 MHz |
+| ss_cold | 1 | 0 | 246 Hz | 45.9 MHz | 247 MHz | none | 25.8 MHz | no | 60.9 | 740 MHz |
+| ss_cold | 1 | 100 | 246 Hz | 34.8 MHz | 42.4 MHz | none | 25.8 MHz | no | 85.7 | 26.3 MHz |
+| ss_cold | 10 | 0 | 286 Hz | 45.7 MHz | 246 MHz | none | 24.8 MHz | no | 73.7 | 1.24 GHz |
+| ss_cold | 10 | 100 | 286 Hz | 45.8 MHz | 161 MHz | none | 24.8 MHz | no | 65.3 | 108 MHz |
+| ff_cold | 0.1 | 0 | 920 Hz | 52.4 MHz | 329 MHz | none | none | no | 86.1 | 216 MHz |
+| ff_cold | 0.1 | 100 | 919 Hz | 4.72 MHz | 49.3 MHz | none | none | yes | 94.8 | 3.61 MHz |
+| ff_cold | 1 | 0 | 538 Hz | 269 MHz | 1.37 GHz | none | 47.5 MHz | no | 71.2 | 857 MHz |
+| ff_cold | 1 | 100 | 538 Hz | 33.3 MHz | 249 MHz | none | 47.5 MHz | no | 90.3 | 26 MHz |
+| ff_cold | 10 | 0 | 496 Hz | 49.6 MHz | 268 MHz | none | 42.9 MHz | no | 78.8 | 1.57 GHz |
+| ff_cold | 10 | 100 | 496 Hz | 49.6 MHz | 197 MHz | none | 42.9 MHz | no | 72.1 | 120 MHz |
+| ff_hot | 0.1 | 0 | 1.41 kHz | 45.4 MHz | 198 MHz | none | 95.5 MHz (right) | no | 89.1 | 151 MHz |
+| ff_hot | 0.1 | 100 | 1.41 kHz | 3.18 MHz | 41.8 MHz | none | 95.5 MHz (right) | yes | 95.3 | 2.29 MHz |
+| ff_hot | 1 | 0 | 594 Hz | 42.4 MHz | 252 MHz | none | 53 MHz | no | 72.9 | 681 MHz |
+| ff_hot | 1 | 100 | 593 Hz | 20 MHz | 41.6 MHz | none | 53 MHz | no | 92.6 | 16.5 MHz |
+| ff_hot | 10 | 0 | 458 Hz | 251 MHz | 2.62 GHz | none | 44.1 MHz | yes | 76.4 | 1.47 GHz |
+| ff_hot | 10 | 100 | 458 Hz | 175 MHz | 253 MHz | none | 44.1 MHz | no | 77.9 | 93.2 MHz |
 
 A zero marked (right) lies in the right half plane. At 0.1 mA Rc is close to 1/gm1, so the zero of Rc and Cc moves far out and into the right half plane, where it meets the feedforward zero of Cgd1. The inner loop (the Miller loop through Rc and Cc, with the regulation loop open) keeps at least 61 deg of margin over every load, CLOAD and corner.
 
@@ -132,16 +132,18 @@ Expressions 5 to 8 of "Internally compensated LDO regulator based on the Cascode
 
 | corner | ILOAD (mA) | CLOAD (pF) | apart | z1 (5) | z2 (6) | p1 (7) | p2 (8) | PM (3) (deg) | gain of (4) at UGF |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.1 | 0 | no | 3.89 GHz / none | 38.4 MHz / 454 MHz (-92%) | 1.37e-05 Hz / 665 Hz (-100%) | 24.2 MHz / 39.6 MHz (-39%) | 87.2 / 86.2 | 3.13e+03 |
-| tt | 0.1 | 100 | no | 3.89 GHz / none | 38.4 MHz / 454 MHz (-92%) | 1.37e-05 Hz / 664 Hz (-100%) | 371 kHz / 3.78 MHz (-90%) | 64.4 / 57.8 | 2.82e+03 |
-| tt | 1 | 0 | no | 32.3 GHz / none | 38.4 MHz / 44.3 MHz (-13%) | 0.000103 Hz / 332 Hz (-100%) | 83.2 MHz / 37.6 MHz (+121%) | 89.5 / 89.5 | 6.66e+03 |
-| tt | 1 | 100 | no | 32.3 GHz / none | 38.4 MHz / 44.3 MHz (-13%) | 0.000103 Hz / 332 Hz (-100%) | 1.45 MHz / 25.2 MHz (-94%) | 87.8 / 84 | 6.64e+03 |
-| tt | 10 | 0 | no | 192 GHz / none | 38.4 MHz / 39.4 MHz (-2%) | 0.000748 Hz / 321 Hz (-100%) | 419 MHz / 275 MHz (+53%) | 92.7 / 90 | 6.83e+03 |
-| tt | 10 | 100 | no | 192 GHz / none | 38.4 MHz / 39.4 MHz (-2%) | 0.000748 Hz / 321 Hz (-100%) | 8.14 MHz / 174 MHz (-95%) | 92.5 / 88.9 | 6.83e+03 |
-| ss_hot | 0.1 | 100 | yes | 3.07 GHz / 584 MHz (+426%) | 30.5 MHz / 219 MHz (-86%) | 5.77e-06 Hz / 624 Hz (-100%) | 283 kHz / 3.16 MHz (-91%) | 66.5 / 60.2 | 2.29e+03 |
-| ss_hot | 1 | 100 | yes | 22.7 GHz / none | 30.5 MHz / 36 MHz (-15%) | 4.37e-05 Hz / 264 Hz (-100%) | 997 kHz / 19.8 MHz (-95%) | 87.8 / 84.7 | 6.25e+03 |
+| tt | 0.1 | 0 | no | 3.77 GHz / none | 31.6 MHz / none | 1.71e-05 Hz / 690 Hz (-100%) | 25.9 MHz / 49.3 MHz (-48%) | none / 86.5 | none |
+| tt | 0.1 | 100 | yes | 3.77 GHz / none | 31.6 MHz / none | 1.71e-05 Hz / 689 Hz (-100%) | 415 kHz / 3.77 MHz (-89%) | none / 58 | none |
+| tt | 1 | 0 | no | 31 GHz / none | 31.6 MHz / 35.8 MHz (-12%) | 0.000128 Hz / 323 Hz (-100%) | 82.3 MHz / 46.3 MHz (+78%) | 90.9 / 90.4 | 7.22e+03 |
+| tt | 1 | 100 | no | 31 GHz / none | 31.6 MHz / 35.8 MHz (-12%) | 0.000128 Hz / 323 Hz (-100%) | 1.5 MHz / 26 MHz (-94%) | 88.6 / 84.7 | 7.2e+03 |
+| tt | 10 | 0 | no | 187 GHz / none | 31.6 MHz / 32.3 MHz (-2%) | 0.000927 Hz / 303 Hz (-100%) | 407 MHz / 46.1 MHz (+783%) | 91.2 / 90.9 | 7.67e+03 |
+| tt | 10 | 100 | no | 187 GHz / none | 31.6 MHz / 32.3 MHz (-2%) | 0.000927 Hz / 303 Hz (-100%) | 8.24 MHz / 46.1 MHz (-82%) | 91.2 / 89.9 | 7.67e+03 |
+| ss_hot | 0.1 | 100 | yes | 2.99 GHz / none | 25 MHz / 327 MHz (-92%) | 7.55e-06 Hz / 661 Hz (-100%) | 320 kHz / 3.18 MHz (-90%) | 65.5 / 60.3 | 2.26e+03 |
+| ff_cold | 0.1 | 100 | yes | 5.77 GHz / none | 42 MHz / none | 5.14e-05 Hz / 919 Hz (-100%) | 611 kHz / 4.72 MHz (-87%) | none / 56.9 | none |
+| ff_hot | 0.1 | 100 | yes | 3.38 GHz / none | 42.7 MHz / 95.5 MHz (-55%) | 1.65e-05 Hz / 1.41 kHz (-100%) | 403 kHz / 3.18 MHz (-87%) | 62.8 / 54.6 | 1.25e+03 |
+| ff_hot | 10 | 0 | yes | 224 GHz / none | 42.7 MHz / 44.1 MHz (-3%) | 0.000825 Hz / 458 Hz (-100%) | 504 MHz / 251 MHz (+101%) | 92.3 / 89.6 | 4.68e+03 |
 
-Each cell gives the expression, then the model, at tt and at every other corner, load and CLOAD where the poles are 10 times apart (ss_hot 0.1 mA 100 pF, ss_hot 1 mA 100 pF). Where they are, expressions 5, 7 and 8 miss the model by far more than 20 %, and so does expression 6 at 0.1 mA, so the tool uses the model throughout. The causes are these.
+Each cell gives the expression, then the model, at tt and at every other corner, load and CLOAD where the poles are 10 times apart (tt 0.1 mA 100 pF, ss_hot 0.1 mA 100 pF, ff_cold 0.1 mA 100 pF, ff_hot 0.1 mA 100 pF, ff_hot 10 mA 0 pF). Where they are, expressions 5, 7 and 8 miss the model by far more than 20 %, and so does expression 6 at 0.1 mA, so the tool uses the model throughout. The causes are these.
 
 - Expression 5 takes gm1/Cgd1 alone. In this cell the zero of Cgd1 meets the zero of Rc and Cc, and the two share their sensitivity to both capacitances.
 - Expression 6 leaves out the 1/gm1 that the output node puts in series with Rc. With Rc = 1/gm1 at the minimum load (expression 2) the two cancel, which pushes the zero out by an order of magnitude. At 10 mA, where Rc is far above 1/gm1, the expression holds within a few per cent.
@@ -156,10 +158,10 @@ Each fault of the specification is planted in the model as it would be built. Rc
 
 | corner | PM at 0.1 mA (deg) | Rc at maximum load | Rc shorted | half the pass fingers | load regulation (mV/mA) | with half the pass fingers |
 |---|---|---|---|---|---|---|
-| tt | 57.8 | 55.3 (-2.5) | 55.2 (-2.6) | 58.9 (+1.1) | 0.0812 | 0.0927 (+0.0114) |
-| ss_hot | 60.2 | 57.8 (-2.5) | 57.7 (-2.5) | 60.6 (+0.4) | 0.1228 | 0.1367 (+0.0139) |
-| ss_cold | 61.8 | 58.1 (-3.7) | 58 (-3.8) | 62.8 (+1.1) | 0.0610 | 0.0763 (+0.0153) |
-| ff_cold | 56.5 | 54 (-2.5) | 54 (-2.5) | 57.8 (+1.3) | 0.0596 | 0.0697 (+0.0101) |
-| ff_hot | 54.7 | 53 (-1.6) | 53 (-1.7) | 55.4 (+0.7) | 0.1402 | 0.1455 (+0.0053) |
+| tt | 58 | 54.8 (-3.2) | 54.7 (-3.3) | 59.1 (+1.1) | 0.0721 | 0.0818 (+0.0097) |
+| ss_hot | 60.3 | 57.1 (-3.2) | 57 (-3.2) | 60.6 (+0.3) | 0.1072 | 0.1184 (+0.0112) |
+| ss_cold | 62.5 | 57.9 (-4.6) | 57.8 (-4.7) | 63.6 (+1.0) | 0.0555 | 0.0685 (+0.0130) |
+| ff_cold | 56.9 | 53.8 (-3.1) | 53.8 (-3.2) | 58.2 (+1.2) | 0.0528 | 0.0614 (+0.0086) |
+| ff_hot | 54.6 | 52.5 (-2.1) | 52.5 (-2.2) | 55.3 (+0.6) | 0.1246 | 0.1276 (+0.0031) |
 
-In the model, a shorted Rc lowers the phase margin at 0.1 mA by 1.7 to 3.8 deg, against 1.8 to 3.9 deg measured after extraction by the sign-off of the first cut. Rc at the maximum load lowers it by 1.6 to 3.7 deg, and half the pass fingers raise load regulation by 0.0053 to 0.0153 mV/mA, against 0.007 to 0.016 mV/mA measured. The lowest phase margin of any fault at any corner is 53.0 deg, above the 45 deg limit, and the highest load regulation is 0.145 mV/mA against 0.5 mV/mA. The model therefore expects none of the three rows (pm_0p1ma for the two faults of Rc, load_regulation for half the pass fingers) to catch its fault. LVS catches the two layout faults, and fault 1 needs a check of its own.
+In the model, a shorted Rc lowers the phase margin at 0.1 mA by 2.2 to 4.7 deg, against 2.3 to 5.7 deg measured after extraction by the sign-off of the sized design. Rc at the maximum load lowers it by 2.1 to 4.6 deg, against 2.2 to 5.6 deg measured, and half the pass fingers raise load regulation by 0.0031 to 0.0130 mV/mA, against 0.005 to 0.015 mV/mA measured. The lowest phase margin of any fault at any corner is 52.5 deg, above the 45 deg limit, and the highest load regulation is 0.128 mV/mA against 0.5 mV/mA. The model therefore expects none of the three rows (pm_0p1ma for the two faults of Rc, load_regulation for half the pass fingers) to catch its fault. LVS catches the two layout faults, and the check of Rc·gm1 at 0.1 mA (`python -m icecap.rc_check`) catches fault 1.
