@@ -42,11 +42,13 @@ model: design-lut
 model-report: design-lut
 	$(PYTHON) doc/small_signal_model.py --tables $(DESIGN_TABLES) --out doc/small_signal_model.md
 
-# sizing from the specification and the tables; the tables are built first where one is missing
+# sizing from the specification and the tables; icecap lut builds a missing or stale table first and keeps the rest
 LUT_TABLES := $(foreach corner,tt ss ff sf fs,build/lut/sky130A_$(corner).npz)
-SIZED_FROM := specs/$(NAME).toml xschem/$(NAME).sch signoff/$(NAME).limits.toml $(wildcard src/icecap/*.py)
+SIZER := size design lut lut_build lut_check paper spec spice netlist pdk model measure poles cli
+SIZED_FROM := specs/$(NAME).toml xschem/$(NAME).sch signoff/$(NAME).limits.toml benches/load_step.sp \
+	$(foreach module,$(SIZER),src/icecap/$(module).py)
 $(BUILD)/sizes.toml: $(SIZED_FROM) $(wildcard $(LUT_TABLES)) | setup
-	@for table in $(LUT_TABLES); do test -f $$table || { $(MAKE) lut; break; }; done
+	$(PYTHON) -m icecap.cli lut
 	$(PYTHON) -m icecap.cli size specs/$(NAME).toml -o $(BUILD) --model-tables $(DESIGN_TABLES)
 
 netlist: $(BUILD)/sizes.toml

@@ -4,8 +4,8 @@ Design review findings
 The plan of the regulator went through one round of design review before any design work (findings DR1 to DR15), a
 second reading of the plan raised further cases (R2-1 and up), and a reviewer who had no part in the changes made
 while the static core was built worked cases through on those changes (R3-1 and up). A fresh reviewer did the same
-for the device tables (R6-1 and up). Each finding is kept here with
-the case that fails, its severity, the fix or the reason for none, and the test, run or pending row that covers it.
+for the device tables (R6-1 and up) and for the sizer, the Rc·gm1 check and the sizing rules (R8-1 and up). Each
+finding is kept here with the case that fails, its severity, the fix or the reason for none, and the test, run or pending row that covers it.
 A pending row is named where the part is not built yet.
 
 .. list-table::
@@ -37,8 +37,8 @@ A pending row is named where the part is not built yet.
        `python -m icecap.rc_check` measures gm1 by an operating point of the built netlist at 0.1 mA and fails
        when Rc·gm1 is not within 10 % of 1 (tests/test_rc_check.py: 1.099 and 0.901 pass, 1.101 and 0.899 fail).
        In the sign-off run of 2026-12-24 on the sized design, rc_max_load_rc_gm1 caught the fault (Rc·gm1 of
-       0.023, against 1.012 clean), while pm_0p1ma moved by 2.2 to 5.6 deg (52.0 deg at worst against 45) and stays
-       listed as ldo_analog_rail:faults:rc_max_load; a shorted Rc moved it by 2.3 to 5.7 deg. doc/sizing.md shows the same on
+       0.024, against 1.009 clean), while pm_0p1ma moved by 2.1 to 5.5 deg (52.0 deg at worst against 45) and stays
+       listed as ldo_analog_rail:faults:rc_max_load; a shorted Rc moved it by 2.2 to 5.6 deg. doc/sizing.md shows the same on
        the schematic: 52.6 to 57.0 deg at ff_hot from Rc shorted to Rc doubled. tests/test_model_agreement.py
        compares the shorted-Rc change with a simulation at tt (3.29 deg in the model, 3.38 deg simulated)
    * - DR3
@@ -84,7 +84,7 @@ A pending row is named where the part is not built yet.
      - medium
      - Small values are drawn as parallel segments.
      - tests/test_layout_passive.py (parallel segments). `icecap size` draws an Rc below one segment of the
-       least length as parallel segments: fault rc_max_load gives 11.4 ohm as 18 segments of 0.53 um, which the
+       least length as parallel segments: fault rc_max_load gives 11.4 ohm as 19 segments of 0.52 um, which the
        fault builds of the sign-off run of 2026-12-24 drew, extracted and simulated
    * - DR10
      - The check could simulate an extracted netlist older than the layout.
@@ -235,3 +235,72 @@ A pending row is named where the part is not built yet.
      - The table format number is raised when the stored figures change meaning, and the ngspice release is
        compared too.
      - tests/test_lut.py (another format is refused), tests/test_lut_build.py (release of ngspice)
+   * - R8-1
+     - Cc had a lower bound only. With a design margin of 12 deg the sizer chose 8 units and ended normally, while
+       the schematic's load-step overshoot at ss_hot reached 151.2 mV against 150, and a psrr_10k limit of 46 dB
+       passed against the model's 44.7 dB.
+     - medium
+     - Before it writes anything, the sizer judges the phase margin and psrr_10k from the model and both load-step
+       rows from the load_step testbench on the schematic netlist at every corner and CLOAD, and stops on a miss.
+     - tests/test_size.py (12 deg of margin stops on load_step_overshoot, 46 dB stops on psrr_10k, and neither
+       leaves an output)
+   * - R8-2
+     - Rc was read with 1 V across it, in the sizer and in the Rc·gm1 check alike. res_xhigh_po reads 2.6 % low
+       for the sized Rc and 12 % low for a 0.51 um segment, so a short Rc 10 % high still passed the check.
+     - medium
+     - Both read Rc with 10 mV across it about 1.2 V, the bias of Rc in the cell. The sized Rc is now 479.6 ohm in
+       the circuit (Rc·gm1 1.009).
+     - tests/test_rc_check.py (a 0.51 um segment against an AC admittance at 1.2 V, 211.9 ohm both ways),
+       tests/test_size.py (Rc and gm1 against an operating point)
+   * - R8-3
+     - A stop after the outputs were written (in the model or a failed run) left a complete sizes.toml, which make
+       then took as up to date.
+     - medium
+     - The sizer writes into a staging folder and moves sizes.toml, params.spice, the netlist and prediction.json
+       into place only after the last check.
+     - tests/test_size.py (the two late stops of R8-1 leave no sizes.toml and no staging folder)
+   * - R8-4
+     - Finger widths were clamped without a word: at cascode_gm_id 12 M3 came out at the least width with gm/ID
+       15.6, and at pmirror_gm_id 20 the pfet mirror had 869.65 um fingers.
+     - medium
+     - gm/ID is read back at the stepped width and a miss of more than 10 % stops with one line naming a longer or
+       shorter L; no finger may be wider than sizing.pass_max_w. The printed table gives gm/ID chosen and reached.
+     - tests/test_size.py (both cases stop with one line and exit status 2)
+   * - R8-5
+     - The design tables hold every width at every length of both kinds (70 instances for 15 transistors), so a
+       combination no device has can fail its second simulation and stop the sizer, and the build costs time.
+     - medium
+     - None in this issue. With R8-4 every finger is bounded, which keeps the extra combinations ordinary devices.
+     - pending row icecap:lut:design_grid
+   * - R8-6
+     - The sizer reads the tables at any finger width by interpolating in 1/W between 1 and 8 um, across four model
+       bins. Node voltages of the sized design are 6 to 16 mV off an operating point, while the MB4 and MB5
+       headroom margins are 11 mV, and at 0.45 um fingers the error reaches 57 to 65 mV of VGS.
+     - medium
+     - None in this issue. The sized design's rows are met at every corner and crossing on the schematic and after
+       extraction, and the load step is now simulated by the sizer itself (R8-1).
+     - tests/test_size.py (node voltages at tt within 30 mV); pending row icecap:size:width_interpolation
+   * - R8-7
+     - pm_margin_deg of 45, 50 or inf, and an output folder that is a file, ended in a traceback.
+     - low
+     - A choice must be finite, the target must lie below 90 deg, and an OSError stops with one line.
+     - tests/test_size.py (the four inputs)
+   * - R8-8
+     - The header of sizes.toml held the specification's path as typed, so an absolute path failed the rebuilt
+       check on a comment. Some values sit within 0.03 % of a rounding step.
+     - low
+     - The header names the path relative to the project. The rounding margins are left, because three runs and a
+       rebuilt table gave identical files on this machine.
+     - tests/test_size.py (the header path), the rebuilt check of sizes.toml
+   * - R8-9
+     - make design checked only that the tables exist, re-sized on a change to any module, and took 3 min 21 s on
+       two cores against a 2 minute budget; each Rc fault build repeats the model.
+     - low
+     - The recipe runs icecap lut every time, which keeps up-to-date tables, and lists the modules the sizer
+       imports. The fault builds keep `make design`, which the issue names.
+     - the time of make design printed by .ci/run
+   * - R8-10
+     - A falling iload_ma list sized M1 for 0.1 mA and ended on an unrelated line, and 100pF or 0.1mA were refused.
+     - low
+     - The loads must rise, and letters after the scale are read as a unit, as ngspice does.
+     - tests/test_size.py (the falling list and the SPICE values)

@@ -20,8 +20,8 @@ LOAD_TEXT = {1e-4: "0.1m", 1e-3: "1m", 1e-2: "10m"}
 CLOAD_TEXT = {0.0: "0", 100e-12: "100p"}
 
 # shifts of the faults measured after extraction at the five corners by the sign-off of the sized design
-MEASURED_RC_SHORT_DEG = (2.3, 5.7)
-MEASURED_RC_MAX_LOAD_DEG = (2.2, 5.6)
+MEASURED_RC_SHORT_DEG = (2.2, 5.6)
+MEASURED_RC_MAX_LOAD_DEG = (2.1, 5.5)
 MEASURED_HALF_PASS_MV_PER_MA = (0.005, 0.015)
 
 

@@ -52,3 +52,24 @@ def test_built_design_passes(capsys):
         pytest.fail("build/ldo_analog_rail has no netlist; make it with `make design`")
     assert rc_check.main([str(BUILT)]) == 0
     assert "within 10% of 1" in capsys.readouterr().out
+
+
+def test_short_segment_reads_as_in_the_cell(tmp_path):
+    """Rc from the check's 10 mV about 1.2 V against an AC admittance at a 1.2 V operating point."""
+    from icecap import spice
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("XRc VOUT vc VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.51\n")
+    corner = spice.corners(ROOT / "signoff" / "ldo_analog_rail.limits.toml")["tt"]
+    deck = ["one segment of Rc", spice.header(corner).rstrip("\n"), rc_check.resistor_lines(netlist),
+            "vrc rt_p 0 1.205", "xac ap an 0 sky130_fd_pr__res_xhigh_po_5p73 L=0.51", "vap ap 0 dc 1.2 ac 1",
+            "van an 0 dc 1.2", ".control", "op", "print -0.01/i(vrc)", "ac lin 1 1k 1k", "print 1/mag(i(vap))",
+            ".endc", ".end"]
+    (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    print("simulating one 0.51 um segment both ways")
+    log = spice.batch(tmp_path, "run.sp", "one segment of Rc")
+    values = [float(line.split("=")[1]) for line in log.splitlines() if line.strip().startswith(("-0.01/i", "1/mag"))]
+    assert len(values) == 2, log[-2000:]
+    check, admittance = values
+    print(f"Rc {check:.1f} ohm by the check, {admittance:.1f} ohm by AC at 1.2 V")
+    assert check == pytest.approx(admittance, rel=0.01)

@@ -29,11 +29,11 @@ def spec_with(tmp_path, old, new):
     return path
 
 
-def icecap_size(spec_path, tmp_path, tables=TABLES):
+def icecap_size(spec_path, tmp_path, tables=TABLES, model_tables=None, out=None):
     """Run `icecap size` as you would, from the project's root."""
     print(f"running icecap size on {Path(spec_path).name}")
-    return subprocess.run([sys.executable, "-m", "icecap.cli", "size", str(spec_path), "-o", str(tmp_path / "out"),
-                           "--tables", str(tables), "--model-tables", str(tmp_path / "model"), "-j", "1"],
+    return subprocess.run([sys.executable, "-m", "icecap.cli", "size", str(spec_path), "-o", str(out or tmp_path / "out"),
+                           "--tables", str(tables), "--model-tables", str(model_tables or tmp_path / "model"), "-j", "2"],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -192,6 +192,12 @@ def test_dropout_below_128_fingers_stops(tmp_path):
     (r"^\[sizing\]$", "[sizing", ("not valid TOML",)),
     (r"^vout_v = .*$", 'vout_v = "1.2"', ("conditions.vout_v",)),
     (r"^pass_l = .*$", "pass_l = 0.77", ("no table at L 0.77 um",)),
+    (r"^pm_margin_deg = .*$", "pm_margin_deg = inf", ("pm_margin_deg must be a positive number",)),
+    (r"^pm_margin_deg = .*$", "pm_margin_deg = 45", ("target of 90 deg", "not below the 90 deg")),
+    (r"^pm_margin_deg = .*$", "pm_margin_deg = 50", ("target of 95 deg",)),
+    (r"^iload_ma = .*$", "iload_ma = [10, 0.1]", ("iload_ma must be the least and the greatest load, rising",)),
+    (r"^cascode_gm_id = .*$", "cascode_gm_id = 12", ("M3 reach gm/ID", "against the 12 /V chosen")),
+    (r"^pmirror_gm_id = .*$", "pmirror_gm_id = 20", ("MB6, MB7, MB8 at gm/ID 20 /V need fingers", "above 20 um")),
 ])
 def test_garbled_specification_stops(tmp_path, old, new, words):
     stops(icecap_size(spec_with(tmp_path, old, new), tmp_path), *words)
@@ -206,6 +212,34 @@ def test_tables_without_a_corner_stop(tmp_path):
 
 def test_missing_specification_stops(tmp_path):
     stops(icecap_size(tmp_path / "none.toml", tmp_path), "no such file")
+
+
+def test_output_folder_that_is_a_file_stops(tmp_path):
+    (tmp_path / "afile").write_text("")
+    result = icecap_size(SPEC, tmp_path, out=tmp_path / "afile")
+    assert result.returncode == 2 and len(result.stderr.strip().splitlines()) == 1, result.stderr[-2000:]
+    assert "afile" in result.stderr
+
+
+# Rows judged before layout, which stop the sizer after the model; the design's own tables are reused
+
+def test_psrr_row_above_the_model_stops_and_leaves_nothing(tmp_path):
+    path = spec_with(tmp_path, r"^min = 40$", "min = 46")
+    stops(icecap_size(path, tmp_path, model_tables=TABLES / "ldo_analog_rail"), "psrr_10k (model)", "below 46")
+    assert not (tmp_path / "out" / ".staged").exists()
+
+
+def test_larger_design_margin_misses_the_load_step_and_stops(tmp_path):
+    # 12 deg of margin takes Cc to 8 units, and the overshoot at ss_hot past 150 mV on the schematic
+    path = spec_with(tmp_path, r"^pm_margin_deg = .*$", "pm_margin_deg = 12")
+    stops(icecap_size(path, tmp_path, model_tables=TABLES / "ldo_analog_rail"), "load_step_overshoot (schematic)",
+          "above 150")
+
+
+def test_header_names_the_specification_as_the_project_does(tmp_path):
+    assert size.spec_label(SPEC) == "specs/ldo_analog_rail.toml"
+    assert size.spec_label(Path("specs/ldo_analog_rail.toml")) == "specs/ldo_analog_rail.toml"
+    assert size.spec_label(tmp_path / "spec.toml") == str(tmp_path / "spec.toml")
 
 
 # Worst picks
@@ -245,5 +279,8 @@ def test_spice_numbers():
     assert size.spice_number("0.1m", "here") == pytest.approx(1e-4)
     assert size.spice_number("100p", "here") == pytest.approx(1e-10)
     assert size.spice_number("0", "here") == 0
+    assert size.spice_number("100pF", "here") == pytest.approx(1e-10)
+    assert size.spice_number("0.1mA", "here") == pytest.approx(1e-4)
+    assert size.spice_number("1meg", "here") == pytest.approx(1e6)
     with pytest.raises(SizingError, match="not a SPICE value"):
         size.spice_number("10 pF", "here")

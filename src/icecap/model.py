@@ -446,11 +446,12 @@ class Linear:
 PASSIVE_DECK = """values of Rc and Cc at one corner
 {header}
 {lines}
-vres rp 0 dc 1
+vres rp 0 dc 1.205
+vresn rn 0 dc 1.195
 vcap ct 0 dc 0 ac 1
 .control
 op
-print -1/i(vres)
+print -0.01/i(vres)
 ac lin 1 1meg 1meg
 print imag(-i(vcap))/(2*pi*1e6)
 .endc
@@ -461,12 +462,13 @@ print imag(-i(vcap))/(2*pi*1e6)
 def passives(design, corner, folder):
     """Rc in ohm and Cc in F of a design at a corner, from the kit's models by an operating point and an AC point.
 
-    The body of the resistor and the bottom plate of the capacitor are grounded, so their parasitic
-    capacitances are left out.
+    The resistor is read with 10 mV across it about 1.2 V, the bias of Rc in the cell, because res_xhigh_po
+    reads up to 12 % low with 1 V across a short segment. Its body and the bottom plate of the capacitor are
+    grounded, so their parasitic capacitances are left out.
     """
     resistor = _passive(design, "res_xhigh_po")
     capacitor = _passive(design, "cap_mim_m3_1")
-    lines = [f"xres rp 0 0 {resistor.model} L={resistor.l:g}",
+    lines = [f"xres rp rn 0 {resistor.model} L={resistor.l:g}",
              f"xcap ct 0 {capacitor.model} W={capacitor.w:g} L={capacitor.l:g}"]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -474,7 +476,7 @@ def passives(design, corner, folder):
     deck = PASSIVE_DECK.format(header=spice.header(corner).rstrip("\n"), lines="\n".join(lines))
     (folder / "passives.sp").write_text(deck)
     log = spice.batch(folder, "passives.sp", f"passives of {design.name} at {corner.name}")
-    values = [float(line.split("=")[1]) for line in log.splitlines() if line.strip().startswith(("-1/i(vres)", "imag("))]
+    values = [float(line.split("=")[1]) for line in log.splitlines() if line.strip().startswith(("-0.01/i(vres)", "imag("))]
     if len(values) != 2 or not all(math.isfinite(value) and value > 0 for value in values):
         raise ModelError(f"{folder / 'passives.log'}: no resistance and capacitance in the output")
     unit_ohm, unit_farad = values

@@ -23,11 +23,11 @@ ibias VIN IBIAS 2u
 iload VOUT 0 {load}
 xdut VIN VOUT VOUT VREF IBIAS 0 {name}
 {resistor}
-vrc {test}_p 0 1
+vrc {test}_p 0 1.205
 .control
 op
 print @m.xdut.{device}.msky130_fd_pr__pfet_01v8[gm]
-print -1/i(vrc)
+print -0.01/i(vrc)
 .endc
 .end
 """
@@ -61,8 +61,8 @@ def resistor_lines(netlist):
                    for node in nodes]
         moved.append(" ".join([f"{name}_test", *renamed, *rest]))
 
-    # ground the far end, so the source sees Rc alone
-    moved.append(f"vrn {TEST_NODE}_n 0 0")
+    # hold the far end 10 mV below, about the 1.2 V that Rc sits at in the cell with no current
+    moved.append(f"vrn {TEST_NODE}_n 0 1.195")
     return "\n".join(moved)
 
 
@@ -79,7 +79,7 @@ def measure(folder, netlist, name):
     log = spice.batch(folder, "run.sp", f"Rc and gm1 of {name}")
     values = {}
     for line in log.splitlines():
-        match = re.match(r"\s*(@m\.\S+\[gm\]|-1/i\(vrc\))\s*=\s*(\S+)", line)
+        match = re.match(r"\s*(@m\.\S+\[gm\]|-0\.01/i\(vrc\))\s*=\s*(\S+)", line)
         if match:
             values["gm" if match[1].startswith("@") else "rc"] = float(match[2])
     if set(values) != {"gm", "rc"}:

@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import re
 import sys
 from dataclasses import dataclass, field, replace
@@ -24,7 +25,7 @@ CHOICES = {
     "cascode_bias_ua": "bias of vcn",
     "bleeder_ua": "bleeder on VOUT",
     "pass_l": "length of M1",
-    "pass_max_w": "widest finger of M1",
+    "pass_max_w": "widest finger of M1 and of every other device",
     "gate_low_v": "lowest vg that M3 and IBIAS1 pull to at dropout",
     "error_l": "length of M2 and MR",
     "error_gm_id": "gm/ID of M2 and MR",
@@ -99,7 +100,7 @@ def choices(spec):
         if key not in table:
             raise SizingError(f"{spec.path}: [sizing] has no {key} ({CHOICES[key]})")
         value = table[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
             raise SizingError(f"{spec.path}: sizing.{key} must be a positive number, not {value!r}")
     return {key: float(table[key]) for key in CHOICES}
 
@@ -130,8 +131,8 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "
 
 
 def spice_number(text, where):
-    """A SPICE value such as 100p or 0.1m."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", str(text).strip().lower())
+    """A SPICE value such as 100p, 0.1m or 100pF; letters after the scale are a unit, as ngspice reads them."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", str(text).strip().lower())
     if not match:
         raise SizingError(f"{where}: {text!r} is not a SPICE value")
     return float(match[1]) * SUFFIXES.get(match[2], 1.0)
@@ -229,6 +230,11 @@ def step_up(value, grid=WIDTH_STEP_UM):
     return round(math.ceil(value / grid - 1e-9) * grid, 6)
 
 
+def finger(value):
+    """A finger width on the sizing grid, never below the kit's least width."""
+    return max(step(value), step_up(MIN_WIDTH_UM))
+
+
 # Result
 
 @dataclass
@@ -286,6 +292,27 @@ class Sizer:
         self.vref = condition(spec, "vref_v")
         self.ibias = condition(spec, "ibias_ua") * 1e-6
         self.loads = [value * 1e-3 for value in condition(spec, "iload_ma", 2)]
+        if not 0 < self.loads[0] < self.loads[1]:
+            raise SizingError(f"{spec.path}: conditions.iload_ma must be the least and the greatest load, rising, "
+                              f"not {condition(spec, 'iload_ma', 2)}")
+        self.reached = {}
+
+    def settled(self, names, kind, length, width, current, gm_id, vds, vsb=0.0):
+        """A stepped finger width, stopped when it is too wide or misses its gm/ID by more than 10 %."""
+        corner, tables = self.typical, self.tables
+        if width > self.choice["pass_max_w"]:
+            raise SizingError(f"{self.spec.path}: {names} at gm/ID {gm_id:g} /V need fingers {width:g} um wide, above "
+                              f"{self.choice['pass_max_w']:g} um; choose a lower gm/ID or a shorter L")
+        vgs = tables.vgs(corner, kind, length, width, current / width, vds, vsb)
+        reached = (tables.figure(corner, kind, "gm", length, width, vgs, vds, vsb)
+                   / tables.figure(corner, kind, "id", length, width, vgs, vds, vsb))
+        if abs(reached / gm_id - 1) > lut.SIZE_TOLERANCE:
+            hint = "a longer L or less current a finger" if reached > gm_id else "a shorter L or more current a finger"
+            raise SizingError(f"{self.spec.path}: {names} reach gm/ID {reached:.1f} /V at fingers {width:g} um wide, "
+                              f"against the {gm_id:g} /V chosen; choose {hint}")
+        for name in names.split(", "):
+            self.reached[name] = reached
+        return width
 
     def fingers(self, current_ua, what):
         unit = self.choice["unit_ua"]
@@ -319,8 +346,12 @@ class Sizer:
         devices = {}
 
         # mirrors: one unit a finger at their gm/ID
-        nw = step(tables.width_for(tt, "nfet_01v8", c["nmirror_l"], unit, c["nmirror_gm_id"], MIRROR_VDS_V))
-        pw = step(tables.width_for(tt, "pfet_01v8", c["pmirror_l"], unit, c["pmirror_gm_id"], MIRROR_VDS_V))
+        nw = self.settled("MB1, MB2, MB3, MB4, MB5, MB11", "nfet_01v8", c["nmirror_l"],
+                          finger(tables.width_for(tt, "nfet_01v8", c["nmirror_l"], unit, c["nmirror_gm_id"], MIRROR_VDS_V)),
+                          unit, c["nmirror_gm_id"], MIRROR_VDS_V)
+        pw = self.settled("MB6, MB7, MB8", "pfet_01v8", c["pmirror_l"],
+                          finger(tables.width_for(tt, "pfet_01v8", c["pmirror_l"], unit, c["pmirror_gm_id"], MIRROR_VDS_V)),
+                          unit, c["pmirror_gm_id"], MIRROR_VDS_V)
         for name, current in (("MB1", "ibias"), ("MB2", "ibias1"), ("MB3", "ibias3"), ("MB4", "feed"),
                               ("MB5", "replica"), ("MB11", "bleeder")):
             devices[name] = _device(name, w=nw, l=c["nmirror_l"], nf=self.fingers(currents[current], name))
@@ -328,20 +359,25 @@ class Sizer:
             devices[name] = _device(name, w=pw, l=c["pmirror_l"], nf=self.fingers(currents[current], name))
 
         # error transistor and its replica at one current density
-        ew = step(tables.width_for(tt, "pfet_01v8", c["error_l"], unit, c["error_gm_id"], ERROR_VDS_V))
+        ew = self.settled("M2, MR", "pfet_01v8", c["error_l"],
+                          finger(tables.width_for(tt, "pfet_01v8", c["error_l"], unit, c["error_gm_id"], ERROR_VDS_V)),
+                          unit, c["error_gm_id"], ERROR_VDS_V)
         devices["M2"] = _device("M2", w=ew, l=c["error_l"], nf=self.fingers(c["error_ua"], "M2"))
         devices["MR"] = _device("MR", w=ew, l=c["error_l"], nf=self.fingers(c["replica_ua"], "MR"))
 
         # cascode bias diode, then the cascode at the va it sets
         bias_current = c["cascode_bias_ua"] * 1e-6
-        bw = step(tables.width_for(tt, "nfet_01v8", c["bias_l"], bias_current, c["bias_gm_id"], 1.0))
+        bw = finger(tables.width_for(tt, "nfet_01v8", c["bias_l"], bias_current, c["bias_gm_id"], 1.0))
+        vgs9 = tables.vgs(tt, "nfet_01v8", c["bias_l"], bw, bias_current / bw, 0, diode=True)
+        bw = self.settled("MB9", "nfet_01v8", c["bias_l"], bw, bias_current, c["bias_gm_id"], vgs9)
         devices["MB9"] = _device("MB9", w=bw, l=c["bias_l"], nf=1)
         vcn = tables.vgs(tt, "nfet_01v8", c["bias_l"], bw, bias_current / bw, 0, diode=True)
         va = vcn / 3
         for _ in range(SETTLE_STEPS):
             cw = tables.width_for(tt, "nfet_01v8", c["cascode_l"], unit, c["cascode_gm_id"], CASCODE_VDS_V, va)
             va = vcn - tables.vgs(tt, "nfet_01v8", c["cascode_l"], cw, unit / cw, CASCODE_VDS_V, va)
-        devices["M3"] = _device("M3", w=step(cw), l=c["cascode_l"], nf=self.fingers(c["cascode_ua"], "M3"))
+        cw = self.settled("M3", "nfet_01v8", c["cascode_l"], finger(cw), unit, c["cascode_gm_id"], CASCODE_VDS_V, va)
+        devices["M3"] = _device("M3", w=cw, l=c["cascode_l"], nf=self.fingers(c["cascode_ua"], "M3"))
 
         devices["MB10"] = _device("MB10", w=self.feed_cascode(devices), l=c["bias_l"], nf=1)
         devices["M1"] = self.pass_device()
@@ -570,6 +606,9 @@ class Sizer:
         devices = [device for device in design.devices if device.kind in ("pfet_01v8", "nfet_01v8")]
         with_rc = replace(design, devices=devices + [self.rc_device(resistance), _device("Cc", w=1.0, l=1.0)])
         target = self.pm_limit() + self.choice["pm_margin_deg"]
+        if target >= 90:
+            raise SizingError(f"{self.spec.path}: a phase-margin target of {target:g} deg (the limit and "
+                              "sizing.pm_margin_deg) is not below the 90 deg of expression 3")
         cc = self.cc_device(with_rc, target)
         return replace(with_rc, devices=devices + [with_rc.device("Rc"), cc])
 
@@ -668,12 +707,25 @@ HEADER = [
 ]
 
 
-def write_outputs(sizing, folder, spec_path):
-    """sizes.toml, the parameter file and the netlist, each through a temporary file."""
+def spec_label(spec_path):
+    """The specification's path as the project names it, so that sizes.toml does not depend on how it was typed."""
+    from icecap import netlist
+    path = Path(spec_path).resolve()
+    try:
+        return str(path.relative_to(netlist.ROOT))
+    except ValueError:
+        return str(path)
+
+
+def write_outputs(sizing, folder, label, named):
+    """sizes.toml, the parameter file and the netlist in `folder`, each through a temporary file.
+
+    `named` is where sizes.toml will finally stand, which the netlist's title names.
+    """
     from icecap import netlist, pdk
     folder = Path(folder)
     name = sizing.design.name
-    header = [line.format(name=name, spec=spec_path) for line in HEADER]
+    header = [line.format(name=name, spec=label) for line in HEADER]
     record.write_atomic(folder / "sizes.toml", record.text(sizing.design, header, COMMENTS))
     written = record.load(folder / "sizes.toml")
     if written.devices != sizing.design.devices:
@@ -681,9 +733,9 @@ def write_outputs(sizing, folder, spec_path):
     schematic = netlist.ROOT / "xschem" / f"{name}.sch"
     if not schematic.is_file():
         raise SizingError(f"{schematic}: no such schematic")
-    record.write_atomic(folder / "params.spice", netlist.params_text(written))
+    record.write_atomic(folder / "params.spice", netlist.params_text(replace(written, path=named)))
     raw = netlist.run_xschem(schematic, folder, name, pdk.tech("xschem", "xschemrc"))
-    record.write_atomic(folder / f"{name}.spice", netlist.netlist_text(written, raw, schematic))
+    record.write_atomic(folder / f"{name}.spice", netlist.netlist_text(replace(written, path=named), raw, schematic))
     return written
 
 
@@ -697,7 +749,57 @@ def design_tables(folder, tables, corners, jobs):
     lut_build.main(args)
 
 
+def psrr_checks(spec, cases):
+    """The model's PSRR at each binding psrr row's loads and CLOAD values, worst corner first."""
+    found = []
+    for row in spec.rows:
+        if not row.figure.startswith("psrr.") or row.stretch or row.min is None:
+            continue
+        key = row.figure.split(".", 1)[1]
+        loads = {spice_number(value, f"{spec.path}: row {row.name}") * 1e3 for value in row.at.get("iload", [])}
+        cloads = {spice_number(value, f"{spec.path}: row {row.name}") * 1e12 for value in row.at.get("cload", [])}
+        here = [case for case in cases if (not loads or any(math.isclose(case["iload_ma"], load) for load in loads))
+                and (not cloads or any(math.isclose(case["cload_pf"], cload) for cload in cloads))]
+        if not here:
+            raise SizingError(f"{spec.path}: the model has no case at the loads and CLOAD of row {row.name}")
+        case = min(here, key=lambda case: case[key])
+        found.append(Check(f"{row.name} (model)", case[key], float(row.min), case["corner"], "dB"))
+    return found
+
+
+def load_step_checks(spec, netlist_path, corners, work, jobs):
+    """The load-step rows on the written netlist at every corner and CLOAD, from the project's testbench."""
+    from concurrent.futures import ThreadPoolExecutor
+    from icecap import netlist
+
+    rows = [row for row in spec.rows if row.figure.startswith("load_step.") and not row.stretch and row.max is not None]
+    cloads = sorted({value for row in rows for value in row.at.get("cload", ["0"])},
+                    key=lambda value: spice_number(value, spec.path))
+    deck = netlist.ROOT / "benches" / "load_step.sp"
+    post = ["python3", "-m", "icecap.measure", "load_step"]
+    expect = [row.figure.split(".", 1)[1] for row in rows]
+    tasks = [(corner, cload) for corner in corners.values() for cload in cloads]
+
+    def simulate(task):
+        corner, cload = task
+        folder = Path(work) / "load_step" / f"{corner.name}_cload_{cload}"
+        return spice.run(deck, netlist_path, corner, folder, {"cload": cload}, post=post, expect=expect)
+
+    print(f"icecap size: load step on the schematic netlist at {len(tasks)} corners and CLOAD values")
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(simulate, tasks))
+    found = []
+    for row in rows:
+        key = row.figure.split(".", 1)[1]
+        corner, value = worst({f"{task[0].name} {task[1]}F": result[key] for task, result in zip(tasks, results)},
+                              lowest=False)
+        found.append(Check(f"{row.name} (schematic)", value, float(row.max), corner, "mV", higher=False))
+    return found
+
+
 def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
+    import shutil
+
     spec = specification.load(spec_path)
     corners = spice.corners()
     names = [corner["name"] for corner in spec.corners]
@@ -718,43 +820,60 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
     sized = sizer.compensate(transistors)
     sizing = Sizing(sized, currents, chosen, checks)
     print_sizing(sizer, sizing)
+    stop_on(spec_path, checks)
+
+    # write into a staging folder, and move the outputs only once every check has passed
+    stage = out / ".staged"
+    shutil.rmtree(stage, ignore_errors=True)
+    names = ("sizes.toml", "params.spice", f"{spec.name}.spice", "prediction.json")
+    try:
+        written = write_outputs(sizing, stage, spec_label(spec_path), out / "sizes.toml")
+        design_tables(stage, model_tables, corners, jobs)
+        loads, cloads = loop_cases(spec)
+        cases, faults = predict(written, corners, model_tables, work, loads, cloads, jobs)
+        pm_limit = sizer.pm_limit()
+        gain_needed = {(name, load * 1e3): gain_needed_db(spec, sizer.gm_pass(corner, written.device("M1"), load))
+                       for name, corner in corners.items() for load in loads}
+        print_predictions(case_rows(cases, pm_limit, gain_needed), faults, pm_limit)
+
+        # rows that the model and the schematic netlist can judge before layout
+        low = min(cases, key=lambda case: case["pm_deg"])
+        late = [Check("phase margin (model)", low["pm_deg"], pm_limit, low["corner"], "deg")]
+        late += psrr_checks(spec, cases)
+        late += load_step_checks(spec, stage / f"{spec.name}.spice", corners, work, jobs)
+        print("\nRows before layout, at the worst corner")
+        for check in late:
+            print(f"  {check.what:34s} {check.value:7.2f} {check.unit}  limit {check.limit:g}  margin "
+                  f"{check.margin:+.2f}  at {check.corner}")
+        stop_on(spec_path, late)
+        target = pm_limit + chosen["pm_margin_deg"]
+        if low["pm_deg"] < target:
+            print(f"icecap size: note: the model's lowest phase margin, {low['pm_deg']:.1f} deg at {low['corner']}, "
+                  f"is below the {target:g} deg target")
+
+        prediction = {
+            "design": spec.name, "specification": spec_label(spec_path), "tables": str(tables_folder),
+            "model_tables": str(model_tables), "choices": chosen, "currents_ua": currents,
+            "pass": sizer.notes_pass, "rc": sizer.rc_target, "cc": sizer.cc_need, "gm_id_reached": sizer.reached,
+            "checks": [dict(check.__dict__, margin=check.margin) for check in checks + late],
+            "bias": voltages, "predictions": cases, "faults": faults,
+        }
+        record.write_atomic(stage / "prediction.json", json.dumps(prediction, indent=1, default=float) + "\n")
+        for name in names:
+            os.replace(stage / name, out / name)
+    finally:
+        shutil.rmtree(stage, ignore_errors=True)
+    print(f"icecap size: wrote {', '.join(str(out / name) for name in names)}")
+    return 0
+
+
+def stop_on(spec_path, checks):
+    """Stop on the first check that misses its limit and may stop the sizer."""
     failing = [check for check in checks if check.margin < 0 and check.stops]
     if failing:
         check = failing[0]
         raise SizingError(f"{spec_path}: {check.what} is {check.value:.3f} {check.unit} at {check.corner}, "
                           f"{'below' if check.higher else 'above'} {check.limit:.3f} {check.unit}")
-
-    # outputs, then the model on tables at the design's own sizes
-    written = write_outputs(sizing, out, spec_path)
-    print(f"icecap size: wrote {out / 'sizes.toml'}, {out / 'params.spice'} and {out / (spec.name + '.spice')}")
-    design_tables(out, model_tables, corners, jobs)
-    loads, cloads = loop_cases(spec)
-    cases, faults = predict(written, corners, model_tables, work, loads, cloads, jobs)
-    pm_limit = sizer.pm_limit()
-    gain_needed = {(name, load * 1e3): gain_needed_db(spec, sizer.gm_pass(corner, written.device("M1"), load))
-                   for name, corner in corners.items() for load in loads}
-    rows = case_rows(cases, pm_limit, gain_needed)
-    print_predictions(rows, faults, pm_limit)
-
-    prediction = {
-        "design": spec.name, "specification": str(spec_path), "tables": str(tables_folder),
-        "model_tables": str(model_tables), "choices": chosen, "currents_ua": currents,
-        "pass": sizer.notes_pass, "rc": sizer.rc_target, "cc": sizer.cc_need,
-        "checks": [dict(check.__dict__, margin=check.margin) for check in checks],
-        "bias": voltages, "predictions": cases, "faults": faults,
-    }
-    record.write_atomic(out / "prediction.json", json.dumps(prediction, indent=1, default=float) + "\n")
-    print(f"icecap size: wrote {out / 'prediction.json'}")
-
-    target = pm_limit + chosen["pm_margin_deg"]
-    low = min(cases, key=lambda case: case["pm_deg"])
-    if low["pm_deg"] < pm_limit:
-        raise SizingError(f"the model gives {low['pm_deg']:.1f} deg of phase margin at {low['corner']}, "
-                          f"{low['iload_ma']:g} mA, {low['cload_pf']:g} pF, below the {pm_limit:g} deg limit")
-    if low["pm_deg"] < target:
-        print(f"icecap size: note: the model's lowest phase margin, {low['pm_deg']:.1f} deg at {low['corner']}, "
-              f"is below the {target:g} deg target")
-    return 0
 
 
 def print_sizing(sizer, sizing):
@@ -766,13 +885,13 @@ def print_sizing(sizer, sizing):
     print(f"  {'quiescent':14s} {currents['iq']:6.1f}  (iq limit {limit(sizer.spec, 'iq', 'max'):g})")
 
     print("\nDevices")
-    print(f"  {'device':6s} {'kind':12s} {'L':>6s} {'w':>7s} {'nf':>4s}  {'gm/ID':>6s}  choice")
+    print(f"  {'device':6s} {'kind':12s} {'L':>6s} {'w':>7s} {'nf':>4s}  {'gm/ID chosen, reached':>21s}")
     targets = {"M2": "error_gm_id", "MR": "error_gm_id", "M3": "cascode_gm_id", "MB9": "bias_gm_id"}
     for device in sizing.design.devices:
         if device.kind not in ("pfet_01v8", "nfet_01v8"):
             continue
         key = targets.get(device.name) or {"nmirror": "nmirror_gm_id", "pmirror": "pmirror_gm_id"}.get(device.group)
-        choice = f"{c[key]:6.1f}" if key else "     -"
+        choice = f"{c[key]:10.1f} {sizer.reached[device.name]:10.1f}" if key else f"{'-':>10s} {'-':>10s}"
         reason = {"M1": "10 mA at the dropout limit at {corner}".format(**sizer.notes_pass),
                   "MB10": "MB4 headroom at every corner"}.get(device.name, "")
         print(f"  {device.name:6s} {device.kind:12s} {device.l:6g} {device.w:7g} {device.nf:4d}  {choice}  {reason}")
@@ -821,4 +940,7 @@ def main(args):
                    args.jobs)
     except (SizingError, DesignError, lut.LutError, spice.SpiceError) as error:
         print(f"icecap size: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"icecap size: {error.filename or args.out}: {error.strerror or error}", file=sys.stderr)
         return 2

@@ -84,7 +84,9 @@ capacitor that meets the phase-margin limit plus the design margin by expression
 every corner, load and CLOAD, with the capacitor corners applied. The sizer then builds tables at the design's
 own sizes, runs the small-signal model at every corner and prints A0, the poles and zeros, UGF and phase margin
 beside the paper's expressions with the worst corner and margin of each, and the phase margin under each planted
-fault. A specification that no design can meet, a missing or garbled key, and tables that lack a corner or a
+fault. Before it writes anything it judges the phase margin and psrr_10k from the model and the two load-step rows
+from the load_step testbench on the schematic netlist, at every corner and CLOAD. A specification that no design
+can meet, a missing or garbled key, and tables that lack a corner or a
 length stop it with one line and exit status 2.
 
 `make design` builds the tables when one is missing, then runs `icecap size` and `icecap layout`.

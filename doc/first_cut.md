@@ -23,7 +23,7 @@ specification's [sizing] choices. Widths are those of one finger, in um.
 | MB10 | 4/0.5, 2 fingers | 0.95/8, 1 finger | MB4 keeps 50 mV above vdsat at every corner and MB10 takes the rest |
 | quiescent current | 52 uA | 56 uA | the M2 and M3 currents |
 | gm1 at the least load, tt | 2.07 mS | 2.085 mS | the current of M1 now includes 11 uA of M2 |
-| Rc | 483 ohm, 5.73 x 1.24 um | 479.7 ohm, 5.73 x 1.31 um | the sizer fits the kit's resistance against length by two ngspice points |
+| Rc | 483 ohm, 5.73 x 1.24 um | 479.7 ohm, 5.73 x 1.27 um | the sizer fits the kit's resistance against length at two lengths, read with 10 mV across it about 1.2 V as Rc sits in the cell |
 | Cc | 5 units of 30 x 30 um, 9.09 pF at tt | 6 units of 29.4 x 29.4 um, 10.48 pF at tt | expression 3 with a target of 48 deg (45 deg and 3 deg of design margin) in place of 55 deg, with gm2 of 11 uA |
 
 The hand calculation asked for 6.1 units at ff_hot for 55 deg and kept 5, because more Cc slowed the load step. The
