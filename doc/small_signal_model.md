@@ -4,10 +4,10 @@
 
 The model solves the small-signal circuit of the regulator core by nodal analysis and compares what it predicts with simulations of the committed design. Its operating points come from the device tables: the bias of every node is found from the tables' drain currents, and gm, gmb, gds and the pin capacitances are then read at that bias and scaled by the fingers of each device. Rc and Cc are the kit's values at each corner, found by an operating point and an AC point of the two devices alone.
 
-This report was made at commit f7ca7c6 with uncommitted changes by `make model-report`, which runs `icecap lut --design build/ldo_analog_rail --corners tt,ss,ff --out build/lut/ldo_analog_rail` and `python3 doc/small_signal_model.py --tables build/lut/ldo_analog_rail`. The script runs these simulations on the schematic netlist:
+This report was made at commit 03d31f9 by `make model-report`, which runs `icecap lut --design build/ldo_analog_rail --corners tt,ss,ff --out build/lut/ldo_analog_rail` and `python3 doc/small_signal_model.py --tables build/lut/ldo_analog_rail`. The script runs these simulations on the schematic netlist:
 
-- `signoff sim signoff/ldo_analog_rail.toml loop --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/model-report/loop -j 3`
-- `signoff sim signoff/ldo_analog_rail.toml psrr --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at iload=0.1m,1m,10m --out build/model-report/psrr -j 3`
+- `signoff sim signoff/ldo_analog_rail.toml loop --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/model-report/loop -j 4`
+- `signoff sim signoff/ldo_analog_rail.toml psrr --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at iload=0.1m,1m,10m --out build/model-report/psrr -j 4`
 
 ## Circuit
 
