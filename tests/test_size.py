@@ -191,6 +191,7 @@ def test_dropout_below_128_fingers_stops(tmp_path):
     (r"^error_gm_id = .*$", "error_gm_id = 15\nerror_gain = 3", ("unknown key error_gain",)),
     (r"^\[sizing\]$", "[sizing", ("not valid TOML",)),
     (r"^vout_v = .*$", 'vout_v = "1.2"', ("conditions.vout_v",)),
+    (r"^vout_v = .*$", "vout_v = [1.2]", ("conditions.vout_v must be a number",)),
     (r"^pass_l = .*$", "pass_l = 0.77", ("no table at L 0.77 um",)),
     (r"^pm_margin_deg = .*$", "pm_margin_deg = inf", ("pm_margin_deg must be a positive number",)),
     (r"^pm_margin_deg = .*$", "pm_margin_deg = 45", ("target of 90 deg", "not below the 90 deg")),

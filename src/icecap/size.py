@@ -109,7 +109,7 @@ def condition(spec, key, count=None):
     value = spec.conditions.get(key)
     values = value if isinstance(value, list) else [value]
     if value is None or not all(isinstance(item, (int, float)) and not isinstance(item, bool) for item in values) \
-            or (count and len(values) != count):
+            or (count and len(values) != count) or (not count and isinstance(value, list)):
         shape = f"a list of {count} numbers" if count else "a number"
         raise SizingError(f"{spec.path}: conditions.{key} must be {shape}, not {value!r}")
     return [float(item) for item in values] if count else float(value)
@@ -158,7 +158,8 @@ class Tables:
     """The tables of every process of the corner table, read at any finger width.
 
     A table holds figures per um at finger widths of 1 and 8 um. The sizer reads them at other widths by
-    interpolating linearly in 1/W, which holds the narrow-width part of the threshold and the edge capacitances.
+    interpolating linearly in 1/W, which follows the narrow-width part of the threshold and the edge capacitances
+    within a model bin of the kit, and can be tens of millivolts of VGS off across bins at narrow fingers.
     """
 
     def __init__(self, folder, corners, lengths):
