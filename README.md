@@ -86,17 +86,18 @@ own sizes, runs the small-signal model at every corner and prints A0, the poles 
 beside the paper's expressions with the worst corner and margin of each, and the phase margin under each planted
 fault. Before it writes anything it judges the phase margin and psrr_10k from the model and the two load-step rows
 from the load_step testbench on the schematic netlist, at every corner and CLOAD. A specification that no design
-can meet, a missing or garbled key, and tables that lack a corner or a
-length stop it with one line and exit status 2.
+can meet, a missing or garbled key, and tables that lack a corner or a length stop it with one line and exit status
+2, and leave no sizes.toml behind.
 
-`make design` builds the tables when one is missing, then runs `icecap size` and `icecap layout`.
+`make design` runs `icecap lut`, which builds a missing or stale table and keeps the others, then `icecap size`
+and `icecap layout`.
 design/ldo_analog_rail/sizes.toml is the committed copy of what `icecap size` writes, and sign-off holds the two
 equal. doc/first_cut.md keeps the hand calculation of the first cut beside the sized values, and doc/sizing.md
 (`make sizing-study`, outside CI) shows what Rc and Cc each buy. `make signoff` runs `make design` and then
 `signoff run`.
 
-`python -m icecap.rc_check build/ldo_analog_rail` measures gm1 of the built netlist at 0.1 mA with ngspice and
-Rc apart, and fails when Rc·gm1 is not within 10 % of 1. Sign-off runs it against the planted fault of Rc sized at
+`python -m icecap.rc_check build/ldo_analog_rail` measures gm1 of the built netlist at 0.1 mA with ngspice, and Rc
+apart with 10 mV across it about 1.2 V, and fails when Rc·gm1 is not within 10 % of 1. Sign-off runs it against the planted fault of Rc sized at
 the maximum load, which the phase margin alone cannot catch (DR2).
 
 ## Files
