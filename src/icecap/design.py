@@ -207,7 +207,7 @@ def text(record, header=(), comments=None):
         pins = ", ".join(f'{pin} = "{net}"' for pin, net in device.pins.items())
         lines += [f"pins = {{{pins}}}", f"w = {_value(float(device.w))}", f"l = {_value(float(device.l))}"]
         for key in ("nf", "series", "parallel"):
-            if getattr(device, key) != 1 or (key == "nf" and device.kind in KINDS and device.kind.endswith("fet_01v8")):
+            if getattr(device, key) != 1 or (key == "nf" and device.kind in ("pfet_01v8", "nfet_01v8")):
                 lines.append(f"{key} = {getattr(device, key)}")
     if record.notes:
         lines += ["", "[notes]"] + [f"{key} = {_value(value)}" for key, value in record.notes.items()]

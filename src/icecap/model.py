@@ -854,13 +854,13 @@ def simulated_roots(folder, p2=None, z2=None):
 
 # Command line
 
-def predictions(model, corners, progress=None):
+def predictions(model, corners, progress=None, loads=LOADS, cloads=CLOADS):
     """Every load and CLOAD at every corner, the faults at every corner, as lists of dicts."""
     cases, faults = [], []
     reference = model.corners["tt"]
     for corner in corners:
-        for iload in LOADS:
-            for cload in CLOADS:
+        for iload in loads:
+            for cload in cloads:
                 cases.append(model.predict(corner, iload, cload))
                 if progress:
                     progress(f"{corner.name} {iload * 1e3:g} mA {cload * 1e12:g} pF")

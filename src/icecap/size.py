@@ -618,15 +618,13 @@ class Sizer:
 
 def _predict_corner(task):
     """Every loop case of one corner from the model, run in a worker process."""
-    from icecap.model import Model, ModelError
+    from icecap.model import Model, ModelError, predictions
     design, corner, corners, tables, work, loads, cloads = task
-    model = Model(design, corners, tables, work)
     try:
-        cases = [model.predict(corner, load, cload) for load in loads for cload in cloads]
-        faults = model.faults(corner, corners[SIZING_CORNER] if SIZING_CORNER in corners else corner)
+        cases, faults = predictions(Model(design, corners, tables, work), [corner], loads=loads, cloads=cloads)
     except ModelError as error:
         raise SizingError(f"model at {corner.name}: {error}") from None
-    return cases, faults
+    return cases, faults[0]
 
 
 def predict(design, corners, tables, work, loads, cloads, jobs):
