@@ -7,8 +7,10 @@ cload VOUT 0 {cload}
 
 * Rest 2 us at 0.1 mA, ramp to 10 mA in 1 us, hold 5 us, ramp back in 1 us and hold 5 us. The cell settles to
 * within 10 uV about 2.5 us after an edge starts at the slowest corner, and the measurement fails on a hold that
-* still moves by 0.1 mV over its second half.
-iload VOUT 0 pwl(0 0.1m 2u 0.1m 3u 10m 8u 10m 9u 0.1m 14u 0.1m)
+* still moves by 0.1 mV over its second half. icecap size sets other ends for a specification with another load
+* range.
+.param step_low=0.1m step_high=10m
+iload VOUT 0 pwl(0 {step_low} 2u {step_low} 3u {step_high} 8u {step_high} 9u {step_low} 14u {step_low})
 
 xdut VIN VOUT VOUT VREF IBIAS 0 ldo_analog_rail
 

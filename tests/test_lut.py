@@ -149,7 +149,7 @@ def test_table_of_wrong_shape_fails():
 def test_table_with_a_value_that_is_not_finite_fails():
     arrays = arrays_for(grid())
     arrays["nfet_01v8.cgs"][0, 0, 0, 2, 5, 7] = np.nan
-    with pytest.raises(LutError, match="not finite at nfet_01v8 L 0.5 W 1 27 C VSB 0.6 VDS 0.25 VGS 0.175"):
+    with pytest.raises(LutError, match="not finite at nfet_01v8 L 0.5 W 1 27 C VSB 0.3 VDS 0.25 VGS 0.175"):
         lut.refuse(grid(), arrays)
 
 
@@ -182,7 +182,7 @@ def gm_id_at(temp, share):
 def test_gm_id_just_past_q_over_kt_is_refused(temp):
     with pytest.raises(LutError, match="gm/ID .* exceeds q/kT") as error:
         lut.refuse(*gm_id_at(temp, 1.001))
-    assert "VSB 0.3 VDS 0.5 VGS 0.1" in str(error.value)
+    assert "VSB 0.15 VDS 0.5 VGS 0.1" in str(error.value)
 
 
 @pytest.mark.parametrize("temp", [-40.0, 27.0, 125.0])
@@ -254,6 +254,60 @@ def test_weak_inversion_current_between_points_follows_the_exponential(table):
     # halfway between two VGS points 25 mV apart, a straight line would read 6 % high; the logarithm is close
     current = float(model(0.2125, 0.9, 0.0)[0])
     assert table.value("nfet_01v8", "id", 0.5, 1.0, TEMP, 0.2125, 0.9) == pytest.approx(current, rel=2e-3)
+
+
+def straight_between_logarithms(vgs_low, vgs_high, vgs, vds, vsb):
+    """The current of the model read as a straight line between the logarithms at two VGS points."""
+    share = (vgs - vgs_low) / (vgs_high - vgs_low)
+    low, high = (float(model(value, vds, vsb)[0]) for value in (vgs_low, vgs_high))
+    return math.exp((1 - share) * math.log(low) + share * math.log(high))
+
+
+def test_moderate_inversion_current_between_points_follows_the_bend(table):
+    # near threshold the logarithm of the current bends, so a straight line between two logarithms reads low
+    print("reading the model 12.5 mV above threshold, between two VGS points")
+    current = float(model(0.4625, 0.9, 0.0)[0])
+    straight = straight_between_logarithms(0.45, 0.475, 0.4625, 0.9, 0.0)
+    found = table.value("nfet_01v8", "id", 0.5, 1.0, TEMP, 0.4625, 0.9)
+    print(f"cubic {100 * (found / current - 1):+.3f} %, straight line {100 * (straight / current - 1):+.3f} %")
+    assert found == pytest.approx(current, rel=5e-4)
+    assert abs(straight / current - 1) > 10 * abs(found / current - 1)
+
+
+def test_current_between_body_points_follows_a_curved_body_effect():
+    # a threshold that rises with the square root of VSB, read halfway between two VSB points
+    table_grid = grid()
+    arrays = arrays_for(table_grid)
+    rise = lambda vsb: 0.4 * (math.sqrt(0.8 + vsb) - math.sqrt(0.8))
+    vgs = np.array(table_grid.vgs)[None, :]
+    vds = np.array(table_grid.vds)[:, None]
+    for index, vsb in enumerate(table_grid.vsb):
+        arrays["nfet_01v8.id"][0, 0, 0, index] = model(vgs - rise(vsb), vds, 0.0)[0]
+    table = lut.Table("made here", table_grid, arrays, {})
+    for vsb in (0.075, 0.375, 0.825):
+        current = float(model(0.5 - rise(vsb), 0.9, 0.0)[0])
+        assert table.value("nfet_01v8", "id", 0.5, 1.0, TEMP, 0.5, 0.9, vsb) == pytest.approx(current, rel=2e-3), vsb
+
+
+@pytest.mark.parametrize("logarithm", [False, True])
+def test_monotone_cubic_is_that_of_scipy(logarithm):
+    from scipy.interpolate import PchipInterpolator
+    axis = np.array([0.0, 0.1, 0.15, 0.3, 0.6, 0.65, 0.9])
+    values = np.array([[1.0, 2.0, 2.5, 2.4, 4.0, 7.0, 7.5], [0.5, 0.6, 0.8, 1.5, 3.0, 3.1, 3.3]])
+    if not logarithm:
+        values[0, 0] = -1.0
+    curves = lut._Curves(axis, values)
+    for at in np.linspace(0, 0.9, 37):
+        fitted = PchipInterpolator(axis, np.log(values) if logarithm else values, axis=-1)(at)
+        expected = np.exp(fitted) if logarithm else fitted
+        if not logarithm:
+            expected[1] = math.exp(PchipInterpolator(axis, np.log(values[1]))(at))
+        assert curves(at) == pytest.approx(expected, rel=1e-12), at
+
+
+def test_monotone_cubic_of_two_points_is_a_line():
+    curves = lut._Curves(np.array([0.0, 1.0]), np.array([-1.0, 3.0]))
+    assert float(curves(0.25)) == pytest.approx(0.0)
 
 
 def test_capacitance_between_points_is_linear(table):

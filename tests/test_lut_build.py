@@ -88,7 +88,7 @@ def test_deck_reads_the_corner_once_and_never_alters_a_length(deck_text):
 def test_deck_sweeps_every_bias_and_temperature_in_turn(deck_text):
     lines = deck_text.splitlines()
     sweeps = [line for line in lines if line.startswith("dc ")]
-    assert len(sweeps) == 12
+    assert len(sweeps) == 21
     assert set(sweeps) == {"dc vgs 0 1.8 0.025 vds 0 1.8 0.05"}
     assert [line for line in lines if line.startswith("option temp")] == ["option temp=-40", "option temp=27", "option temp=125"]
     assert [line for line in lines if line.startswith("alter vsb")].count("alter vsb dc=0.9") == 3
@@ -184,25 +184,62 @@ def test_symmetric_figures_at_zero_drain_voltage():
     assert result["cgs"][1, 0] == 2.0 and result["cgd"][2, 0] == 1.0 and result["cdd"][2, 0] == 3.0
 
 
-def test_progress_prints_a_line_a_step(capsys):
-    class Plain:
-        def __init__(self):
-            self.text = ""
-        def isatty(self):
-            return False
-        def write(self, text):
-            self.text += text
-        def flush(self):
-            pass
+class Plain:
+    """An output that is not a terminal, as in a CI log."""
 
+    def __init__(self, terminal=False):
+        self.text = ""
+        self.terminal = terminal
+
+    def isatty(self):
+        return self.terminal
+
+    def write(self, text):
+        self.text += text
+
+    def flush(self):
+        pass
+
+
+def build_two_corners(progress):
+    """The updates of a build of two corners, as the workers send them."""
+    for corner in ("tt", "ss"):
+        progress.update(corner, state="sweeping")
+        for done in range(12):
+            progress.update(corner, done=done)
+        progress.update(corner, done=12, state="checking")
+        progress.update(corner, state="written")
+
+
+def test_progress_off_a_terminal_prints_the_start_and_end_of_each_corner():
     stream = Plain()
-    progress = lut_build.Progress(["tt", "ss"], 12, stream)
-    progress.update("tt", done=6)
-    progress.update("ss", done=12, state="written")
+    build_two_corners(lut_build.Progress(["tt", "ss"], 12, stream))
     lines = stream.text.splitlines()
-    assert len(lines) == 2
-    assert "6/24 sweeps" in lines[0] and "18/24 sweeps" in lines[1]
-    assert "ss 12/12 written" in lines[1]
+    print("\n".join(lines))
+    assert len(lines) == 4
+    assert "tt 0/12 sweeping" in lines[0] and "0/24 sweeps" in lines[0]
+    assert "tt 12/12 written" in lines[1] and "12/24 sweeps" in lines[1]
+    assert "ss 0/12 sweeping" in lines[2]
+    assert "ss 12/12 written" in lines[3] and "24/24 sweeps" in lines[3]
+
+
+def test_progress_off_a_terminal_prints_a_failed_corner():
+    stream = Plain()
+    progress = lut_build.Progress(["tt"], 12, stream)
+    progress.update("tt", state="sweeping")
+    progress.update("tt", done=5)
+    progress.update("tt", state="failed")
+    lines = stream.text.splitlines()
+    assert len(lines) == 2 and "tt 5/12 failed" in lines[1]
+
+
+def test_progress_on_a_terminal_redraws_one_line():
+    stream = Plain(terminal=True)
+    progress = lut_build.Progress(["tt", "ss"], 12, stream)
+    build_two_corners(progress)
+    progress.close()
+    assert stream.text.count("\n") == 1
+    assert stream.text.count("\r") == 2 * (1 + 12 + 2)
 
 
 # Command
@@ -269,7 +306,7 @@ def test_small_table_is_built_and_checked(small):
     assert "ngspice-45" in table.meta["ngspice"]
     assert all(entry["error"] <= entry["tolerance"] for entry in table.meta["checks"])
     assert {entry["figure"] for entry in table.meta["checks"]} == set(lut_check.TOLERANCES)
-    assert "4/4 sweeps" in result.stdout
+    assert "7/7 sweeps" in result.stdout
     assert not list(out.glob(".*partial"))
     assert not (out.parent / "lut-runs" / "tt").exists()
 
@@ -334,7 +371,7 @@ def test_design_sizes_are_those_of_the_committed_transistors():
     devices, lengths, widths = lut_build.design_sizes(folder)
     assert devices == ("nfet_01v8", "pfet_01v8")
     assert lengths == (0.18, 0.35, 0.5, 2.0, 8.0)
-    assert 11.0 in widths and 2.2 in widths and 0.95 in widths
+    assert 10.95 in widths and 2.2 in widths and 0.95 in widths
 
 
 def test_design_without_transistors_fails(tmp_path):

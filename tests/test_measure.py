@@ -913,6 +913,45 @@ def test_load_step_post_prints_figures(tmp_path, capsys):
     assert float(printed["undershoot_mv"]) == pytest.approx(120, abs=1e-4)
 
 
+# A load range other than the testbench's own, as icecap size runs it
+
+WIDE_LOADS = [0.1e-3, 0.1e-3, 20e-3, 20e-3, 0.1e-3, 0.1e-3]
+
+
+def write_wide_step(folder):
+    time = step_time()
+    write_table(folder / "load_step.txt", ["time", "v(VOUT)", "@iload[current]"],
+                np.column_stack([time, step_vout(time), step_load(time, loads=WIDE_LOADS)]))
+
+
+def test_load_step_post_measures_the_ends_it_is_given(tmp_path, capsys):
+    write_wide_step(tmp_path)
+    assert measure.main(["load_step", "--step", "0.0001,0.02", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["undershoot_mv"]) == pytest.approx(120, abs=1e-4)
+    assert float(printed["overshoot_mv"]) == pytest.approx(110, abs=1e-4)
+
+
+def test_load_step_post_refuses_a_step_other_than_the_one_asked(tmp_path, capsys):
+    write_wide_step(tmp_path)
+    assert measure.main(["load_step", str(tmp_path)]) == 1
+    assert "reach 10 mA" in capsys.readouterr().err
+    assert measure.main(["load_step", "--step", "0.0001,0.0199", str(tmp_path)]) == 1
+    assert "reach 19.9 mA" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("words, reason", [
+    (["load_step", "--step", "0.0001", "x"], "not two loads in A"),
+    (["load_step", "--step", "0.02,0.0001", "x"], "positive and rising"),
+    (["load_step", "--step"], "needs its value"),
+    (["psrr", "--step", "0.0001,0.02", "x"], "belongs to load_step"),
+])
+def test_load_step_post_with_garbled_ends_stops(words, reason, capsys):
+    assert measure.main(words) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and reason in lines[0]
+
+
 @pytest.mark.parametrize("bench, name", [("psrr", "psrr.txt"), ("load_step", "load_step.txt")])
 def test_post_of_new_bench_with_missing_file_fails_in_one_line(tmp_path, capsys, bench, name):
     assert measure.main([bench, str(tmp_path)]) == 1

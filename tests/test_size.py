@@ -1,5 +1,6 @@
 """Sizer of the core"""
 
+import json
 import math
 import re
 import subprocess
@@ -20,12 +21,14 @@ SIZES = ROOT / "design" / "ldo_analog_rail" / "sizes.toml"
 LIMITS = ROOT / "signoff" / "ldo_analog_rail.limits.toml"
 
 
-def spec_with(tmp_path, old, new):
-    """A copy of the specification with the first match of a pattern replaced."""
+def spec_with(tmp_path, old, new, *more):
+    """A copy of the specification with the first match of each pattern replaced."""
     text = SPEC.read_text()
-    assert re.search(old, text, re.M), old
+    for pattern, replacement in [(old, new)] + list(zip(more[::2], more[1::2])):
+        assert re.search(pattern, text, re.M), pattern
+        text = re.sub(pattern, replacement, text, count=1, flags=re.M)
     path = tmp_path / "spec.toml"
-    path.write_text(re.sub(old, new, text, count=1, flags=re.M))
+    path.write_text(text)
     return path
 
 
@@ -196,7 +199,19 @@ def test_dropout_below_128_fingers_stops(tmp_path):
     (r"^pm_margin_deg = .*$", "pm_margin_deg = inf", ("pm_margin_deg must be a positive number",)),
     (r"^pm_margin_deg = .*$", "pm_margin_deg = 45", ("target of 90 deg", "not below the 90 deg")),
     (r"^pm_margin_deg = .*$", "pm_margin_deg = 50", ("target of 95 deg",)),
-    (r"^iload_ma = .*$", "iload_ma = [10, 0.1]", ("iload_ma must be the least and the greatest load, rising",)),
+    (r"^iload_ma = .*$", "iload_ma = [10, 0.1]", ("conditions.iload_ma = [10, 0.1] runs backwards",)),
+    (r"^cload_pf = .*$", "cload_pf = [100, 0]", ("conditions.cload_pf = [100, 0] runs backwards",)),
+    (r"^vin_v = .*$", "vin_v = [1.98, 1.62]", ("conditions.vin_v = [1.98, 1.62] runs backwards",)),
+    (r"^temp_c = .*$", "temp_c = [125, -40]", ("conditions.temp_c = [125, -40] runs backwards",)),
+    (r"^cload_pf = .*$", "cload_pf = 100", ("conditions.cload_pf must be a list of 2 numbers",)),
+    (r"^temp_c = .*$", "", ("conditions.temp_c must be a list of 2 numbers",)),
+    (r"^iload_ma = .*$", "iload_ma = [0, 10]", ("conditions.iload_ma = [0, 10]: the least load must be above 0 mA",)),
+    (r"^iload_ma = .*$", "iload_ma = [0.1, 5]", ("row iq asks for iload 10 mA, outside conditions.iload_ma = [0.1, 5]",)),
+    (r"^cload_pf = .*$", "cload_pf = [10, 100]", ("row pm_0p1ma asks for cload 0 pF, outside conditions.cload_pf",)),
+    (r"^vin_v = .*$", "vin_v = [1.6, 1.98]", ("conditions.vin_v = [1.6, 1.98] reaches beyond the corner table's VIN "
+                                             "of 1.62 to 1.98 V",)),
+    (r"^temp_c = .*$", "temp_c = [-40, 150]", ("conditions.temp_c = [-40, 150] reaches beyond the corner table's "
+                                               "temperature of -40 to 125 C",)),
     (r"^cascode_gm_id = .*$", "cascode_gm_id = 12", ("M3 reach gm/ID", "against the 12 /V chosen")),
     (r"^pmirror_gm_id = .*$", "pmirror_gm_id = 20", ("MB6, MB7, MB8 at gm/ID 20 /V need fingers", "above 20 um")),
 ])
@@ -285,3 +300,99 @@ def test_spice_numbers():
     assert size.spice_number("1meg", "here") == pytest.approx(1e6)
     with pytest.raises(SizingError, match="not a SPICE value"):
         size.spice_number("10 pF", "here")
+
+
+# Ranges of the conditions, designed at their ends as well as at the rows' points
+
+def conditions_of(path):
+    spec = specification.load(path)
+    return spec, size.check_conditions(spec, spice.corners(LIMITS)), size.loop_cases(spec)
+
+
+def test_default_specification_is_designed_at_the_rows_points_and_the_range_ends():
+    spec, notes, (loads, cloads) = conditions_of(SPEC)
+    assert notes == []
+    assert loads == pytest.approx([1e-4, 1e-3, 1e-2])
+    assert cloads == pytest.approx([0, 1e-10])
+
+
+def test_wider_cload_range_adds_its_end_to_the_loop_cases(tmp_path):
+    _, _, (loads, cloads) = conditions_of(spec_with(tmp_path, r"^cload_pf = .*$", "cload_pf = [0, 200]"))
+    assert loads == pytest.approx([1e-4, 1e-3, 1e-2])
+    assert cloads == pytest.approx([0, 1e-10, 2e-10])
+
+
+def test_wider_load_range_adds_its_end_to_the_loop_cases(tmp_path):
+    _, _, (loads, cloads) = conditions_of(spec_with(tmp_path, r"^iload_ma = .*$", "iload_ma = [0.05, 20]"))
+    assert loads == pytest.approx([5e-5, 1e-4, 1e-3, 1e-2, 2e-2])
+    assert cloads == pytest.approx([0, 1e-10])
+
+
+@pytest.mark.parametrize("text, stops_here", [
+    ("vin_v = [1.62, 1.98]", False), ("vin_v = [1.6199, 1.98]", True), ("vin_v = [1.62, 1.9801]", True),
+    ("temp_c = [-40, 125]", False), ("temp_c = [-40.01, 125]", True), ("temp_c = [-40, 125.01]", True),
+    ("iload_ma = [0.1, 10]", False), ("iload_ma = [0.1, 9.999]", True), ("iload_ma = [0.1001, 10]", True),
+    ("cload_pf = [0, 100]", False), ("cload_pf = [0, 99.99]", True), ("cload_pf = [-0.01, 100]", True),
+])
+def test_range_just_past_the_corners_or_the_rows_stops(tmp_path, text, stops_here):
+    key = text.split(" = ")[0]
+    path = spec_with(tmp_path, rf"^{key} = .*$", text)
+    if stops_here:
+        with pytest.raises(SizingError, match=f"conditions.{key}"):
+            conditions_of(path)
+    else:
+        conditions_of(path)
+
+
+def test_narrower_supply_range_is_checked_at_the_corners_and_noted(tmp_path):
+    _, notes, _ = conditions_of(spec_with(tmp_path, r"^vin_v = .*$", "vin_v = [1.7, 1.9]"))
+    assert notes == ["VIN 1.7 to 1.9 V lies inside the corners' 1.62 to 1.98 V, at which the design is checked"]
+
+
+def test_merged_values_are_taken_once_in_either_order():
+    assert size._merged([1e-2, 1e-4, 0.1 * 1e-3, 1e-2]) == [1e-4, 1e-2]
+    assert size._merged([0.1 * 1e-3, 1e-4, 1e-2]) == [1e-4, 1e-2]
+
+
+def test_pass_device_sized_for_the_greatest_load_of_the_range(tmp_path):
+    path = spec_with(tmp_path, r"^iload_ma = .*$", "iload_ma = [0.1, 20]", r"^pass_max_w = .*$", "pass_max_w = 25")
+    spec = specification.load(path)
+    corners = spice.corners(LIMITS)
+    chosen = size.choices(spec)
+    tables = size.Tables(TABLES, corners, {chosen[key] for key in chosen if key.endswith("_l")})
+    wide = size.Sizer(spec, tables, corners, tmp_path / "wide").pass_device()
+    default = record.load(SIZES).device("M1")
+    print(f"M1 for 20 mA: {wide.nf} x {wide.w} um, for 10 mA: {default.nf} x {default.w} um")
+    assert wide.nf * wide.w > 1.9 * default.nf * default.w
+
+
+def test_load_step_runs_between_the_ends_of_the_load_range(tmp_path):
+    # the built default netlist carries 20 mA at the supply of tt, so one corner shows the step and its measure
+    netlist = ROOT / "build" / "ldo_analog_rail" / "ldo_analog_rail.spice"
+    if not netlist.is_file():
+        pytest.fail("build/ldo_analog_rail has no netlist; make it with `make design`")
+    spec = specification.load(spec_with(tmp_path, r"^iload_ma = .*$", "iload_ma = [0.1, 20]"))
+    corners = {"tt": spice.corners(LIMITS)["tt"]}
+    checks = size.load_step_checks(spec, netlist, corners, tmp_path / "work", 2)
+    print("\n".join(f"{check.what} {check.value:.1f} mV at {check.corner}" for check in checks))
+    assert [check.what for check in checks] == ["load_step_undershoot (schematic)", "load_step_overshoot (schematic)"]
+    assert all(check.corner in ("tt 0pF", "tt 100pF") for check in checks)
+    waveform = (tmp_path / "work" / "load_step" / "tt_cload_100p" / "load_step.txt").read_text().split("\n")
+    loads = [float(line.split()[-1]) for line in waveform[1:] if line.strip()]
+    assert max(loads) == pytest.approx(20e-3, rel=1e-6) and min(loads) == pytest.approx(1e-4, rel=1e-6)
+
+
+# One run of icecap size on a wider CLOAD range; the transistors are those of the default, so its tables are reused.
+# Cc for 200 pF takes psrr_10k at 100 pF below its limit, so the run stops after the model and the load step.
+
+def test_wider_cload_range_is_printed_compensated_and_judged(tmp_path):
+    path = spec_with(tmp_path, r"^cload_pf = .*$", "cload_pf = [0, 200]")
+    result = icecap_size(path, tmp_path, model_tables=TABLES / "ldo_analog_rail")
+    print(result.stdout[-3000:])
+    stops(result, "psrr_10k (model)", "at ss_hot, below 40")
+    assert "CLOAD        0, 100, 200 pF, the rows' points and the ends of 0 to 200 pF" in result.stdout
+    needed = re.search(r"^Cc .* needed \(expression 3 .* 0\.1 mA, 200 pF\): (\d+) x ", result.stdout, re.M)
+    assert needed and int(needed[1]) > record.load(SIZES).device("Cc").parallel
+    for load in ("0.1mA", "1mA", "10mA"):
+        assert re.search(rf"^ +{re.escape(load)} +200pF +PM ", result.stdout, re.M), f"no {load} 200 pF row"
+    assert "load step from 0.1 to 10 mA on the schematic netlist at 5 corners and CLOAD 0, 100, 200 pF" in result.stdout

@@ -130,6 +130,16 @@ def test_run_reads_figures_at_the_corner(tmp_path, divider, cell):
     assert (tmp_path / "run" / "run.sp").read_text().startswith("divider trial\n")
 
 
+def test_parameter_of_a_run_overrides_the_default_of_the_deck(tmp_path, cell):
+    deck = tmp_path / "defaults.sp"
+    deck.write_text(DIVIDER.replace("r1 top mid {upper}", ".param upper=3k\nr1 top mid {upper}"))
+    corner = spice.corners(LIMITS)["tt"]
+    print("running the divider with its own upper resistor, then with the run's")
+    assert spice.run(deck, cell, corner, tmp_path / "own", expect=["mid_v"])["mid_v"] == pytest.approx(1.8 / 4, rel=1e-5)
+    found = spice.run(deck, cell, corner, tmp_path / "set", {"upper": "1k"}, expect=["mid_v"])
+    assert found["mid_v"] == pytest.approx(0.9, rel=1e-5)
+
+
 def test_run_with_missing_figure_fails(tmp_path, divider, cell):
     with pytest.raises(SpiceError, match="no gain_db in the output"):
         spice.run(divider, cell, spice.corners(LIMITS)["tt"], tmp_path / "run", {"upper": "1k"},

@@ -23,7 +23,7 @@ LENGTHS = (0.15, 0.18, 0.35, 0.5, 1.0, 2.0, 8.0)
 WIDTHS = (1.0, 8.0)
 VGS = tuple(round(0.025 * step, 3) for step in range(73))
 VDS = tuple(round(0.05 * step, 2) for step in range(37))
-VSB = (0.0, 0.3, 0.6, 0.9)
+VSB = tuple(round(0.15 * step, 2) for step in range(7))
 
 # Stored quantities, per um of width except vth and vdsat, of one finger as extraction writes it. Every value is
 # seen from the device's pins, through the kit's diffusion resistance, and the capacitances hold the overlap and
@@ -35,8 +35,8 @@ PRINTED = {"id": "id_a_per_um", "gm": "gm_s_per_um", "gds": "gds_s_per_um", "gmb
            "cgg": "cgg_f_per_um", "cgs": "cgs_f_per_um", "cgd": "cgd_f_per_um", "cdd": "cdd_f_per_um", "vth": "vth_v",
            "vdsat": "vdsat_v", "gm_id": "gm_id_per_v", "gm_gds": "gm_gds", "ft": "ft_hz"}
 
-# Conductances and current follow exponentials in VGS and VSB in weak inversion, so they are joined as logarithms
-# across those axes, and along VDS by a monotone cubic
+# Conductances and current follow exponentials in VGS and VSB in weak inversion, so they are read along every axis
+# by monotone cubics of their logarithm, or of the values where a curve reaches zero
 LOGARITHMIC = ("id", "gm", "gds", "gmbs")
 
 BOLTZMANN = 1.380649e-23
@@ -281,7 +281,7 @@ class Table:
 
     def _interpolator(self, device, name, length, width, temp):
         # import scipy here, since building the tables and the other commands never need it
-        from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+        from scipy.interpolate import RegularGridInterpolator
 
         values = self.arrays[f"{device}.{name}"][length, width, temp].astype(float)
         vsb_axis, vds_axis, vgs_axis = (np.array(axis) for axis in (self.grid.vsb, self.grid.vds, self.grid.vgs))
@@ -289,30 +289,12 @@ class Table:
             linear = RegularGridInterpolator((vsb_axis, vds_axis, vgs_axis), values)
             return lambda point: float(linear(point)[0])
 
-        # read the four corners in VGS and VSB around the point along VDS, then join them on a logarithmic scale;
-        # the current is exponential in VGS and VSB below threshold but close to linear in VDS in triode
-        def bracket(axis, value):
-            upper = int(min(max(np.searchsorted(axis, value, side="right"), 1), len(axis) - 1))
-            return upper - 1, (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
-
-        # keep each curve along VDS once built, since a bias search returns to the same few curves
-        curves = {}
-
-        def curve(body, gate):
-            if (body, gate) not in curves:
-                curves[body, gate] = PchipInterpolator(vds_axis, values[body, :, gate])
-            return curves[body, gate]
+        # the curves along VGS are fitted once for the whole slice, then each point joins them along VDS and VSB
+        gate = _Curves(vgs_axis, values)
 
         def lookup(point):
             vsb, vds, vgs = point[0]
-            vgs_index, vgs_share = bracket(vgs_axis, vgs)
-            vsb_index, vsb_share = bracket(vsb_axis, vsb)
-            corners = np.array([[float(curve(body, gate)(vds))
-                                 for gate in (vgs_index, vgs_index + 1)] for body in (vsb_index, vsb_index + 1)])
-            weights = np.outer([1 - vsb_share, vsb_share], [1 - vgs_share, vgs_share])
-            if np.all(corners > 0):
-                return float(np.exp(np.sum(weights * np.log(corners))))
-            return float(np.sum(weights * corners))
+            return float(_Curves(vsb_axis, _Curves(vds_axis, gate(vgs))(vds))(vsb))
         return lookup
 
     def _point(self, vgs, vds, vsb):
@@ -393,6 +375,60 @@ class Table:
             else:
                 high = middle
         return (low + high) / 2
+
+
+# Monotone cubics
+
+def _slopes(axis, values):
+    """Slopes at the points of a monotone cubic along the last axis, as SciPy's PchipInterpolator sets them."""
+    steps = np.diff(axis)
+    secants = np.diff(values, axis=-1) / steps
+    if len(axis) < 3:
+        return np.repeat(secants, 2, axis=-1)
+    slopes = np.empty_like(values)
+
+    # weighted harmonic mean inside, and zero at a turn
+    before, after = secants[..., :-1], secants[..., 1:]
+    first, second = 2 * steps[1:] + steps[:-1], steps[1:] + 2 * steps[:-1]
+    rising = before * after > 0
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mean = (first + second) / (first / np.where(rising, before, 1.0) + second / np.where(rising, after, 1.0))
+    slopes[..., 1:-1] = np.where(rising, mean, 0.0)
+
+    # three-point ends, held to the sign and three times the end secant
+    for end, near, far, near_step, far_step in ((0, secants[..., 0], secants[..., 1], steps[0], steps[1]),
+                                                (-1, secants[..., -1], secants[..., -2], steps[-1], steps[-2])):
+        slope = ((2 * near_step + far_step) * near - near_step * far) / (near_step + far_step)
+        slope = np.where(np.sign(slope) != np.sign(near), 0.0, slope)
+        slopes[..., end] = np.where((np.sign(near) != np.sign(far)) & (np.abs(slope) > 3 * np.abs(near)),
+                                    3 * near, slope)
+    return slopes
+
+
+class _Curves:
+    """Monotone cubics along the last axis, of the logarithm where a whole curve is positive.
+
+    Drain current and conductances are exponential in VGS and VSB below threshold, and the logarithm of the current
+    bends in moderate inversion, so a straight line between the logarithms at two points falls below the curve
+    between them. A curve that crosses zero, such as the current along VDS from 0 V, is fitted as it is.
+    """
+
+    def __init__(self, axis, values):
+        self.axis = axis
+        self.positive = np.all(values > 0, axis=-1)
+        self.values = np.where(self.positive[..., None], np.log(np.where(values > 0, values, 1.0)), values)
+        self.slopes = _slopes(axis, self.values)
+
+    def __call__(self, at):
+        axis = self.axis
+        index = int(min(max(np.searchsorted(axis, at, side="right") - 1, 0), len(axis) - 2))
+        step = axis[index + 1] - axis[index]
+        share = (at - axis[index]) / step
+        found = ((1 + 2 * share) * (1 - share) ** 2 * self.values[..., index]
+                 + share * (1 - share) ** 2 * step * self.slopes[..., index]
+                 + share ** 2 * (3 - 2 * share) * self.values[..., index + 1]
+                 + share ** 2 * (share - 1) * step * self.slopes[..., index + 1])
+        return np.where(self.positive, np.exp(found), found)
 
 
 def main(args):

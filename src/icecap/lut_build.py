@@ -299,7 +299,14 @@ def assemble(grid, folder):
 # Runs
 
 class Progress:
-    """A bar of the sweeps done, with each corner's count; one line a step where the output is not a terminal."""
+    """A bar of the sweeps done, with each corner's count.
+
+    Where the output is not a terminal, a line is printed only as a corner starts and as it ends, so a log holds
+    two lines a corner.
+    """
+
+    STARTED = ("sweeping",)
+    ENDED = ("written", "failed")
 
     def __init__(self, corners, per_corner, stream=None):
         self.stream = stream or sys.stdout
@@ -313,6 +320,7 @@ class Progress:
         with self.lock:
             if done is not None:
                 self.done[corner] = done
+            moved = state is not None and state != self.state[corner]
             if state is not None:
                 self.state[corner] = state
             total = sum(self.done.values())
@@ -322,7 +330,7 @@ class Progress:
             line = f"lut [{'#' * filled}{'.' * (30 - filled)}] {total}/{whole} sweeps  {parts}"
             if self.terminal:
                 self.stream.write("\r" + line)
-            else:
+            elif moved and state in self.STARTED + self.ENDED:
                 self.stream.write(line + "\n")
             self.stream.flush()
 
@@ -428,7 +436,7 @@ def design_sizes(folder):
 
 
 def grids(args):
-    """The grid of every corner asked for, after checking each name and size against the kit."""
+    """The grid of every corner asked for on the command line."""
     corners = _names(args.corners, "corners")
     devices = _names(args.devices, "devices")
     lengths = _numbers(args.L, "L")
@@ -436,7 +444,11 @@ def grids(args):
     if getattr(args, "design", None):
         devices, lengths, widths = design_sizes(args.design)
     temps = _numbers(args.temps, "temps") if args.temps else default_temps()
+    return checked_grids(corners, devices, lengths, widths, temps, args.jobs)
 
+
+def checked_grids(corners, devices, lengths, widths, temps, jobs):
+    """The grid of every corner, after checking each name and size against the kit."""
     known = kit_corners()
     for corner in corners:
         if corner not in known:
@@ -450,22 +462,34 @@ def grids(args):
         for length in lengths:
             for width in widths:
                 check_bin(device, length, width, found)
-    if args.jobs < 1:
-        raise LutError(f"-j {args.jobs}: at least one corner must run at a time")
+    if jobs < 1:
+        raise LutError(f"-j {jobs}: at least one corner must run at a time")
     return [Grid(corner, devices, lengths, widths, temps) for corner in corners]
 
 
 def main(args):
-    out = Path(args.out)
-    runs = out.parent / f"{out.name}-runs"
-    planned = grids(args)
     command = "icecap lut " + " ".join(shlex.quote(word) for word in args.argv)
+    return build_tables(grids(args), Path(args.out), args.jobs, args.force, command)
+
+
+def design_tables(folder, corners, out, jobs):
+    """Tables at the lengths and widths of a design folder's transistors, at the process corners given."""
+    devices, lengths, widths = design_sizes(folder)
+    planned = checked_grids(corners, devices, lengths, widths, default_temps(), jobs)
+    command = (f"icecap lut --design {shlex.quote(str(folder))} --corners {','.join(corners)} "
+               f"--out {shlex.quote(str(out))} -j {jobs}")
+    return build_tables(planned, Path(out), jobs, False, command)
+
+
+def build_tables(planned, out, jobs, force, command):
+    """Build every planned table that is missing or stale; up-to-date tables are kept unless forced."""
+    runs = out.parent / f"{out.name}-runs"
 
     # reuse a table only where its grid, model files and ngspice are those of now
     todo = []
     for grid in planned:
         path = lut.table_path(out, grid.corner)
-        if path.is_file() and not args.force:
+        if path.is_file() and not force:
             try:
                 table = lut.load(grid.corner, out, grid)
                 if _release(table.meta.get("ngspice", "")) != ngspice_release():
@@ -486,7 +510,7 @@ def main(args):
         relay = threading.Thread(target=_relay, args=(queue, progress))
         relay.start()
         try:
-            with ProcessPoolExecutor(max_workers=min(args.jobs, len(todo)),
+            with ProcessPoolExecutor(max_workers=min(jobs, len(todo)),
                                      mp_context=multiprocessing.get_context("fork")) as pool:
                 futures = {grid.corner: pool.submit(build, grid, out, runs, Reporter(queue), command) for grid in todo}
                 for corner, future in futures.items():

@@ -369,21 +369,22 @@ def psrr_figures(frequency, vin, vout):
 
 # Load step
 
-def step_edges(time, load):
-    """Start and end times of the rising and the falling load edge, from a load that rests at 0.1 mA, ramps to
-    10 mA, holds and ramps back, each edge in 1 us."""
+def step_edges(time, load, low_a=STEP_LOW_A, high_a=STEP_HIGH_A):
+    """Start and end times of the rising and the falling load edge, from a load that rests at `low_a`, ramps to
+    `high_a`, holds and ramps back, each edge in 1 us."""
     time = np.asarray(time, dtype=float)
     load = np.asarray(load, dtype=float)
-    tolerance = 1e-6 * STEP_HIGH_A
-    low = np.abs(load - STEP_LOW_A) <= tolerance
-    high = np.abs(load - STEP_HIGH_A) <= tolerance
+    tolerance = 1e-6 * high_a
+    low = np.abs(load - low_a) <= tolerance
+    high = np.abs(load - high_a) <= tolerance
+    named = f"{low_a * 1e3:g} mA", f"{high_a * 1e3:g} mA"
     if not (low[0] and low[-1]) or not np.any(high):
-        raise MeasureError("load step: the load does not start and end at 0.1 mA and reach 10 mA")
+        raise MeasureError(f"load step: the load does not start and end at {named[0]} and reach {named[1]}")
 
-    # require one block at 10 mA with one edge on each side
+    # require one block at the high load with one edge on each side
     top = np.nonzero(high)[0]
     if not np.all(high[top[0]:top[-1] + 1]):
-        raise MeasureError("load step: the load leaves 10 mA during the hold")
+        raise MeasureError(f"load step: the load leaves {named[1]} during the hold")
     rise_start = np.nonzero(low[:top[0]])[0][-1]
     fall_end = top[-1] + np.nonzero(low[top[-1]:])[0][0]
     if not (np.all(low[:rise_start + 1]) and np.all(low[fall_end:])):
@@ -426,7 +427,7 @@ def _settle_time(time, vout, start, target):
     return float(window_time[index] + share * (window_time[index + 1] - window_time[index]) - start)
 
 
-def load_step_figures(time, vout, load):
+def load_step_figures(time, vout, load, low_a=STEP_LOW_A, high_a=STEP_HIGH_A):
     """Excursions and settling of VOUT after each edge of the load step.
 
     The settled value before an edge is VOUT at the end of the hold before it. undershoot_mv and overshoot_mv
@@ -438,7 +439,7 @@ def load_step_figures(time, vout, load):
     vout = np.asarray(vout, dtype=float)
     if len(time) < 10 or np.any(np.diff(time) <= 0):
         raise MeasureError("load step: time does not rise over at least ten points")
-    (rise_start, rise_end), (fall_start, fall_end) = step_edges(time, load)
+    (rise_start, rise_end), (fall_start, fall_end) = step_edges(time, load, low_a, high_a)
     if np.ptp(vout) < 1e-6:
         raise MeasureError("load step: VOUT does not move, so it is not the loaded output")
 
@@ -546,9 +547,20 @@ def _psrr(folder):
     return psrr_figures(run["_scale"].real, run["v(vin)"], run["v(vout)"])
 
 
-def _load_step(folder):
+def _load_step(folder, step=(STEP_LOW_A, STEP_HIGH_A)):
     run = read_table(folder / "load_step.txt", ["v(vout)", "@iload[current]"])
-    return load_step_figures(run["_scale"], run["v(vout)"], run["@iload[current]"])
+    return load_step_figures(run["_scale"], run["v(vout)"], run["@iload[current]"], *step)
+
+
+def _step(text):
+    """The ends of a load step, LOW,HIGH in A."""
+    try:
+        low, high = (float(value) for value in text.split(","))
+    except ValueError:
+        raise MeasureError(f"--step {text}: not two loads in A, LOW,HIGH") from None
+    if not 0 < low < high:
+        raise MeasureError(f"--step {text}: the loads must be positive and rising")
+    return low, high
 
 
 BENCHES = {"dc": _dc, "load_reg": _load_reg, "loop": _loop, "loop_break": _loop_break, "ring": _ring,
@@ -556,19 +568,35 @@ BENCHES = {"dc": _dc, "load_reg": _load_reg, "loop": _loop, "loop_break": _loop_
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
     if not argv or argv[0] not in BENCHES:
-        print(f"usage: python3 -m icecap.measure {{{','.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
+        print(f"usage: python3 -m icecap.measure {{{','.join(BENCHES)}}} [--step LOW,HIGH] [RUN_FOLDER]",
+              file=sys.stderr)
         return 2
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    bench, words = argv[0], argv[1:]
+
+    # the load step's ends, where a run sets them other than the testbench's
+    options = {}
+    if "--step" in words:
+        at = words.index("--step")
+        if bench != "load_step" or at + 1 >= len(words):
+            print("measure: --step LOW,HIGH belongs to load_step and needs its value", file=sys.stderr)
+            return 2
+        try:
+            options["step"] = _step(words[at + 1])
+        except MeasureError as error:
+            print(f"measure {bench}: {error}", file=sys.stderr)
+            return 2
+        del words[at:at + 2]
+    folder = words[0] if words else os.environ.get("SIGNOFF_DIR", "")
     if not folder:
         print("measure: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
     try:
-        figures = BENCHES[argv[0]](Path(folder))
+        figures = BENCHES[bench](Path(folder), **options)
     except MeasureError as error:
-        print(f"measure {argv[0]}: {error}", file=sys.stderr)
+        print(f"measure {bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

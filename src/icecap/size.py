@@ -54,6 +54,7 @@ CASCODE_VDS_V = 0.5
 ERROR_VDS_V = 0.9
 BISECTIONS = 50
 SETTLE_STEPS = 4
+PASS_STEPS = 8
 
 # MB10 has at most vbp - VREF + Vth above its vdsat whatever its size, so its headroom is printed and does not stop
 UNBOUNDED = ("MB10 at vbp",)
@@ -138,18 +139,90 @@ def spice_number(text, where):
     return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
+# ranges of [conditions]: the scale of the values each row gives, and the words of the printed table
+RANGES = {"vin_v": (1.0, "VIN", "V"), "iload_ma": (1e-3, "ILOAD", "mA"), "cload_pf": (1e-12, "CLOAD", "pF"),
+          "temp_c": (1.0, "temperature", "C")}
+ROW_CONDITIONS = {"iload": "iload_ma", "cload": "cload_pf"}
+
+
+def ranges(spec):
+    """The least and greatest value of each range of [conditions]; a range given backwards stops."""
+    found = {}
+    for key in RANGES:
+        low, high = condition(spec, key, 2)
+        if low > high:
+            raise SizingError(f"{spec.path}: conditions.{key} = [{low:g}, {high:g}] runs backwards; give the least "
+                              "value first")
+        found[key] = (low, high)
+    for key, low, words in (("iload_ma", found["iload_ma"][0] <= 0, "load must be above 0 mA"),
+                            ("cload_pf", found["cload_pf"][0] < 0, "CLOAD must be at least 0 pF")):
+        if low:
+            raise SizingError(f"{spec.path}: conditions.{key} = [{found[key][0]:g}, {found[key][1]:g}]: the least "
+                              f"{words}")
+    return found
+
+
+def _merged(values):
+    """Values in rising order, with those equal within 1e-9 of each other taken once."""
+    kept = []
+    for value in sorted(values):
+        if not kept or not math.isclose(value, kept[-1], rel_tol=1e-9, abs_tol=1e-30):
+            kept.append(value)
+    return kept
+
+
+def row_points(spec, row, name):
+    """The values in SI units that a row gives to the condition `name` (iload or cload), each inside its range."""
+    scale, label, unit = RANGES[ROW_CONDITIONS[name]]
+    low, high = ranges(spec)[ROW_CONDITIONS[name]]
+    points = [spice_number(value, f"{spec.path}: row {row.name}") for value in row.at.get(name, [])]
+    for point in points:
+        if not low * scale * (1 - 1e-9) <= point <= high * scale * (1 + 1e-9):
+            raise SizingError(f"{spec.path}: row {row.name} asks for {name} {point / scale:g} {unit}, outside "
+                              f"conditions.{ROW_CONDITIONS[name]} = [{low:g}, {high:g}]")
+    return points
+
+
 def loop_cases(spec):
-    """Loads in A and CLOAD values in F of the phase-margin rows."""
-    loads, cloads = set(), set()
+    """Loads in A and CLOAD values in F at which the loop is designed: the points of the binding phase-margin rows,
+    and the ends of the ranges of ILOAD and CLOAD."""
+    loads, cloads = [], []
     for row in spec.rows:
         if row.figure == "loop.pm_deg" and not row.stretch:
-            for value in row.at.get("iload", []):
-                loads.add(spice_number(value, f"{spec.path}: row {row.name}"))
-            for value in row.at.get("cload", []):
-                cloads.add(spice_number(value, f"{spec.path}: row {row.name}"))
+            loads += row_points(spec, row, "iload")
+            cloads += row_points(spec, row, "cload")
     if not loads or not cloads:
         raise SizingError(f"{spec.path}: no binding loop.pm_deg row with iload and cload")
-    return sorted(loads), sorted(cloads)
+    span = ranges(spec)
+    loads += [value * RANGES["iload_ma"][0] for value in span["iload_ma"]]
+    cloads += [value * RANGES["cload_pf"][0] for value in span["cload_pf"]]
+    return _merged(loads), _merged(cloads)
+
+
+def check_conditions(spec, corners):
+    """The rows' loads and CLOAD values against their ranges, and the VIN and temperature ranges against the corner
+    table, at whose supplies and temperatures the sizer designs.
+
+    A range wider than the corners stops, because the corners are those of the locked limits. Lines of notes are
+    returned for a range that the corners hold with room to spare.
+    """
+    span = ranges(spec)
+    for row in spec.rows:
+        for name in ROW_CONDITIONS:
+            row_points(spec, row, name)
+    notes = []
+    for key, values in (("vin_v", [corner.vdd for corner in corners.values()]),
+                        ("temp_c", [corner.temp for corner in corners.values()])):
+        low, high = span[key]
+        _, label, unit = RANGES[key]
+        least, greatest = min(values), max(values)
+        if low < least - 1e-9 or high > greatest + 1e-9:
+            raise SizingError(f"{spec.path}: conditions.{key} = [{low:g}, {high:g}] reaches beyond the corner table's "
+                              f"{label} of {least:g} to {greatest:g} {unit}, the only {label} the sizer can design at")
+        if low > least + 1e-9 or high < greatest - 1e-9:
+            notes.append(f"{label} {low:g} to {high:g} {unit} lies inside the corners' {least:g} to {greatest:g} "
+                         f"{unit}, at which the design is checked")
+    return notes
 
 
 # Device tables
@@ -292,10 +365,7 @@ class Sizer:
         self.vout = condition(spec, "vout_v")
         self.vref = condition(spec, "vref_v")
         self.ibias = condition(spec, "ibias_ua") * 1e-6
-        self.loads = [value * 1e-3 for value in condition(spec, "iload_ma", 2)]
-        if not 0 < self.loads[0] < self.loads[1]:
-            raise SizingError(f"{spec.path}: conditions.iload_ma must be the least and the greatest load, rising, "
-                              f"not {condition(spec, 'iload_ma', 2)}")
+        self.loads = [value * RANGES["iload_ma"][0] for value in ranges(spec)["iload_ma"]]
         self.reached = {}
 
     def settled(self, names, kind, length, width, current, gm_id, vds, vsb=0.0):
@@ -419,7 +489,7 @@ class Sizer:
     # pass device
 
     def pass_device(self):
-        """M1 for 10 mA at the dropout limit at the slowest corner, in at most 128 fingers."""
+        """M1 for the greatest load at the dropout limit at the slowest corner, in at most 128 fingers."""
         c, tables = self.choice, self.tables
         dropout = limit(self.spec, "dropout", "max") * 1e-3
         current = self.loads[1] + (c["bleeder_ua"] + c["error_ua"]) * 1e-6
@@ -434,12 +504,41 @@ class Sizer:
         for _ in range(SETTLE_STEPS):
             total = current / tables.figure(self.corners[slowest], "pfet_01v8", "id", c["pass_l"], width, vsg, dropout)
             width = step_up(total / PASS_FINGERS)
+
+        # Widen the fingers until one finger's operating point carries its share, because the tables are read past
+        # their widest finger here and can read a few tenths of a percent high.
+        for _ in range(PASS_STEPS):
+            fingers = math.ceil(total / width - 1e-9)
+            carried = self.finger_current(self.corners[slowest], width, vsg, dropout)
+            if fingers * carried >= current or width > c["pass_max_w"]:
+                break
+            total = current * width / carried
+            width = max(step_up(total / PASS_FINGERS), round(width + WIDTH_STEP_UM, 6))
+        else:
+            raise SizingError(f"{self.spec.path}: M1 does not carry {current * 1e3:g} mA at {slowest} after "
+                              f"{PASS_STEPS} widenings of its fingers")
         if width > c["pass_max_w"]:
             raise SizingError(f"{self.spec.path}: the dropout limit of {dropout * 1e3:g} mV needs M1 {total:.0f} um "
                               f"wide at {slowest}, above {PASS_FINGERS} fingers of {c['pass_max_w']:g} um")
-        fingers = math.ceil(total / width - 1e-9)
-        self.notes_pass = {"corner": slowest, "total_um": total, "vsg_v": vsg, "vsd_v": dropout, "current_a": current}
+        self.notes_pass = {"corner": slowest, "total_um": total, "vsg_v": vsg, "vsd_v": dropout, "current_a": current,
+                           "finger_a": carried}
         return _device("M1", w=width, l=c["pass_l"], nf=fingers)
+
+    def finger_current(self, corner, width, vsg, vsd):
+        """Drain current of one finger of M1, as extraction writes it, from an operating point at a corner."""
+        from icecap import lut_check
+        folder = self.work / "pass" / f"{corner.name}-{width:g}"
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = ["one finger of M1", spice.header(corner).rstrip("\n"), spice.ITERATIONS,
+                 f"vs s 0 {corner.vdd:g}", f"vg g 0 {corner.vdd - vsg:.9g}", f"vd d 0 {corner.vdd - vsd:.9g}",
+                 lut_check.instance("xm1", "d g s s", "pfet_01v8", self.choice["pass_l"], width),
+                 ".control", "op", "let finger_a = -i(vs)", "print finger_a", ".endc", ".end"]
+        (folder / ".spiceinit").write_text(spice.SPICEINIT)
+        (folder / "finger.sp").write_text("\n".join(lines) + "\n")
+        found = spice.figures(spice.batch(folder, "finger.sp", f"M1 finger at {corner.name}"), str(folder))
+        if not found.get("finger_a", 0) > 0:
+            raise SizingError(f"{folder}: one finger of M1 carries no current at {corner.name}")
+        return found["finger_a"]
 
     # operating points read from the tables at nominal currents
 
@@ -740,12 +839,9 @@ def write_outputs(sizing, folder, label, named):
 
 def design_tables(folder, tables, corners, jobs):
     """Tables at the lengths and widths of the sized design, for the model."""
-    from icecap import cli, lut_build
-    processes = ",".join(sorted({corner.process for corner in corners.values()}))
-    argv = ["lut", "--design", str(folder), "--corners", processes, "--out", str(tables), "-j", str(jobs)]
-    args = cli.parser().parse_args(argv)
-    args.argv = argv[1:]
-    lut_build.main(args)
+    from icecap import lut_build
+    processes = sorted({corner.process for corner in corners.values()})
+    lut_build.design_tables(folder, processes, tables, jobs)
 
 
 def psrr_checks(spec, cases):
@@ -767,31 +863,42 @@ def psrr_checks(spec, cases):
 
 
 def load_step_checks(spec, netlist_path, corners, work, jobs):
-    """The load-step rows on the written netlist at every corner and CLOAD, from the project's testbench."""
+    """The load-step rows on the written netlist at every corner and CLOAD, from the project's testbench.
+
+    The load steps between the ends of the ILOAD range, and runs at the rows' CLOAD values and the ends of the
+    CLOAD range.
+    """
     from concurrent.futures import ThreadPoolExecutor
     from icecap import netlist
 
     rows = [row for row in spec.rows if row.figure.startswith("load_step.") and not row.stretch and row.max is not None]
-    cloads = sorted({value for row in rows for value in row.at.get("cload", ["0"])},
-                    key=lambda value: spice_number(value, spec.path))
+    span = ranges(spec)
+    cloads = _merged([point for row in rows for point in row_points(spec, row, "cload")]
+                     + [value * RANGES["cload_pf"][0] for value in span["cload_pf"]])
+    low, high = (value * RANGES["iload_ma"][0] for value in span["iload_ma"])
+    if not low < high:
+        raise SizingError(f"{spec.path}: conditions.iload_ma = [{span['iload_ma'][0]:g}, {span['iload_ma'][1]:g}] "
+                          "holds one load, so the load-step rows have no step to judge")
     deck = netlist.ROOT / "benches" / "load_step.sp"
-    post = ["python3", "-m", "icecap.measure", "load_step"]
+    post = ["python3", "-m", "icecap.measure", "load_step", "--step", f"{low!r},{high!r}"]
     expect = [row.figure.split(".", 1)[1] for row in rows]
     tasks = [(corner, cload) for corner in corners.values() for cload in cloads]
 
     def simulate(task):
         corner, cload = task
-        folder = Path(work) / "load_step" / f"{corner.name}_cload_{cload}"
-        return spice.run(deck, netlist_path, corner, folder, {"cload": cload}, post=post, expect=expect)
+        folder = Path(work) / "load_step" / f"{corner.name}_cload_{cload * 1e12:g}p"
+        params = {"cload": f"{cload!r}", "step_low": f"{low!r}", "step_high": f"{high!r}"}
+        return spice.run(deck, netlist_path, corner, folder, params, post=post, expect=expect)
 
-    print(f"icecap size: load step on the schematic netlist at {len(tasks)} corners and CLOAD values")
+    print(f"icecap size: load step from {low * 1e3:g} to {high * 1e3:g} mA on the schematic netlist at "
+          f"{len(corners)} corners and CLOAD {', '.join(f'{cload * 1e12:g}' for cload in cloads)} pF")
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(simulate, tasks))
     found = []
     for row in rows:
         key = row.figure.split(".", 1)[1]
-        corner, value = worst({f"{task[0].name} {task[1]}F": result[key] for task, result in zip(tasks, results)},
-                              lowest=False)
+        corner, value = worst({f"{task[0].name} {task[1] * 1e12:g}pF": result[key]
+                               for task, result in zip(tasks, results)}, lowest=False)
         found.append(Check(f"{row.name} (schematic)", value, float(row.max), corner, "mV", higher=False))
     return found
 
@@ -811,8 +918,11 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
     tables = Tables(tables_folder, corners, lengths)
     sizer = Sizer(spec, tables, corners, work)
 
-    # size the transistors, check their bias, then compensate
+    # the conditions designed at, then the transistors, their bias and the compensation
     print(f"icecap size: {spec.name} from {spec_path} with the tables in {tables_folder}")
+    notes = check_conditions(spec, corners)
+    loads, cloads = loop_cases(spec)
+    print_conditions(spec, corners, loads, cloads, notes)
     transistors, currents = sizer.size()
     transistors = replace(transistors, name=spec.name)
     checks, voltages = sizer.bias_checks(transistors)
@@ -828,7 +938,6 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
     try:
         written = write_outputs(sizing, stage, spec_label(spec_path), out / "sizes.toml")
         design_tables(stage, model_tables, corners, jobs)
-        loads, cloads = loop_cases(spec)
         cases, faults = predict(written, corners, model_tables, work, loads, cloads, jobs)
         pm_limit = sizer.pm_limit()
         gain_needed = {(name, load * 1e3): gain_needed_db(spec, sizer.gm_pass(corner, written.device("M1"), load))
@@ -875,6 +984,22 @@ def stop_on(spec_path, checks):
                           f"{'below' if check.higher else 'above'} {check.limit:.3f} {check.unit}")
 
 
+def print_conditions(spec, corners, loads, cloads, notes):
+    span = ranges(spec)
+    print("\nConditions designed at")
+    supplies = sorted({corner.vdd for corner in corners.values()})
+    temps = sorted({corner.temp for corner in corners.values()})
+    print(f"  {'VIN':12s} {', '.join(f'{value:g}' for value in supplies)} V, the corners' supplies")
+    print(f"  {'temperature':12s} {', '.join(f'{value:g}' for value in temps)} C, the corners' temperatures")
+    for key, values in (("iload_ma", loads), ("cload_pf", cloads)):
+        scale, label, unit = RANGES[key]
+        low, high = span[key]
+        print(f"  {label:12s} {', '.join(f'{value / scale:g}' for value in values)} {unit}, the rows' points and "
+              f"the ends of {low:g} to {high:g} {unit}")
+    for note in notes:
+        print(f"  note: {note}")
+
+
 def print_sizing(sizer, sizing):
     c = sizing.choices
     currents = sizing.currents
@@ -891,7 +1016,7 @@ def print_sizing(sizer, sizing):
             continue
         key = targets.get(device.name) or {"nmirror": "nmirror_gm_id", "pmirror": "pmirror_gm_id"}.get(device.group)
         choice = f"{c[key]:10.1f} {sizer.reached[device.name]:10.1f}" if key else f"{'-':>10s} {'-':>10s}"
-        reason = {"M1": "10 mA at the dropout limit at {corner}".format(**sizer.notes_pass),
+        reason = {"M1": f"{sizer.loads[1] * 1e3:g} mA at the dropout limit at {sizer.notes_pass['corner']}",
                   "MB10": "MB4 headroom at every corner"}.get(device.name, "")
         print(f"  {device.name:6s} {device.kind:12s} {device.l:6g} {device.w:7g} {device.nf:4d}  {choice}  {reason}")
     rc, cc = sizing.design.device("Rc"), sizing.design.device("Cc")

@@ -152,7 +152,11 @@ def batch(folder, deck, what, on_line=None):
 
 
 def compose(deck, netlist, corner, params=None, seed=1):
-    """The text of a run: the deck's title, the corner, the parameters, the cell, then the deck."""
+    """The text of a run: the deck's title, the corner, the cell, the deck, then the parameters.
+
+    The parameters stand after the deck's own lines, before its .end, because ngspice takes the last .param of a
+    name, so a run overrides a default that the deck gives.
+    """
     deck = Path(deck)
     try:
         title, *body = deck.read_text().splitlines()
@@ -164,10 +168,11 @@ def compose(deck, netlist, corner, params=None, seed=1):
     if not netlist.is_file():
         raise SpiceError(f"{netlist}: missing")
 
-    lines = [title, header(corner).rstrip("\n"), ITERATIONS, f".options seed={seed}"]
-    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
-    lines.append(f".include {netlist.resolve()}")
+    lines = [title, header(corner).rstrip("\n"), ITERATIONS, f".options seed={seed}", f".include {netlist.resolve()}"]
     lines += body
+    end = next((index for index in range(len(lines) - 1, -1, -1) if lines[index].strip().lower() == ".end"),
+               len(lines))
+    lines[end:end] = [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join(lines) + "\n"
 
 

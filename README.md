@@ -76,16 +76,21 @@ poles and zeros come from the determinant of the nodal matrix, solved with SymPy
 
 The [sizing] table of the specification holds the designer's choices: the branch currents, the gm/ID and length
 of each device group, and the design margin of the phase margin. Every device but M1 is built of fingers that
-carry one unit current (1 uA), so a finger count sets a current and gm/ID sets the finger width. The sizer checks
-the quiescent current against the iq row, gives M1 the width for 10 mA at the dropout limit at the slowest corner
-in at most 128 fingers, runs MR at the current density of M2, and sizes the cascode MB10 of the pfet-mirror feed
+carry one unit current (1 uA), so a finger count sets a current and gm/ID sets the finger width. The sizer designs
+at the rows' loads and CLOAD values and at both ends of the ranges of [conditions], and prints them. VIN and
+temperature are those of the corner table, so a VIN or temperature range wider than the corners stops it, as do
+a range given backwards and a row whose load or CLOAD lies outside its range. The sizer checks
+the quiescent current against the iq row, gives M1 the width for the greatest load at the dropout limit at the
+slowest corner in at most 128 fingers (confirmed by an operating point of one finger, because M1's fingers are wider
+than the tables' widest), runs MR at the current density of M2, and sizes the cascode MB10 of the pfet-mirror feed
 for the headroom of MB4. Rc is 1/gm1 at the least load (expression 2 of the paper), and Cc is the smallest
 capacitor that meets the phase-margin limit plus the design margin by expression 3 with no credit for z2, at
 every corner, load and CLOAD, with the capacitor corners applied. The sizer then builds tables at the design's
 own sizes, runs the small-signal model at every corner and prints A0, the poles and zeros, UGF and phase margin
 beside the paper's expressions with the worst corner and margin of each, and the phase margin under each planted
 fault. Before it writes anything it judges the phase margin and psrr_10k from the model and the two load-step rows
-from the load_step testbench on the schematic netlist, at every corner and CLOAD. A specification that no design
+from the load_step testbench on the schematic netlist, at every corner and CLOAD, with the load stepped between
+the ends of the ILOAD range. A specification that no design
 can meet, a missing or garbled key, and tables that lack a corner or a length stop it with one line and exit status
 2, and leave no sizes.toml behind.
 
