@@ -12,18 +12,18 @@ specification's [sizing] choices. Widths are those of one finger, in um.
 
 | item | first cut (hand) | sized | why they differ |
 |---|---|---|---|
-| M1 | 10.5/0.18, 128 fingers (1344 um) | 11/0.18, 128 fingers (1408 um) | the sizer takes VSG 1.196 V at dropout (1.2 V in the hand calculation) and reads the current per um at the finger's own width |
+| M1 | 10.5/0.18, 128 fingers (1344 um) | 11/0.18, 128 fingers (1408 um) | the sizer takes VSG 1.196 V at dropout (1.2 V in the hand calculation) and confirms the width with an operating point of one finger |
 | M2 | 2.75/0.35, 12 fingers, 9 uA | 2.2/0.35, 11 fingers, 11 uA | more current for the load step, at a gm/ID of 15 so that gm2 and Cc grow less |
 | MR | 1.5/0.35, 2 fingers, 1 uA | 2.2/0.35, 1 finger, 1 uA | one finger of M2, so both run at one current density and VOUT follows VREF at every corner |
-| M3 | 4/0.5, 6 fingers, 11 uA | 1.6/0.5, 13 fingers, 13 uA | more current for the overshoot, one unit a finger at gm/ID 20 |
-| nfet mirror | 4/2, 1 uA a finger | 4.1/2, 1 uA a finger | gm/ID 20 |
-| pfet mirror | 12/2, 1 uA a finger | 9.8/2, 1 uA a finger | gm/ID 16 |
+| M3 | 4/0.5, 6 fingers, 11 uA | 1.5/0.5, 13 fingers, 13 uA | more current for the overshoot, one unit a finger at gm/ID 20 |
+| nfet mirror | 4/2, 1 uA a finger | 4/2, 1 uA a finger | gm/ID 20 |
+| pfet mirror | 12/2, 1 uA a finger | 9.75/2, 1 uA a finger | gm/ID 16 |
 | IBIAS1, IBIAS2 | 20 uA, 12 uA | 24 uA, 14 uA | the M2 and M3 currents above |
 | MB9 | 1/8 | 1.05/8 | gm/ID 5 |
 | MB10 | 4/0.5, 2 fingers | 0.95/8, 1 finger | MB4 keeps 50 mV above vdsat at every corner and MB10 takes the rest |
 | quiescent current | 52 uA | 56 uA | the M2 and M3 currents |
 | gm1 at the least load, tt | 2.07 mS | 2.085 mS | the current of M1 now includes 11 uA of M2 |
-| Rc | 483 ohm, 5.73 x 1.24 um | 479.7 ohm, 5.73 x 1.27 um | the sizer fits the kit's resistance against length at two lengths, read with 10 mV across it about 1.2 V as Rc sits in the cell |
+| Rc | 483 ohm, 5.73 x 1.24 um | 479.6 ohm, 5.73 x 1.27 um | the sizer fits the kit's resistance against length at two lengths, read with 10 mV across it about 1.2 V as Rc sits in the cell |
 | Cc | 5 units of 30 x 30 um, 9.09 pF at tt | 6 units of 29.4 x 29.4 um, 10.48 pF at tt | expression 3 with a target of 48 deg (45 deg and 3 deg of design margin) in place of 55 deg, with gm2 of 11 uA |
 
 The hand calculation asked for 6.1 units at ff_hot for 55 deg and kept 5, because more Cc slowed the load step. The
