@@ -4,7 +4,9 @@ Design review findings
 The plan of the regulator went through one round of design review before any design work (findings DR1 to DR15), a
 second reading of the plan raised further cases (R2-1 and up), and a reviewer who had no part in the changes made
 while the static core was built worked cases through on those changes (R3-1 and up). A fresh reviewer did the same
-for the device tables (R6-1 and up) and for the sizer, the Rc·gm1 check and the sizing rules (R8-1 and up). Each
+for the device tables (R6-1 and up) and for the sizer, the Rc·gm1 check and the sizing rules (R8-1 and up). A
+review of the sizer and the tables, made by sizing other specifications and by simulating lone devices between
+grid points, found R13-1 to R13-4, and mending R13-2 brought out R13-5. Each
 finding is kept here with the case that fails, its severity, the fix or the reason for none, and the test, run or pending row that covers it.
 A pending row is named where the part is not built yet.
 
@@ -304,3 +306,53 @@ A pending row is named where the part is not built yet.
      - low
      - The loads must rise, and letters after the scale are read as a unit, as ngspice does.
      - tests/test_size.py (the falling list and the SPICE values)
+   * - R13-1
+     - The ranges of the conditions were not honoured. With cload_pf = [0, 200] the sizer printed and wrote what it
+       did for [0, 100], and with iload_ma = [0.1, 20] it sized M1 for 20 mA but predicted the loop and stepped the
+       load only up to 10 mA, because its cases came from the rows' points alone.
+     - high
+     - The sizer designs and predicts at the ends of every range as well as at the rows' points, prints the
+       conditions it designs at, and steps the load between the ends of the ILOAD range (the load_step testbench
+       takes its ends as parameters, which a run overrides). A range given backwards, a row point outside its range,
+       and a VIN or temperature range wider than the locked corners stop with one line. With cload_pf = [0, 200],
+       Cc rises from 6 to 12 units and psrr_10k at 100 pF falls to 38.9 dB at ss_hot in the model, so the sizer
+       stops on that row. With iload_ma = [0.1, 20] and pass_max_w = 25, M1 becomes 128 fingers of 22.1 um and the
+       load step to 20 mA undershoots by 191 mV at ff_hot with 100 pF on the schematic, so the sizer stops on
+       load_step_undershoot (runs of `icecap size` on 2026-12-24).
+     - tests/test_size.py (both specifications against the default, the backwards ranges, the points just past
+       each range, M1 for 20 mA, the load step to 20 mA at tt), tests/test_measure.py (--step),
+       tests/test_spice.py (a run's parameter overrides the deck's default)
+   * - R13-2
+     - The look-up read id and gm about 2 to 2.6 % low and gm/ID about 1 % off between grid points at corners other
+       than tt and at -40 C and 125 C, against the 2 % and 1 % of doc/device_tables.md, and gds in weak inversion at
+       -40 C 11 % off. Joining the logarithm linearly falls below the curve between VGS points, and four VSB points
+       cannot follow a bend of the logarithm near 0.3 V.
+     - medium
+     - Monotone cubics of the logarithm along VGS, VDS and VSB, and VSB in 0.15 V steps. At 640 points between grid
+       points the worst errors fell from -5.45 % to -1.37 % in id, from -8.40 % to -1.92 % in gm, from -3.55 % to
+       +0.74 % in gm/ID and from -6.18 % to -1.22 % in gds in saturation. gds in triode in moderate inversion stays
+       at -3.52 % against 2 %. The finger widths of the sized design moved by 0.05 to 0.1 um in M3 and the
+       mirrors.
+     - tests/test_lut_tables.py (points between grid points at ss, ff, sf and fs, -40 C and 125 C; gds in triode
+       as an expected failure); pending row icecap:lut:triode_gds
+   * - R13-3
+     - src/icecap/size.py took its argument parser from src/icecap/cli.py, while cli.py imports the sizer, a
+       circle of imports.
+     - low
+     - The parsers stay in cli.py alone, and the sizer builds the design's tables through a function of the table
+       builder.
+     - tests/test_imports.py (no module reaches itself through its imports, lazy imports included)
+   * - R13-4
+     - The progress bar of `icecap lut` printed a whole line at every update when its output was not a terminal,
+       36 lines a build in the CI log.
+     - low
+     - Off a terminal it prints one line as each corner starts and one as it ends.
+     - tests/test_lut_build.py (two corners give four lines, a failed corner its end, a terminal one line)
+   * - R13-5
+     - With the look-up of R13-2, M1 came out as 128 fingers of 10.95 um, which carry 10.017 mA at the dropout point
+       at ss_cold against the 10.035 mA asked. The tables hold fingers of 1 and 8 um, and read past 8 um in 1/W they
+       put the current of a 10.95 um finger 0.37 % high. The old look-up read 0.2 % low at 8 um and hid it.
+     - low
+     - The sizer widens M1's fingers until an operating point of one finger, in the form extraction writes, carries
+       its share at the slowest corner. M1 is 128 fingers of 11 um again, which carry 10.061 mA there.
+     - tests/test_size.py (one finger of M1 at the dropout point, simulated apart from the sizer)
