@@ -316,8 +316,8 @@ A pending row is named where the part is not built yet.
        takes its ends as parameters, which a run overrides). A range given backwards, a row point outside its range,
        and a VIN or temperature range wider than the locked corners stop with one line. With cload_pf = [0, 200],
        Cc rises from 6 to 12 units and psrr_10k at 100 pF falls to 38.9 dB at ss_hot in the model, so the sizer
-       stops on that row. With iload_ma = [0.1, 20] and pass_max_w = 25, M1 becomes 128 fingers of 22.1 um and the
-       load step to 20 mA undershoots by 191 mV at ff_hot with 100 pF on the schematic, so the sizer stops on
+       stops on that row. With iload_ma = [0.1, 20] and pass_max_w = 25, M1 becomes 128 fingers of 22.25 um and the
+       load step to 20 mA undershoots by 192 mV at ff_hot with 100 pF on the schematic, so the sizer stops on
        load_step_undershoot (runs of `icecap size` on 2026-12-24).
      - tests/test_size.py (both specifications against the default, the backwards ranges, the points just past
        each range, M1 for 20 mA, the load step to 20 mA at tt), tests/test_measure.py (--step),

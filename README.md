@@ -92,7 +92,10 @@ fault. Before it writes anything it judges the phase margin and psrr_10k from th
 from the load_step testbench on the schematic netlist, at every corner and CLOAD, with the load stepped between
 the ends of the ILOAD range. A specification that no design
 can meet, a missing or garbled key, and tables that lack a corner or a length stop it with one line and exit status
-2, and leave no sizes.toml behind.
+2, and leave no sizes.toml behind. For example, cload_pf = [0, 200] doubles Cc to 12 units, which takes psrr_10k at
+100 pF to 38.9 dB at ss_hot in the model, and iload_ma = [0.1, 20] with pass_max_w = 25 gives M1 128 fingers of
+22.25 um and a load step to 20 mA that undershoots by 192 mV at ff_hot, so with the default [sizing] choices
+either range stops the sizer on that row.
 
 `make design` runs `icecap lut`, which builds a missing or stale table and keeps the others, then `icecap size`
 and `icecap layout`.

@@ -8,9 +8,9 @@ specification allow beside the five sign-off corners ("icecap-sizer architecture
 Every figure below comes from one run of the schematic netlist, without layout parasitics, made by this
 command:
 
-    signoff sim signoff/crossings.toml load_reg dc loop psrr startup ring load_step --schematic --samples 0 --corner CROSSING --out build/signoff/crossings/CROSSING -j 3, once for each crossing
+    signoff sim signoff/crossings.toml load_reg dc loop psrr startup ring load_step --schematic --samples 0 --corner CROSSING --out build/signoff/crossings/CROSSING -j 6, once for each crossing
 
-The run ended at 2026-12-24 17:03 UTC. Each figure is the worst value over the conditions of its row at that crossing.
+The run ended at 2026-12-24 23:03 UTC. Each figure is the worst value over the conditions of its row at that crossing.
 Rows of testbenches that the command does not name are not covered here.
 
 ## Crossings
@@ -35,253 +35,253 @@ Rows of testbenches that the command does not name are not covered here.
 
 | crossing | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|---|
-| sf_1v62_cold | iq | at most 60 | 54.859 | uA | iload=0.1m | met |
-| sf_1v62_cold | pm_0p1ma | at least 45 | 60.41 | deg | cload=100p iload=0.1m | met |
-| sf_1v62_cold | pm_1ma | at least 45 | 85.5 | deg | cload=100p iload=1m | met |
-| sf_1v62_cold | pm_10ma | at least 45 | 90.119 | deg | cload=100p iload=10m | met |
-| sf_1v62_cold | load_step_undershoot | at most 150 | 69.957 | mV | cload=100p | met |
-| sf_1v62_cold | load_step_overshoot | at most 150 | 64.558 | mV | cload=0 | met |
-| sf_1v62_cold | psrr_10k | at least 40 | 45.42 | dB | cload=0 iload=10m | met |
-| sf_1v62_cold | load_regulation | at most 0.5 | 0.059102 | mV/mA |  | met |
-| sf_1v62_cold | line_regulation | at most 5 | 0.12296 | mV/V | iload=10m | met |
-| sf_1v62_cold | dropout | at most 200 | 124.98 | mV | iload=10m | met (stretch) |
-| sf_1v62_cold | psrr_1meg | at least 20 | 9.0791 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v62_cold | ring_excess | at most 59.7 | 14.611 | % | cload=100p iload=0.1m | met |
+| sf_1v62_cold | iq | at most 60 | 54.812 | uA | iload=0.1m | met |
+| sf_1v62_cold | pm_0p1ma | at least 45 | 60.45 | deg | cload=100p iload=0.1m | met |
+| sf_1v62_cold | pm_1ma | at least 45 | 85.508 | deg | cload=100p iload=1m | met |
+| sf_1v62_cold | pm_10ma | at least 45 | 90.113 | deg | cload=100p iload=10m | met |
+| sf_1v62_cold | load_step_undershoot | at most 150 | 70.043 | mV | cload=100p | met |
+| sf_1v62_cold | load_step_overshoot | at most 150 | 64.604 | mV | cload=0 | met |
+| sf_1v62_cold | psrr_10k | at least 40 | 45.423 | dB | cload=0 iload=10m | met |
+| sf_1v62_cold | load_regulation | at most 0.5 | 0.059325 | mV/mA |  | met |
+| sf_1v62_cold | line_regulation | at most 5 | 0.12943 | mV/V | iload=10m | met |
+| sf_1v62_cold | dropout | at most 200 | 125.31 | mV | iload=10m | met (stretch) |
+| sf_1v62_cold | psrr_1meg | at least 20 | 9.0619 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v62_cold | ring_excess | at most 59.7 | 14.536 | % | cload=100p iload=0.1m | met |
 | sf_1v62_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | sf_1v62_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
 | sf_1v62_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v62_cold | ring_shift | at most 1 | 0.023999 | mV | cload=0 iload=10m | met |
-| sf_1v62_cold | startup_settle | at most 20 | 9.9143 | us | cload=0 iload=10m | met |
-| sf_1v62_cold | startup_overshoot | at most 24 | 4.4714 | mV | cload=100p iload=0.1m | met |
-| sf_1v62_cold | vout_dc | 1.188 to 1.212 | 1.1938 | V | iload=10m | met |
-| sf_1v62_hot | iq | at most 60 | 56.161 | uA | iload=0.1m | met |
-| sf_1v62_hot | pm_0p1ma | at least 45 | 58.088 | deg | cload=100p iload=0.1m | met |
-| sf_1v62_hot | pm_1ma | at least 45 | 84.15 | deg | cload=100p iload=1m | met |
-| sf_1v62_hot | pm_10ma | at least 45 | 89.465 | deg | cload=100p iload=10m | met |
-| sf_1v62_hot | load_step_undershoot | at most 150 | 132.46 | mV | cload=100p | met |
-| sf_1v62_hot | load_step_overshoot | at most 150 | 126.05 | mV | cload=0 | met |
-| sf_1v62_hot | psrr_10k | at least 40 | 45.294 | dB | cload=0 iload=10m | met |
-| sf_1v62_hot | load_regulation | at most 0.5 | 0.11459 | mV/mA |  | met |
-| sf_1v62_hot | line_regulation | at most 5 | 0.97153 | mV/V | iload=10m | met |
-| sf_1v62_hot | dropout | at most 200 | 78.721 | mV | iload=10m | met (stretch) |
-| sf_1v62_hot | psrr_1meg | at least 20 | 6.4236 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v62_hot | ring_excess | at most 59.7 | 18.897 | % | cload=100p iload=0.1m | met |
+| sf_1v62_cold | ring_shift | at most 1 | 0.024113 | mV | cload=0 iload=10m | met |
+| sf_1v62_cold | startup_settle | at most 20 | 9.9156 | us | cload=0 iload=10m | met |
+| sf_1v62_cold | startup_overshoot | at most 24 | 4.4828 | mV | cload=100p iload=0.1m | met |
+| sf_1v62_cold | vout_dc | 1.188 to 1.212 | 1.1936 | V | iload=10m | met |
+| sf_1v62_hot | iq | at most 60 | 56.116 | uA | iload=0.1m | met |
+| sf_1v62_hot | pm_0p1ma | at least 45 | 58.134 | deg | cload=100p iload=0.1m | met |
+| sf_1v62_hot | pm_1ma | at least 45 | 84.173 | deg | cload=100p iload=1m | met |
+| sf_1v62_hot | pm_10ma | at least 45 | 89.474 | deg | cload=100p iload=10m | met |
+| sf_1v62_hot | load_step_undershoot | at most 150 | 132.56 | mV | cload=100p | met |
+| sf_1v62_hot | load_step_overshoot | at most 150 | 126.15 | mV | cload=0 | met |
+| sf_1v62_hot | psrr_10k | at least 40 | 45.277 | dB | cload=0 iload=10m | met |
+| sf_1v62_hot | load_regulation | at most 0.5 | 0.11485 | mV/mA |  | met |
+| sf_1v62_hot | line_regulation | at most 5 | 0.97385 | mV/V | iload=10m | met |
+| sf_1v62_hot | dropout | at most 200 | 78.875 | mV | iload=10m | met (stretch) |
+| sf_1v62_hot | psrr_1meg | at least 20 | 6.4109 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v62_hot | ring_excess | at most 59.7 | 18.799 | % | cload=100p iload=0.1m | met |
 | sf_1v62_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | sf_1v62_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v62_hot | ring_quiet | at most 0.1 | 0.0040655 | % | cload=100p iload=0.1m | met |
-| sf_1v62_hot | ring_shift | at most 1 | 0.035359 | mV | cload=0 iload=10m | met |
-| sf_1v62_hot | startup_settle | at most 20 | 9.9657 | us | cload=0 iload=10m | met |
-| sf_1v62_hot | startup_overshoot | at most 24 | 6.54 | mV | cload=100p iload=0.1m | met |
-| sf_1v62_hot | vout_dc | 1.188 to 1.212 | 1.1888 | V | iload=10m | met |
-| sf_1v98_cold | iq | at most 60 | 54.971 | uA | iload=0.1m | met |
-| sf_1v98_cold | pm_0p1ma | at least 45 | 60.096 | deg | cload=100p iload=0.1m | met |
-| sf_1v98_cold | pm_1ma | at least 45 | 85.508 | deg | cload=100p iload=1m | met |
-| sf_1v98_cold | pm_10ma | at least 45 | 90.213 | deg | cload=100p iload=10m | met |
-| sf_1v98_cold | load_step_undershoot | at most 150 | 70.902 | mV | cload=100p | met |
-| sf_1v98_cold | load_step_overshoot | at most 150 | 65.185 | mV | cload=0 | met |
-| sf_1v98_cold | psrr_10k | at least 40 | 48.064 | dB | cload=0 iload=10m | met |
-| sf_1v98_cold | load_regulation | at most 0.5 | 0.054721 | mV/mA |  | met |
-| sf_1v98_cold | line_regulation | at most 5 | 0.12296 | mV/V | iload=10m | met |
-| sf_1v98_cold | dropout | at most 200 | 124.98 | mV | iload=10m | met (stretch) |
-| sf_1v98_cold | psrr_1meg | at least 20 | 9.045 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v98_cold | ring_excess | at most 59.7 | 16.871 | % | cload=0 iload=1m | met |
+| sf_1v62_hot | ring_quiet | at most 0.1 | 0.0038986 | % | cload=100p iload=0.1m | met |
+| sf_1v62_hot | ring_shift | at most 1 | 0.035454 | mV | cload=0 iload=10m | met |
+| sf_1v62_hot | startup_settle | at most 20 | 9.9675 | us | cload=0 iload=10m | met |
+| sf_1v62_hot | startup_overshoot | at most 24 | 6.5476 | mV | cload=100p iload=0.1m | met |
+| sf_1v62_hot | vout_dc | 1.188 to 1.212 | 1.1886 | V | iload=10m | met |
+| sf_1v98_cold | iq | at most 60 | 54.924 | uA | iload=0.1m | met |
+| sf_1v98_cold | pm_0p1ma | at least 45 | 60.137 | deg | cload=100p iload=0.1m | met |
+| sf_1v98_cold | pm_1ma | at least 45 | 85.519 | deg | cload=100p iload=1m | met |
+| sf_1v98_cold | pm_10ma | at least 45 | 90.211 | deg | cload=100p iload=10m | met |
+| sf_1v98_cold | load_step_undershoot | at most 150 | 70.984 | mV | cload=100p | met |
+| sf_1v98_cold | load_step_overshoot | at most 150 | 65.231 | mV | cload=0 | met |
+| sf_1v98_cold | psrr_10k | at least 40 | 48.043 | dB | cload=0 iload=10m | met |
+| sf_1v98_cold | load_regulation | at most 0.5 | 0.054838 | mV/mA |  | met |
+| sf_1v98_cold | line_regulation | at most 5 | 0.12943 | mV/V | iload=10m | met |
+| sf_1v98_cold | dropout | at most 200 | 125.31 | mV | iload=10m | met (stretch) |
+| sf_1v98_cold | psrr_1meg | at least 20 | 9.0282 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v98_cold | ring_excess | at most 59.7 | 16.869 | % | cload=0 iload=1m | met |
 | sf_1v98_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | sf_1v98_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
 | sf_1v98_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v98_cold | ring_shift | at most 1 | 0.020063 | mV | cload=0 iload=10m | met |
-| sf_1v98_cold | startup_settle | at most 20 | 9.8937 | us | cload=100p iload=10m | met |
-| sf_1v98_cold | startup_overshoot | at most 24 | 6.194 | mV | cload=100p iload=0.1m | met |
-| sf_1v98_cold | vout_dc | 1.188 to 1.212 | 1.1938 | V | iload=10m | met |
-| sf_1v98_hot | iq | at most 60 | 56.222 | uA | iload=0.1m | met |
-| sf_1v98_hot | pm_0p1ma | at least 45 | 57.816 | deg | cload=100p iload=0.1m | met |
-| sf_1v98_hot | pm_1ma | at least 45 | 84.062 | deg | cload=100p iload=1m | met |
-| sf_1v98_hot | pm_10ma | at least 45 | 89.479 | deg | cload=100p iload=10m | met |
-| sf_1v98_hot | load_step_undershoot | at most 150 | 133.31 | mV | cload=100p | met |
-| sf_1v98_hot | load_step_overshoot | at most 150 | 127.05 | mV | cload=0 | met |
-| sf_1v98_hot | psrr_10k | at least 40 | 45.302 | dB | cload=0 iload=10m | met |
-| sf_1v98_hot | load_regulation | at most 0.5 | 0.11181 | mV/mA |  | met |
-| sf_1v98_hot | line_regulation | at most 5 | 0.97153 | mV/V | iload=10m | met |
-| sf_1v98_hot | dropout | at most 200 | 78.721 | mV | iload=10m | met (stretch) |
-| sf_1v98_hot | psrr_1meg | at least 20 | 6.5573 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v98_hot | ring_excess | at most 59.7 | 19.493 | % | cload=100p iload=0.1m | met |
+| sf_1v98_cold | ring_shift | at most 1 | 0.020111 | mV | cload=0 iload=10m | met |
+| sf_1v98_cold | startup_settle | at most 20 | 9.8947 | us | cload=100p iload=10m | met |
+| sf_1v98_cold | startup_overshoot | at most 24 | 6.231 | mV | cload=100p iload=0.1m | met |
+| sf_1v98_cold | vout_dc | 1.188 to 1.212 | 1.1937 | V | iload=10m | met |
+| sf_1v98_hot | iq | at most 60 | 56.177 | uA | iload=0.1m | met |
+| sf_1v98_hot | pm_0p1ma | at least 45 | 57.863 | deg | cload=100p iload=0.1m | met |
+| sf_1v98_hot | pm_1ma | at least 45 | 84.086 | deg | cload=100p iload=1m | met |
+| sf_1v98_hot | pm_10ma | at least 45 | 89.49 | deg | cload=100p iload=10m | met |
+| sf_1v98_hot | load_step_undershoot | at most 150 | 133.41 | mV | cload=100p | met |
+| sf_1v98_hot | load_step_overshoot | at most 150 | 127.14 | mV | cload=0 | met |
+| sf_1v98_hot | psrr_10k | at least 40 | 45.285 | dB | cload=0 iload=10m | met |
+| sf_1v98_hot | load_regulation | at most 0.5 | 0.11202 | mV/mA |  | met |
+| sf_1v98_hot | line_regulation | at most 5 | 0.97385 | mV/V | iload=10m | met |
+| sf_1v98_hot | dropout | at most 200 | 78.875 | mV | iload=10m | met (stretch) |
+| sf_1v98_hot | psrr_1meg | at least 20 | 6.5444 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v98_hot | ring_excess | at most 59.7 | 19.393 | % | cload=100p iload=0.1m | met |
 | sf_1v98_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | sf_1v98_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v98_hot | ring_quiet | at most 0.1 | 0.018931 | % | cload=100p iload=0.1m | met |
-| sf_1v98_hot | ring_shift | at most 1 | 0.032142 | mV | cload=100p iload=10m | met |
-| sf_1v98_hot | startup_settle | at most 20 | 9.9378 | us | cload=0 iload=10m | met |
-| sf_1v98_hot | startup_overshoot | at most 24 | 8.4824 | mV | cload=100p iload=0.1m | met |
-| sf_1v98_hot | vout_dc | 1.188 to 1.212 | 1.1891 | V | iload=10m | met |
-| fs_1v62_cold | iq | at most 60 | 56.444 | uA | iload=0.1m | met |
-| fs_1v62_cold | pm_0p1ma | at least 45 | 58.929 | deg | cload=100p iload=0.1m | met |
-| fs_1v62_cold | pm_1ma | at least 45 | 84.863 | deg | cload=100p iload=1m | met |
-| fs_1v62_cold | pm_10ma | at least 45 | 89.923 | deg | cload=100p iload=10m | met |
-| fs_1v62_cold | load_step_undershoot | at most 150 | 66.341 | mV | cload=100p | met |
-| fs_1v62_cold | load_step_overshoot | at most 150 | 62.32 | mV | cload=0 | met |
-| fs_1v62_cold | psrr_10k | at least 40 | 49.15 | dB | cload=0 iload=10m | met |
-| fs_1v62_cold | load_regulation | at most 0.5 | 0.052774 | mV/mA |  | met |
-| fs_1v62_cold | line_regulation | at most 5 | 0.93747 | mV/V | iload=10m | met |
-| fs_1v62_cold | dropout | at most 200 | 72.932 | mV | iload=10m | met (stretch) |
-| fs_1v62_cold | psrr_1meg | at least 20 | 9.6985 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v62_cold | ring_excess | at most 59.7 | 17.447 | % | cload=100p iload=0.1m | met |
+| sf_1v98_hot | ring_quiet | at most 0.1 | 0.019067 | % | cload=100p iload=0.1m | met |
+| sf_1v98_hot | ring_shift | at most 1 | 0.032201 | mV | cload=100p iload=10m | met |
+| sf_1v98_hot | startup_settle | at most 20 | 9.9396 | us | cload=0 iload=10m | met |
+| sf_1v98_hot | startup_overshoot | at most 24 | 8.495 | mV | cload=100p iload=0.1m | met |
+| sf_1v98_hot | vout_dc | 1.188 to 1.212 | 1.1889 | V | iload=10m | met |
+| fs_1v62_cold | iq | at most 60 | 56.437 | uA | iload=0.1m | met |
+| fs_1v62_cold | pm_0p1ma | at least 45 | 58.946 | deg | cload=100p iload=0.1m | met |
+| fs_1v62_cold | pm_1ma | at least 45 | 84.865 | deg | cload=100p iload=1m | met |
+| fs_1v62_cold | pm_10ma | at least 45 | 89.919 | deg | cload=100p iload=10m | met |
+| fs_1v62_cold | load_step_undershoot | at most 150 | 66.356 | mV | cload=100p | met |
+| fs_1v62_cold | load_step_overshoot | at most 150 | 62.441 | mV | cload=0 | met |
+| fs_1v62_cold | psrr_10k | at least 40 | 49.144 | dB | cload=0 iload=10m | met |
+| fs_1v62_cold | load_regulation | at most 0.5 | 0.052844 | mV/mA |  | met |
+| fs_1v62_cold | line_regulation | at most 5 | 0.94087 | mV/V | iload=10m | met |
+| fs_1v62_cold | dropout | at most 200 | 73.04 | mV | iload=10m | met (stretch) |
+| fs_1v62_cold | psrr_1meg | at least 20 | 9.6943 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v62_cold | ring_excess | at most 59.7 | 17.419 | % | cload=100p iload=0.1m | met |
 | fs_1v62_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | fs_1v62_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
 | fs_1v62_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v62_cold | ring_shift | at most 1 | 0.020405 | mV | cload=0 iload=10m | met |
-| fs_1v62_cold | startup_settle | at most 20 | 10.125 | us | cload=100p iload=0.1m | met |
-| fs_1v62_cold | startup_overshoot | at most 24 | 4.1403 | mV | cload=100p iload=0.1m | met |
-| fs_1v62_cold | vout_dc | 1.188 to 1.212 | 1.2105 | V | iload=0.1m | met |
-| fs_1v62_hot | iq | at most 60 | 57.137 | uA | iload=0.1m | met |
-| fs_1v62_hot | pm_0p1ma | at least 45 | 56.712 | deg | cload=100p iload=0.1m | met |
-| fs_1v62_hot | pm_1ma | at least 45 | 83.52 | deg | cload=100p iload=1m | met |
-| fs_1v62_hot | pm_10ma | at least 45 | 89.208 | deg | cload=100p iload=10m | met |
-| fs_1v62_hot | load_step_undershoot | at most 150 | 128.15 | mV | cload=100p | met |
-| fs_1v62_hot | load_step_overshoot | at most 150 | 124.63 | mV | cload=0 | met |
-| fs_1v62_hot | psrr_10k | at least 40 | 45.763 | dB | cload=0 iload=10m | met |
-| fs_1v62_hot | load_regulation | at most 0.5 | 0.12029 | mV/mA |  | met |
-| fs_1v62_hot | line_regulation | at most 5 | 1.0055 | mV/V | iload=10m | met |
-| fs_1v62_hot | dropout | at most 200 | 59.91 | mV | iload=10m | met (stretch) |
-| fs_1v62_hot | psrr_1meg | at least 20 | 6.8818 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v62_hot | ring_excess | at most 59.7 | 21.786 | % | cload=100p iload=0.1m | met |
+| fs_1v62_cold | ring_shift | at most 1 | 0.020445 | mV | cload=0 iload=10m | met |
+| fs_1v62_cold | startup_settle | at most 20 | 10.13 | us | cload=100p iload=0.1m | met |
+| fs_1v62_cold | startup_overshoot | at most 24 | 4.0254 | mV | cload=100p iload=0.1m | met |
+| fs_1v62_cold | vout_dc | 1.188 to 1.212 | 1.2104 | V | iload=0.1m | met |
+| fs_1v62_hot | iq | at most 60 | 57.12 | uA | iload=0.1m | met |
+| fs_1v62_hot | pm_0p1ma | at least 45 | 56.741 | deg | cload=100p iload=0.1m | met |
+| fs_1v62_hot | pm_1ma | at least 45 | 83.537 | deg | cload=100p iload=1m | met |
+| fs_1v62_hot | pm_10ma | at least 45 | 89.218 | deg | cload=100p iload=10m | met |
+| fs_1v62_hot | load_step_undershoot | at most 150 | 128.17 | mV | cload=100p | met |
+| fs_1v62_hot | load_step_overshoot | at most 150 | 124.68 | mV | cload=0 | met |
+| fs_1v62_hot | psrr_10k | at least 40 | 45.756 | dB | cload=0 iload=10m | met |
+| fs_1v62_hot | load_regulation | at most 0.5 | 0.1204 | mV/mA |  | met |
+| fs_1v62_hot | line_regulation | at most 5 | 1.0064 | mV/V | iload=10m | met |
+| fs_1v62_hot | dropout | at most 200 | 59.986 | mV | iload=10m | met (stretch) |
+| fs_1v62_hot | psrr_1meg | at least 20 | 6.8773 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v62_hot | ring_excess | at most 59.7 | 21.727 | % | cload=100p iload=0.1m | met |
 | fs_1v62_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | fs_1v62_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v62_hot | ring_quiet | at most 0.1 | 0.00029646 | % | cload=100p iload=1m | met |
-| fs_1v62_hot | ring_shift | at most 1 | 0.034046 | mV | cload=100p iload=10m | met |
-| fs_1v62_hot | startup_settle | at most 20 | 10.159 | us | cload=100p iload=0.1m | met |
-| fs_1v62_hot | startup_overshoot | at most 24 | 6.1963 | mV | cload=100p iload=0.1m | met |
-| fs_1v62_hot | vout_dc | 1.188 to 1.212 | 1.2091 | V | iload=0.1m | met |
-| fs_1v98_cold | iq | at most 60 | 56.529 | uA | iload=0.1m | met |
-| fs_1v98_cold | pm_0p1ma | at least 45 | 58.507 | deg | cload=100p iload=0.1m | met |
-| fs_1v98_cold | pm_1ma | at least 45 | 84.82 | deg | cload=100p iload=1m | met |
-| fs_1v98_cold | pm_10ma | at least 45 | 89.992 | deg | cload=100p iload=10m | met |
-| fs_1v98_cold | load_step_undershoot | at most 150 | 66.912 | mV | cload=100p | met |
-| fs_1v98_cold | load_step_overshoot | at most 150 | 62.921 | mV | cload=0 | met |
-| fs_1v98_cold | psrr_10k | at least 40 | 48.955 | dB | cload=0 iload=10m | met |
-| fs_1v98_cold | load_regulation | at most 0.5 | 0.050208 | mV/mA |  | met |
-| fs_1v98_cold | line_regulation | at most 5 | 0.93747 | mV/V | iload=10m | met |
-| fs_1v98_cold | dropout | at most 200 | 72.932 | mV | iload=10m | met (stretch) |
-| fs_1v98_cold | psrr_1meg | at least 20 | 9.8124 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v98_cold | ring_excess | at most 59.7 | 18.289 | % | cload=100p iload=0.1m | met |
+| fs_1v62_hot | ring_quiet | at most 0.1 | 0.0002965 | % | cload=100p iload=1m | met |
+| fs_1v62_hot | ring_shift | at most 1 | 0.034084 | mV | cload=100p iload=10m | met |
+| fs_1v62_hot | startup_settle | at most 20 | 10.158 | us | cload=100p iload=0.1m | met |
+| fs_1v62_hot | startup_overshoot | at most 24 | 6.2002 | mV | cload=100p iload=0.1m | met |
+| fs_1v62_hot | vout_dc | 1.188 to 1.212 | 1.209 | V | iload=0.1m | met |
+| fs_1v98_cold | iq | at most 60 | 56.523 | uA | iload=0.1m | met |
+| fs_1v98_cold | pm_0p1ma | at least 45 | 58.525 | deg | cload=100p iload=0.1m | met |
+| fs_1v98_cold | pm_1ma | at least 45 | 84.825 | deg | cload=100p iload=1m | met |
+| fs_1v98_cold | pm_10ma | at least 45 | 89.991 | deg | cload=100p iload=10m | met |
+| fs_1v98_cold | load_step_undershoot | at most 150 | 66.927 | mV | cload=100p | met |
+| fs_1v98_cold | load_step_overshoot | at most 150 | 62.914 | mV | cload=0 | met |
+| fs_1v98_cold | psrr_10k | at least 40 | 48.95 | dB | cload=0 iload=10m | met |
+| fs_1v98_cold | load_regulation | at most 0.5 | 0.050218 | mV/mA |  | met |
+| fs_1v98_cold | line_regulation | at most 5 | 0.94087 | mV/V | iload=10m | met |
+| fs_1v98_cold | dropout | at most 200 | 73.04 | mV | iload=10m | met (stretch) |
+| fs_1v98_cold | psrr_1meg | at least 20 | 9.8084 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v98_cold | ring_excess | at most 59.7 | 18.259 | % | cload=100p iload=0.1m | met |
 | fs_1v98_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | fs_1v98_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v98_cold | ring_quiet | at most 0.1 | 4.4283e-06 | % | cload=100p iload=0.1m | met |
-| fs_1v98_cold | ring_shift | at most 1 | 0.018309 | mV | cload=0 iload=10m | met |
-| fs_1v98_cold | startup_settle | at most 20 | 10.128 | us | cload=100p iload=0.1m | met |
-| fs_1v98_cold | startup_overshoot | at most 24 | 5.5478 | mV | cload=100p iload=0.1m | met |
-| fs_1v98_cold | vout_dc | 1.188 to 1.212 | 1.2108 | V | iload=0.1m | met |
-| fs_1v98_hot | iq | at most 60 | 57.196 | uA | iload=0.1m | met |
-| fs_1v98_hot | pm_0p1ma | at least 45 | 56.414 | deg | cload=100p iload=0.1m | met |
-| fs_1v98_hot | pm_1ma | at least 45 | 83.419 | deg | cload=100p iload=1m | met |
-| fs_1v98_hot | pm_10ma | at least 45 | 89.215 | deg | cload=100p iload=10m | met |
-| fs_1v98_hot | load_step_undershoot | at most 150 | 129.03 | mV | cload=100p | met |
-| fs_1v98_hot | load_step_overshoot | at most 150 | 125.64 | mV | cload=0 | met |
-| fs_1v98_hot | psrr_10k | at least 40 | 45.957 | dB | cload=0 iload=10m | met |
-| fs_1v98_hot | load_regulation | at most 0.5 | 0.11888 | mV/mA |  | met |
-| fs_1v98_hot | line_regulation | at most 5 | 1.0055 | mV/V | iload=10m | met |
-| fs_1v98_hot | dropout | at most 200 | 59.91 | mV | iload=10m | met (stretch) |
-| fs_1v98_hot | psrr_1meg | at least 20 | 7.056 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v98_hot | ring_excess | at most 59.7 | 22.447 | % | cload=100p iload=0.1m | met |
+| fs_1v98_cold | ring_quiet | at most 0.1 | 1.7712e-05 | % | cload=100p iload=0.1m | met |
+| fs_1v98_cold | ring_shift | at most 1 | 0.018318 | mV | cload=0 iload=10m | met |
+| fs_1v98_cold | startup_settle | at most 20 | 10.129 | us | cload=100p iload=0.1m | met |
+| fs_1v98_cold | startup_overshoot | at most 24 | 5.54 | mV | cload=100p iload=0.1m | met |
+| fs_1v98_cold | vout_dc | 1.188 to 1.212 | 1.2107 | V | iload=0.1m | met |
+| fs_1v98_hot | iq | at most 60 | 57.178 | uA | iload=0.1m | met |
+| fs_1v98_hot | pm_0p1ma | at least 45 | 56.443 | deg | cload=100p iload=0.1m | met |
+| fs_1v98_hot | pm_1ma | at least 45 | 83.437 | deg | cload=100p iload=1m | met |
+| fs_1v98_hot | pm_10ma | at least 45 | 89.226 | deg | cload=100p iload=10m | met |
+| fs_1v98_hot | load_step_undershoot | at most 150 | 129.04 | mV | cload=100p | met |
+| fs_1v98_hot | load_step_overshoot | at most 150 | 125.67 | mV | cload=0 | met |
+| fs_1v98_hot | psrr_10k | at least 40 | 45.951 | dB | cload=0 iload=10m | met |
+| fs_1v98_hot | load_regulation | at most 0.5 | 0.11896 | mV/mA |  | met |
+| fs_1v98_hot | line_regulation | at most 5 | 1.0064 | mV/V | iload=10m | met |
+| fs_1v98_hot | dropout | at most 200 | 59.986 | mV | iload=10m | met (stretch) |
+| fs_1v98_hot | psrr_1meg | at least 20 | 7.0515 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v98_hot | ring_excess | at most 59.7 | 22.387 | % | cload=100p iload=0.1m | met |
 | fs_1v98_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | fs_1v98_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v98_hot | ring_quiet | at most 0.1 | 0.00041955 | % | cload=100p iload=10m | met |
-| fs_1v98_hot | ring_shift | at most 1 | 0.031856 | mV | cload=100p iload=10m | met |
-| fs_1v98_hot | startup_settle | at most 20 | 10.187 | us | cload=100p iload=0.1m | met |
-| fs_1v98_hot | startup_overshoot | at most 24 | 8.0634 | mV | cload=100p iload=0.1m | met |
+| fs_1v98_hot | ring_quiet | at most 0.1 | 0.00040376 | % | cload=100p iload=10m | met |
+| fs_1v98_hot | ring_shift | at most 1 | 0.031872 | mV | cload=100p iload=10m | met |
+| fs_1v98_hot | startup_settle | at most 20 | 10.186 | us | cload=100p iload=0.1m | met |
+| fs_1v98_hot | startup_overshoot | at most 24 | 7.9809 | mV | cload=100p iload=0.1m | met |
 | fs_1v98_hot | vout_dc | 1.188 to 1.212 | 1.2094 | V | iload=0.1m | met |
-| ss_rclow_cold | iq | at most 60 | 56.071 | uA | iload=0.1m | met |
-| ss_rclow_cold | pm_0p1ma | at least 45 | 55.213 | deg | cload=100p iload=0.1m | met |
-| ss_rclow_cold | pm_1ma | at least 45 | 82.719 | deg | cload=100p iload=1m | met |
-| ss_rclow_cold | pm_10ma | at least 45 | 88.449 | deg | cload=100p iload=10m | met |
-| ss_rclow_cold | load_step_undershoot | at most 150 | 66.71 | mV | cload=100p | met |
-| ss_rclow_cold | load_step_overshoot | at most 150 | 60.509 | mV | cload=0 | met |
-| ss_rclow_cold | psrr_10k | at least 40 | 49.348 | dB | cload=0 iload=10m | met |
-| ss_rclow_cold | load_regulation | at most 0.5 | 0.054118 | mV/mA |  | met |
-| ss_rclow_cold | line_regulation | at most 5 | 0.67823 | mV/V | iload=10m | met |
-| ss_rclow_cold | dropout | at most 200 | 109.22 | mV | iload=10m | met (stretch) |
-| ss_rclow_cold | psrr_1meg | at least 20 | 10.588 | dB | cload=100p iload=10m | missed (stretch) |
-| ss_rclow_cold | ring_excess | at most 59.7 | 25.407 | % | cload=100p iload=0.1m | met |
+| ss_rclow_cold | iq | at most 60 | 56.054 | uA | iload=0.1m | met |
+| ss_rclow_cold | pm_0p1ma | at least 45 | 55.236 | deg | cload=100p iload=0.1m | met |
+| ss_rclow_cold | pm_1ma | at least 45 | 82.724 | deg | cload=100p iload=1m | met |
+| ss_rclow_cold | pm_10ma | at least 45 | 88.445 | deg | cload=100p iload=10m | met |
+| ss_rclow_cold | load_step_undershoot | at most 150 | 66.74 | mV | cload=100p | met |
+| ss_rclow_cold | load_step_overshoot | at most 150 | 60.514 | mV | cload=0 | met |
+| ss_rclow_cold | psrr_10k | at least 40 | 49.342 | dB | cload=0 iload=10m | met |
+| ss_rclow_cold | load_regulation | at most 0.5 | 0.054225 | mV/mA |  | met |
+| ss_rclow_cold | line_regulation | at most 5 | 0.681 | mV/V | iload=10m | met |
+| ss_rclow_cold | dropout | at most 200 | 109.44 | mV | iload=10m | met (stretch) |
+| ss_rclow_cold | psrr_1meg | at least 20 | 10.581 | dB | cload=100p iload=10m | missed (stretch) |
+| ss_rclow_cold | ring_excess | at most 59.7 | 25.366 | % | cload=100p iload=0.1m | met |
 | ss_rclow_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | ss_rclow_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
 | ss_rclow_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| ss_rclow_cold | ring_shift | at most 1 | 0.022054 | mV | cload=0 iload=10m | met |
-| ss_rclow_cold | startup_settle | at most 20 | 9.8562 | us | cload=100p iload=10m | met |
-| ss_rclow_cold | startup_overshoot | at most 24 | 3.8338 | mV | cload=100p iload=0.1m | met |
-| ss_rclow_cold | vout_dc | 1.188 to 1.212 | 1.2028 | V | iload=0.1m | met |
-| ss_rclow_hot | iq | at most 60 | 56.897 | uA | iload=0.1m | met |
-| ss_rclow_hot | pm_0p1ma | at least 45 | 53.672 | deg | cload=100p iload=0.1m | met |
-| ss_rclow_hot | pm_1ma | at least 45 | 81.667 | deg | cload=100p iload=1m | met |
-| ss_rclow_hot | pm_10ma | at least 45 | 88.096 | deg | cload=100p iload=10m | met |
-| ss_rclow_hot | load_step_undershoot | at most 150 | 125.86 | mV | cload=100p | met |
-| ss_rclow_hot | load_step_overshoot | at most 150 | 116.96 | mV | cload=0 | met |
-| ss_rclow_hot | psrr_10k | at least 40 | 46.844 | dB | cload=0 iload=10m | met |
-| ss_rclow_hot | load_regulation | at most 0.5 | 0.1076 | mV/mA |  | met |
-| ss_rclow_hot | line_regulation | at most 5 | 0.89762 | mV/V | iload=10m | met |
-| ss_rclow_hot | dropout | at most 200 | 74.768 | mV | iload=10m | met (stretch) |
-| ss_rclow_hot | psrr_1meg | at least 20 | 7.6844 | dB | cload=100p iload=10m | missed (stretch) |
-| ss_rclow_hot | ring_excess | at most 59.7 | 28.944 | % | cload=100p iload=0.1m | met |
+| ss_rclow_cold | ring_shift | at most 1 | 0.022117 | mV | cload=0 iload=10m | met |
+| ss_rclow_cold | startup_settle | at most 20 | 9.8566 | us | cload=100p iload=10m | met |
+| ss_rclow_cold | startup_overshoot | at most 24 | 3.8363 | mV | cload=100p iload=0.1m | met |
+| ss_rclow_cold | vout_dc | 1.188 to 1.212 | 1.2027 | V | iload=0.1m | met |
+| ss_rclow_hot | iq | at most 60 | 56.873 | uA | iload=0.1m | met |
+| ss_rclow_hot | pm_0p1ma | at least 45 | 53.706 | deg | cload=100p iload=0.1m | met |
+| ss_rclow_hot | pm_1ma | at least 45 | 81.689 | deg | cload=100p iload=1m | met |
+| ss_rclow_hot | pm_10ma | at least 45 | 88.109 | deg | cload=100p iload=10m | met |
+| ss_rclow_hot | load_step_undershoot | at most 150 | 125.9 | mV | cload=100p | met |
+| ss_rclow_hot | load_step_overshoot | at most 150 | 117.03 | mV | cload=0 | met |
+| ss_rclow_hot | psrr_10k | at least 40 | 46.837 | dB | cload=100p iload=10m | met |
+| ss_rclow_hot | load_regulation | at most 0.5 | 0.10772 | mV/mA |  | met |
+| ss_rclow_hot | line_regulation | at most 5 | 0.89782 | mV/V | iload=10m | met |
+| ss_rclow_hot | dropout | at most 200 | 74.886 | mV | iload=10m | met (stretch) |
+| ss_rclow_hot | psrr_1meg | at least 20 | 7.678 | dB | cload=100p iload=10m | missed (stretch) |
+| ss_rclow_hot | ring_excess | at most 59.7 | 28.866 | % | cload=100p iload=0.1m | met |
 | ss_rclow_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | ss_rclow_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| ss_rclow_hot | ring_quiet | at most 0.1 | 0.019498 | % | cload=100p iload=0.1m | met |
-| ss_rclow_hot | ring_shift | at most 1 | 0.033574 | mV | cload=0 iload=10m | met |
-| ss_rclow_hot | startup_settle | at most 20 | 9.8726 | us | cload=100p iload=10m | met |
-| ss_rclow_hot | startup_overshoot | at most 24 | 5.9114 | mV | cload=100p iload=0.1m | met |
-| ss_rclow_hot | vout_dc | 1.188 to 1.212 | 1.201 | V | iload=0.1m | met |
-| ff_rchigh_cold | iq | at most 60 | 55.354 | uA | iload=0.1m | met |
-| ff_rchigh_cold | pm_0p1ma | at least 45 | 63.934 | deg | cload=100p iload=0.1m | met |
-| ff_rchigh_cold | pm_1ma | at least 45 | 87.375 | deg | cload=100p iload=1m | met |
-| ff_rchigh_cold | pm_10ma | at least 45 | 91.474 | deg | cload=100p iload=10m | met |
-| ff_rchigh_cold | load_step_undershoot | at most 150 | 69.183 | mV | cload=100p | met |
-| ff_rchigh_cold | load_step_overshoot | at most 150 | 66.232 | mV | cload=0 | met |
-| ff_rchigh_cold | psrr_10k | at least 40 | 47.167 | dB | cload=0 iload=10m | met |
-| ff_rchigh_cold | load_regulation | at most 0.5 | 0.054791 | mV/mA |  | met |
-| ff_rchigh_cold | line_regulation | at most 5 | 0.79756 | mV/V | iload=10m | met |
-| ff_rchigh_cold | dropout | at most 200 | 78.305 | mV | iload=10m | met (stretch) |
-| ff_rchigh_cold | psrr_1meg | at least 20 | 8.2562 | dB | cload=100p iload=10m | missed (stretch) |
-| ff_rchigh_cold | ring_excess | at most 59.7 | 13.82 | % | cload=0 iload=1m | met |
+| ss_rclow_hot | ring_quiet | at most 0.1 | 0.019412 | % | cload=100p iload=0.1m | met |
+| ss_rclow_hot | ring_shift | at most 1 | 0.033623 | mV | cload=0 iload=10m | met |
+| ss_rclow_hot | startup_settle | at most 20 | 9.8734 | us | cload=0 iload=10m | met |
+| ss_rclow_hot | startup_overshoot | at most 24 | 5.9323 | mV | cload=100p iload=0.1m | met |
+| ss_rclow_hot | vout_dc | 1.188 to 1.212 | 1.2009 | V | iload=0.1m | met |
+| ff_rchigh_cold | iq | at most 60 | 55.316 | uA | iload=0.1m | met |
+| ff_rchigh_cold | pm_0p1ma | at least 45 | 63.968 | deg | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | pm_1ma | at least 45 | 87.381 | deg | cload=100p iload=1m | met |
+| ff_rchigh_cold | pm_10ma | at least 45 | 91.471 | deg | cload=100p iload=10m | met |
+| ff_rchigh_cold | load_step_undershoot | at most 150 | 69.254 | mV | cload=100p | met |
+| ff_rchigh_cold | load_step_overshoot | at most 150 | 66.266 | mV | cload=0 | met |
+| ff_rchigh_cold | psrr_10k | at least 40 | 47.15 | dB | cload=0 iload=10m | met |
+| ff_rchigh_cold | load_regulation | at most 0.5 | 0.054889 | mV/mA |  | met |
+| ff_rchigh_cold | line_regulation | at most 5 | 0.80303 | mV/V | iload=10m | met |
+| ff_rchigh_cold | dropout | at most 200 | 78.452 | mV | iload=10m | met (stretch) |
+| ff_rchigh_cold | psrr_1meg | at least 20 | 8.243 | dB | cload=100p iload=10m | missed (stretch) |
+| ff_rchigh_cold | ring_excess | at most 59.7 | 13.823 | % | cload=0 iload=1m | met |
 | ff_rchigh_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | ff_rchigh_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
 | ff_rchigh_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| ff_rchigh_cold | ring_shift | at most 1 | 0.019741 | mV | cload=0 iload=10m | met |
-| ff_rchigh_cold | startup_settle | at most 20 | 9.8521 | us | cload=0 iload=10m | met |
-| ff_rchigh_cold | startup_overshoot | at most 24 | 6.4645 | mV | cload=100p iload=0.1m | met |
-| ff_rchigh_cold | vout_dc | 1.188 to 1.212 | 1.2007 | V | iload=0.1m | met |
-| ff_rchigh_hot | iq | at most 60 | 56.459 | uA | iload=0.1m | met |
-| ff_rchigh_hot | pm_0p1ma | at least 45 | 61.008 | deg | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | pm_1ma | at least 45 | 85.717 | deg | cload=100p iload=1m | met |
-| ff_rchigh_hot | pm_10ma | at least 45 | 90.442 | deg | cload=100p iload=10m | met |
-| ff_rchigh_hot | load_step_undershoot | at most 150 | 133.73 | mV | cload=100p | met |
-| ff_rchigh_hot | load_step_overshoot | at most 150 | 132.27 | mV | cload=0 | met |
-| ff_rchigh_hot | psrr_10k | at least 40 | 44.288 | dB | cload=0 iload=10m | met |
-| ff_rchigh_hot | load_regulation | at most 0.5 | 0.12796 | mV/mA |  | met |
-| ff_rchigh_hot | line_regulation | at most 5 | 1.1692 | mV/V | iload=0.1m | met |
-| ff_rchigh_hot | dropout | at most 200 | 61.381 | mV | iload=10m | met (stretch) |
-| ff_rchigh_hot | psrr_1meg | at least 20 | 5.8073 | dB | cload=100p iload=10m | missed (stretch) |
-| ff_rchigh_hot | ring_excess | at most 59.7 | 13.492 | % | cload=0 iload=1m | met |
+| ff_rchigh_cold | ring_shift | at most 1 | 0.019779 | mV | cload=0 iload=10m | met |
+| ff_rchigh_cold | startup_settle | at most 20 | 9.8532 | us | cload=0 iload=10m | met |
+| ff_rchigh_cold | startup_overshoot | at most 24 | 6.4714 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | vout_dc | 1.188 to 1.212 | 1.2006 | V | iload=0.1m | met |
+| ff_rchigh_hot | iq | at most 60 | 56.42 | uA | iload=0.1m | met |
+| ff_rchigh_hot | pm_0p1ma | at least 45 | 61.047 | deg | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | pm_1ma | at least 45 | 85.734 | deg | cload=100p iload=1m | met |
+| ff_rchigh_hot | pm_10ma | at least 45 | 90.449 | deg | cload=100p iload=10m | met |
+| ff_rchigh_hot | load_step_undershoot | at most 150 | 133.82 | mV | cload=100p | met |
+| ff_rchigh_hot | load_step_overshoot | at most 150 | 132.36 | mV | cload=0 | met |
+| ff_rchigh_hot | psrr_10k | at least 40 | 44.273 | dB | cload=0 iload=10m | met |
+| ff_rchigh_hot | load_regulation | at most 0.5 | 0.1282 | mV/mA |  | met |
+| ff_rchigh_hot | line_regulation | at most 5 | 1.1715 | mV/V | iload=0.1m | met |
+| ff_rchigh_hot | dropout | at most 200 | 61.477 | mV | iload=10m | met (stretch) |
+| ff_rchigh_hot | psrr_1meg | at least 20 | 5.7969 | dB | cload=100p iload=10m | missed (stretch) |
+| ff_rchigh_hot | ring_excess | at most 59.7 | 13.462 | % | cload=0 iload=1m | met |
 | ff_rchigh_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | ff_rchigh_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| ff_rchigh_hot | ring_quiet | at most 0.1 | 0.00047657 | % | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | ring_shift | at most 1 | 0.033769 | mV | cload=100p iload=10m | met |
-| ff_rchigh_hot | startup_settle | at most 20 | 9.8618 | us | cload=0 iload=10m | met |
-| ff_rchigh_hot | startup_overshoot | at most 24 | 9.1597 | mV | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | vout_dc | 1.188 to 1.212 | 1.1972 | V | iload=10m | met |
-| ff_hot_1v62 | iq | at most 60 | 56.398 | uA | iload=0.1m | met |
-| ff_hot_1v62 | pm_0p1ma | at least 45 | 55.125 | deg | cload=100p iload=0.1m | met |
-| ff_hot_1v62 | pm_1ma | at least 45 | 82.58 | deg | cload=100p iload=1m | met |
-| ff_hot_1v62 | pm_10ma | at least 45 | 88.432 | deg | cload=100p iload=10m | met |
-| ff_hot_1v62 | load_step_undershoot | at most 150 | 127.11 | mV | cload=100p | met |
-| ff_hot_1v62 | load_step_overshoot | at most 150 | 118.04 | mV | cload=0 | met |
-| ff_hot_1v62 | psrr_10k | at least 40 | 46.116 | dB | cload=0 iload=10m | met |
-| ff_hot_1v62 | load_regulation | at most 0.5 | 0.12647 | mV/mA |  | met |
-| ff_hot_1v62 | line_regulation | at most 5 | 1.1692 | mV/V | iload=0.1m | met |
-| ff_hot_1v62 | dropout | at most 200 | 61.39 | mV | iload=10m | met (stretch) |
-| ff_hot_1v62 | psrr_1meg | at least 20 | 7.164 | dB | cload=100p iload=10m | missed (stretch) |
-| ff_hot_1v62 | ring_excess | at most 59.7 | 25.362 | % | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | ring_quiet | at most 0.1 | 0.00047914 | % | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | ring_shift | at most 1 | 0.033824 | mV | cload=100p iload=10m | met |
+| ff_rchigh_hot | startup_settle | at most 20 | 9.8633 | us | cload=0 iload=10m | met |
+| ff_rchigh_hot | startup_overshoot | at most 24 | 9.1714 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | vout_dc | 1.188 to 1.212 | 1.1971 | V | iload=10m | met |
+| ff_hot_1v62 | iq | at most 60 | 56.359 | uA | iload=0.1m | met |
+| ff_hot_1v62 | pm_0p1ma | at least 45 | 55.17 | deg | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | pm_1ma | at least 45 | 82.605 | deg | cload=100p iload=1m | met |
+| ff_hot_1v62 | pm_10ma | at least 45 | 88.445 | deg | cload=100p iload=10m | met |
+| ff_hot_1v62 | load_step_undershoot | at most 150 | 127.2 | mV | cload=100p | met |
+| ff_hot_1v62 | load_step_overshoot | at most 150 | 117.94 | mV | cload=0 | met |
+| ff_hot_1v62 | psrr_10k | at least 40 | 46.101 | dB | cload=0 iload=10m | met |
+| ff_hot_1v62 | load_regulation | at most 0.5 | 0.12673 | mV/mA |  | met |
+| ff_hot_1v62 | line_regulation | at most 5 | 1.1715 | mV/V | iload=0.1m | met |
+| ff_hot_1v62 | dropout | at most 200 | 61.487 | mV | iload=10m | met (stretch) |
+| ff_hot_1v62 | psrr_1meg | at least 20 | 7.1526 | dB | cload=100p iload=10m | missed (stretch) |
+| ff_hot_1v62 | ring_excess | at most 59.7 | 25.261 | % | cload=100p iload=0.1m | met |
 | ff_hot_1v62 | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
 | ff_hot_1v62 | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| ff_hot_1v62 | ring_quiet | at most 0.1 | 0.043938 | % | cload=100p iload=0.1m | met |
-| ff_hot_1v62 | ring_shift | at most 1 | 0.035821 | mV | cload=0 iload=10m | met |
-| ff_hot_1v62 | startup_settle | at most 20 | 9.899 | us | cload=0 iload=10m | met |
-| ff_hot_1v62 | startup_overshoot | at most 24 | 6.0844 | mV | cload=100p iload=0.1m | met |
-| ff_hot_1v62 | vout_dc | 1.188 to 1.212 | 1.1968 | V | iload=10m | met |
+| ff_hot_1v62 | ring_quiet | at most 0.1 | 0.044364 | % | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | ring_shift | at most 1 | 0.035904 | mV | cload=0 iload=10m | met |
+| ff_hot_1v62 | startup_settle | at most 20 | 9.9005 | us | cload=100p iload=10m | met |
+| ff_hot_1v62 | startup_overshoot | at most 24 | 6.1546 | mV | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | vout_dc | 1.188 to 1.212 | 1.1967 | V | iload=10m | met |
 
 ## Misses
 
