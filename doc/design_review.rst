@@ -6,7 +6,8 @@ second reading of the plan raised further cases (R2-1 and up), and a reviewer wh
 while the static core was built worked cases through on those changes (R3-1 and up). A fresh reviewer did the same
 for the device tables (R6-1 and up) and for the sizer, the Rc·gm1 check and the sizing rules (R8-1 and up). A
 review of the sizer and the tables, made by sizing other specifications and by simulating lone devices between
-grid points, found R13-1 to R13-4, and mending R13-2 brought out R13-5. Each
+grid points, found R13-1 to R13-4, and mending R13-2 brought out R13-5. A fresh reviewer then worked cases
+through on that change (R13-6 and up). Each
 finding is kept here with the case that fails, its severity, the fix or the reason for none, and the test, run or pending row that covers it.
 A pending row is named where the part is not built yet.
 
@@ -356,3 +357,54 @@ A pending row is named where the part is not built yet.
      - The sizer widens M1's fingers until an operating point of one finger, in the form extraction writes, carries
        its share at the slowest corner. M1 is 128 fingers of 11 um again, which carry 10.061 mA there.
      - tests/test_size.py (one finger of M1 at the dropout point, simulated apart from the sizer)
+   * - R13-6
+     - A test of the change still asked for the 10.95 um fingers of M1 that R13-5 had replaced by 11 um, so CI
+       stopped at the tests.
+     - high
+     - The test asks for 11 um, the width of the committed design.
+     - tests/test_lut_build.py (the widths of the committed transistors)
+   * - R13-7
+     - A load range with equal ends (iload_ma = [10, 10]) stopped only after sizing, the design tables and the
+       model, on the load step that had no step to judge.
+     - medium
+     - The check is made with the conditions, before sizing, whenever the specification has a load-step row.
+     - tests/test_size.py (iload_ma = [10, 10] stops with one line)
+   * - R13-8
+     - Near VGS 0 the tables hold values of about 1e-32 at VDS 0 V, and where they came out positive the whole VDS
+       curve of the current was fitted as a logarithm, so the look-up read the current 1e8 to 1e9 times low
+       between VDS 0 and 50 mV (41 of 12096 points at tt, all at VGS 12.5 mV, where the device is off).
+     - low
+     - The current and the transconductances, which vanish at VDS 0 V, are read along VDS as they are, and only gds
+       as a logarithm.
+     - tests/test_lut.py (the first VDS cell stays between its points, and the cubic near a point equals that of
+       the whole axis)
+   * - R13-9
+     - Each look-up fitted all 259 VDS curves of a slice, so the sizer's reading of the tables took 24 s where it
+       took 6 s.
+     - low
+     - Only the four VDS points around the point are fitted along VGS, which gives the same curve. One look-up
+       takes about 100 us against about 40 us before, since the old one kept its curves between calls.
+     - tests/test_lut.py (the cubic near a point equals that of the whole axis); the time of make design printed
+       by .ci/run
+   * - R13-10
+     - M1's operating-point loop only widened, so tables that read 3 % or 10 % low gave M1 2.9 % or 10.9 % more
+       current than needed.
+     - low
+     - The width is set again from one finger's operating point in either direction, then widened until a finger
+       carries its share.
+     - tests/test_size.py (one finger of M1 at the dropout point, simulated apart from the sizer)
+   * - R13-11
+     - iload_ma = [0.1, inf] ended in a traceback, [nan, 10] named the wrong cause, and the load-step measure
+       took --step=LOW,HIGH or a second --step as its run folder and traced back on inf.
+     - low
+     - Conditions must be finite numbers, and --step must be finite, given once and with its value after a
+       space, each refusal in one line.
+     - tests/test_size.py and tests/test_measure.py (each input)
+   * - R13-12
+     - The Rc·gm1 check measured gm1 at 0.1 mA whatever the specification, so for iload_ma = [0.05, 20] it would
+       find 1.61 on a correct design.
+     - low
+     - It measures at the least load that prediction.json records, which the sizer now writes, or at --iload, and
+       stops with one line where neither is known. The model's planted faults stay at 0.1 mA and 10 mA, the loads
+       of the rows pm_0p1ma and load_regulation that they are judged against.
+     - tests/test_rc_check.py (the least load read, a missing or garbled one, and the check at 1 mA failing)

@@ -371,7 +371,7 @@ def test_design_sizes_are_those_of_the_committed_transistors():
     devices, lengths, widths = lut_build.design_sizes(folder)
     assert devices == ("nfet_01v8", "pfet_01v8")
     assert lengths == (0.18, 0.35, 0.5, 2.0, 8.0)
-    assert 10.95 in widths and 2.2 in widths and 0.95 in widths
+    assert 11.0 in widths and 2.2 in widths and 0.95 in widths
 
 
 def test_design_without_transistors_fails(tmp_path):

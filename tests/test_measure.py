@@ -945,6 +945,10 @@ def test_load_step_post_refuses_a_step_other_than_the_one_asked(tmp_path, capsys
     (["load_step", "--step", "0.02,0.0001", "x"], "positive and rising"),
     (["load_step", "--step"], "needs its value"),
     (["psrr", "--step", "0.0001,0.02", "x"], "belongs to load_step"),
+    (["load_step", "--step", "0.0001,inf", "x"], "positive and rising"),
+    (["load_step", "--step", "nan,0.01", "x"], "positive and rising"),
+    (["load_step", "--step=0.0001,0.01", "x"], "after a space"),
+    (["load_step", "--step", "0.0001,0.01", "--step", "0.0001,0.02", "x"], "give --step once"),
 ])
 def test_load_step_post_with_garbled_ends_stops(words, reason, capsys):
     assert measure.main(words) == 2

@@ -34,7 +34,7 @@ def test_missing_netlist_exits_2(tmp_path, capsys):
 
 def test_netlist_without_rc_exits_2(tmp_path, capsys):
     (tmp_path / "ldo_analog_rail.spice").write_text("* empty\n.subckt ldo_analog_rail VIN VOUT VSNS VREF IBIAS VSS\n.ends\n")
-    assert rc_check.main([str(tmp_path)]) == 2
+    assert rc_check.main([str(tmp_path), "--iload", "1e-4"]) == 2
     assert "no Rc element" in capsys.readouterr().err
 
 
@@ -52,6 +52,35 @@ def test_built_design_passes(capsys):
         pytest.fail("build/ldo_analog_rail has no netlist; make it with `make design`")
     assert rc_check.main([str(BUILT)]) == 0
     assert "within 10% of 1" in capsys.readouterr().out
+
+
+def test_least_load_is_that_of_the_sizer(tmp_path):
+    (tmp_path / "prediction.json").write_text('{"conditions": {"iload_a": [0.001, 5e-05, 0.02]}}')
+    assert rc_check.least_load(tmp_path) == 5e-05
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "missing, so the least load is not known; give --iload"),
+    ('{"conditions": {}}', "no least load in conditions.iload_a"),
+    ('{"conditions": {"iload_a": ["a"]}}', "no least load in conditions.iload_a"),
+    ('{"conditions": {"iload_a": [0.0]}}', "is not a positive number"),
+    ("{garbled", "no least load in conditions.iload_a"),
+])
+def test_missing_or_garbled_least_load_exits_2(tmp_path, capsys, text, words):
+    (tmp_path / "ldo_analog_rail.spice").write_text((BUILT / "ldo_analog_rail.spice").read_text())
+    if text is not None:
+        (tmp_path / "prediction.json").write_text(text)
+    assert rc_check.main([str(tmp_path)]) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and words in lines[0]
+
+
+def test_check_at_ten_times_the_least_load_fails(capsys):
+    # gm1 grows with the load, so the Rc sized at 0.1 mA is far from 1/gm1 at 1 mA
+    if not (BUILT / "ldo_analog_rail.spice").is_file():
+        pytest.fail("build/ldo_analog_rail has no netlist; make it with `make design`")
+    assert rc_check.main([str(BUILT), "--iload", "1e-3"]) == 1
+    assert "at 1 mA" in capsys.readouterr().out
 
 
 def test_short_segment_reads_as_in_the_cell(tmp_path):

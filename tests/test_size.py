@@ -146,7 +146,7 @@ def test_rc_and_gm1_against_an_operating_point(sized, tmp_path):
     folder = ROOT / "build" / "ldo_analog_rail"
     if not (folder / "ldo_analog_rail.spice").is_file():
         pytest.fail("build/ldo_analog_rail has no netlist; make it with `make design`")
-    gm1, rc = rc_check.measure(tmp_path, folder / "ldo_analog_rail.spice", "ldo_analog_rail")
+    gm1, rc = rc_check.measure(tmp_path, folder / "ldo_analog_rail.spice", "ldo_analog_rail", sizer.loads[0])
     print(f"gm1 {gm1 * 1e3:.4f} mS simulated, {sizer.rc_target['gm1_s'] * 1e3:.4f} mS from the tables; "
           f"Rc {rc:.1f} ohm simulated, {sizer.rc_target['rc_ohm']:.1f} ohm asked")
     assert gm1 == pytest.approx(sizer.rc_target["gm1_s"], rel=0.03)
@@ -194,7 +194,7 @@ def test_dropout_below_128_fingers_stops(tmp_path):
     (r"^error_gm_id = .*$", "error_gm_id = 15\nerror_gain = 3", ("unknown key error_gain",)),
     (r"^\[sizing\]$", "[sizing", ("not valid TOML",)),
     (r"^vout_v = .*$", 'vout_v = "1.2"', ("conditions.vout_v",)),
-    (r"^vout_v = .*$", "vout_v = [1.2]", ("conditions.vout_v must be a number",)),
+    (r"^vout_v = .*$", "vout_v = [1.2]", ("conditions.vout_v must be a finite number",)),
     (r"^pass_l = .*$", "pass_l = 0.77", ("no table at L 0.77 um",)),
     (r"^pm_margin_deg = .*$", "pm_margin_deg = inf", ("pm_margin_deg must be a positive number",)),
     (r"^pm_margin_deg = .*$", "pm_margin_deg = 45", ("target of 90 deg", "not below the 90 deg")),
@@ -203,8 +203,11 @@ def test_dropout_below_128_fingers_stops(tmp_path):
     (r"^cload_pf = .*$", "cload_pf = [100, 0]", ("conditions.cload_pf = [100, 0] runs backwards",)),
     (r"^vin_v = .*$", "vin_v = [1.98, 1.62]", ("conditions.vin_v = [1.98, 1.62] runs backwards",)),
     (r"^temp_c = .*$", "temp_c = [125, -40]", ("conditions.temp_c = [125, -40] runs backwards",)),
-    (r"^cload_pf = .*$", "cload_pf = 100", ("conditions.cload_pf must be a list of 2 numbers",)),
-    (r"^temp_c = .*$", "", ("conditions.temp_c must be a list of 2 numbers",)),
+    (r"^cload_pf = .*$", "cload_pf = 100", ("conditions.cload_pf must be a list of 2 finite numbers",)),
+    (r"^temp_c = .*$", "", ("conditions.temp_c must be a list of 2 finite numbers",)),
+    (r"^iload_ma = .*$", "iload_ma = [0.1, inf]", ("conditions.iload_ma must be a list of 2 finite numbers",)),
+    (r"^iload_ma = .*$", "iload_ma = [nan, 10]", ("conditions.iload_ma must be a list of 2 finite numbers",)),
+    (r"^iload_ma = .*$", "iload_ma = [10, 10]", ("conditions.iload_ma = [10, 10] holds one load",)),
     (r"^iload_ma = .*$", "iload_ma = [0, 10]", ("conditions.iload_ma = [0, 10]: the least load must be above 0 mA",)),
     (r"^iload_ma = .*$", "iload_ma = [0.1, 5]", ("row iq asks for iload 10 mA, outside conditions.iload_ma = [0.1, 5]",)),
     (r"^cload_pf = .*$", "cload_pf = [10, 100]", ("row pm_0p1ma asks for cload 0 pF, outside conditions.cload_pf",)),

@@ -36,8 +36,10 @@ PRINTED = {"id": "id_a_per_um", "gm": "gm_s_per_um", "gds": "gds_s_per_um", "gmb
            "vdsat": "vdsat_v", "gm_id": "gm_id_per_v", "gm_gds": "gm_gds", "ft": "ft_hz"}
 
 # Conductances and current follow exponentials in VGS and VSB in weak inversion, so they are read along every axis
-# by monotone cubics of their logarithm, or of the values where a curve reaches zero
+# by monotone cubics of their logarithm, or of the values where a curve reaches zero. The current and the
+# transconductances vanish at VDS 0 V, so along VDS they are read as they are.
 LOGARITHMIC = ("id", "gm", "gds", "gmbs")
+ZERO_AT_ZERO_VDS = ("id", "gm", "gmbs")
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -289,12 +291,16 @@ class Table:
             linear = RegularGridInterpolator((vsb_axis, vds_axis, vgs_axis), values)
             return lambda point: float(linear(point)[0])
 
-        # the curves along VGS are fitted once for the whole slice, then each point joins them along VDS and VSB
+        # the curves along VGS are fitted once for the whole slice, then each point joins them along VDS, from the
+        # four VDS points around it, and along VSB
         gate = _Curves(vgs_axis, values)
+        logarithm = name not in ZERO_AT_ZERO_VDS
 
         def lookup(point):
             vsb, vds, vgs = point[0]
-            return float(_Curves(vsb_axis, _Curves(vds_axis, gate(vgs))(vds))(vsb))
+            near = _near(vds_axis, vds)
+            drain = _Curves(vds_axis[near], gate(vgs, near), logarithm)(vds)
+            return float(_Curves(vsb_axis, drain)(vsb))
         return lookup
 
     def _point(self, vgs, vds, vsb):
@@ -405,30 +411,40 @@ def _slopes(axis, values):
     return slopes
 
 
+def _near(axis, value):
+    """The points of an axis that set a monotone cubic between the two around a value: one more on each side."""
+    index = int(min(max(np.searchsorted(axis, value, side="right") - 1, 0), len(axis) - 2))
+    return slice(max(index - 1, 0), min(index + 3, len(axis)))
+
+
 class _Curves:
     """Monotone cubics along the last axis, of the logarithm where a whole curve is positive.
 
     Drain current and conductances are exponential in VGS and VSB below threshold, and the logarithm of the current
     bends in moderate inversion, so a straight line between the logarithms at two points falls below the curve
-    between them. A curve that crosses zero, such as the current along VDS from 0 V, is fitted as it is.
+    between them. A curve that reaches zero or below is fitted as it is.
     """
 
-    def __init__(self, axis, values):
+    def __init__(self, axis, values, logarithm=True):
         self.axis = axis
-        self.positive = np.all(values > 0, axis=-1)
+        self.positive = np.all(values > 0, axis=-1) & logarithm
         self.values = np.where(self.positive[..., None], np.log(np.where(values > 0, values, 1.0)), values)
         self.slopes = _slopes(axis, self.values)
 
-    def __call__(self, at):
+    def __call__(self, at, rows=None):
+        """The curves at `at`, or those of the rows given along the axis before the last."""
         axis = self.axis
+        values, slopes, positive = self.values, self.slopes, self.positive
+        if rows is not None:
+            values, slopes, positive = values[..., rows, :], slopes[..., rows, :], positive[..., rows]
         index = int(min(max(np.searchsorted(axis, at, side="right") - 1, 0), len(axis) - 2))
         step = axis[index + 1] - axis[index]
         share = (at - axis[index]) / step
-        found = ((1 + 2 * share) * (1 - share) ** 2 * self.values[..., index]
-                 + share * (1 - share) ** 2 * step * self.slopes[..., index]
-                 + share ** 2 * (3 - 2 * share) * self.values[..., index + 1]
-                 + share ** 2 * (share - 1) * step * self.slopes[..., index + 1])
-        return np.where(self.positive, np.exp(found), found)
+        found = ((1 + 2 * share) * (1 - share) ** 2 * values[..., index]
+                 + share * (1 - share) ** 2 * step * slopes[..., index]
+                 + share ** 2 * (3 - 2 * share) * values[..., index + 1]
+                 + share ** 2 * (share - 1) * step * slopes[..., index + 1])
+        return np.where(positive, np.exp(np.where(positive, found, 0.0)), found)
 
 
 def main(args):

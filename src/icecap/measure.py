@@ -558,7 +558,7 @@ def _step(text):
         low, high = (float(value) for value in text.split(","))
     except ValueError:
         raise MeasureError(f"--step {text}: not two loads in A, LOW,HIGH") from None
-    if not 0 < low < high:
+    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
         raise MeasureError(f"--step {text}: the loads must be positive and rising")
     return low, high
 
@@ -577,6 +577,9 @@ def main(argv=None):
 
     # the load step's ends, where a run sets them other than the testbench's
     options = {}
+    if words.count("--step") > 1 or any(word.startswith("--step=") for word in words):
+        print("measure: give --step once, with its value after a space", file=sys.stderr)
+        return 2
     if "--step" in words:
         at = words.index("--step")
         if bench != "load_step" or at + 1 >= len(words):

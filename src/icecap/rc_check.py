@@ -1,6 +1,7 @@
 """Check of Rc against gm1 at the least load"""
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -10,7 +11,6 @@ from icecap import spice
 from icecap.spice import SpiceError
 
 TOLERANCE = 0.1
-LEAST_LOAD_A = 0.1e-3
 CORNER = "tt"
 PASS_DEVICE = "xm1"
 RESISTOR = "xrc"
@@ -66,12 +66,12 @@ def resistor_lines(netlist):
     return "\n".join(moved)
 
 
-def measure(folder, netlist, name):
-    """gm1 in S and Rc in ohm at the least load at tt, from one ngspice operating point."""
+def measure(folder, netlist, name, load):
+    """gm1 in S and Rc in ohm at a load at tt, from one ngspice operating point."""
     corner = spice.corners()[CORNER]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = DECK.format(name=name, vdd=corner.vdd, load=LEAST_LOAD_A, resistor=resistor_lines(netlist),
+    deck = DECK.format(name=name, vdd=corner.vdd, load=load, resistor=resistor_lines(netlist),
                        test=TEST_NODE, device=PASS_DEVICE)
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
@@ -87,23 +87,42 @@ def measure(folder, netlist, name):
     return values["gm"], values["rc"]
 
 
+def least_load(folder):
+    """The least load in A that icecap size designed the folder's design at, from its prediction.json."""
+    path = Path(folder) / "prediction.json"
+    if not path.is_file():
+        raise CheckError(f"{path}: missing, so the least load is not known; give --iload")
+    try:
+        loads = json.loads(path.read_text())["conditions"]["iload_a"]
+        load = min(float(value) for value in loads)
+    except (ValueError, KeyError, TypeError) as error:
+        raise CheckError(f"{path}: no least load in conditions.iload_a ({type(error).__name__})") from None
+    if not math.isfinite(load) or load <= 0:
+        raise CheckError(f"{path}: least load {load!r} is not a positive number")
+    return load
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m icecap.rc_check",
-                                     description="Rc against 1/gm1 of M1 at 0.1 mA on a built netlist")
+                                     description="Rc against 1/gm1 of M1 at the least load on a built netlist")
     parser.add_argument("folder", help="design folder holding NAME.spice, such as build/ldo_analog_rail")
     parser.add_argument("--name", default="ldo_analog_rail", help="cell name")
+    parser.add_argument("--iload", type=float, help="least load in A (default: that of the folder's prediction.json)")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     netlist = folder / f"{args.name}.spice"
     try:
         if not netlist.is_file():
             raise CheckError(f"{netlist}: no such netlist")
-        gm1, rc = measure(folder / "rc_check", netlist, args.name)
+        load = args.iload if args.iload is not None else least_load(folder)
+        if not math.isfinite(load) or load <= 0:
+            raise CheckError(f"--iload {load!r}: not a positive load")
+        gm1, rc = measure(folder / "rc_check", netlist, args.name, load)
         product, inside = judge(rc, gm1)
     except (CheckError, SpiceError) as error:
         print(f"rc_check: {error}", file=sys.stderr)
         return 2
-    print(f"rc_check: gm1 {gm1 * 1e3:.4g} mS at {LEAST_LOAD_A * 1e3:g} mA, Rc {rc:.4g} ohm at {CORNER}")
+    print(f"rc_check: gm1 {gm1 * 1e3:.4g} mS at {load * 1e3:g} mA, Rc {rc:.4g} ohm at {CORNER}")
     if inside:
         print(f"rc_check: Rc·gm1 is {product:.3f}, within {TOLERANCE:.0%} of 1")
         return 0

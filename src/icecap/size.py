@@ -109,9 +109,10 @@ def choices(spec):
 def condition(spec, key, count=None):
     value = spec.conditions.get(key)
     values = value if isinstance(value, list) else [value]
-    if value is None or not all(isinstance(item, (int, float)) and not isinstance(item, bool) for item in values) \
+    if value is None or not all(isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item)
+                                for item in values) \
             or (count and len(values) != count) or (not count and isinstance(value, list)):
-        shape = f"a list of {count} numbers" if count else "a number"
+        shape = f"a list of {count} finite numbers" if count else "a finite number"
         raise SizingError(f"{spec.path}: conditions.{key} must be {shape}, not {value!r}")
     return [float(item) for item in values] if count else float(value)
 
@@ -207,6 +208,8 @@ def check_conditions(spec, corners):
     returned for a range that the corners hold with room to spare.
     """
     span = ranges(spec)
+    if load_step_rows(spec):
+        load_step_ends(spec)
     for row in spec.rows:
         for name in ROW_CONDITIONS:
             row_points(spec, row, name)
@@ -505,18 +508,20 @@ class Sizer:
             total = current / tables.figure(self.corners[slowest], "pfet_01v8", "id", c["pass_l"], width, vsg, dropout)
             width = step_up(total / PASS_FINGERS)
 
-        # Widen the fingers until one finger's operating point carries its share, because the tables are read past
-        # their widest finger here and can read a few tenths of a percent high.
+        # Set the width again from one finger's operating point, then widen it until a finger carries its share,
+        # because the tables are read past their widest finger here and can be a few tenths of a percent off.
+        carried = self.finger_current(self.corners[slowest], width, vsg, dropout)
+        width = step_up(current * width / carried / PASS_FINGERS)
         for _ in range(PASS_STEPS):
-            fingers = math.ceil(total / width - 1e-9)
             carried = self.finger_current(self.corners[slowest], width, vsg, dropout)
-            if fingers * carried >= current or width > c["pass_max_w"]:
+            if PASS_FINGERS * carried >= current or width > c["pass_max_w"]:
                 break
-            total = current * width / carried
-            width = max(step_up(total / PASS_FINGERS), round(width + WIDTH_STEP_UM, 6))
+            width = round(width + WIDTH_STEP_UM, 6)
         else:
             raise SizingError(f"{self.spec.path}: M1 does not carry {current * 1e3:g} mA at {slowest} after "
                               f"{PASS_STEPS} widenings of its fingers")
+        total = current * width / carried
+        fingers = math.ceil(total / width - 1e-9)
         if width > c["pass_max_w"]:
             raise SizingError(f"{self.spec.path}: the dropout limit of {dropout * 1e3:g} mV needs M1 {total:.0f} um "
                               f"wide at {slowest}, above {PASS_FINGERS} fingers of {c['pass_max_w']:g} um")
@@ -862,6 +867,19 @@ def psrr_checks(spec, cases):
     return found
 
 
+def load_step_rows(spec):
+    return [row for row in spec.rows if row.figure.startswith("load_step.") and not row.stretch and row.max is not None]
+
+
+def load_step_ends(spec):
+    """The least and greatest load in A, between which the load steps."""
+    low, high = ranges(spec)["iload_ma"]
+    if not low < high:
+        raise SizingError(f"{spec.path}: conditions.iload_ma = [{low:g}, {high:g}] holds one load, so the load-step "
+                          "rows have no step to judge")
+    return low * RANGES["iload_ma"][0], high * RANGES["iload_ma"][0]
+
+
 def load_step_checks(spec, netlist_path, corners, work, jobs):
     """The load-step rows on the written netlist at every corner and CLOAD, from the project's testbench.
 
@@ -871,14 +889,10 @@ def load_step_checks(spec, netlist_path, corners, work, jobs):
     from concurrent.futures import ThreadPoolExecutor
     from icecap import netlist
 
-    rows = [row for row in spec.rows if row.figure.startswith("load_step.") and not row.stretch and row.max is not None]
-    span = ranges(spec)
+    rows = load_step_rows(spec)
     cloads = _merged([point for row in rows for point in row_points(spec, row, "cload")]
-                     + [value * RANGES["cload_pf"][0] for value in span["cload_pf"]])
-    low, high = (value * RANGES["iload_ma"][0] for value in span["iload_ma"])
-    if not low < high:
-        raise SizingError(f"{spec.path}: conditions.iload_ma = [{span['iload_ma'][0]:g}, {span['iload_ma'][1]:g}] "
-                          "holds one load, so the load-step rows have no step to judge")
+                     + [value * RANGES["cload_pf"][0] for value in ranges(spec)["cload_pf"]])
+    low, high = load_step_ends(spec)
     deck = netlist.ROOT / "benches" / "load_step.sp"
     post = ["python3", "-m", "icecap.measure", "load_step", "--step", f"{low!r},{high!r}"]
     expect = [row.figure.split(".", 1)[1] for row in rows]
@@ -962,6 +976,7 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
         prediction = {
             "design": spec.name, "specification": spec_label(spec_path), "tables": str(tables_folder),
             "model_tables": str(model_tables), "choices": chosen, "currents_ua": currents,
+            "conditions": {"iload_a": loads, "cload_f": cloads},
             "pass": sizer.notes_pass, "rc": sizer.rc_target, "cc": sizer.cc_need, "gm_id_reached": sizer.reached,
             "checks": [dict(check.__dict__, margin=check.margin) for check in checks + late],
             "bias": voltages, "predictions": cases, "faults": faults,

@@ -104,8 +104,9 @@ equal. doc/first_cut.md keeps the hand calculation of the first cut beside the s
 (`make sizing-study`, outside CI) shows what Rc and Cc each buy. `make signoff` runs `make design` and then
 `signoff run`.
 
-`python -m icecap.rc_check build/ldo_analog_rail` measures gm1 of the built netlist at 0.1 mA with ngspice, and Rc
-apart with 10 mV across it about 1.2 V, and fails when Rc·gm1 is not within 10 % of 1. Sign-off runs it against the planted fault of Rc sized at
+`python -m icecap.rc_check build/ldo_analog_rail` measures gm1 of the built netlist with ngspice at the least load
+that prediction.json of the folder records (or at `--iload`, in A), and Rc apart with 10 mV across it about 1.2 V,
+and fails when Rc·gm1 is not within 10 % of 1. Sign-off runs it against the planted fault of Rc sized at
 the maximum load, which the phase margin alone cannot catch (DR2).
 
 ## Files
