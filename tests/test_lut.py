@@ -305,6 +305,28 @@ def test_monotone_cubic_is_that_of_scipy(logarithm):
         assert curves(at) == pytest.approx(expected, rel=1e-12), at
 
 
+def test_monotone_cubic_near_a_point_is_that_of_the_whole_axis():
+    rng = np.random.default_rng(7)
+    axis = np.sort(rng.uniform(0, 1.8, 12))
+    values = np.exp(rng.normal(size=(3, 12)))
+    whole = lut._Curves(axis, values)
+    for at in np.linspace(axis[0], axis[-1], 61):
+        near = lut._near(axis, at)
+        assert lut._Curves(axis[near], values[..., near])(at) == pytest.approx(whole(at), rel=1e-12), at
+
+
+def test_current_with_tiny_positive_values_at_zero_drain_voltage_is_read_as_it_is():
+    # the tables hold about 1e-32 A/um at VDS 0 V near VGS 0; a logarithm through them would read 1e8 times low
+    table_grid = grid()
+    arrays = arrays_for(table_grid)
+    arrays["nfet_01v8.id"][..., 0, :] = 1e-32
+    table = lut.Table("made here", table_grid, arrays, {})
+    high = table.value("nfet_01v8", "id", 0.5, 1.0, TEMP, 0.0125, 0.05)
+    found = table.value("nfet_01v8", "id", 0.5, 1.0, TEMP, 0.0125, 0.0125)
+    print(f"{found:.3g} A/um at 12.5 mV against {high:.3g} A/um at 50 mV")
+    assert 0.1 * high < found < high
+
+
 def test_monotone_cubic_of_two_points_is_a_line():
     curves = lut._Curves(np.array([0.0, 1.0]), np.array([-1.0, 3.0]))
     assert float(curves(0.25)) == pytest.approx(0.0)
