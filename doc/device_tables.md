@@ -67,10 +67,12 @@ is zero, so gm/ID is not defined there and is not checked.
 `icecap.lut.load(corner)` gives a `Table`, refused with one line when the kit's model files or the grid asked for
 differ from those it was built on. `Table.value(device, quantity, L, W, temp, vgs, vds, vsb)` returns a stored
 quantity or a ratio at any bias inside the grid. The drain current and the conductances are read along VGS, then
-VDS, then VSB with monotone cubics (the slopes of SciPy's `PchipInterpolator`). Along each axis the logarithm is
+VDS, then VSB with monotone cubics (the slopes of SciPy's `PchipInterpolator`). Along VGS and VSB the logarithm is
 fitted where the whole curve is positive, because these figures are exponential in VGS and VSB below threshold
 and the logarithm of the current still bends in moderate inversion, so a straight line between two logarithms
-falls below the curve. A curve that reaches zero, such as the current along VDS from 0 V, is fitted as it is.
+falls below the curve. Along VDS only gds is fitted as a logarithm, from the four VDS points around the bias. The
+current and the transconductances vanish at VDS 0 V, where the tables hold values of about 1e-32 near VGS 0, so
+along VDS they are fitted as they are. A curve that reaches zero or below is always fitted as it is.
 Capacitances and voltages are interpolated linearly (`RegularGridInterpolator`). A ratio is formed from its
 interpolated parts.
 
