@@ -369,44 +369,46 @@ def psrr_figures(frequency, vin, vout):
 
 # Load step
 
-def step_edges(time, load, low_a=STEP_LOW_A, high_a=STEP_HIGH_A):
-    """Start and end times of the rising and the falling load edge, from a load that rests at `low_a`, ramps to
-    `high_a`, holds and ramps back, each edge in 1 us."""
+def step_edges(time, load, low_a=STEP_LOW_A, high_a=STEP_HIGH_A, what="load step", stimulus="load",
+               unit=("mA", 1e3)):
+    """Start and end times of the rising and the falling edge of a stimulus that rests at `low_a`, ramps to
+    `high_a`, holds and ramps back, each edge in 1 us. `what`, `stimulus` and `unit` name the bench, the
+    stimulus and the unit of its ends in messages."""
     time = np.asarray(time, dtype=float)
     load = np.asarray(load, dtype=float)
     tolerance = 1e-6 * high_a
     low = np.abs(load - low_a) <= tolerance
     high = np.abs(load - high_a) <= tolerance
-    named = f"{low_a * 1e3:g} mA", f"{high_a * 1e3:g} mA"
+    named = f"{low_a * unit[1]:g} {unit[0]}", f"{high_a * unit[1]:g} {unit[0]}"
     if not (low[0] and low[-1]) or not np.any(high):
-        raise MeasureError(f"load step: the load does not start and end at {named[0]} and reach {named[1]}")
+        raise MeasureError(f"{what}: the {stimulus} does not start and end at {named[0]} and reach {named[1]}")
 
-    # require one block at the high load with one edge on each side
+    # require one block at the high end with one edge on each side
     top = np.nonzero(high)[0]
     if not np.all(high[top[0]:top[-1] + 1]):
-        raise MeasureError(f"load step: the load leaves {named[1]} during the hold")
+        raise MeasureError(f"{what}: the {stimulus} leaves {named[1]} during the hold")
     rise_start = np.nonzero(low[:top[0]])[0][-1]
     fall_end = top[-1] + np.nonzero(low[top[-1]:])[0][0]
     if not (np.all(low[:rise_start + 1]) and np.all(low[fall_end:])):
-        raise MeasureError("load step: the load steps more than once")
+        raise MeasureError(f"{what}: the {stimulus} steps more than once")
 
     edges = [(time[rise_start], time[top[0]]), (time[top[-1]], time[fall_end])]
     for start, end in edges:
         if abs(end - start - STEP_EDGE_S) > 0.01 * STEP_EDGE_S:
-            raise MeasureError(f"load step: an edge at {start * 1e6:.4g} us takes {(end - start) * 1e6:.4g} us, "
+            raise MeasureError(f"{what}: an edge at {start * 1e6:.4g} us takes {(end - start) * 1e6:.4g} us, "
                                "not 1 us")
     return edges
 
 
-def _settled(time, vout, start, end):
+def _settled(time, vout, start, end, what="load step"):
     """VOUT at `end`, the end of a hold from `start`, which must have moved by less than 0.1 mV over the last
     half of the hold."""
     late = (time >= (start + end) / 2) & (time <= end)
     if np.count_nonzero(late) < 2:
-        raise MeasureError(f"load step: too few points in the hold from {start * 1e6:.4g} us to {end * 1e6:.4g} us")
+        raise MeasureError(f"{what}: too few points in the hold from {start * 1e6:.4g} us to {end * 1e6:.4g} us")
     drift = float(np.ptp(vout[late]))
     if drift > STEP_SETTLED_V:
-        raise MeasureError(f"load step: VOUT moves by {drift * 1e3:.3g} mV in the second half of the hold ending "
+        raise MeasureError(f"{what}: VOUT moves by {drift * 1e3:.3g} mV in the second half of the hold ending "
                            f"at {end * 1e6:.4g} us, not settled")
     return float(np.interp(end, time, vout))
 
@@ -459,6 +461,36 @@ def load_step_figures(time, vout, load, low_a=STEP_LOW_A, high_a=STEP_HIGH_A):
         "undershoot_mv": max(max(below), 0.0) * 1e3,
         "overshoot_mv": max(max(above), 0.0) * 1e3,
         "settle_us": max(settle) * 1e6,
+    }
+
+
+def line_step_figures(time, vin, vout, low_v=LINE_LOW_V, high_v=LINE_HIGH_V):
+    """Peak deviations of VOUT from its value before each edge of a step of VIN.
+
+    The value before an edge is VOUT at the start of that edge, at the end of a hold that must have settled.
+    overshoot_mv and undershoot_mv are the largest excursions above and below it from the start of the edge to
+    the start of the next edge or the end of the run, taken over both edges, each read sample by sample.
+    """
+    time = np.asarray(time, dtype=float)
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if len(time) < 10 or np.any(np.diff(time) <= 0):
+        raise MeasureError("line step: time does not rise over at least ten points")
+    (rise_start, rise_end), (fall_start, _) = step_edges(time, vin, low_v, high_v, "line step", "VIN",
+                                                         ("V", 1.0))
+    if np.ptp(vout) < 1e-6:
+        raise MeasureError("line step: VOUT does not move, so it is not the regulated output")
+
+    before = [_settled(time, vout, time[0], rise_start, "line step"),
+              _settled(time, vout, rise_end, fall_start, "line step")]
+    below, above = [], []
+    for level, (start, stop) in zip(before, [(rise_start, fall_start), (fall_start, time[-1])]):
+        window = (time >= start) & (time <= stop)
+        below.append(level - float(np.min(vout[window])))
+        above.append(float(np.max(vout[window])) - level)
+    return {
+        "overshoot_mv": max(max(above), 0.0) * 1e3,
+        "undershoot_mv": max(max(below), 0.0) * 1e3,
     }
 
 
@@ -552,6 +584,11 @@ def _load_step(folder, step=(STEP_LOW_A, STEP_HIGH_A)):
     return load_step_figures(run["_scale"], run["v(vout)"], run["@iload[current]"], *step)
 
 
+def _line_step(folder, line=(LINE_LOW_V, LINE_HIGH_V)):
+    run = read_table(folder / "line_step.txt", ["v(vin)", "v(vout)"])
+    return line_step_figures(run["_scale"], run["v(vin)"], run["v(vout)"], *line)
+
+
 def _step(text):
     """The ends of a load step, LOW,HIGH in A."""
     try:
@@ -564,7 +601,7 @@ def _step(text):
 
 
 BENCHES = {"dc": _dc, "load_reg": _load_reg, "loop": _loop, "loop_break": _loop_break, "ring": _ring,
-           "startup": _startup, "psrr": _psrr, "load_step": _load_step}
+           "startup": _startup, "psrr": _psrr, "load_step": _load_step, "line_step": _line_step}
 
 
 def main(argv=None):

@@ -1,0 +1,32 @@
+line step testbench of ldo_analog_rail
+* Rest 2 us at the low end of VIN, ramp to the high end in 1 us, hold 5 us, ramp back in 1 us and hold 5 us. The
+* process and temperature come from the corner; the ends of VIN are those of the specification's range, which
+* icecap size sets for a specification with another range.
+.param line_low=1.62 line_high=1.98
+vin VIN 0 pwl(0 {line_low} 2u {line_low} 3u {line_high} 8u {line_high} 9u {line_low} 14u {line_low})
+vref VREF 0 1.2
+ibias VIN IBIAS 2u
+iload VOUT 0 {iload}
+cload VOUT 0 {cload}
+
+xdut VIN VOUT VOUT VREF IBIAS 0 ldo_analog_rail
+
+* Start the operating point near its solution, since from zero it takes several hundred gmin steps, and
+* tighten reltol, since a start this close otherwise stops up to 1 mV short on VOUT.
+.nodeset v(VOUT)=1.2 v(xdut.vg)=0.97 v(xdut.va)=0.28 v(xdut.vset)=0.34 v(xdut.vcn)=0.93 v(xdut.vbp)=0.75
++ v(xdut.vbn)=0.28 v(IBIAS)=0.6
+.options reltol=1e-4
+
+* Use Gear integration and KLU, as in the load step.
+.options method=gear klu
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* Keep every step within 10 ns, as in the load step.
+save v(VIN) v(VOUT)
+tran 10n 14u 0 10n
+wrdata line_step.txt v(VIN) v(VOUT)
+.endc
+.end
