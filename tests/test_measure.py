@@ -1,6 +1,10 @@
 """Tests of the testbench measurements"""
 
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -887,6 +891,113 @@ def test_load_step_repeated_step_fails():
         measure.load_step_figures(time, step_vout(time), load)
 
 
+# Line step
+
+LINE_CASE = Path(__file__).parent / "cases" / "line_step" / "ss_hot_10m_100p.txt"
+LINE_NAMES = ["time", "v(VIN)", "v(VOUT)"]
+LINE_SHIFT = 0.3e-3
+
+
+def line_time():
+    # parse each point from its decimal text, as the times of a wrdata file are
+    return np.array([float(f"{step}e-8") for step in range(1401)])
+
+
+def line_vin(time, rise=1e-6, fall=1e-6, rest=2e-6):
+    return np.interp(time, [0, rest, rest + rise, 8e-6, 8e-6 + fall, 14e-6], [1.62, 1.62, 1.98, 1.98, 1.62, 1.62])
+
+
+def line_vout(time, vin, rising=(30e-3, 10e-3), falling=(10e-3, 30e-3)):
+    """VOUT at 1.2 V and 0.3 mV higher at 1.98 V, with a lobe above and then one below after each edge that reach
+    the given (over, under) from VOUT before that edge."""
+    vout = 1.2 + LINE_SHIFT * (vin - 1.62) / 0.36
+    for start, (over, under), before, after in [(3e-6, rising, 1.2, 1.2 + LINE_SHIFT),
+                                                (9e-6, falling, 1.2 + LINE_SHIFT, 1.2)]:
+        add_lobe(time, vout, start, over + before - after)
+        add_lobe(time, vout, start + 0.5e-6, -(under - before + after))
+    return vout
+
+
+def drift(time, vout, start, end, size):
+    """VOUT moving by `size` over the second half of the hold from `start` to `end`, and keeping the offset."""
+    middle = (start + end) / 2
+    return vout + size * np.clip((time - middle) / (end - middle), 0, 1)
+
+
+def line_figures(rising, falling):
+    time = line_time()
+    vin = line_vin(time)
+    return measure.line_step_figures(time, vin, line_vout(time, vin, rising, falling))
+
+
+def test_line_step_matches_hand_calculation():
+    print("checking lobes of known size after both edges of the line step")
+    figures = line_figures(rising=(30e-3, 5e-3), falling=(12e-3, 40e-3))
+    assert figures["overshoot_mv"] == pytest.approx(30, abs=1e-6)
+    assert figures["undershoot_mv"] == pytest.approx(40, abs=1e-6)
+
+
+@pytest.mark.parametrize("rising, falling", [(30e-3, 20e-3), (20e-3, 30e-3)])
+def test_line_step_overshoot_takes_larger_edge(rising, falling):
+    figures = line_figures(rising=(rising, 10e-3), falling=(falling, 10e-3))
+    assert figures["overshoot_mv"] == pytest.approx(30, abs=1e-6)
+    assert figures["undershoot_mv"] == pytest.approx(10, abs=1e-6)
+
+
+@pytest.mark.parametrize("rising, falling", [(30e-3, 20e-3), (20e-3, 30e-3)])
+def test_line_step_undershoot_takes_larger_edge(rising, falling):
+    figures = line_figures(rising=(10e-3, rising), falling=(10e-3, falling))
+    assert figures["undershoot_mv"] == pytest.approx(30, abs=1e-6)
+    assert figures["overshoot_mv"] == pytest.approx(10, abs=1e-6)
+
+
+# the two holds that end at an edge, from their start to their end
+LINE_HOLDS = [(0.0, 2e-6), (3e-6, 8e-6)]
+
+
+@pytest.mark.parametrize("start, end", LINE_HOLDS)
+def test_line_step_hold_drift_just_under_limit_passes(start, end):
+    print(f"checking a drift of 0.099 mV in the hold ending at {end * 1e6:g} us")
+    time = line_time()
+    vin = line_vin(time)
+    vout = drift(time, line_vout(time, vin), start, end, 0.099e-3)
+    figures = measure.line_step_figures(time, vin, vout)
+    assert figures["overshoot_mv"] > 0 and figures["undershoot_mv"] > 0
+
+
+@pytest.mark.parametrize("start, end", LINE_HOLDS)
+def test_line_step_hold_drift_just_over_limit_fails(start, end):
+    time = line_time()
+    vin = line_vin(time)
+    vout = drift(time, line_vout(time, vin), start, end, 0.101e-3)
+    with pytest.raises(MeasureError, match=rf"moves by 0.101 mV in the second half of the hold ending at "
+                                           rf"{end * 1e6:g} us, not settled"):
+        measure.line_step_figures(time, vin, vout)
+
+
+# An edge from 3 us to 3.99 us in decimal time points comes out 1 % and a rounding error short of 1 us.
+@pytest.mark.parametrize("edges", [dict(rise=0.99e-6), dict(fall=0.99e-6), dict(rise=0.99e-6, rest=3e-6)])
+def test_line_step_edge_within_one_percent_passes(edges):
+    time = line_time()
+    vin = line_vin(time, **edges)
+    figures = measure.line_step_figures(time, vin, line_vout(time, vin))
+    assert figures["overshoot_mv"] > 29 and figures["undershoot_mv"] > 29
+
+
+@pytest.mark.parametrize("edges, start", [(dict(rise=1.02e-6), 2), (dict(fall=1.02e-6), 8)])
+def test_line_step_edge_past_one_percent_fails(edges, start):
+    time = line_time()
+    vin = line_vin(time, **edges)
+    with pytest.raises(MeasureError, match=rf"edge at {start} us takes 1.02 us, not 1 us"):
+        measure.line_step_figures(time, vin, line_vout(time, vin))
+
+
+def test_line_step_on_a_still_node_fails():
+    time = line_time()
+    with pytest.raises(MeasureError, match="VOUT does not move"):
+        measure.line_step_figures(time, line_vin(time), np.full(len(time), 1.2))
+
+
 # Supply rejection and load step, as the benches' post
 
 def write_psrr_run(folder, frequency, vin, vout):
@@ -984,3 +1095,139 @@ def test_load_step_post_with_missing_column_fails_in_one_line(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.err.strip().splitlines() == [
         f"measure load_step: {tmp_path / 'load_step.txt'}: no column @iload[current]"]
+
+
+# Line step, as the benches' post
+
+def hand_line_figures(path):
+    """overshoot_mv and undershoot_mv read row by row: VOUT in the last row at rest before VIN moves, and the
+    highest and lowest VOUT from there to the next such row or the end."""
+    rows = []
+    for line in path.read_text().splitlines()[1:]:
+        if line.strip():
+            rows.append([float(field) for field in line.split()])
+
+    # find the last row at rest before each edge
+    starts = []
+    for index in range(1, len(rows)):
+        resting = any(abs(rows[index - 1][1] - supply) < 1e-9 for supply in (1.62, 1.98))
+        if resting and abs(rows[index][1] - rows[index - 1][1]) > 1e-9:
+            starts.append(index - 1)
+    assert len(starts) == 2
+
+    over = under = 0.0
+    for number, start in enumerate(starts):
+        stop = starts[number + 1] if number + 1 < len(starts) else len(rows) - 1
+        level = rows[start][2]
+        for row in rows[start:stop + 1]:
+            over = max(over, row[2] - level)
+            under = max(under, level - row[2])
+    return over * 1e3, under * 1e3
+
+
+def case_columns():
+    run = measure.read_table(LINE_CASE, ["v(vin)", "v(vout)"])
+    return run["_scale"], run["v(vin)"], run["v(vout)"]
+
+
+def run_measure(*words):
+    """python3 -m icecap.measure as the sign-off runs it, on the sources under test."""
+    source = str(Path(measure.__file__).resolve().parents[1])
+    path = os.pathsep.join(filter(None, [source, os.environ.get("PYTHONPATH")]))
+    return subprocess.run([sys.executable, "-m", "icecap.measure", *words], capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=path))
+
+
+def printed_figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def test_line_step_of_extracted_run_matches_row_by_row_reading(tmp_path):
+    print("reading the line step at ss_hot, 10 mA and 100 pF row by row")
+    over, under = hand_line_figures(LINE_CASE)
+    assert over == pytest.approx(29.437, abs=0.001)
+    assert under == pytest.approx(43.921, abs=0.001)
+
+    figures = measure.line_step_figures(*case_columns())
+    assert figures["overshoot_mv"] == pytest.approx(over, abs=1e-9)
+    assert figures["undershoot_mv"] == pytest.approx(under, abs=1e-9)
+
+    print("running python3 -m icecap.measure line_step on it")
+    (tmp_path / "line_step.txt").write_text(LINE_CASE.read_text())
+    result = run_measure("line_step", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    printed = printed_figures(result.stdout)
+    assert list(printed) == ["overshoot_mv", "undershoot_mv"]
+    assert printed["overshoot_mv"] == pytest.approx(over, abs=1e-4)
+    assert printed["undershoot_mv"] == pytest.approx(under, abs=1e-4)
+
+
+def write_line_run(folder, time, vin, vout):
+    write_table(folder / "line_step.txt", LINE_NAMES, np.column_stack([time, vin, vout]))
+
+
+def with_row(folder, change):
+    # row 701 of the file lies in the hold at 1.98 V
+    lines = LINE_CASE.read_text().splitlines()
+    lines[700] = change(lines[700].split())
+    (folder / "line_step.txt").write_text("\n".join(lines) + "\n")
+
+
+def garbled_field(folder):
+    with_row(folder, lambda fields: " ".join(fields[:2] + [fields[2] + "x"]))
+
+
+def short_row(folder):
+    with_row(folder, lambda fields: " ".join(fields[:2]))
+
+
+def cut_in_hold(folder):
+    time, vin, vout = case_columns()
+    kept = time <= 6e-6
+    write_line_run(folder, time[kept], vin[kept], vout[kept])
+
+
+def no_file(folder):
+    """Leave the folder empty."""
+
+
+def vin_short_of_high(folder):
+    time, vin, vout = case_columns()
+    write_line_run(folder, time, 1.62 + (vin - 1.62) / 2, vout)
+
+
+def slow_edge(folder):
+    time, _, vout = case_columns()
+    vin = np.interp(time, [0, 2e-6, 4e-6, 8e-6, 9e-6, 14e-6], [1.62, 1.62, 1.98, 1.98, 1.62, 1.62])
+    write_line_run(folder, time, vin, vout)
+
+
+def unsettled_hold(folder):
+    # a tail of 2 mV that decays with 1.5 us from the end of the rising edge moves 0.305 mV from 5.5 to 8 us
+    time, vin, vout = case_columns()
+    tail = np.where(time >= 3e-6, 2e-3 * np.exp(-(time - 3e-6) / 1.5e-6), 0)
+    write_line_run(folder, time, vin, vout + tail)
+
+
+SPOILED_RUNS = [
+    (garbled_field, "line_step.txt:701: not a number"),
+    (short_row, "line_step.txt:701: 2 columns, the header names 3"),
+    (cut_in_hold, "the run ends at 5.995 us with VIN at 1.98 V, not back at 1.62 V"),
+    (no_file, "line_step.txt: missing"),
+    (vin_short_of_high, "VIN does not reach 1.98 V"),
+    (slow_edge, "an edge at 2 us takes 2.005 us, not 1 us"),
+    (unsettled_hold, "moves by 0.305 mV in the second half of the hold ending at 8 us, not settled"),
+]
+
+
+@pytest.mark.parametrize("spoil, reason", SPOILED_RUNS, ids=[spoil.__name__ for spoil, _ in SPOILED_RUNS])
+def test_line_step_post_of_spoiled_run_fails_in_one_line(tmp_path, spoil, reason):
+    print(f"checking that a run with {spoil.__name__.replace('_', ' ')} stops the line step")
+    spoil(tmp_path)
+    result = run_measure("line_step", str(tmp_path))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("measure line_step: ")
+    assert reason in lines[0], lines[0]
+

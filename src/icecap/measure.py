@@ -369,7 +369,7 @@ def psrr_figures(frequency, vin, vout):
 
 # Load step
 
-def step_edges(time, load, low_a=STEP_LOW_A, high_a=STEP_HIGH_A, what="load step", stimulus="load",
+def step_edges(time, load, low_a=STEP_LOW_A, high_a=STEP_HIGH_A, what="load step", stimulus="the load",
                unit=("mA", 1e3)):
     """Start and end times of the rising and the falling edge of a stimulus that rests at `low_a`, ramps to
     `high_a`, holds and ramps back, each edge in 1 us. `what`, `stimulus` and `unit` name the bench, the
@@ -380,21 +380,30 @@ def step_edges(time, load, low_a=STEP_LOW_A, high_a=STEP_HIGH_A, what="load step
     low = np.abs(load - low_a) <= tolerance
     high = np.abs(load - high_a) <= tolerance
     named = f"{low_a * unit[1]:g} {unit[0]}", f"{high_a * unit[1]:g} {unit[0]}"
-    if not (low[0] and low[-1]) or not np.any(high):
-        raise MeasureError(f"{what}: the {stimulus} does not start and end at {named[0]} and reach {named[1]}")
+
+    # name the end that is wrong, so a run cut short reads as one
+    if not np.any(high):
+        raise MeasureError(f"{what}: {stimulus} does not reach {named[1]}")
+    if not low[0]:
+        raise MeasureError(f"{what}: {stimulus} starts at {load[0] * unit[1]:.4g} {unit[0]}, not at {named[0]}")
+    if not low[-1]:
+        raise MeasureError(f"{what}: the run ends at {time[-1] * 1e6:.4g} us with {stimulus} at "
+                           f"{load[-1] * unit[1]:.4g} {unit[0]}, not back at {named[0]}")
 
     # require one block at the high end with one edge on each side
     top = np.nonzero(high)[0]
     if not np.all(high[top[0]:top[-1] + 1]):
-        raise MeasureError(f"{what}: the {stimulus} leaves {named[1]} during the hold")
+        raise MeasureError(f"{what}: {stimulus} leaves {named[1]} during the hold")
     rise_start = np.nonzero(low[:top[0]])[0][-1]
     fall_end = top[-1] + np.nonzero(low[top[-1]:])[0][0]
     if not (np.all(low[:rise_start + 1]) and np.all(low[fall_end:])):
-        raise MeasureError(f"{what}: the {stimulus} steps more than once")
+        raise MeasureError(f"{what}: {stimulus} steps more than once")
 
+    # Widen the 1 % by a millionth of itself, because rounded time points otherwise refuse an edge of exactly
+    # 0.99 us on some grids.
     edges = [(time[rise_start], time[top[0]]), (time[top[-1]], time[fall_end])]
     for start, end in edges:
-        if abs(end - start - STEP_EDGE_S) > 0.01 * STEP_EDGE_S:
+        if abs(end - start - STEP_EDGE_S) > 0.01 * STEP_EDGE_S * (1 + 1e-6):
             raise MeasureError(f"{what}: an edge at {start * 1e6:.4g} us takes {(end - start) * 1e6:.4g} us, "
                                "not 1 us")
     return edges
