@@ -1231,3 +1231,48 @@ def test_line_step_post_of_spoiled_run_fails_in_one_line(tmp_path, spoil, reason
     assert len(lines) == 1 and lines[0].startswith("measure line_step: ")
     assert reason in lines[0], lines[0]
 
+
+# A line range other than the testbench's own, as a specification with another VIN range sets it
+
+def write_wide_line(folder):
+    time, vin, vout = case_columns()
+    write_line_run(folder, time, 1.7 + (vin - 1.62) * 0.3 / 0.36, vout)
+
+
+def test_line_step_post_measures_the_ends_it_is_given(tmp_path, capsys):
+    write_wide_line(tmp_path)
+    assert measure.main(["line_step", "--line", "1.7,2.0", str(tmp_path)]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    over, under = hand_line_figures(LINE_CASE)
+    assert printed["overshoot_mv"] == pytest.approx(over, abs=1e-4)
+    assert printed["undershoot_mv"] == pytest.approx(under, abs=1e-4)
+
+
+def test_line_step_post_refuses_ends_other_than_the_ones_asked(tmp_path, capsys):
+    write_wide_line(tmp_path)
+    assert measure.main(["line_step", str(tmp_path)]) == 1
+    assert "VIN does not reach 1.98 V" in capsys.readouterr().err
+    assert measure.main(["line_step", "--line", "1.7,1.99", str(tmp_path)]) == 1
+    assert "VIN does not reach 1.99 V" in capsys.readouterr().err
+    assert measure.main(["line_step", "--line", "1.69,2.0", str(tmp_path)]) == 1
+    assert "VIN starts at 1.7 V, not at 1.69 V" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("words, reason", [
+    (["line_step", "--line", "1.7", "x"], "not two voltages in V"),
+    (["line_step", "--line", "1.7,2.0,2.1", "x"], "not two voltages in V"),
+    (["line_step", "--line", "2.0,1.7", "x"], "positive and rising"),
+    (["line_step", "--line", "0,1.98", "x"], "positive and rising"),
+    (["line_step", "--line"], "needs its value"),
+    (["load_step", "--line", "1.7,2.0", "x"], "belongs to line_step"),
+    (["line_step", "--step", "0.0001,0.01", "x"], "belongs to load_step"),
+    (["line_step", "--line", "1.7,inf", "x"], "positive and rising"),
+    (["line_step", "--line", "nan,1.98", "x"], "positive and rising"),
+    (["line_step", "--line=1.7,2.0", "x"], "after a space"),
+    (["line_step", "--line", "1.7,2.0", "--line", "1.62,1.98", "x"], "give --line once"),
+    (["line_step", "x", "--lin", "1.7,2.0"], "one run folder"),
+])
+def test_line_step_post_with_garbled_ends_stops(words, reason, capsys):
+    assert measure.main(words) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and reason in lines[0]

@@ -598,45 +598,65 @@ def _line_step(folder, line=(LINE_LOW_V, LINE_HIGH_V)):
     return line_step_figures(run["_scale"], run["v(vin)"], run["v(vout)"], *line)
 
 
-def _step(text):
-    """The ends of a load step, LOW,HIGH in A."""
+def _ends(option, text, quantity, unit):
+    """The two ends LOW,HIGH of a step given with `option`, positive and rising."""
     try:
         low, high = (float(value) for value in text.split(","))
     except ValueError:
-        raise MeasureError(f"--step {text}: not two loads in A, LOW,HIGH") from None
+        raise MeasureError(f"{option} {text}: not two {quantity} in {unit}, LOW,HIGH") from None
     if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
-        raise MeasureError(f"--step {text}: the loads must be positive and rising")
+        raise MeasureError(f"{option} {text}: the {quantity} must be positive and rising")
     return low, high
+
+
+def _step(text):
+    """The ends of a load step, LOW,HIGH in A."""
+    return _ends("--step", text, "loads", "A")
+
+
+def _line(text):
+    """The ends of a line step, LOW,HIGH in V."""
+    return _ends("--line", text, "voltages", "V")
 
 
 BENCHES = {"dc": _dc, "load_reg": _load_reg, "loop": _loop, "loop_break": _loop_break, "ring": _ring,
            "startup": _startup, "psrr": _psrr, "load_step": _load_step, "line_step": _line_step}
 
+# Step ends and the bench each belongs to
+OPTIONS = {"--step": ("load_step", "step", _step), "--line": ("line_step", "line", _line)}
+
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     if not argv or argv[0] not in BENCHES:
-        print(f"usage: python3 -m icecap.measure {{{','.join(BENCHES)}}} [--step LOW,HIGH] [RUN_FOLDER]",
-              file=sys.stderr)
+        print(f"usage: python3 -m icecap.measure {{{','.join(BENCHES)}}} [--step LOW,HIGH] [--line LOW,HIGH] "
+              "[RUN_FOLDER]", file=sys.stderr)
         return 2
     bench, words = argv[0], argv[1:]
 
-    # the load step's ends, where a run sets them other than the testbench's
+    # take the step's ends, where a run sets them other than the testbench's
     options = {}
-    if words.count("--step") > 1 or any(word.startswith("--step=") for word in words):
-        print("measure: give --step once, with its value after a space", file=sys.stderr)
-        return 2
-    if "--step" in words:
-        at = words.index("--step")
-        if bench != "load_step" or at + 1 >= len(words):
-            print("measure: --step LOW,HIGH belongs to load_step and needs its value", file=sys.stderr)
+    for option, (owner, keyword, parse) in OPTIONS.items():
+        if words.count(option) > 1 or any(word.startswith(f"{option}=") for word in words):
+            print(f"measure: give {option} once, with its value after a space", file=sys.stderr)
+            return 2
+        if option not in words:
+            continue
+        at = words.index(option)
+        if bench != owner or at + 1 >= len(words):
+            print(f"measure: {option} LOW,HIGH belongs to {owner} and needs its value", file=sys.stderr)
             return 2
         try:
-            options["step"] = _step(words[at + 1])
+            options[keyword] = parse(words[at + 1])
         except MeasureError as error:
             print(f"measure {bench}: {error}", file=sys.stderr)
             return 2
         del words[at:at + 2]
+
+    # refuse words left over, since a mistyped option would otherwise be dropped unseen
+    if len(words) > 1:
+        print(f"measure: one run folder, not {' '.join(words)}", file=sys.stderr)
+        return 2
     folder = words[0] if words else os.environ.get("SIGNOFF_DIR", "")
     if not folder:
         print("measure: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
