@@ -951,8 +951,8 @@ def test_line_step_undershoot_takes_larger_edge(rising, falling):
     assert figures["overshoot_mv"] == pytest.approx(10, abs=1e-6)
 
 
-# the two holds that end at an edge, from their start to their end
-LINE_HOLDS = [(0.0, 2e-6), (3e-6, 8e-6)]
+# the two holds that end at an edge and the one that ends the run, from their start to their end
+LINE_HOLDS = [(0.0, 2e-6), (3e-6, 8e-6), (9e-6, 14e-6)]
 
 
 @pytest.mark.parametrize("start, end", LINE_HOLDS)

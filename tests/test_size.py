@@ -63,8 +63,8 @@ def sized(tmp_path_factory):
     print("sizing the transistors")
     transistors, currents = sizer.size()
     checks, voltages = sizer.bias_checks(replace(transistors, name=spec.name))
-    print("sizing Rc and Cc")
-    design = sizer.compensate(replace(transistors, name=spec.name))
+    print("sizing Rc and Cc, then the coupling, filter and bias networks")
+    design = sizer.couple(sizer.compensate(replace(transistors, name=spec.name)))
     return sizer, design, currents, checks, voltages
 
 
@@ -88,7 +88,7 @@ def test_replica_at_the_current_density_of_m2(sized):
 
 def test_quiescent_current_within_the_limit(sized):
     _, _, currents, _, _ = sized
-    assert currents["iq"] == 56.0
+    assert currents["iq"] == 56.1
     assert currents["iq"] <= 60
 
 
@@ -97,6 +97,9 @@ def test_mirror_counts_follow_the_currents(sized):
     assert design.device("MB2").nf == currents["ibias1"]
     assert design.device("MB7").nf == currents["ibias2"]
     assert design.device("MB11").nf == currents["bleeder"]
+    assert design.device("M13").nf == currents["feed"]
+    assert design.device("M21").nf == currents["tail"]
+    assert design.device("MB3").nf * currents["ibias3_drive"] == currents["ibias3"]
 
 
 def test_cc_does_not_depend_on_rc(sized):
@@ -159,7 +162,7 @@ def test_bias_voltages_against_an_operating_point(sized, tmp_path):
     corner = sizer.corners["tt"]
     body = (f".include {netlist}\nvin VIN 0 {corner.vdd}\nvref VREF 0 1.2\nibias VIN IBIAS 2u\niload VOUT 0 10m\n"
             "xdut VIN VOUT VOUT VREF IBIAS 0 ldo_analog_rail")
-    nodes = ("va", "vset", "vcn", "vbp", "vbn")
+    nodes = ("va", "vset", "vcn", "vbp", "vbn", "vt", "vd2", "vb3")
     found = ngspice(tmp_path, "bias of the cell at full load", corner, body,
                     "print " + " ".join(f"v(xdut.{node})" for node in nodes) + " v(VOUT) v(xdut.vg)")
     predicted = voltages["tt"]
@@ -399,3 +402,123 @@ def test_wider_cload_range_is_printed_compensated_and_judged(tmp_path):
     for load in ("0.1mA", "1mA", "10mA"):
         assert re.search(rf"^ +{re.escape(load)} +200pF +PM ", result.stdout, re.M), f"no {load} 200 pF row"
     assert "load step from 0.1 to 10 mA on the schematic netlist at 5 corners and CLOAD 0, 100, 200 pF" in result.stdout
+
+
+# Dynamic biasing
+
+def test_no_capacitance_gives_the_ramps_own_height():
+    print("checking expression 1 where the gate swing asked for reaches the ramp")
+    with pytest.raises(SizingError, match=r"^spec.toml: expression 1 for C1 at the gate of M13: a gate swing of 360 mV "
+                                          r"is not below the ramp's 360 mV, so no C reaches it$"):
+        size.coupling("spec.toml", "C1", "M13", 0.36, 0.36, 1e6)
+    found = size.coupling("spec.toml", "C1", "M13", 0.359, 0.36, 1e6)
+    assert 0 < found["c_f"] < math.inf
+
+
+def test_ramp_form_against_a_hand_calculation():
+    # the slow-ramp limit dVgate dt / (dVin R) for RC far below dt, and the swing of C = dt / R, one time constant
+    found = size.coupling("spec.toml", "C1", "M13", 0.0124, 0.36, 1e6)
+    assert found["c_f"] == pytest.approx(0.0124e-6 / 0.36 / 1e6, rel=1e-6)
+    assert found["slow_ramp_f"] == pytest.approx(34.44e-15, rel=1e-3)
+    from icecap import paper
+    assert paper.ramp_swing(0.36, 1e-6, 1e6, 1e-12) == pytest.approx(0.36 * (1 - math.exp(-1)), rel=1e-9)
+    assert paper.ramp_capacitance(0.36 * (1 - math.exp(-1)), 0.36, 1e-6, 1e6) == pytest.approx(1e-12, rel=1e-6)
+
+
+def test_printed_expression_1_is_no_capacitance():
+    from icecap import paper
+    # -(1e6 / 1e-6) ln(1 - 0.0124 * 1e-6 / 0.36), a value near R dVgate / dVin
+    assert paper.expression_1(1e6, 1e-6, 0.0124, 0.36) == pytest.approx(1e6 * 0.0124 / 0.36, rel=1e-6)
+
+
+RAMP_DECK = """ramp through C onto a node that R holds at 0 V
+{header}
+vin in 0 pwl(0 0 1u 0.36 2u 0.36)
+{devices}
+.control
+tran 1n 1u 0 1n
+let swing = v(gate)[length(v(gate)) - 1]
+print swing
+.endc
+.end
+"""
+
+
+def test_ramp_form_against_a_transient_of_kit_devices(tmp_path):
+    """C from the ramp form and the swing of the drawn R1 and C1 in a transient agree within 5 %."""
+    from icecap import model
+    sizes = record.load(SIZES)
+    r1, c1 = sizes.device("R1"), sizes.device("C1")
+    corner = spice.corners(LIMITS)["tt"]
+    pair = record.Design("coupling", record.PORTS, [replace(r1, name="Rc"), replace(c1, name="Cc")], SIZES)
+    ohm, farad = model.passives(pair, corner, tmp_path / "passives")
+    print(f"R1 {ohm / 1e3:.1f} kohm and C1 {farad * 1e15:.2f} fF from the kit's models")
+
+    # chain R1's segments from the gate to ground, and hang C1 from the ramp
+    ends = ["gate"] + [f"r{index}" for index in range(1, r1.series)] + ["0"]
+    devices = [f"xr{index} {ends[index]} {ends[index + 1]} 0 {r1.model} L={r1.l:g}" for index in range(r1.series)]
+    devices += [f"xc{index} gate in {c1.model} W={c1.w:g} L={c1.l:g}" for index in range(c1.parallel)]
+    (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
+    (tmp_path / "ramp.sp").write_text(RAMP_DECK.format(header=spice.header(corner), devices="\n".join(devices)))
+    swing = spice.figures(spice.batch(tmp_path, "ramp.sp", "ramp of C1 and R1"), str(tmp_path))["swing"]
+    from icecap import paper
+    found = paper.ramp_capacitance(swing, 0.36, 1e-6, ohm)
+    print(f"swing {swing * 1e3:.3f} mV at the end of the ramp, so C {found * 1e15:.2f} fF by the ramp form")
+    assert found == pytest.approx(farad, rel=0.05)
+
+
+class FakeCorner:
+    def __init__(self, name):
+        self.name = name
+
+
+def vref_sizer(drawn):
+    """A sizer whose RB1 and MB9 give each corner the VREF current of `drawn` in uA, one uA of it MR's."""
+    sizer = size.Sizer.__new__(size.Sizer)
+    sizer.corners = {name: FakeCorner(name) for name in drawn}
+    sizer.choice = {"replica_ua": 1.0}
+    sizer.vref = 1.2
+    sizer.spec = specification.load(SPEC)
+    sizer.passive_values = lambda corner, resistor, capacitor: (1e6, 1e-15)
+    sizer.vcn = lambda corner, mb9: 1.2 - (drawn[corner.name] - 1.0) * 1e-6 * 1e6
+    return sizer
+
+
+@pytest.mark.parametrize("drawn", [{"tt": 1.5, "ff_hot": 1.9}, {"ff_hot": 1.9, "tt": 1.5}])
+def test_vref_current_picks_the_greatest_corner_in_both_orders(drawn):
+    design = record.load(SIZES)
+    check = vref_sizer(drawn).vref_check(design)
+    assert (check.corner, round(check.value, 9)) == ("ff_hot", 1.9)
+    assert check.margin == pytest.approx(0.1)
+
+
+def test_vref_current_just_past_its_limit_stops():
+    check = vref_sizer({"tt": 2.001}).vref_check(record.load(SIZES))
+    assert check.margin < 0 and check.stops
+
+
+@pytest.mark.parametrize("first, second", [(20.0, 30.0), (30.0, 20.0)])
+def test_line_step_figures_pick_the_greatest_in_both_orders(monkeypatch, tmp_path, first, second):
+    spec = specification.load(SPEC)
+    corners = spice.corners(LIMITS)
+    values = iter([first, second] + [10.0] * 100)
+
+    def run(deck, netlist, corner, folder, params, post=None, expect=()):
+        assert post[-2:] == ["--line", "1.62,1.98"] and params["line_low"] == "1.62"
+        value = next(values)
+        return {"overshoot_mv": value, "undershoot_mv": value / 2}
+
+    monkeypatch.setattr(spice, "run", run)
+    found = size.line_step_figures(spec, tmp_path / "cell.spice", corners, tmp_path, 1)
+    assert found["overshoot_mv"] == {"value": 30.0, "where": "tt 0.1mA 100pF" if second == 30.0 else "tt 0.1mA 0pF"}
+    assert found["undershoot_mv"] == {"value": 15.0, "where": found["overshoot_mv"]["where"]}
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (r"^tail_ua = .*\n", "", ["[sizing] has no tail_ua"]),
+    (r"^coupling_kohm = .*$", 'coupling_kohm = "large"', ["sizing.coupling_kohm must be a positive number"]),
+    (r"^filter_tau_us = .*$", "filter_tau_us = -10", ["sizing.filter_tau_us must be a positive number"]),
+    (r"^ibias3_boost_ua = .*$", "ibias3_boost_ua = 0", ["sizing.ibias3_boost_ua must be a positive number"]),
+])
+def test_missing_or_garbled_key_of_the_dynamic_biasing_stops(tmp_path, old, new, words):
+    stops(icecap_size(spec_with(tmp_path, old, new), tmp_path), *words)

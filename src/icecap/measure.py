@@ -485,13 +485,16 @@ def line_step_figures(time, vin, vout, low_v=LINE_LOW_V, high_v=LINE_HIGH_V):
     vout = np.asarray(vout, dtype=float)
     if len(time) < 10 or np.any(np.diff(time) <= 0):
         raise MeasureError("line step: time does not rise over at least ten points")
-    (rise_start, rise_end), (fall_start, _) = step_edges(time, vin, low_v, high_v, "line step", "VIN",
-                                                         ("V", 1.0))
+    (rise_start, rise_end), (fall_start, fall_end) = step_edges(time, vin, low_v, high_v, "line step", "VIN",
+                                                                ("V", 1.0))
     if np.ptp(vout) < 1e-6:
         raise MeasureError("line step: VOUT does not move, so it is not the regulated output")
 
     before = [_settled(time, vout, time[0], rise_start, "line step"),
               _settled(time, vout, rise_end, fall_start, "line step")]
+
+    # the last hold must settle too, so that a falling VOUT at the end of the run is not taken for its peak
+    _settled(time, vout, fall_end, time[-1], "line step")
     below, above = [], []
     for level, (start, stop) in zip(before, [(rise_start, fall_start), (fall_start, time[-1])]):
         window = (time >= start) & (time <= stop)

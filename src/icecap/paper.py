@@ -1,4 +1,4 @@
-"""Expressions 2 to 8 of the paper, as printed"""
+"""Expressions 1 to 8 of the paper, as printed, and the ramp form of expression 1"""
 
 import math
 
@@ -11,6 +11,44 @@ def parallel(*resistances):
     """Resistances in parallel; an infinite one drops out."""
     conductance = sum(1 / value for value in resistances if not math.isinf(value))
     return math.inf if conductance == 0 else 1 / conductance
+
+
+def expression_1(r, dt, dv_gate, dv_in):
+    """C = -(R / dt) ln[1 - dVgate dt / dVin], as printed.
+
+    The argument of the logarithm has units of time, so the result is no capacitance. In SI units the argument
+    stays within a part in 10^7 of 1 for microsecond steps, which puts the printed C near R dVgate / dVin in farads.
+    """
+    argument = 1 - dv_gate * dt / dv_in
+    if argument <= 0:
+        return math.inf
+    return -(r / dt) * math.log(argument)
+
+
+def ramp_swing(dv_in, dt, r, c):
+    """Swing of the gate at the end of a ramp of dv_in in dt, through C onto a node that R holds at DC.
+
+    The RC high-pass answers a ramp of slope dv_in/dt with (dv_in/dt) R C (1 - exp(-t/RC)).
+    """
+    tau = r * c
+    return dv_in / dt * tau * -math.expm1(-dt / tau)
+
+
+def ramp_capacitance(dv_gate, dv_in, dt, r):
+    """C that gives a gate swing of dv_gate at the end of the ramp, the ramp form of expression 1 solved for C.
+
+    The swing rises with C toward the ramp's own height dv_in, so a swing of dv_in or more has no C.
+    """
+    if not 0 < dv_gate < dv_in:
+        raise ValueError(f"a gate swing of {dv_gate * 1e3:.4g} mV is not below the ramp's {dv_in * 1e3:.4g} mV, "
+                         "so no C reaches it")
+    low, high = dv_gate * dt / (dv_in * r), dv_gate * dt / (dv_in * r)
+    while ramp_swing(dv_in, dt, r, high) < dv_gate:
+        high *= 2
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if ramp_swing(dv_in, dt, r, middle) < dv_gate else (low, middle)
+    return high
 
 
 def expression_2(gm_pass_min_load):

@@ -21,8 +21,8 @@ CHOICES = {
     "cascode_ua": "M3",
     "ibias3_ua": "IBIAS3",
     "replica_ua": "MR",
-    "feed_ua": "feed of the pfet mirror",
-    "cascode_bias_ua": "bias of vcn",
+    "feed_ua": "M13, the feed of the pfet mirror",
+    "cascode_bias_ua": "bias of vcn, fed from VREF through RB1",
     "bleeder_ua": "bleeder on VOUT",
     "pass_l": "length of M1",
     "pass_max_w": "widest finger of M1 and of every other device",
@@ -36,6 +36,18 @@ CHOICES = {
     "pmirror_l": "length of the pfet mirror",
     "pmirror_gm_id": "gm/ID of the pfet mirror",
     "bias_l": "length of MB9 and MB10",
+    "tail_ua": "tail of the differential amplifier of IBIAS3",
+    "pair_l": "length of M26 and M27",
+    "pair_gm_id": "gm/ID of M26 and M27",
+    "load_l": "length of M22, M23 and M25",
+    "load_gm_id": "gm/ID of M22, M23 and M25",
+    "boost_share": "share of the current that slews Cc and Cgd of M1 with the line step, added to IBIAS2",
+    "ibias3_boost_ua": "rise of IBIAS3 during the falling line step",
+    "coupling_kohm": "R1 and R2",
+    "coupling_ratio": "C2 over C1 and C4 over C3",
+    "filter_kohm": "R3",
+    "filter_tau_us": "R3 C5",
+    "segment_um": "longest res_xhigh_po segment of R1 to R3 and RB1",
     "bias_gm_id": "gm/ID of MB9",
     "cc_unit_um": "side of the largest cap_mim_m3_1 unit",
     "rc_w": "width of the res_xhigh_po segments of Rc",
@@ -56,10 +68,7 @@ BISECTIONS = 50
 SETTLE_STEPS = 4
 PASS_STEPS = 8
 
-# MB10 has at most vbp - VREF + Vth above its vdsat whatever its size, so its headroom is printed and does not stop
-UNBOUNDED = ("MB10 at vbp",)
-
-# schematic of the core: name, kind, pins, group and role of each device
+# schematic of the cell: name, kind, pins, group and role of each device
 TOPOLOGY = [
     ("M1", "pfet_01v8", {"d": "VOUT", "g": "vg", "s": "VIN", "b": "VIN"}, "", "pass"),
     ("M2", "pfet_01v8", {"d": "va", "g": "vset", "s": "VSNS", "b": "VSNS"}, "", "error"),
@@ -67,20 +76,43 @@ TOPOLOGY = [
     ("M3", "nfet_01v8", {"d": "vg", "g": "vcn", "s": "va", "b": "VSS"}, "", "cascode"),
     ("MB1", "nfet_01v8", {"d": "IBIAS", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "reference"),
     ("MB2", "nfet_01v8", {"d": "va", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "ibias1"),
-    ("MB3", "nfet_01v8", {"d": "vg", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "ibias3"),
-    ("MB4", "nfet_01v8", {"d": "vbn", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "pfet mirror feed"),
     ("MB5", "nfet_01v8", {"d": "vset", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "replica sink"),
     ("MB11", "nfet_01v8", {"d": "VOUT", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "output bleeder"),
+    ("M21", "nfet_01v8", {"d": "vt", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "differential amplifier tail"),
     ("MB6", "pfet_01v8", {"d": "vbp", "g": "vbp", "s": "VIN", "b": "VIN"}, "pmirror", "pfet mirror reference"),
     ("MB7", "pfet_01v8", {"d": "vg", "g": "vbp", "s": "VIN", "b": "VIN"}, "pmirror", "ibias2"),
-    ("MB8", "pfet_01v8", {"d": "vcn", "g": "vbp", "s": "VIN", "b": "VIN"}, "pmirror", "cascode bias feed"),
     ("MB9", "nfet_01v8", {"d": "vcn", "g": "vcn", "s": "VSS", "b": "VSS"}, "", "cascode bias diode"),
-    ("MB10", "nfet_01v8", {"d": "vbp", "g": "VREF", "s": "vbn", "b": "VSS"}, "", "pfet mirror feed cascode"),
+    ("M13", "nfet_01v8", {"d": "vbn", "g": "vx", "s": "VSS", "b": "VSS"}, "", "IBIAS2 drive"),
+    ("MB10", "nfet_01v8", {"d": "vbp", "g": "vcn", "s": "vbn", "b": "VSS"}, "", "pfet mirror feed cascode"),
+    ("M26", "nfet_01v8", {"d": "vd2", "g": "vxf", "s": "vt", "b": "VSS"}, "", "differential pair, reference side"),
+    ("M27", "nfet_01v8", {"d": "vd5", "g": "vy", "s": "vt", "b": "VSS"}, "", "differential pair, input side"),
+    ("M22", "pfet_01v8", {"d": "vd2", "g": "vd2", "s": "VIN", "b": "VIN"}, "dpload", "load of M26"),
+    ("M23", "pfet_01v8", {"d": "vb3", "g": "vd2", "s": "VIN", "b": "VIN"}, "dpload", "IBIAS3 drive"),
+    ("M25", "pfet_01v8", {"d": "vd5", "g": "vd5", "s": "VIN", "b": "VIN"}, "", "load of M27"),
+    ("M24", "nfet_01v8", {"d": "vb3", "g": "vb3", "s": "VSS", "b": "VSS"}, "ibias3", "IBIAS3 reference"),
+    ("MB3", "nfet_01v8", {"d": "vg", "g": "vb3", "s": "VSS", "b": "VSS"}, "ibias3", "ibias3"),
+    ("RB1", "res_xhigh_po", {"p": "VREF", "n": "vcn"}, "", "cascode bias feed"),
+    ("R1", "res_xhigh_po", {"p": "IBIAS", "n": "vx"}, "", "DC of vx"),
+    ("C1", "cap_mim_m3_1", {"top": "vx", "bottom": "VIN"}, "", "VIN to vx"),
+    ("C2", "cap_mim_m3_1", {"top": "vx", "bottom": "VOUT"}, "", "VOUT to vx"),
+    ("R2", "res_xhigh_po", {"p": "vcn", "n": "vy"}, "", "DC of vy"),
+    ("C3", "cap_mim_m3_1", {"top": "vy", "bottom": "VIN"}, "", "VIN to vy"),
+    ("C4", "cap_mim_m3_1", {"top": "vy", "bottom": "VOUT"}, "", "VOUT to vy"),
+    ("R3", "res_xhigh_po", {"p": "vcn", "n": "vxf"}, "", "filter of the reference vxf"),
+    ("C5", "cap_mim_m3_1", {"top": "vxf", "bottom": "VSS"}, "", "filter of the reference vxf"),
     ("Rc", "res_xhigh_po", {"p": "VOUT", "n": "vc"}, "", ""),
     ("Cc", "cap_mim_m3_1", {"top": "vg", "bottom": "vc"}, "", ""),
 ]
+MOS_KINDS = ("pfet_01v8", "nfet_01v8")
 COMMENTS = {"M1": "Core", "MB1": "Bias mirrors from IBIAS, one unit current a finger", "MB9": "Cascode bias",
-            "Rc": "Miller compensation"}
+            "M13": "Dynamic biasing of IBIAS2 (Fig. 2a)", "M26": "Dynamic biasing of IBIAS3 (Fig. 2b)",
+            "RB1": "Coupling and bias resistors and capacitors of the dynamic biasing", "Rc": "Miller compensation"}
+
+# line step that expression 1 sizes C1 and C3 for, the edge of the line-step testbench
+LINE_EDGE_S = 1e-6
+PAIR_VDS_V = 0.3
+COUPLING_W_UM = 0.35
+MIM_LEAST_UM = 2.0
 
 
 class SizingError(Exception):
@@ -312,6 +344,17 @@ def finger(value):
     return max(step(value), step_up(MIN_WIDTH_UM))
 
 
+def coupling(path, name, gate, swing, ramp, ohm, edge=LINE_EDGE_S):
+    """C of an RC coupling network by the ramp form of expression 1, beside the printed form and the slow-ramp
+    limit; a swing that no C gives stops the sizer."""
+    try:
+        farad = paper.ramp_capacitance(swing, ramp, edge, ohm)
+    except ValueError as error:
+        raise SizingError(f"{path}: expression 1 for {name} at the gate of {gate}: {error}") from None
+    return {"gate": gate, "swing_v": swing, "r_ohm": ohm, "c_f": farad, "printed": paper.expression_1(ohm, edge, swing, ramp),
+            "slow_ramp_f": swing * edge / (ramp * ohm)}
+
+
 # Result
 
 @dataclass
@@ -402,15 +445,24 @@ class Sizer:
         found = {"ibias": self.ibias * 1e6, "ibias1": c["error_ua"] + c["cascode_ua"],
                  "ibias2": c["cascode_ua"] + c["ibias3_ua"], "ibias3": c["ibias3_ua"], "error": c["error_ua"],
                  "cascode": c["cascode_ua"], "replica": c["replica_ua"], "feed": c["feed_ua"],
-                 "cascode_bias": c["cascode_bias_ua"], "bleeder": c["bleeder_ua"]}
+                 "cascode_bias": c["cascode_bias_ua"], "bleeder": c["bleeder_ua"], "tail": c["tail_ua"],
+                 "ibias3_drive": c["tail_ua"] / 2}
 
-        # IBIAS2 and the M2 current end in IBIAS1, so they are not counted again
+        # IBIAS2 and the M2 current end in IBIAS1 or IBIAS3, and IBIAS3 comes from IBIAS2, so none is counted again
         found["iq"] = (found["ibias"] + found["ibias1"] + found["ibias3"] + found["feed"] + found["cascode_bias"]
-                       + found["bleeder"] + found["replica"])
+                       + found["bleeder"] + found["replica"] + found["tail"] + found["ibias3_drive"])
         ceiling = limit(self.spec, "iq", "max")
         if found["iq"] > ceiling:
             raise SizingError(f"{self.spec.path}: the bias needs {found['iq']:g} uA of quiescent current, above the "
                               f"iq limit of {ceiling:g} uA")
+        drawn = found["replica"] + found["cascode_bias"]
+        if drawn > condition(self.spec, "vref_max_ua"):
+            raise SizingError(f"{self.spec.path}: MR and RB1 draw {drawn:g} uA from VREF, above "
+                              f"conditions.vref_max_ua = {condition(self.spec, 'vref_max_ua'):g}")
+        share = found["ibias3"] / found["ibias3_drive"]
+        if abs(share - round(share)) > 1e-9 or round(share) < 1:
+            raise SizingError(f"{self.spec.path}: IBIAS3 of {found['ibias3']:g} uA is not a whole number of M24's "
+                              f"{found['ibias3_drive']:g} uA, half the tail")
         return found
 
     def size(self):
@@ -420,16 +472,16 @@ class Sizer:
         devices = {}
 
         # mirrors: one unit a finger at their gm/ID
-        nw = self.settled("MB1, MB2, MB3, MB4, MB5, MB11", "nfet_01v8", c["nmirror_l"],
+        nw = self.settled("MB1, MB2, MB5, MB11, M21, M13", "nfet_01v8", c["nmirror_l"],
                           finger(tables.width_for(tt, "nfet_01v8", c["nmirror_l"], unit, c["nmirror_gm_id"], MIRROR_VDS_V)),
                           unit, c["nmirror_gm_id"], MIRROR_VDS_V)
-        pw = self.settled("MB6, MB7, MB8", "pfet_01v8", c["pmirror_l"],
+        pw = self.settled("MB6, MB7", "pfet_01v8", c["pmirror_l"],
                           finger(tables.width_for(tt, "pfet_01v8", c["pmirror_l"], unit, c["pmirror_gm_id"], MIRROR_VDS_V)),
                           unit, c["pmirror_gm_id"], MIRROR_VDS_V)
-        for name, current in (("MB1", "ibias"), ("MB2", "ibias1"), ("MB3", "ibias3"), ("MB4", "feed"),
-                              ("MB5", "replica"), ("MB11", "bleeder")):
+        for name, current in (("MB1", "ibias"), ("MB2", "ibias1"), ("M13", "feed"), ("MB5", "replica"),
+                              ("MB11", "bleeder"), ("M21", "tail")):
             devices[name] = _device(name, w=nw, l=c["nmirror_l"], nf=self.fingers(currents[current], name))
-        for name, current in (("MB6", "feed"), ("MB7", "ibias2"), ("MB8", "cascode_bias")):
+        for name, current in (("MB6", "feed"), ("MB7", "ibias2")):
             devices[name] = _device(name, w=pw, l=c["pmirror_l"], nf=self.fingers(currents[current], name))
 
         # error transistor and its replica at one current density
@@ -453,34 +505,65 @@ class Sizer:
         cw = self.settled("M3", "nfet_01v8", c["cascode_l"], finger(cw), unit, c["cascode_gm_id"], CASCODE_VDS_V, va)
         devices["M3"] = _device("M3", w=cw, l=c["cascode_l"], nf=self.fingers(c["cascode_ua"], "M3"))
 
+        devices.update(self.amplifier(currents, vcn))
         devices["MB10"] = _device("MB10", w=self.feed_cascode(devices), l=c["bias_l"], nf=1)
         devices["M1"] = self.pass_device()
-        design = Design("placeholder", record.PORTS, [devices[entry[0]] for entry in TOPOLOGY[:-2]])
+        design = Design("placeholder", record.PORTS, [devices[entry[0]] for entry in TOPOLOGY if entry[1] in MOS_KINDS])
         return design, currents
+
+    # differential amplifier of IBIAS3
+
+    def amplifier(self, currents, vcn):
+        """M26 and M27 at half the tail with their gates at vcn, the pfet loads M22, M23 and M25, and the IBIAS3
+        mirror M24 and MB3 at the same half tail a finger."""
+        c, tt, tables = self.choice, self.typical, self.tables
+        half = currents["tail"] / 2 * 1e-6
+        vt = vcn / 3
+        for _ in range(SETTLE_STEPS):
+            pw = tables.width_for(tt, "nfet_01v8", c["pair_l"], half, c["pair_gm_id"], PAIR_VDS_V, vt)
+            vt = vcn - tables.vgs(tt, "nfet_01v8", c["pair_l"], pw, half / pw, PAIR_VDS_V, vt)
+        pw = self.settled("M26, M27", "nfet_01v8", c["pair_l"], finger(pw), half, c["pair_gm_id"], PAIR_VDS_V, vt)
+        lw = self.settled("M22, M23, M25", "pfet_01v8", c["load_l"],
+                          finger(tables.width_for(tt, "pfet_01v8", c["load_l"], half, c["load_gm_id"], MIRROR_VDS_V)),
+                          half, c["load_gm_id"], MIRROR_VDS_V)
+        mw = self.settled("M24, MB3", "nfet_01v8", c["nmirror_l"],
+                          finger(tables.width_for(tt, "nfet_01v8", c["nmirror_l"], half, c["nmirror_gm_id"], MIRROR_VDS_V)),
+                          half, c["nmirror_gm_id"], MIRROR_VDS_V)
+        found = {name: _device(name, w=pw, l=c["pair_l"], nf=1) for name in ("M26", "M27")}
+        found.update({name: _device(name, w=lw, l=c["load_l"], nf=1) for name in ("M22", "M23", "M25")})
+        found["M24"] = _device("M24", w=mw, l=c["nmirror_l"], nf=1)
+        found["MB3"] = _device("MB3", w=mw, l=c["nmirror_l"], nf=int(round(currents["ibias3"] / currents["ibias3_drive"])))
+        return found
 
     # cascode of the pfet mirror feed
 
+    def vcn(self, corner, mb9):
+        """Gate of the cascode M3 and of MB10, the diode MB9 at the bias current from VREF."""
+        current = self.choice["cascode_bias_ua"] * 1e-6
+        return self.tables.vgs(corner, "nfet_01v8", mb9.l, mb9.w, current / mb9.total_width, 0, diode=True)
+
     def feed_nodes(self, corner, devices, width):
-        """vbp, vbn and the headroom of MB10 and MB4 above their vdsat at one corner."""
+        """vbp, vbn and the headroom of MB10 and M13 above their vdsat at one corner."""
         c, tables = self.choice, self.tables
         feed = c["feed_ua"] * 1e-6
-        mb6, mb4 = devices["MB6"], devices["MB4"]
+        mb6, m13 = devices["MB6"], devices["M13"]
         vsg6 = tables.vgs(corner, "pfet_01v8", mb6.l, mb6.w, feed / mb6.total_width, 0, diode=True)
         vbp = corner.vdd - vsg6
+        vcn = self.vcn(corner, devices["MB9"])
         vbn = 0.2
         for _ in range(SETTLE_STEPS):
             vgs10 = tables.vgs(corner, "nfet_01v8", c["bias_l"], width, feed / width, max(vbp - vbn, 0.05), vbn)
-            vbn = min(max(self.vref - vgs10, 0.0), 0.9)
+            vbn = min(max(vcn - vgs10, 0.0), 0.9)
         vdsat10 = tables.figure(corner, "nfet_01v8", "vdsat", c["bias_l"], width, vgs10, max(vbp - vbn, 0.05), vbn)
-        vgs4 = tables.vgs(corner, "nfet_01v8", mb4.l, mb4.w, feed / mb4.total_width, 0, diode=True)
-        vdsat4 = tables.figure(corner, "nfet_01v8", "vdsat", mb4.l, mb4.w, vgs4, max(vbn, 0.05))
-        return vbp, vbn, vbp - vbn - vdsat10, vbn - vdsat4
+        vgs13 = tables.vgs(corner, "nfet_01v8", m13.l, m13.w, feed / m13.total_width, 0, diode=True)
+        vdsat13 = tables.figure(corner, "nfet_01v8", "vdsat", m13.l, m13.w, vgs13, max(vbn, 0.05))
+        return vbp, vbn, vbp - vbn - vdsat10, vbn - vdsat13
 
     def feed_cascode(self, devices):
-        """Width of MB10 that leaves MB4 `headroom_v` above its vdsat at every corner.
+        """Width of MB10 that leaves M13 `headroom_v` above its vdsat at every corner.
 
-        The gate of MB10 is on VREF, so MB10 can have at most vbp - VREF + Vth of its own above vdsat whatever its
-        size. A narrower MB10 needs more VGS, so vbn falls and MB4 gives MB10 all the room it can take.
+        A narrower MB10 needs more VGS, so vbn falls and M13 gives MB10 the rest of vbp. Its gate is on vcn, not on
+        VREF, so both keep room at the slow cold corner, where the pfet diode MB6 leaves vbp near 0.45 V.
         """
         low_width, high_width = MIN_WIDTH_UM, 40.0
         for _ in range(30):
@@ -568,7 +651,7 @@ class Sizer:
 
         # cascode bias and va
         mb9, m3 = get("MB9"), get("M3")
-        vcn = tables.vgs(corner, "nfet_01v8", mb9.l, mb9.w, density(mb9, c["cascode_bias_ua"] * 1e-6), 0, diode=True)
+        vcn = self.vcn(corner, mb9)
         va = vcn / 3
         for _ in range(SETTLE_STEPS):
             vgs3 = tables.vgs(corner, "nfet_01v8", m3.l, m3.w, density(m3, c["cascode_ua"] * 1e-6), CASCODE_VDS_V, va)
@@ -593,7 +676,20 @@ class Sizer:
         vdsat_n = lambda vds: figure(mb1, "vdsat", vgs_n, max(vds, 0.05))
         vdsat_p = lambda vds: figure(mb6, "vdsat", vsg_p, max(vds, 0.05))
         vdsat3 = figure(m3, "vdsat", vgs3, max(vg[self.loads[1]] - va, 0.05), va)
-        vbp, vbn, own, below = self.feed_nodes(corner, {"MB6": mb6, "MB4": get("MB4")}, get("MB10").w)
+        vbp, vbn, own, below = self.feed_nodes(corner, {"MB6": mb6, "M13": get("M13"), "MB9": mb9}, get("MB10").w)
+
+        # differential amplifier: tail, pair and the IBIAS3 drive
+        half = c["tail_ua"] / 2 * 1e-6
+        m26, m22, m23, m24 = get("M26"), get("M22"), get("M23"), get("M24")
+        vt = vcn / 3
+        for _ in range(SETTLE_STEPS):
+            vgs26 = tables.vgs(corner, "nfet_01v8", m26.l, m26.w, density(m26, half), PAIR_VDS_V, vt)
+            vt = max(vcn - vgs26, 0.0)
+        vd2 = corner.vdd - tables.vgs(corner, "pfet_01v8", m22.l, m22.w, density(m22, half), 0, diode=True)
+        vb3 = tables.vgs(corner, "nfet_01v8", m24.l, m24.w, density(m24, half), 0, diode=True)
+        vsg23 = corner.vdd - vd2
+        vdsat26 = figure(m26, "vdsat", vgs26, max(vd2 - vt, 0.05), vt)
+        vdsat23 = figure(m23, "vdsat", vsg23, max(corner.vdd - vb3, 0.05))
 
         headroom = {
             "MB2 at va": va - vdsat_n(va),
@@ -601,10 +697,14 @@ class Sizer:
             "M3 at full load": vg[self.loads[1]] - va - vdsat3,
             "MB3 at full load": vg[self.loads[1]] - vdsat_n(vg[self.loads[1]]),
             "MB7 at the least load": corner.vdd - vg[self.loads[0]] - vdsat_p(corner.vdd - vg[self.loads[0]]),
-            "MB4 at vbn": below,
+            "M13 at vbn": below,
             "MB10 at vbp": own,
+            "M21 at vt": vt - vdsat_n(vt),
+            "M26 at vd2": vd2 - vt - vdsat26,
+            "M23 at vb3": corner.vdd - vb3 - vdsat23,
         }
-        voltages = {"vcn": vcn, "va": va, "vset": vset, "vout": vout, "vbp": vbp, "vbn": vbn,
+        voltages = {"vcn": vcn, "va": va, "vset": vset, "vout": vout, "vbp": vbp, "vbn": vbn, "vt": vt, "vd2": vd2,
+                    "vb3": vb3,
                     "vg_least_load": vg[self.loads[0]], "vg_full_load": vg[self.loads[1]]}
         return voltages, headroom
 
@@ -614,8 +714,7 @@ class Sizer:
         checks = []
         for what in next(iter(found.values()))[1]:
             corner, value = worst({name: found[name][1][what] for name in found})
-            checks.append(Check(f"headroom of {what}", value, self.choice["headroom_v"], corner, "V",
-                                stops=what not in UNBOUNDED))
+            checks.append(Check(f"headroom of {what}", value, self.choice["headroom_v"], corner, "V"))
         vout = {name: found[name][0]["vout"] for name in found}
         for lowest in (True, False):
             corner, value = worst(vout, lowest)
@@ -630,7 +729,7 @@ class Sizer:
         """Rc in ohm and Cc in F at a corner, from the kit's models."""
         from icecap import model
         trial = Design("passives", record.PORTS, [rc, cc], Path(self.spec.path))
-        folder = self.work / "passives" / f"{corner.name}-{rc.l:g}-{rc.parallel}-{cc.w:g}-{cc.parallel}"
+        folder = self.work / "passives" / f"{corner.name}-{rc.w:g}-{rc.l:g}-{rc.parallel}-{cc.w:g}-{cc.parallel}"
         try:
             return model.passives(trial, corner, folder)
         except model.ModelError as error:
@@ -695,6 +794,126 @@ class Sizer:
         self.cc_need = {"corner": corner_name, "iload_a": load, "cload_f": cload, "farad": farad,
                         "units_needed": farad / unit_farad}
         return trial
+
+    # dynamic biasing: coupling, filter and bias networks
+
+    def resistor(self, name, ohm):
+        """A res_xhigh_po of the narrowest width in equal series segments no longer than segment_um."""
+        tt, width = self.typical, COUPLING_W_UM
+        unit = _device("Cc", w=MIM_LEAST_UM, l=MIM_LEAST_UM)
+        probe = lambda length: self.passive_values(tt, _device("Rc", w=width, l=length), unit)[0]
+        short, long = probe(10.0), probe(30.0)
+        per_um = (long - short) / 20.0
+        heads = short - 10.0 * per_um
+        total = ohm / per_um
+        series = max(1, math.ceil(total / self.choice["segment_um"] - 1e-9))
+        length = step((ohm / series - heads) / per_um, LENGTH_STEP_UM)
+        if length < RC_MIN_LENGTH_UM:
+            raise SizingError(f"{self.spec.path}: {name} of {ohm / 1e3:g} kohm needs res_xhigh_po segments "
+                              f"{length:g} um long, below {RC_MIN_LENGTH_UM:g} um")
+        return _device(name, w=width, l=length, series=series)
+
+    def capacitor(self, name, farad):
+        """Square cap_mim_m3_1 units of one side, the fewest no wider than cc_unit_um, from the kit's model at tt."""
+        tt, largest = self.typical, self.choice["cc_unit_um"]
+        resistor = _device("Rc", w=COUPLING_W_UM, l=10.0)
+        value = lambda side, count=1: self.passive_values(tt, resistor, _device("Cc", w=side, l=side, parallel=count))[1]
+
+        # area and edge terms from two sides, then the side that reaches the need
+        small, large = value(5.0), value(10.0)
+        area = (large - 2 * small) / 50.0
+        edge = (small - 25.0 * area) / 5.0
+        count = 0
+        side = math.inf
+        while side > largest:
+            count += 1
+            side = (-edge + math.sqrt(edge * edge + 4 * area * farad / count)) / (2 * area)
+        side = max(step_up(side, 0.01), MIM_LEAST_UM)
+        while value(side, count) < farad:
+            side = round(side + 0.01, 6)
+        return _device(name, w=side, l=side, parallel=count)
+
+    def couple(self, design):
+        """R1 to R3, C1 to C5 and RB1 of the dynamic biasing of Fig. 2.
+
+        C1 and C3 come from the ramp form of expression 1: the swing that the RC high-pass gives the gate of M13 or
+        M27 at the end of the line step's 1 us edge, solved for the swing that raises IBIAS2 by the share of the
+        current that slews Cc and Cgd of M1 with VIN, and IBIAS3 by ibias3_boost_ua.
+        """
+        c, tt, tables = self.choice, self.typical, self.tables
+        get = design.device
+        low, high = ranges(self.spec)["vin_v"]
+        ramp = high - low
+        slope = ramp / LINE_EDGE_S
+        m1, m13, m26 = get("M1"), get("M13"), get("M26")
+        rc, cc = get("Rc"), get("Cc")
+
+        # current that moves vg with VIN across Cc and Cgd of M1
+        cc_farad = self.passive_values(tt, rc, cc)[1]
+        load = self.loads[1] + (c["bleeder_ua"] + c["error_ua"]) * 1e-6
+        vsg1 = self.vsg_pass(tt, m1, load)
+        cgd1 = tables.figure(tt, "pfet_01v8", "cgd", m1.l, m1.w, vsg1, tt.vdd - self.vout) * m1.total_width
+        slew = (cc_farad + cgd1) * slope
+
+        # gate swing of M13 for its share of the IBIAS2 rise
+        feed = c["feed_ua"] * 1e-6
+        rise2 = c["boost_share"] * slew
+        rise13 = rise2 * get("MB6").nf / get("MB7").nf
+        vbn = self.feed_nodes(tt, {"MB6": get("MB6"), "M13": m13, "MB9": get("MB9")}, get("MB10").w)[1]
+        vgs13 = lambda current: tables.vgs(tt, "nfet_01v8", m13.l, m13.w, current / m13.total_width, vbn)
+        swing13 = vgs13(feed + rise13) - vgs13(feed)
+
+        # differential input of the pair for the IBIAS3 rise
+        half = c["tail_ua"] / 2 * 1e-6
+        rise3 = c["ibias3_boost_ua"] * 1e-6
+        rise26 = rise3 * get("M24").nf / get("MB3").nf
+        if rise26 >= half:
+            raise SizingError(f"{self.spec.path}: IBIAS3 can rise by less than {half * get('MB3').nf / get('M24').nf * 1e6:g} "
+                              f"uA with a tail of {c['tail_ua']:g} uA, not by sizing.ibias3_boost_ua = "
+                              f"{c['ibias3_boost_ua']:g}")
+        vt = self.nodes(tt, design)[0]["vt"]
+        vgs26 = lambda current: tables.vgs(tt, "nfet_01v8", m26.l, m26.w, current / m26.total_width, PAIR_VDS_V, vt)
+        swing27 = vgs26(half + rise26) - vgs26(half - rise26)
+
+        # resistors first, so that C is solved with the kit's R
+        coupling = c["coupling_kohm"] * 1e3
+        r1, r2 = self.resistor("R1", coupling), self.resistor("R2", coupling)
+        r1_ohm = self.passive_values(tt, replace(r1, name="Rc"), _device("Cc", w=MIM_LEAST_UM, l=MIM_LEAST_UM))[0]
+        r2_ohm = self.passive_values(tt, replace(r2, name="Rc"), _device("Cc", w=MIM_LEAST_UM, l=MIM_LEAST_UM))[0]
+        found = {}
+        for gate, swing, ohm, rise, names in (("M13", swing13, r1_ohm, rise2, ("C1", "C2")),
+                                              ("M27", swing27, r2_ohm, rise3, ("C3", "C4"))):
+            found[names[0]] = dict(coupling(self.spec.path, names[0], gate, swing, ramp, ohm), rise_a=rise)
+        coupled = {"C1": self.capacitor("C1", found["C1"]["c_f"]),
+                   "C3": self.capacitor("C3", found["C3"]["c_f"])}
+        coupled["C2"] = self.capacitor("C2", found["C1"]["c_f"] * c["coupling_ratio"])
+        coupled["C4"] = self.capacitor("C4", found["C3"]["c_f"] * c["coupling_ratio"])
+
+        # reference filter
+        r3 = self.resistor("R3", c["filter_kohm"] * 1e3)
+        r3_ohm = self.passive_values(tt, replace(r3, name="Rc"), _device("Cc", w=MIM_LEAST_UM, l=MIM_LEAST_UM))[0]
+        c5 = self.capacitor("C5", c["filter_tau_us"] * 1e-6 / r3_ohm)
+
+        # bias of vcn from VREF
+        bias = c["cascode_bias_ua"] * 1e-6
+        rb1 = self.resistor("RB1", (self.vref - self.vcn(tt, get("MB9"))) / bias)
+        self.dynamic = {"ramp_v": ramp, "edge_s": LINE_EDGE_S, "slew_a": slew, "cc_f": cc_farad, "cgd1_f": cgd1,
+                        "coupling": found, "r3_ohm": r3_ohm, "filter_tau_s": c["filter_tau_us"] * 1e-6}
+        devices = {"R1": r1, "R2": r2, "R3": r3, "C5": c5, "RB1": rb1, **coupled}
+        placed = {device.name: device for device in design.devices}
+        placed.update(devices)
+        return replace(design, devices=[placed[entry[0]] for entry in TOPOLOGY if entry[0] in placed])
+
+    def vref_check(self, design):
+        """VREF current of MR and RB1 at every corner against conditions.vref_max_ua."""
+        rb1, mb9 = design.device("RB1"), design.device("MB9")
+        unit = _device("Cc", w=MIM_LEAST_UM, l=MIM_LEAST_UM)
+        drawn = {}
+        for name, corner in self.corners.items():
+            ohm = self.passive_values(corner, replace(rb1, name="Rc"), unit)[0]
+            drawn[name] = (self.choice["replica_ua"] * 1e-6 + (self.vref - self.vcn(corner, mb9)) / ohm) * 1e6
+        corner, value = worst(drawn, lowest=False)
+        return Check("VREF current of MR and RB1", value, condition(self.spec, "vref_max_ua"), corner, "uA", higher=False)
 
     def pm_limit(self):
         found = [row.min for row in self.spec.rows if row.figure == "loop.pm_deg" and not row.stretch and row.min is not None]
@@ -917,6 +1136,44 @@ def load_step_checks(spec, netlist_path, corners, work, jobs):
     return found
 
 
+LINE_STEP_FIGURES = ("overshoot_mv", "undershoot_mv")
+
+
+def line_step_figures(spec, netlist_path, corners, work, jobs):
+    """Line-step figures of the written netlist at their worst corner, load and CLOAD, from the project's testbench.
+
+    VIN steps between the ends of its range, at the loads and CLOAD values of the loop cases. The rows that judge
+    these figures are the project's own, in the sign-off configuration, so the sizer prints them and stops on none.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+    from icecap import netlist
+
+    loads, cloads = loop_cases(spec)
+    loads = [loads[0], loads[-1]]
+    low, high = ranges(spec)["vin_v"]
+    deck = netlist.ROOT / "benches" / "line_step.sp"
+    post = ["python3", "-m", "icecap.measure", "line_step", "--line", f"{low!r},{high!r}"]
+    tasks = [(corner, load, cload) for corner in corners.values() for load in loads for cload in cloads]
+
+    def simulate(task):
+        corner, load, cload = task
+        folder = Path(work) / "line_step" / f"{corner.name}_iload_{load * 1e3:g}m_cload_{cload * 1e12:g}p"
+        params = {"iload": f"{load!r}", "cload": f"{cload!r}", "line_low": f"{low!r}", "line_high": f"{high!r}"}
+        return spice.run(deck, netlist_path, corner, folder, params, post=post, expect=LINE_STEP_FIGURES)
+
+    print(f"icecap size: line step from {low:g} to {high:g} V on the schematic netlist at {len(corners)} corners, "
+          f"ILOAD {', '.join(f'{load * 1e3:g}' for load in loads)} mA and CLOAD "
+          f"{', '.join(f'{cload * 1e12:g}' for cload in cloads)} pF")
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(simulate, tasks))
+    found = {}
+    for key in LINE_STEP_FIGURES:
+        corner, value = worst({f"{task[0].name} {task[1] * 1e3:g}mA {task[2] * 1e12:g}pF": result[key]
+                               for task, result in zip(tasks, results)}, lowest=False)
+        found[key] = {"value": value, "where": corner}
+    return found
+
+
 def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
     import shutil
 
@@ -940,7 +1197,8 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
     transistors, currents = sizer.size()
     transistors = replace(transistors, name=spec.name)
     checks, voltages = sizer.bias_checks(transistors)
-    sized = sizer.compensate(transistors)
+    sized = sizer.couple(sizer.compensate(transistors))
+    checks.append(sizer.vref_check(sized))
     sizing = Sizing(sized, currents, chosen, checks)
     print_sizing(sizer, sizing)
     stop_on(spec_path, checks)
@@ -963,10 +1221,13 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
         late = [Check("phase margin (model)", low["pm_deg"], pm_limit, low["corner"], "deg")]
         late += psrr_checks(spec, cases)
         late += load_step_checks(spec, stage / f"{spec.name}.spice", corners, work, jobs)
+        line_step = line_step_figures(spec, stage / f"{spec.name}.spice", corners, work, jobs)
         print("\nRows before layout, at the worst corner")
         for check in late:
             print(f"  {check.what:34s} {check.value:7.2f} {check.unit}  limit {check.limit:g}  margin "
                   f"{check.margin:+.2f}  at {check.corner}")
+        for key, found in line_step.items():
+            print(f"  {'line step ' + key.split('_')[0] + ' (schematic)':34s} {found['value']:7.2f} mV  at {found['where']}")
         stop_on(spec_path, late)
         target = pm_limit + chosen["pm_margin_deg"]
         if low["pm_deg"] < target:
@@ -977,7 +1238,8 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
             "design": spec.name, "specification": spec_label(spec_path), "tables": str(tables_folder),
             "model_tables": str(model_tables), "choices": chosen, "currents_ua": currents,
             "conditions": {"iload_a": loads, "cload_f": cloads},
-            "pass": sizer.notes_pass, "rc": sizer.rc_target, "cc": sizer.cc_need, "gm_id_reached": sizer.reached,
+            "pass": sizer.notes_pass, "rc": sizer.rc_target, "cc": sizer.cc_need, "dynamic": sizer.dynamic, "line_step": line_step,
+            "gm_id_reached": sizer.reached,
             "checks": [dict(check.__dict__, margin=check.margin) for check in checks + late],
             "bias": voltages, "predictions": cases, "faults": faults,
         }
@@ -1019,20 +1281,23 @@ def print_sizing(sizer, sizing):
     c = sizing.choices
     currents = sizing.currents
     print("\nBranch currents (uA)")
-    for key in ("ibias", "ibias1", "ibias2", "ibias3", "error", "cascode", "replica", "feed", "cascode_bias", "bleeder"):
+    for key in ("ibias", "ibias1", "ibias2", "ibias3", "error", "cascode", "replica", "feed", "cascode_bias", "bleeder",
+                "tail", "ibias3_drive"):
         print(f"  {key:14s} {currents[key]:6.1f}")
     print(f"  {'quiescent':14s} {currents['iq']:6.1f}  (iq limit {limit(sizer.spec, 'iq', 'max'):g})")
 
     print("\nDevices")
     print(f"  {'device':6s} {'kind':12s} {'L':>6s} {'w':>7s} {'nf':>4s}  {'gm/ID chosen, reached':>21s}")
-    targets = {"M2": "error_gm_id", "MR": "error_gm_id", "M3": "cascode_gm_id", "MB9": "bias_gm_id"}
+    targets = {"M2": "error_gm_id", "MR": "error_gm_id", "M3": "cascode_gm_id", "MB9": "bias_gm_id",
+               "M13": "nmirror_gm_id", "M26": "pair_gm_id", "M27": "pair_gm_id", "M25": "load_gm_id"}
     for device in sizing.design.devices:
         if device.kind not in ("pfet_01v8", "nfet_01v8"):
             continue
-        key = targets.get(device.name) or {"nmirror": "nmirror_gm_id", "pmirror": "pmirror_gm_id"}.get(device.group)
+        key = targets.get(device.name) or {"nmirror": "nmirror_gm_id", "pmirror": "pmirror_gm_id",
+                                           "ibias3": "nmirror_gm_id", "dpload": "load_gm_id"}.get(device.group)
         choice = f"{c[key]:10.1f} {sizer.reached[device.name]:10.1f}" if key else f"{'-':>10s} {'-':>10s}"
         reason = {"M1": f"{sizer.loads[1] * 1e3:g} mA at the dropout limit at {sizer.notes_pass['corner']}",
-                  "MB10": "MB4 headroom at every corner"}.get(device.name, "")
+                  "MB10": "M13 headroom at every corner"}.get(device.name, "")
         print(f"  {device.name:6s} {device.kind:12s} {device.l:6g} {device.w:7g} {device.nf:4d}  {choice}  {reason}")
     rc, cc = sizing.design.device("Rc"), sizing.design.device("Cc")
     print(f"\nRc {sizer.rc_target['rc_ohm']:.1f} ohm = 1/gm1 at the least load (expression 2, gm1 "
@@ -1043,10 +1308,36 @@ def print_sizing(sizer, sizing):
           f"{sizer.pm_limit() + c['pm_margin_deg']:g} deg, at {need['corner']}, {need['iload_a'] * 1e3:g} mA, "
           f"{need['cload_f'] * 1e12:g} pF): {cc.parallel} x cap_mim_m3_1 {cc.w:g} x {cc.l:g} um")
 
+    print_coupling(sizer, sizing)
+
     print("\nBias at the worst corner")
     for check in sizing.checks:
         print(f"  {check.what:34s} {check.value:7.3f} {check.unit}  limit {check.limit:.3f}  margin "
               f"{check.margin:+.3f}  at {check.corner}")
+
+
+def print_coupling(sizer, sizing):
+    dynamic = sizing.design.device
+    found = sizer.dynamic
+    print(f"\nDynamic biasing, for a line step of {found['ramp_v']:g} V in {found['edge_s'] * 1e6:g} us: "
+          f"Cc and Cgd of M1 ({(found['cc_f'] + found['cgd1_f']) * 1e12:.2f} pF) slew with VIN at "
+          f"{found['slew_a'] * 1e6:.2f} uA")
+    print(f"  {'C':3s} {'gate':5s} {'rise':>8s} {'swing':>9s} {'R':>10s} {'C, ramp':>9s} {'slow ramp':>10s} "
+          f"{'printed':>10s}  drawn")
+    for name, entry in found["coupling"].items():
+        device = dynamic(name)
+        print(f"  {name:3s} {entry['gate']:5s} {entry['rise_a'] * 1e6:6.2f}uA {entry['swing_v'] * 1e3:7.2f}mV "
+              f"{entry['r_ohm'] / 1e3:7.0f}kohm {entry['c_f'] * 1e15:7.1f}fF {entry['slow_ramp_f'] * 1e15:8.1f}fF "
+              f"{entry['printed']:10.3g}  {device.parallel} x {device.w:g} x {device.l:g} um")
+    print("  Expression 1 as printed, C = -(R/dt) ln[1 - dVgate dt/dVin], takes the log of a time, so its value "
+          "(in SI units, above) is no capacitance; C is the ramp response dVgate = (dVin/dt) R C (1 - exp(-dt/RC)) "
+          "solved for C")
+    for name in ("C2", "C4", "C5"):
+        device = dynamic(name)
+        print(f"  {name}: {device.parallel} x cap_mim_m3_1 {device.w:g} x {device.l:g} um")
+    for name in ("R1", "R2", "R3", "RB1"):
+        device = dynamic(name)
+        print(f"  {name}: {device.series} x res_xhigh_po {device.w:g} x {device.l:g} um in series")
 
 
 def print_predictions(rows, faults, pm_limit):
