@@ -69,7 +69,7 @@ sizing-study: design
 # corner crossings, outside CI
 comma := ,
 CROSSINGS := sf_1v62_cold,sf_1v62_hot,sf_1v98_cold,sf_1v98_hot,fs_1v62_cold,fs_1v62_hot,fs_1v98_cold,fs_1v98_hot,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot,ff_hot_1v62
-CROSSING_BENCHES := load_reg dc loop psrr startup ring load_step
+CROSSING_BENCHES := load_reg dc loop psrr startup ring load_step line_step
 SIGNOFF_JOBS ?= 2
 CROSSING_RUN := signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --schematic --samples 0 --corner CROSSING --out build/signoff/crossings/CROSSING -j $(SIGNOFF_JOBS)
 

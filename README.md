@@ -83,14 +83,23 @@ a range given backwards and a row whose load or CLOAD lies outside its range. Th
 the quiescent current against the iq row, gives M1 the width for the greatest load at the dropout limit at the
 slowest corner in at most 128 fingers (confirmed by an operating point of one finger, because M1's fingers are wider
 than the tables' widest), runs MR at the current density of M2, and sizes the cascode MB10 of the pfet-mirror feed
-for the headroom of MB4. Rc is 1/gm1 at the least load (expression 2 of the paper), and Cc is the smallest
+for the headroom of M13 (MB10's gate is on `vcn`, which RB1 feeds from VREF, so both keep room at the slow cold
+corner and the bias has no state without current). Rc is 1/gm1 at the least load (expression 2 of the paper), and Cc is the smallest
 capacitor that meets the phase-margin limit plus the design margin by expression 3 with no credit for z2, at
-every corner, load and CLOAD, with the capacitor corners applied. The sizer then builds tables at the design's
+every corner, load and CLOAD, with the capacitor corners applied. The dynamic biasing of Fig. 2 follows: C1
+and C3 give the gates of M13 and M27 the swing that raises IBIAS2 by the current that slews Cc and Cgd of M1 with
+a line step of the VIN range in 1 us, and IBIAS3 by ibias3_boost_ua. Each C is the response of its RC network to
+a ramp, dVgate = (dVin/dt) R C (1 - exp(-dt/RC)), solved for C with R1 or R2 at the kit's value. Expression 1 as
+printed takes the logarithm of a time, so its value is printed beside it and not used. A swing that reaches the
+ramp's own height has no C and stops the sizer. C2 and C4 are C1 and C3 times coupling_ratio, R3 and C5 filter the
+reference of the differential pair with the time constant filter_tau_us, and the VREF current of MR and RB1 is
+held to vref_max_ua at every corner. The sizer then builds tables at the design's
 own sizes, runs the small-signal model at every corner and prints A0, the poles and zeros, UGF and phase margin
 beside the paper's expressions with the worst corner and margin of each, and the phase margin under each planted
 fault. Before it writes anything it judges the phase margin and psrr_10k from the model and the two load-step rows
 from the load_step testbench on the schematic netlist, at every corner and CLOAD, with the load stepped between
-the ends of the ILOAD range. A specification that no design
+the ends of the ILOAD range. It also runs the line_step testbench there and prints its worst overshoot and
+undershoot, which the project's own rows in the sign-off configuration judge. A specification that no design
 can meet, a missing or garbled key, and tables that lack a corner or a length stop it with one line and exit status
 2, and leave no sizes.toml behind. For example, cload_pf = [0, 200] doubles Cc to 12 units, which takes psrr_10k at
 100 pF to 38.9 dB at ss_hot in the model, and iload_ma = [0.1, 20] with pass_max_w = 25 gives M1 128 fingers of
