@@ -4,9 +4,13 @@ import klayout.db as kdb
 import numpy
 import pytest
 
-from icecap.layout.mim_cap import CAPM_ENCLOSURE_MET3, CAPM_ENCLOSURE_VIA3, mim_cap
-from icecap.layout.tech import DBU, layer, um
-from icecap.layout.xhigh_po import XHIGH_PO_WIDTHS, model_name, xhigh_po
+from icecap.layout.mim_cap import CAPM_ENCLOSURE_MET3, CAPM_ENCLOSURE_VIA3, MET3_KEEPOUT, TAB_CLEARANCE, mim_cap
+from icecap.layout.tech import DBU, MET1_SPACE, layer, um
+from icecap.layout.xhigh_po import (HEAD_LENGTH, PIN_WIDTH_MIN, POLY_RESISTOR_SPACING, URPM_ENCLOSURE_POLY,
+                                    XHIGH_PO_WIDTHS, model_name, xhigh_po)
+
+# capm to unrelated met3 in Magic's rules (capm.11)
+CAPM_MET3_SPACE = 1.34
 
 CAP_NETS = {"top": "ct", "bottom": "cb"}
 RES_NETS = {"p": "ra", "n": "rb"}
@@ -257,3 +261,51 @@ def test_res_model_must_match_width():
     with pytest.raises(ValueError):
         make_res(w=0.35, model="sky130_fd_pr__res_xhigh_po_5p73")
     assert region(make_res(w=0.35, model="sky130_fd_pr__res_xhigh_po_0p35"), "poly_res").count() == 1
+
+
+# narrow resistors
+@pytest.mark.parametrize("w,series,parallel", [(0.35, 1, 1), (0.35, 2, 1), (0.35, 20, 1), (0.35, 1, 2), (0.69, 1, 1),
+                                               (0.69, 5, 1)])
+def test_res_narrow_pins_take_a_strap(w, series, parallel):
+    block = make_res(w=w, l=35.0, series=series, parallel=parallel)
+    met1 = region(block, "met1")
+    pins = {pin.net: pin.box for pin in block.pins}
+    for net, box in pins.items():
+        print(f"w {w} series {series} parallel {parallel}: pin {net} {box.width() * DBU:.3f} um wide")
+        assert box.width() >= um(PIN_WIDTH_MIN)
+        assert (kdb.Region(box) - met1).is_empty()
+    assert met1.space_check(um(MET1_SPACE)).is_empty()
+    assert segments_between_pins(block) == pytest.approx(series / parallel)
+    if series == 1:
+        for own, other in (("ra", "rb"), ("rb", "ra")):
+            box, shared = pins[own], pins[other]
+            alone = max(min(box.right, shared.left) - box.left, box.right - max(box.left, shared.right))
+            print(f"pin {own} has {alone * DBU:.3f} um of x that pin {other} lacks")
+            assert alone >= um(PIN_WIDTH_MIN)
+
+
+def test_res_long_chain_compact():
+    chain = make_res(w=0.35, l=35.0, series=20).bbox()
+    print(f"20 segments of 35 um: {chain.width() * DBU:.2f} x {chain.height() * DBU:.2f} um")
+    assert chain.width() == um(20 * 0.35 + 19 * POLY_RESISTOR_SPACING + 2 * URPM_ENCLOSURE_POLY)
+    assert chain.height() == um(35.0 + 2 * HEAD_LENGTH + 2 * URPM_ENCLOSURE_POLY)
+    single = make_res(w=0.35, l=70.0).bbox()
+    print(f"one segment of 70 um: {single.width() * DBU:.2f} x {single.height() * DBU:.2f} um")
+    assert single.width() <= um(0.35 + 2 * PIN_WIDTH_MIN)
+    assert single.height() == um(70.0 + 2 * HEAD_LENGTH + 2 * URPM_ENCLOSURE_POLY)
+
+
+# small capacitors
+@pytest.mark.parametrize("w,l,parallel", [(2.0, 2.0, 1), (2.0, 30.0, 1), (30.0, 2.0, 1), (2.0, 2.0, 3)])
+def test_cap_small_units_keep_met3_clear(w, l, parallel):
+    block = make_cap(w=w, l=l, parallel=parallel)
+    capm = region(block, "capm")
+    met3 = region(block, "met3")
+    island = met3.not_interacting(capm)
+    pads = sorted((pin.box for pin in block.pins), key=lambda box: box.left)
+    print(f"{w} x {l} um, {parallel} units: block {block.bbox()}, pads {pads}")
+    assert met3.interacting(capm).count() == 1 and island.count() == 1
+    assert capm.sized(um(CAPM_ENCLOSURE_MET3)).separation_check(island, um(MET3_KEEPOUT)).is_empty()
+    assert capm.separation_check(island, um(CAPM_MET3_SPACE)).is_empty()
+    assert pads[1].left - pads[0].right >= um(TAB_CLEARANCE)
+    assert region(block, "met4").count() == 1

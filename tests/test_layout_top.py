@@ -9,9 +9,12 @@ import pytest
 
 from icecap import cli, design
 from icecap.layout import route, tech, top
+from icecap.layout.block import Block
+from icecap.layout.mim_cap import CAPM_ENCLOSURE_MET3, MET3_KEEPOUT
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "layout_small.toml"
+PASSIVES = CASES / "layout_passives.toml"
 GRID = round(tech.GRID / tech.DBU)
 
 
@@ -31,12 +34,30 @@ def small(tmp_path_factory):
     return design.load(SMALL), layout, folder
 
 
+@pytest.fixture(scope="module")
+def passives():
+    record = design.load(PASSIVES)
+    layout = top.build(record)
+    print(f"{record.name}: {layout.top_cell().dbbox()}")
+    return record, layout
+
+
 def _flat(layout, cell, name, purpose=None):
     return kdb.Region(cell.begin_shapes_rec(tech.layer(layout, name, purpose)))
 
 
-def test_every_device_drawn(small):
-    record, layout, _ = small
+def _instances(layout, record, kind):
+    """Each device of a kind with its transformation in the top cell."""
+    names = {f"{record.name}_{device.name}": device for device in record.devices if device.kind == kind}
+    for instance in layout.top_cell().each_inst():
+        name = instance.cell.name
+        if name in names:
+            yield names[name], instance.cell, instance.trans
+
+
+@pytest.mark.parametrize("case", ["small", "passives"])
+def test_every_device_drawn(case, request):
+    record, layout = request.getfixturevalue(case)[:2]
     cell = layout.top_cell()
     assert cell.name == record.name
     called = {layout.cell(index).name for index in cell.called_cells()}
@@ -57,6 +78,39 @@ def test_every_device_drawn(small):
             assert _flat(layout, drawn, "poly_res").count() == device.series * device.parallel
         else:
             assert _flat(layout, drawn, "capm").count() == device.parallel
+
+
+def test_every_resistor_terminal_takes_a_strap(passives):
+    record, layout = passives
+    vias = _flat(layout, layout.top_cell(), "via")
+    for device, cell, trans in _instances(layout, record, "res_xhigh_po"):
+        metal = _flat(layout, cell, "met1").merged().transformed(trans)
+        reached = metal.interacting(vias).count()
+        print(f"{device.name}: {device.series} x {device.w} um, {reached} met1 pieces take a via")
+        assert reached == 2
+
+
+def test_tall_resistor_laid_on_its_side(passives):
+    record, layout = passives
+    tallest = max(cell.bbox().transformed(trans).height()
+                  for _, cell, trans in _instances(layout, record, "cap_mim_m3_1"))
+    for device, cell, trans in _instances(layout, record, "res_xhigh_po"):
+        box = cell.bbox().transformed(trans)
+        print(f"{device.name}: {box.width() * tech.DBU:.2f} x {box.height() * tech.DBU:.2f} um")
+        assert box.height() <= tallest
+    turned = [device.name for device, _, trans in _instances(layout, record, "res_xhigh_po") if trans.rot == 1]
+    assert turned == ["R1"]
+
+
+def test_trunks_clear_of_capacitor_plates(passives):
+    record, layout = passives
+    trunks = kdb.Region(layout.top_cell().shapes(tech.layer(layout, "met3")))
+    plates = kdb.Region()
+    for _, cell, trans in _instances(layout, record, "cap_mim_m3_1"):
+        plates += _flat(layout, cell, "capm").sized(tech.um(CAPM_ENCLOSURE_MET3)).transformed(trans)
+    close = plates.separation_check(trunks, tech.um(MET3_KEEPOUT))
+    print(f"{plates.count()} plates, {trunks.count()} trunks, {close.count()} too close")
+    assert close.is_empty()
 
 
 def test_ports_labelled_on_metal_in_top_cell(small):
@@ -198,3 +252,34 @@ def test_via_array_inside_enclosure():
                         for cut in cuts)
     with pytest.raises(ValueError):
         route.via(cell, layout, "met2", "met3", kdb.Box(0, 0, 300, 300))
+
+
+def _part(layout, name, width, height):
+    cell = layout.create_cell(name)
+    cell.shapes(tech.layer(layout, "met1")).insert(tech.box(0, 0, width, height))
+    return top.Part(name, Block(cell))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_tall_parts_share_a_row(order):
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    resistors = [_part(layout, "tall", 4, 40), _part(layout, "short", 4, 6)]
+    caps = [_part(layout, "cap_tall", 50, 60), _part(layout, "cap_short", 50, 8)]
+    rows, _ = top._rows([], [], [], [resistors[index] for index in order], [caps[index] for index in order])
+    names = [[part.name for part in row] for row in rows]
+    print(f"order {order}: rows {names}")
+    assert names == [["cap_tall", "tall"], ["cap_short", "short"]]
+
+
+@pytest.mark.parametrize("height,turned", [(40.0, False), (40.005, True)])
+def test_resistor_turned_just_past_the_tallest_cap(height, turned):
+    for order in ((0, 1), (1, 0)):
+        layout = kdb.Layout()
+        layout.dbu = tech.DBU
+        caps = [_part(layout, "cap_tall", 10, 40), _part(layout, "cap_short", 10, 20)]
+        resistor = _part(layout, "resistor", 2, height)
+        top._rows([], [], [], [resistor], [caps[index] for index in order])
+        print(f"{height} um beside caps in order {order}: turned {resistor.turned}, "
+              f"{resistor.width * tech.DBU:g} x {resistor.height * tech.DBU:g} um")
+        assert resistor.turned == turned

@@ -11,6 +11,7 @@ from icecap import design as design_record
 from icecap.design import DesignError
 from icecap.layout import route, tech
 from icecap.layout.block import Block, Pin
+from icecap.layout.mim_cap import MET3_KEEPOUT
 
 MOS = ("pfet_01v8", "nfet_01v8")
 GROUND = "VSS"
@@ -40,25 +41,32 @@ GRID_UNITS = round(tech.GRID / tech.DBU)
 
 @dataclass
 class Part:
-    """A placed block: its lower left corner sits at (x, y) of the top cell."""
+    """A placed block: its lower left corner sits at (x, y) of the top cell, rotated by 90 degrees if turned."""
 
     name: str
     block: Block
     x: int = 0
     y: int = 0
     own_pins: int = None
+    turned: bool = False
+
+    def turn(self):
+        return kdb.Trans.R90 if self.turned else kdb.Trans.R0
+
+    def bbox(self):
+        return self.block.bbox().transformed(self.turn())
 
     @property
     def width(self):
-        return self.block.bbox().width()
+        return self.bbox().width()
 
     @property
     def height(self):
-        return self.block.bbox().height()
+        return self.bbox().height()
 
     def trans(self):
-        box = self.block.bbox()
-        return kdb.Trans(self.x - box.left, self.y - box.bottom)
+        box = self.bbox()
+        return kdb.Trans(self.x - box.left, self.y - box.bottom) * self.turn()
 
     def pins(self):
         trans = self.trans()
@@ -131,10 +139,10 @@ def _group(design, devices):
 
 
 def make_parts(layout, design):
-    """Draw every device of the design; returns the pass, pfet, nfet and capacitor parts."""
+    """Draw every device of the design; returns the pass, pfet, nfet, resistor and capacitor parts."""
     mos_array, mirror, guard_ring, mim_cap, xhigh_po = _primitives()
     prefix = design.name
-    passes, pfets, nfets, caps = [], [], [], []
+    passes, pfets, nfets, resistors, caps = [], [], [], [], []
     groups = {}
     for device in design.devices:
         if device.kind in MOS and device.group:
@@ -177,28 +185,36 @@ def make_parts(layout, design):
             passes.append(part)
         elif device.kind == "pfet_01v8":
             pfets.append(part)
-        elif device.kind == "cap_mim_m3_1":
-            caps.append(part)
-        else:
+        elif device.kind == "nfet_01v8":
             nfets.append(part)
-    return passes, pfets, nfets, caps
+        elif device.kind == "res_xhigh_po":
+            resistors.append(part)
+        else:
+            caps.append(part)
+    return passes, pfets, nfets, resistors, caps
 
 
-def _rows(passes, pfets, nfets, caps):
-    """Rows of parts, bottom first, and the indices of the rows of the analog core."""
+def _rows(passes, pfets, nfets, resistors, caps):
+    """Rows of parts, bottom first, and the indices of the rows of the analog core; turns tall resistors."""
     space = tech.um(BLOCK_SPACE)
 
     def span(parts):
         return sum(part.width for part in parts) + space * max(0, len(parts) - 1)
 
-    everything = passes + pfets + nfets + caps
+    # lay a resistor on its side where it would stand taller than every capacitor
+    tallest = max((part.height for part in caps), default=0)
+    for part in resistors:
+        part.turned = part.height > tallest and part.width < part.height
+
+    everything = passes + pfets + nfets + resistors + caps
     area = sum(part.width * part.height for part in everything)
     limit = max([span(passes), round(area ** 0.5)] + [part.width for part in everything])
 
-    # fill rows first fit, widest part first
+    # Fill rows first fit, tallest part first, so that a long resistor shares its row with other tall parts
+    # rather than stretching a row of short ones.
     def wrap(parts):
         rows = []
-        for part in sorted(parts, key=lambda part: -part.width):
+        for part in sorted(parts, key=lambda part: (-part.height, -part.width)):
             for row in rows:
                 if span(row + [part]) <= limit:
                     row.append(part)
@@ -208,7 +224,7 @@ def _rows(passes, pfets, nfets, caps):
         return rows
 
     core = wrap(pfets) + wrap(nfets)
-    rows = [row for row in [passes] + core + wrap(caps) if row]
+    rows = [row for row in [passes] + core + wrap(resistors + caps) if row]
     first = 1 if passes else 0
     return rows, list(range(first, first + len(core)))
 
@@ -311,8 +327,8 @@ def build(design):
     layout = kdb.Layout()
     layout.dbu = tech.DBU
     top = layout.create_cell(design.name)
-    passes, pfets, nfets, caps = make_parts(layout, design)
-    rows, core = _rows(passes, pfets, nfets, caps)
+    passes, pfets, nfets, resistors, caps = make_parts(layout, design)
+    rows, core = _rows(passes, pfets, nfets, resistors, caps)
     guard_ring = _primitives()[2]
 
     # collect nets per channel, one channel below every row
@@ -338,11 +354,16 @@ def build(design):
     left = tech.um(EDGE) + len(spanning) * spine_pitch + tech.um(BLOCK_SPACE)
     reserve = _ring_thickness(guard_ring) + tech.um(ISLAND_CLEARANCE) if core else 0
 
-    # stack channels and rows upwards, leaving room for the island ring around the core rows
+    # Stack channels and rows upwards, leaving room for the island ring around the core rows. The trunks of a
+    # channel above a capacitor row keep the capacitor's met3 clearance from its bottom plates.
     y = 0
     for index, (row, channel) in enumerate(zip(rows, channels)):
         channel.bottom = y
-        y += channel.height(0 if index == 0 else tech.um(ROW_MARGIN))
+        below = 0
+        if index:
+            holds_cap = any(id(part) in cap_ids for part in rows[index - 1])
+            below = tech.um(MET3_KEEPOUT if holds_cap else ROW_MARGIN)
+        y += channel.height(below)
         track = y - tech.um(channel.clearance)
         for net in channel.nets:
             width = channel.width_of(net)

@@ -23,6 +23,10 @@ MCON_SIZE = 0.17
 MCON_SPACING = 0.19
 MET1_ENCLOSURE_MCON = 0.06
 
+# A terminal narrower than this gets a wider met1 landing, so that a strap and its vias fit on it. Between two
+# segments a landing can grow by at most 0.17 um a side, half the resistor spacing less m1.2.
+PIN_WIDTH_MIN = 0.5
+
 # implant and marker rules
 POLY_RESISTOR_SPACING = 0.48
 URPM_ENCLOSURE_POLY = 0.2
@@ -153,4 +157,20 @@ def xhigh_po(layout, name, w, l, series, parallel, nets, model=None):
         reach = banks[bank + 1][1] if bank + 1 < series else last
         n_box = strap(upper_heads if bank % 2 == 0 else lower_heads, first, reach)
 
-    return Block(cell, [Pin(nets["p"], "met1", p_box), Pin(nets["n"], "met1", n_box)])
+    # Widen narrow terminals into landing pads. A single bank has both terminals over the same span, so there
+    # each pad reaches out to its own side by a whole pad width, and the two straps need not share the span.
+    pad = um(PIN_WIDTH_MIN)
+
+    def landing(box, side):
+        if series == 1:
+            left, right = (pad, 0) if side < 0 else (0, pad)
+            box = kdb.Box(box.left - left, box.bottom, box.right + right, box.top)
+        elif box.width() < pad:
+            grow = -(-(pad - box.width()) // (2 * grid)) * grid
+            box = box.enlarged(grow, 0)
+        else:
+            return box
+        draw("met1", box)
+        return box
+
+    return Block(cell, [Pin(nets["p"], "met1", landing(p_box, -1)), Pin(nets["n"], "met1", landing(n_box, 1))])
