@@ -560,16 +560,19 @@ class Sizer:
         return vbp, vbn, vbp - vbn - vdsat10, vbn - vdsat13
 
     def feed_cascode(self, devices):
-        """Width of MB10 that leaves M13 `headroom_v` above its vdsat at every corner.
+        """Width of MB10 that shares vbp between M13 and MB10, the least headroom of each over the corners equal.
 
         A narrower MB10 needs more VGS, so vbn falls and M13 gives MB10 the rest of vbp. Its gate is on vcn, not on
         VREF, so both keep room at the slow cold corner, where the pfet diode MB6 leaves vbp near 0.45 V.
         """
+        def balance(width):
+            found = [self.feed_nodes(corner, devices, width) for corner in self.corners.values()]
+            return min(nodes[3] for nodes in found) - min(nodes[2] for nodes in found)
+
         low_width, high_width = MIN_WIDTH_UM, 40.0
         for _ in range(30):
             middle = math.sqrt(low_width * high_width)
-            below = min(self.feed_nodes(corner, devices, middle)[3] for corner in self.corners.values())
-            low_width, high_width = (middle, high_width) if below < self.choice["headroom_v"] else (low_width, middle)
+            low_width, high_width = (middle, high_width) if balance(middle) < 0 else (low_width, middle)
         return step_up(high_width)
 
     # pass device
@@ -876,8 +879,7 @@ class Sizer:
         swing27 = vgs26(half + rise26) - vgs26(half - rise26)
 
         # resistors first, so that C is solved with the kit's R
-        coupling = c["coupling_kohm"] * 1e3
-        r1, r2 = self.resistor("R1", coupling), self.resistor("R2", coupling)
+        r1, r2 = (self.resistor(name, c["coupling_kohm"] * 1e3) for name in ("R1", "R2"))
         r1_ohm = self.passive_values(tt, replace(r1, name="Rc"), _device("Cc", w=MIM_LEAST_UM, l=MIM_LEAST_UM))[0]
         r2_ohm = self.passive_values(tt, replace(r2, name="Rc"), _device("Cc", w=MIM_LEAST_UM, l=MIM_LEAST_UM))[0]
         found = {}
@@ -1297,7 +1299,7 @@ def print_sizing(sizer, sizing):
                                            "ibias3": "nmirror_gm_id", "dpload": "load_gm_id"}.get(device.group)
         choice = f"{c[key]:10.1f} {sizer.reached[device.name]:10.1f}" if key else f"{'-':>10s} {'-':>10s}"
         reason = {"M1": f"{sizer.loads[1] * 1e3:g} mA at the dropout limit at {sizer.notes_pass['corner']}",
-                  "MB10": "M13 headroom at every corner"}.get(device.name, "")
+                  "MB10": "vbp shared with M13 at every corner"}.get(device.name, "")
         print(f"  {device.name:6s} {device.kind:12s} {device.l:6g} {device.w:7g} {device.nf:4d}  {choice}  {reason}")
     rc, cc = sizing.design.device("Rc"), sizing.design.device("Cc")
     print(f"\nRc {sizer.rc_target['rc_ohm']:.1f} ohm = 1/gm1 at the least load (expression 2, gm1 "
