@@ -542,9 +542,9 @@ def test_startup_late_start_fails():
 
 # Command line, as the benches' post
 
-def write_dc_run(folder, line_points=(1.62, 1.8), ramp_start=1.98):
+def write_dc_run(folder, line_points=(1.62, 1.8), ramp_start=1.98, vref_current=-1e-6):
     write_table(folder / "dc_op.txt", ["vin", "v(VOUT)", "i(vin)", "i(vref)", "load"],
-                [[1.8, 1.2, -(1e-3 + 20e-6), -1e-6, 1e-3]])
+                [[1.8, 1.2, -(1e-3 + 20e-6), vref_current, 1e-3]])
     for name, supply in zip(("low", "nominal"), line_points):
         write_table(folder / f"dc_{name}.txt", ["vin", "v(VIN)", "v(VOUT)"],
                     [[supply, supply, 1.2 + (supply - 1.8) * 1e-3]])
@@ -559,6 +559,7 @@ def test_dc_post_prints_figures(tmp_path, capsys):
     assert measure.main(["dc", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["iq_ua"]) == pytest.approx(21)
+    assert float(printed["vref_ua"]) == pytest.approx(1)
     assert float(printed["vout_v"]) == pytest.approx(1.2)
     assert float(printed["line_reg_mv_per_v"]) == pytest.approx(1)
     assert float(printed["dropout_mv"]) == pytest.approx(100, abs=0.01)
@@ -1276,3 +1277,18 @@ def test_line_step_post_with_garbled_ends_stops(words, reason, capsys):
     assert measure.main(words) == 2
     lines = capsys.readouterr().err.strip().splitlines()
     assert len(lines) == 1 and reason in lines[0]
+
+
+@pytest.mark.parametrize("drawn", [1.999e-6, 2.001e-6])
+def test_vref_current_either_side_of_its_limit_is_printed_as_drawn(tmp_path, capsys, drawn):
+    # the row judges 2 uA; the figure is the source's delivered current, just inside or just past it
+    write_dc_run(tmp_path, vref_current=-drawn)
+    assert measure.main(["dc", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vref_ua"]) == pytest.approx(drawn * 1e6)
+
+
+def test_vref_current_into_the_source_fails(tmp_path, capsys):
+    write_dc_run(tmp_path, vref_current=0.5e-6)
+    assert measure.main(["dc", str(tmp_path)]) == 1
+    assert "VREF takes 0.5 uA in" in capsys.readouterr().err

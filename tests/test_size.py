@@ -409,10 +409,18 @@ def test_wider_cload_range_is_printed_compensated_and_judged(tmp_path):
 def test_no_capacitance_gives_the_ramps_own_height():
     print("checking expression 1 where the gate swing asked for reaches the ramp")
     with pytest.raises(SizingError, match=r"^spec.toml: expression 1 for C1 at the gate of M13: a gate swing of 360 mV "
-                                          r"is not below the ramp's 360 mV, so no C reaches it$"):
+                                          r"is not below the 360 mV that the coupling capacitors pass of the ramp, so "
+                                          r"no C reaches it$"):
         size.coupling("spec.toml", "C1", "M13", 0.36, 0.36, 1e6)
     found = size.coupling("spec.toml", "C1", "M13", 0.359, 0.36, 1e6)
     assert 0 < found["c_f"] < math.inf
+
+    # C2 as large as C1 halves what the ramp can give the gate
+    with pytest.raises(SizingError, match=r"a gate swing of 180 mV is not below the 180 mV"):
+        size.coupling("spec.toml", "C1", "M13", 0.18, 0.36, 1e6, ratio=1.0)
+    found = size.coupling("spec.toml", "C1", "M13", 0.179, 0.36, 1e6, ratio=1.0, fixed=50e-15)
+    from icecap import paper
+    assert paper.ramp_swing(0.36, 1e-6, 1e6, found["c_f"], 1.0, 50e-15) == pytest.approx(0.179, rel=1e-9)
 
 
 def test_ramp_form_against_a_hand_calculation():
@@ -518,7 +526,12 @@ def test_line_step_figures_pick_the_greatest_in_both_orders(monkeypatch, tmp_pat
     (r"^tail_ua = .*\n", "", ["[sizing] has no tail_ua"]),
     (r"^coupling_kohm = .*$", 'coupling_kohm = "large"', ["sizing.coupling_kohm must be a positive number"]),
     (r"^filter_tau_us = .*$", "filter_tau_us = -10", ["sizing.filter_tau_us must be a positive number"]),
-    (r"^ibias3_boost_ua = .*$", "ibias3_boost_ua = 0", ["sizing.ibias3_boost_ua must be a positive number"]),
+    (r"^ibias3_boost_share = .*$", "ibias3_boost_share = 0", ["sizing.ibias3_boost_share must be a positive number"]),
 ])
 def test_missing_or_garbled_key_of_the_dynamic_biasing_stops(tmp_path, old, new, words):
     stops(icecap_size(spec_with(tmp_path, old, new), tmp_path), *words)
+
+
+def test_vin_range_with_equal_ends_stops_on_the_condition(tmp_path):
+    stops(icecap_size(spec_with(tmp_path, r"^vin_v = .*$", "vin_v = [1.8, 1.8]"), tmp_path),
+          "conditions.vin_v = [1.8, 1.8] holds one supply")

@@ -171,6 +171,13 @@ def quiescent_ua(vin_current, vref_current, load_current):
     return (-vin_current - vref_current - load_current) * 1e6
 
 
+def reference_ua(vref_current):
+    """Current delivered by the VREF source, in uA; a source that takes current in is refused."""
+    if vref_current > 0:
+        raise MeasureError(f"VREF takes {vref_current * 1e6:.4g} uA in, where the cell should draw from it")
+    return -vref_current * 1e6
+
+
 def line_regulation_mv_per_v(vin, vout):
     low = _value_at(vin, vout, LINE_LOW_V, "line regulation")
     high = _value_at(vin, vout, LINE_HIGH_V, "line regulation")
@@ -522,6 +529,7 @@ def _dc(folder):
         raise MeasureError(f"{folder}: the line points lie at VIN {vin}, not at 1.62, 1.8 and 1.98 V")
     return {
         "iq_ua": quiescent_ua(op["i(vin)"][0], op["i(vref)"][0], op["load"][0]),
+        "vref_ua": reference_ua(op["i(vref)"][0]),
         "vout_v": float(op["v(vout)"][0]),
         "line_reg_mv_per_v": line_regulation_mv_per_v(vin, vout),
         "dropout_mv": dropout_mv(ramp["v(vin)"], ramp["v(vout)"], vout[1]),

@@ -25,29 +25,33 @@ def expression_1(r, dt, dv_gate, dv_in):
     return -(r / dt) * math.log(argument)
 
 
-def ramp_swing(dv_in, dt, r, c):
+def ramp_swing(dv_in, dt, r, c, ratio=0.0, fixed=0.0):
     """Swing of the gate at the end of a ramp of dv_in in dt, through C onto a node that R holds at DC.
 
-    The RC high-pass answers a ramp of slope dv_in/dt with (dv_in/dt) R C (1 - exp(-t/RC)).
+    The node also carries ratio times C to another quiet node (C2 or C4 to VOUT) and a fixed capacitance (the
+    gate), which share the charge, so the RC high-pass answers a ramp of slope dv_in/dt with
+    (dv_in/dt) R C (1 - exp(-t/tau)), tau = R (C (1 + ratio) + fixed).
     """
-    tau = r * c
-    return dv_in / dt * tau * -math.expm1(-dt / tau)
+    tau = r * (c * (1 + ratio) + fixed)
+    return dv_in / dt * r * c * -math.expm1(-dt / tau)
 
 
-def ramp_capacitance(dv_gate, dv_in, dt, r):
+def ramp_capacitance(dv_gate, dv_in, dt, r, ratio=0.0, fixed=0.0):
     """C that gives a gate swing of dv_gate at the end of the ramp, the ramp form of expression 1 solved for C.
 
-    The swing rises with C toward the ramp's own height dv_in, so a swing of dv_in or more has no C.
+    The swing rises with C toward dv_in / (1 + ratio), the share of the ramp that C and the capacitance ratio times
+    C divide it to, so a swing of that or more has no C.
     """
-    if not 0 < dv_gate < dv_in:
-        raise ValueError(f"a gate swing of {dv_gate * 1e3:.4g} mV is not below the ramp's {dv_in * 1e3:.4g} mV, "
-                         "so no C reaches it")
-    low, high = dv_gate * dt / (dv_in * r), dv_gate * dt / (dv_in * r)
-    while ramp_swing(dv_in, dt, r, high) < dv_gate:
+    ceiling = dv_in / (1 + ratio)
+    if not 0 < dv_gate < ceiling:
+        raise ValueError(f"a gate swing of {dv_gate * 1e3:.4g} mV is not below the {ceiling * 1e3:.4g} mV that the "
+                         "coupling capacitors pass of the ramp, so no C reaches it")
+    low = high = dv_gate * dt / (dv_in * r)
+    while ramp_swing(dv_in, dt, r, high, ratio, fixed) < dv_gate:
         high *= 2
     for _ in range(100):
         middle = (low + high) / 2
-        low, high = (middle, high) if ramp_swing(dv_in, dt, r, middle) < dv_gate else (low, middle)
+        low, high = (middle, high) if ramp_swing(dv_in, dt, r, middle, ratio, fixed) < dv_gate else (low, middle)
     return high
 
 

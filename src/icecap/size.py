@@ -42,7 +42,7 @@ CHOICES = {
     "load_l": "length of M22, M23 and M25",
     "load_gm_id": "gm/ID of M22, M23 and M25",
     "boost_share": "share of the current that slews Cc and Cgd of M1 with the line step, added to IBIAS2",
-    "ibias3_boost_ua": "rise of IBIAS3 during the falling line step",
+    "ibias3_boost_share": "share of the same current added to IBIAS3 during the falling line step",
     "coupling_kohm": "R1 and R2",
     "coupling_ratio": "C2 over C1 and C4 over C3",
     "filter_kohm": "R3",
@@ -242,6 +242,10 @@ def check_conditions(spec, corners):
     span = ranges(spec)
     if load_step_rows(spec):
         load_step_ends(spec)
+    low, high = span["vin_v"]
+    if not low < high:
+        raise SizingError(f"{spec.path}: conditions.vin_v = [{low:g}, {high:g}] holds one supply, so the line step "
+                          "that C1 and C3 are sized for has no step")
     for row in spec.rows:
         for name in ROW_CONDITIONS:
             row_points(spec, row, name)
@@ -344,11 +348,11 @@ def finger(value):
     return max(step(value), step_up(MIN_WIDTH_UM))
 
 
-def coupling(path, name, gate, swing, ramp, ohm, edge=LINE_EDGE_S):
+def coupling(path, name, gate, swing, ramp, ohm, edge=LINE_EDGE_S, ratio=0.0, fixed=0.0):
     """C of an RC coupling network by the ramp form of expression 1, beside the printed form and the slow-ramp
     limit; a swing that no C gives stops the sizer."""
     try:
-        farad = paper.ramp_capacitance(swing, ramp, edge, ohm)
+        farad = paper.ramp_capacitance(swing, ramp, edge, ohm, ratio, fixed)
     except ValueError as error:
         raise SizingError(f"{path}: expression 1 for {name} at the gate of {gate}: {error}") from None
     return {"gate": gate, "swing_v": swing, "r_ohm": ohm, "c_f": farad, "printed": paper.expression_1(ohm, edge, swing, ramp),
@@ -868,12 +872,12 @@ class Sizer:
 
         # differential input of the pair for the IBIAS3 rise
         half = c["tail_ua"] / 2 * 1e-6
-        rise3 = c["ibias3_boost_ua"] * 1e-6
+        rise3 = c["ibias3_boost_share"] * slew
         rise26 = rise3 * get("M24").nf / get("MB3").nf
         if rise26 >= half:
             raise SizingError(f"{self.spec.path}: IBIAS3 can rise by less than {half * get('MB3').nf / get('M24').nf * 1e6:g} "
-                              f"uA with a tail of {c['tail_ua']:g} uA, not by sizing.ibias3_boost_ua = "
-                              f"{c['ibias3_boost_ua']:g}")
+                              f"uA with a tail of {c['tail_ua']:g} uA, not by the {rise3 * 1e6:.3g} uA that "
+                              f"sizing.ibias3_boost_share = {c['ibias3_boost_share']:g} asks")
         vt = self.nodes(tt, design)[0]["vt"]
         vgs26 = lambda current: tables.vgs(tt, "nfet_01v8", m26.l, m26.w, current / m26.total_width, PAIR_VDS_V, vt)
         swing27 = vgs26(half + rise26) - vgs26(half - rise26)
@@ -883,9 +887,13 @@ class Sizer:
         r1_ohm = self.passive_values(tt, replace(r1, name="Rc"), _device("Cc", w=MIM_LEAST_UM, l=MIM_LEAST_UM))[0]
         r2_ohm = self.passive_values(tt, replace(r2, name="Rc"), _device("Cc", w=MIM_LEAST_UM, l=MIM_LEAST_UM))[0]
         found = {}
+        gates = {name: tables.figure(tt, "nfet_01v8", "cgg", device.l, device.w, vgs, vds, vsb) * device.total_width
+                 for name, device, vgs, vds, vsb in (("M13", m13, vgs13(feed), vbn, 0.0),
+                                                     ("M27", get("M27"), vgs26(half), PAIR_VDS_V, vt))}
         for gate, swing, ohm, rise, names in (("M13", swing13, r1_ohm, rise2, ("C1", "C2")),
                                               ("M27", swing27, r2_ohm, rise3, ("C3", "C4"))):
-            found[names[0]] = dict(coupling(self.spec.path, names[0], gate, swing, ramp, ohm), rise_a=rise)
+            found[names[0]] = dict(coupling(self.spec.path, names[0], gate, swing, ramp, ohm,
+                                            ratio=c["coupling_ratio"], fixed=gates[gate]), rise_a=rise, gate_f=gates[gate])
         coupled = {"C1": self.capacitor("C1", found["C1"]["c_f"]),
                    "C3": self.capacitor("C3", found["C3"]["c_f"])}
         coupled["C2"] = self.capacitor("C2", found["C1"]["c_f"] * c["coupling_ratio"])
