@@ -93,8 +93,6 @@ def spec_with(tmp_path, pattern, replacement):
 
 # Line step rows in sign-off
 
-@pytest.mark.xfail(strict=True, reason="signoff stops with SIGNOFF ERROR before any run, because the line_step deck "
-                                       "never uses {vdd}, which the five corners set, and the two rows give no reason")
 def test_line_step_rows_run_at_every_corner(tmp_path):
     result = signoff_sim(project(tmp_path), "line_step", "--at", "iload=10m", "--at", "cload=0")
     assert "SIGNOFF ERROR" not in result.stdout + result.stderr
@@ -114,9 +112,6 @@ def test_line_step_rows_catch_a_cell_without_coupling(tmp_path):
 
 # Start-up at the crossings
 
-@pytest.mark.xfail(strict=True, reason="the reference vxf of the pair charges through R3 with 10 us, so VOUT lies "
-                                       "7 to 9 mV below its DC value after the ramp and is still 1.188 V at 40 us "
-                                       "at sf, 1.62 V and 125 C, outside the 1 % band of the start-up rows")
 def test_start_up_settles_at_the_slow_fast_hot_crossing(tmp_path):
     copy = project(tmp_path)
     corner = spice.corners(CROSSINGS)["sf_1v62_hot"]
@@ -129,27 +124,25 @@ def test_start_up_settles_at_the_slow_fast_hot_crossing(tmp_path):
 
 # Sizer choices and conditions
 
-@pytest.mark.xfail(strict=True, reason="C2 closes a loop through M13 and the pfet mirror that neither the sizer "
-                                       "nor its model judges; coupling_ratio = 2 is drawn without remark and rings "
-                                       "to 66 to 69 % at tt, ff_cold and ff_hot with 0.1 mA and 100 pF, against the "
-                                       "59.7 % of ring_excess")
 def test_coupling_ratio_that_rings_stops_the_sizer(tmp_path):
     spec_path = spec_with(tmp_path, r"^coupling_ratio = .*$", "coupling_ratio = 2")
-    with pytest.raises(SizingError, match=r"C2|ring"):
-        front(spec_path, tmp_path)
+    sizer, design = front(spec_path, tmp_path)
+    sizing = size.Sizing(replace(design, name="ldo_analog_rail"), {}, sizer.choice)
+    folder = tmp_path / "written"
+    folder.mkdir()
+    size.write_outputs(sizing, folder, "spec.toml", folder / "sizes.toml")
+    checks = size.ring_checks(sizer.spec, folder / "ldo_analog_rail.spice", sizer.corners, tmp_path / "work", 2)
+    print(f"ring_excess {checks[0].value:.1f} % at {checks[0].corner} against {checks[0].limit:g} %")
+    with pytest.raises(SizingError, match=r"ring_excess \(schematic\) is .* above 59.700 %"):
+        size.stop_on(spec_path, checks)
 
 
-@pytest.mark.xfail(strict=True, reason="the rise of IBIAS3 is a fixed 0.5 uA whatever the VIN range, so for a "
-                                       "40 mV step C3 must give M27 53.6 mV and the sizer stops, although the "
-                                       "step needs a slew current of 0.42 uA")
 def test_narrow_vin_range_is_sized(tmp_path):
     spec_path = spec_with(tmp_path, r"^vin_v = .*$", "vin_v = [1.78, 1.82]")
     _, design = front(spec_path, tmp_path)
     assert design.device("C3").w > 0
 
 
-@pytest.mark.xfail(strict=True, reason="a VIN range with equal ends passes the conditions and stops later in the "
-                                       "coupling networks with 'a gate swing of 0 mV is not below the ramp's 0 mV'")
 def test_vin_range_with_equal_ends_stops_on_the_condition(tmp_path):
     spec = specification.load(spec_with(tmp_path, r"^vin_v = .*$", "vin_v = [1.8, 1.8]"))
     with pytest.raises(SizingError, match=r"conditions\.vin_v"):

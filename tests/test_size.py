@@ -530,8 +530,3 @@ def test_line_step_figures_pick_the_greatest_in_both_orders(monkeypatch, tmp_pat
 ])
 def test_missing_or_garbled_key_of_the_dynamic_biasing_stops(tmp_path, old, new, words):
     stops(icecap_size(spec_with(tmp_path, old, new), tmp_path), *words)
-
-
-def test_vin_range_with_equal_ends_stops_on_the_condition(tmp_path):
-    stops(icecap_size(spec_with(tmp_path, r"^vin_v = .*$", "vin_v = [1.8, 1.8]"), tmp_path),
-          "conditions.vin_v = [1.8, 1.8] holds one supply")

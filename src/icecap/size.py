@@ -1146,6 +1146,51 @@ def load_step_checks(spec, netlist_path, corners, work, jobs):
     return found
 
 
+def ring_limit(spec):
+    """The ring_excess limit of the sign-off configuration named after the specification, or None without one."""
+    from icecap import netlist
+    path = netlist.ROOT / "signoff" / f"{spec.name}.toml"
+    if not path.is_file():
+        return None
+    table = record.read_toml(path, SizingError)
+    found = [entry.get("max") for entry in table.get("spec", []) if entry.get("name") == "ring_excess"]
+    if len(found) != 1 or isinstance(found[0], bool) or not isinstance(found[0], (int, float)):
+        raise SizingError(f"{path}: no single ring_excess row with a numeric max")
+    return float(found[0])
+
+
+def ring_checks(spec, netlist_path, corners, work, jobs):
+    """ring_excess of the written netlist at the least load and the greatest CLOAD at every corner.
+
+    C2 and C4 close loops from VOUT to vg inside the cell, which the probe at VSNS leaves closed, so the ring
+    testbench judges them before the layout. The limit is that of the sign-off configuration named after the
+    specification; a specification without one is noted and not judged.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+    from icecap import netlist
+
+    ceiling = ring_limit(spec)
+    if ceiling is None:
+        print(f"icecap size: note: no signoff/{spec.name}.toml, so the ringing of the inner loops is not judged")
+        return []
+    loads, cloads = loop_cases(spec)
+    load, cload = loads[0], cloads[-1]
+    deck = netlist.ROOT / "benches" / "ring.sp"
+    post = ["python3", "-m", "icecap.measure", "ring"]
+
+    def simulate(corner):
+        folder = Path(work) / "ring" / f"{corner.name}_iload_{load * 1e3:g}m_cload_{cload * 1e12:g}p"
+        return spice.run(deck, netlist_path, corner, folder, {"iload": f"{load!r}", "cload": f"{cload!r}"},
+                         post=post, expect=["ring_excess_pct"])
+
+    print(f"icecap size: ring at {load * 1e3:g} mA and {cload * 1e12:g} pF on the schematic netlist at "
+          f"{len(corners)} corners")
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(simulate, corners.values()))
+    corner, value = worst({name: result["ring_excess_pct"] for name, result in zip(corners, results)}, lowest=False)
+    return [Check("ring_excess (schematic)", value, ceiling, corner, "%", higher=False)]
+
+
 LINE_STEP_FIGURES = ("overshoot_mv", "undershoot_mv")
 
 
@@ -1219,6 +1264,11 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
     names = ("sizes.toml", "params.spice", f"{spec.name}.spice", "prediction.json")
     try:
         written = write_outputs(sizing, stage, spec_label(spec_path), out / "sizes.toml")
+        ringing = ring_checks(spec, stage / f"{spec.name}.spice", corners, work, jobs)
+        for check in ringing:
+            print(f"  {check.what:34s} {check.value:7.2f} {check.unit}  limit {check.limit:g}  margin "
+                  f"{check.margin:+.2f}  at {check.corner}")
+        stop_on(spec_path, ringing)
         design_tables(stage, model_tables, corners, jobs)
         cases, faults = predict(written, corners, model_tables, work, loads, cloads, jobs)
         pm_limit = sizer.pm_limit()
@@ -1250,7 +1300,7 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
             "conditions": {"iload_a": loads, "cload_f": cloads},
             "pass": sizer.notes_pass, "rc": sizer.rc_target, "cc": sizer.cc_need, "dynamic": sizer.dynamic, "line_step": line_step,
             "gm_id_reached": sizer.reached,
-            "checks": [dict(check.__dict__, margin=check.margin) for check in checks + late],
+            "checks": [dict(check.__dict__, margin=check.margin) for check in checks + ringing + late],
             "bias": voltages, "predictions": cases, "faults": faults,
         }
         record.write_atomic(stage / "prediction.json", json.dumps(prediction, indent=1, default=float) + "\n")
