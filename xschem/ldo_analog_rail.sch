@@ -38,54 +38,115 @@ C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 0 {name=MB3 L=\{l_mb3\} W=\{w_mb3\} nf=
 C {lab_pin.sym} 540 70 0 1 {name=l25 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 540 130 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 100 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 100 0 0 {name=l28 sig_type=std_logic lab=IBIAS}
-C {sky130_fd_pr/nfet_01v8.sym} 780 100 0 0 {name=MB4 L=\{l_mb4\} W=\{w_mb4\} nf=\{nf_mb4\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 70 0 1 {name=l29 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 800 130 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 800 100 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 100 0 0 {name=l32 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 500 100 0 0 {name=l28 sig_type=std_logic lab=vb3}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 100 0 0 {name=MB5 L=\{l_mb5\} W=\{w_mb5\} nf=\{nf_mb5\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 70 0 1 {name=l33 sig_type=std_logic lab=vset}
-C {lab_pin.sym} 1060 130 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 100 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 100 0 0 {name=l36 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1060 70 0 1 {name=l29 sig_type=std_logic lab=vset}
+C {lab_pin.sym} 1060 130 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 100 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 100 0 0 {name=l32 sig_type=std_logic lab=IBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MB11 L=\{l_mb11\} W=\{w_mb11\} nf=\{nf_mb11\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 70 0 1 {name=l37 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1320 130 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 100 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 100 0 0 {name=l40 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1320 70 0 1 {name=l33 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1320 130 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 100 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 100 0 0 {name=l36 sig_type=std_logic lab=IBIAS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MB6 L=\{l_mb6\} W=\{w_mb6\} nf=\{nf_mb6\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l41 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 20 -370 0 1 {name=l42 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 -400 0 1 {name=l43 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} -20 -400 0 0 {name=l44 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 -430 0 1 {name=l37 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 20 -370 0 1 {name=l38 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 -400 0 1 {name=l39 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -20 -400 0 0 {name=l40 sig_type=std_logic lab=vbp}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -400 0 0 {name=MB7 L=\{l_mb7\} W=\{w_mb7\} nf=\{nf_mb7\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 -430 0 1 {name=l45 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 280 -370 0 1 {name=l46 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 280 -400 0 1 {name=l47 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 240 -400 0 0 {name=l48 sig_type=std_logic lab=vbp}
-C {sky130_fd_pr/pfet_01v8.sym} 520 -400 0 0 {name=MB8 L=\{l_mb8\} W=\{w_mb8\} nf=\{nf_mb8\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 -430 0 1 {name=l49 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 540 -370 0 1 {name=l50 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 540 -400 0 1 {name=l51 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 500 -400 0 0 {name=l52 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 280 -430 0 1 {name=l41 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 280 -370 0 1 {name=l42 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 280 -400 0 1 {name=l43 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 240 -400 0 0 {name=l44 sig_type=std_logic lab=vbp}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -150 0 0 {name=MB9 L=\{l_mb9\} W=\{w_mb9\} nf=\{nf_mb9\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 -180 0 1 {name=l53 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1060 -120 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 -150 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 -150 0 0 {name=l56 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1060 -180 0 1 {name=l45 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1060 -120 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 -150 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -150 0 0 {name=l48 sig_type=std_logic lab=vcn}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2000 0 0 {name=M13 L=\{l_m13\} W=\{w_m13\} nf=\{nf_m13\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 1970 0 1 {name=l49 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1580 2030 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 2000 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 2000 0 0 {name=l52 sig_type=std_logic lab=vx}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -150 0 0 {name=MB10 L=\{l_mb10\} W=\{w_mb10\} nf=\{nf_mb10\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 -180 0 1 {name=l57 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 800 -120 0 1 {name=l58 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 800 -150 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 -150 0 0 {name=l60 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 800 -180 0 1 {name=l53 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 800 -120 0 1 {name=l54 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 800 -150 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 -150 0 0 {name=l56 sig_type=std_logic lab=vcn}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1560 2400 0 0 {name=RB1 L=\{l_rb1\} model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 2370 0 1 {name=l57 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1560 2430 0 1 {name=l58 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1540 2400 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2600 0 0 {name=M21 L=\{l_m21\} W=\{w_m21\} nf=\{nf_m21\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 2570 0 1 {name=l60 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 1580 2630 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 2600 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 2600 0 0 {name=l63 sig_type=std_logic lab=IBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2800 0 0 {name=M26 L=\{l_m26\} W=\{w_m26\} nf=\{nf_m26\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 2770 0 1 {name=l64 sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 1580 2830 0 1 {name=l65 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 1580 2800 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 2800 0 0 {name=l67 sig_type=std_logic lab=vxf}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 3000 0 0 {name=M27 L=\{l_m27\} W=\{w_m27\} nf=\{nf_m27\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 2970 0 1 {name=l68 sig_type=std_logic lab=vd5}
+C {lab_pin.sym} 1580 3030 0 1 {name=l69 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 1580 3000 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 3000 0 0 {name=l71 sig_type=std_logic lab=vy}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 3200 0 0 {name=M22 L=\{l_m22\} W=\{w_m22\} nf=\{nf_m22\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 3170 0 1 {name=l72 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1580 3230 0 1 {name=l73 sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 1580 3200 0 1 {name=l74 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1540 3200 0 0 {name=l75 sig_type=std_logic lab=vd2}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 3400 0 0 {name=M23 L=\{l_m23\} W=\{w_m23\} nf=\{nf_m23\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 3370 0 1 {name=l76 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1580 3430 0 1 {name=l77 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 1580 3400 0 1 {name=l78 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1540 3400 0 0 {name=l79 sig_type=std_logic lab=vd2}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 3600 0 0 {name=M25 L=\{l_m25\} W=\{w_m25\} nf=\{nf_m25\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 3570 0 1 {name=l80 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1580 3630 0 1 {name=l81 sig_type=std_logic lab=vd5}
+C {lab_pin.sym} 1580 3600 0 1 {name=l82 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1540 3600 0 0 {name=l83 sig_type=std_logic lab=vd5}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 3800 0 0 {name=M24 L=\{l_m24\} W=\{w_m24\} nf=\{nf_m24\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 3770 0 1 {name=l84 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 1580 3830 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 3800 0 1 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 3800 0 0 {name=l87 sig_type=std_logic lab=vb3}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1560 4000 0 0 {name=R1 L=\{l_r1\} model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 3970 0 1 {name=l88 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1560 4030 0 1 {name=l89 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 1540 4000 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 4200 0 0 {name=C1 W=\{w_c1\} L=\{l_c1\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1560 4170 0 1 {name=l91 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 1560 4230 0 1 {name=l92 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 4400 0 0 {name=C2 W=\{w_c2\} L=\{l_c2\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1560 4370 0 1 {name=l93 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 1560 4430 0 1 {name=l94 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1560 4600 0 0 {name=R2 L=\{l_r2\} model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 4570 0 1 {name=l95 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1560 4630 0 1 {name=l96 sig_type=std_logic lab=vy}
+C {lab_pin.sym} 1540 4600 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 4800 0 0 {name=C3 W=\{w_c3\} L=\{l_c3\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1560 4770 0 1 {name=l98 sig_type=std_logic lab=vy}
+C {lab_pin.sym} 1560 4830 0 1 {name=l99 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 5000 0 0 {name=C4 W=\{w_c4\} L=\{l_c4\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1560 4970 0 1 {name=l100 sig_type=std_logic lab=vy}
+C {lab_pin.sym} 1560 5030 0 1 {name=l101 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1560 5200 0 0 {name=R3 L=\{l_r3\} model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 5170 0 1 {name=l102 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1560 5230 0 1 {name=l103 sig_type=std_logic lab=vxf}
+C {lab_pin.sym} 1540 5200 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 5400 0 0 {name=C5 W=\{w_c5\} L=\{l_c5\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1560 5370 0 1 {name=l105 sig_type=std_logic lab=vxf}
+C {lab_pin.sym} 1560 5430 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1300 -400 0 0 {name=Rc L=\{l_rc\} model=res_xhigh_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 -430 0 1 {name=l61 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1300 -370 0 1 {name=l62 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 1280 -400 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1300 -430 0 1 {name=l107 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1300 -370 0 1 {name=l108 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1280 -400 0 0 {name=l109 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -150 0 0 {name=Cc W=\{w_cc\} L=\{l_cc\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1300 -180 0 1 {name=l64 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1300 -120 0 1 {name=l65 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1300 -180 0 1 {name=l110 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1300 -120 0 1 {name=l111 sig_type=std_logic lab=vc}
 C {iopin.sym} -300 -360 0 0 {name=p1 lab=VIN sim_pinnumber=1}
 C {opin.sym} -300 -320 0 0 {name=p2 lab=VOUT sim_pinnumber=2}
 C {ipin.sym} -300 -280 0 0 {name=p3 lab=VSNS sim_pinnumber=3}
