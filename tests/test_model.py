@@ -1,17 +1,20 @@
 """Small-signal model against worked calculations"""
 
 import math
+from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from icecap import design as record
-from icecap import model
+from icecap import model, spice
 from icecap.model import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "ldo_analog_rail" / "sizes.toml"
+LIMITS = ROOT / "signoff" / "ldo_analog_rail.limits.toml"
 
 # conductances of the worked case, in S
 GM1, GDS1 = 2e-3, 1e-5
@@ -39,10 +42,17 @@ def worked_bias(design):
     return model.Bias({}, points, 1e-4, 1.8, 0)
 
 
+def worked_kit(design):
+    """The dynamic biasing's resistors at 1 Mohm and its capacitors left out, so that it carries no signal."""
+    return {device.name: model.Passive(device.name, device.kind, device.pins,
+                                       1e6 if device.kind == model.RESISTOR else 0.0)
+            for device in design.devices if device.kind in (model.RESISTOR, model.CAPACITOR)}
+
+
 def test_output_pole_and_gain_of_resistive_load_without_cc():
-    print("worked case: Cc removed, RLOAD and CLOAD only at VOUT")
+    print("worked case: Cc and the coupling capacitors removed, RLOAD and CLOAD only at VOUT")
     design = record.load(SIZES)
-    loop = model.loop_gain(design, worked_bias(design), 500.0, 0.0, CLOAD, RLOAD)
+    loop = model.loop_gain(design, worked_bias(design), 500.0, 0.0, CLOAD, RLOAD, kit=worked_kit(design))
 
     # stage gains: VSNS to vg through M2 and M3, vg to VOUT through M1 with the source of M2 loading VOUT
     first = GM2 * GM3 / (GM3 + G_IBIAS1) / (G_IBIAS2 + G_IBIAS3)
@@ -181,3 +191,238 @@ def paper_case(apart, **errors):
 ])
 def test_paper_table_says_which_figures_are_used(case, used):
     assert used in model.paper_table([case]).splitlines()[1]
+
+
+# Passives of the dynamic biasing
+
+def coupled_design():
+    """The committed design with two resistors (R1 and Rc) and three capacitors (C1, C2 and Cc)."""
+    design = record.load(SIZES)
+    kept = [device for device in design.devices if device.name not in ("R2", "R3", "RB1", "C3", "C4", "C5")]
+    return replace(design, devices=kept)
+
+
+def coupled_kit():
+    passive = lambda name, kind, pins, value, body=0.0: model.Passive(name, kind, pins, value, body)
+    return {
+        "R1": passive("R1", model.RESISTOR, {"p": "IBIAS", "n": "vx"}, 1e6, 20e-15),
+        "C1": passive("C1", model.CAPACITOR, {"top": "vx", "bottom": "VIN"}, 40e-15),
+        "C2": passive("C2", model.CAPACITOR, {"top": "vx", "bottom": "VOUT"}, 50e-15),
+    }
+
+
+def test_two_resistors_and_three_capacitors_build_their_elements():
+    print("elements: R1, C1 and C2 beside Rc and Cc, with R1's body capacitance split between its ends")
+    design = coupled_design()
+    assert sum(device.kind == model.RESISTOR for device in design.devices) == 2
+    assert sum(device.kind == model.CAPACITOR for device in design.devices) == 3
+    branches = {element.name: element for element in
+                model.elements(design, worked_bias(design), 500.0, 10e-12, CLOAD, kit=coupled_kit())}
+
+    expected = {
+        "G_R1": ("g", ("IBIAS", "vx"), 1e-6),
+        "Cbody_R1_p": ("c", ("IBIAS", "VSS"), 10e-15),
+        "Cbody_R1_n": ("c", ("vx", "VSS"), 10e-15),
+        "C_C1": ("c", ("vx", "VIN"), 40e-15),
+        "C_C2": ("c", ("vx", "VOUT"), 50e-15),
+        "G_Rc": ("g", ("VOUT", "vc"), 1 / 500.0),
+        "C_Cc": ("c", ("vg", "vc"), 10e-12),
+    }
+    for name, (kind, nodes, value) in expected.items():
+        print(f"  {name}: {branches[name].nodes} {branches[name].value:.3g}")
+        assert (branches[name].kind, branches[name].nodes) == (kind, nodes)
+        assert branches[name].value == pytest.approx(value)
+
+
+def test_shorted_rc_takes_its_body_capacitance_away():
+    print("elements: a shorted Rc leaves no conductance and no body capacitance, and Cc lands on VOUT")
+    design = coupled_design()
+    kit = dict(coupled_kit(), Rc=model.Passive("Rc", model.RESISTOR, {"p": "VOUT", "n": "vc"}, 500.0, 4e-15))
+    branches = {element.name: element for element in
+                model.elements(design, worked_bias(design), 0.0, 10e-12, CLOAD, kit=kit)}
+    assert not [name for name in branches if name.endswith("_Rc") or name.startswith("Cbody_Rc")]
+    assert branches["C_Cc"].nodes == ("vg", "VOUT")
+
+
+def test_missing_kit_value_fails_with_one_line():
+    print("elements: a capacitor without a kit value stops with one line")
+    design = coupled_design()
+    kit = coupled_kit()
+    del kit["C2"]
+    with pytest.raises(ModelError, match="no kit value for cap_mim_m3_1 C2") as caught:
+        model.elements(design, worked_bias(design), 500.0, 10e-12, CLOAD, kit=kit)
+    assert "\n" not in str(caught.value)
+
+
+def test_scaling_an_unknown_branch_fails_with_one_line():
+    print("loop gain: a scale that names no branch stops with one line")
+    design = coupled_design()
+    with pytest.raises(ModelError, match="no branch C_C9") as caught:
+        model.loop_gain(design, worked_bias(design), 500.0, 10e-12, CLOAD, kit=coupled_kit(), exact=False,
+                        scale={"C_C9": 0.0})
+    assert "\n" not in str(caught.value)
+
+
+def test_capacitances_of_a_device():
+    print("capacitances of a device: a transistor's pins, a capacitor, a resistor's body")
+    design = coupled_design()
+    branches = model.elements(design, worked_bias(design), 500.0, 10e-12, CLOAD, kit=coupled_kit())
+    assert model.capacitances_of(branches, "C2") == ["C_C2"]
+    assert model.capacitances_of(branches, "R1") == ["Cbody_R1_p", "Cbody_R1_n"]
+    with pytest.raises(ModelError, match="no capacitance of M13"):
+        model.capacitances_of(branches, "M13")
+
+
+# Bias search with resistors
+
+class SquareLaw:
+    """Tables of an nfet that follows the square law in saturation, per um of width."""
+
+    GAIN, THRESHOLD, MODULATION = 1e-4, 0.4, 0.1
+
+    def __init__(self):
+        self.corner = spice.Corner("stub", "tt", 1.8, 27.0)
+        axis = np.linspace(0.0, 1.8, 37)
+        self.table = SimpleNamespace(grid=SimpleNamespace(vgs=axis, vds=axis, vsb=axis))
+
+    def figure(self, device, quantity, vgs, vds, vsb):
+        over = max(vgs - self.THRESHOLD, 0.0)
+        values = {"id": self.GAIN * over ** 2 * (1 + self.MODULATION * vds) + 1e-15,
+                  "gm": 2 * self.GAIN * over * (1 + self.MODULATION * vds) + 1e-12,
+                  "gds": self.GAIN * over ** 2 * self.MODULATION + 1e-12, "gmbs": 0.0}
+        return values.get(quantity, 0.0)
+
+
+def resistor_design(feed=True):
+    """A diode MB9 fed from VREF by RB1, a net vz reached from vcn through R2 alone, and a bleeder at VOUT."""
+    device = lambda name, kind, pins, w=1.0, l=1.0: record.Device(name, kind, pins, w, l)
+    devices = [
+        device("MB9", "nfet_01v8", {"d": "vcn", "g": "vcn", "s": "VSS", "b": "VSS"}),
+        device("MB11", "nfet_01v8", {"d": "VOUT", "g": "vz", "s": "VSS", "b": "VSS"}),
+        device("R2", "res_xhigh_po", {"p": "vcn", "n": "vz"}, w=0.35),
+        device("RL", "res_xhigh_po", {"p": "VIN", "n": "VOUT"}, w=0.35),
+    ]
+    if feed:
+        devices.append(device("RB1", "res_xhigh_po", {"p": "VREF", "n": "vcn"}, w=0.35))
+    return record.Design("stub", record.PORTS, devices, Path("stub/sizes.toml"))
+
+
+RESISTORS = {"RB1": 100e3, "R2": 1e6, "RL": 10e3}
+
+
+def test_resistor_current_is_in_the_bias_search():
+    print("bias: RB1 feeds the diode MB9 from VREF, vz follows vcn through R2, RL feeds VOUT")
+    tables = SquareLaw()
+    bias = model.solve_bias(resistor_design(), tables, 1e-5, resistors=RESISTORS)
+    volts = bias.voltages
+    law = lambda vgs, vds: SquareLaw.GAIN * (vgs - SquareLaw.THRESHOLD) ** 2 * (1 + SquareLaw.MODULATION * vds)
+    through_rb1 = (model.VREF_V - volts["vcn"]) / RESISTORS["RB1"]
+    through_rl = (1.8 - volts["VOUT"]) / RESISTORS["RL"]
+    print(f"  vcn {volts['vcn']:.4f} V, vz {volts['vz']:.4f} V, VOUT {volts['VOUT']:.4f} V, "
+          f"RB1 {through_rb1 * 1e6:.3f} uA, RL {through_rl * 1e6:.3f} uA")
+
+    assert 0.5 < volts["vcn"] < model.VREF_V
+    assert through_rb1 == pytest.approx(law(volts["vcn"], volts["vcn"]), rel=1e-6)
+    assert volts["vz"] == pytest.approx(volts["vcn"], abs=1e-6)
+    assert through_rl == pytest.approx(1e-5 + law(volts["vz"], volts["VOUT"]), rel=1e-6)
+
+
+def test_bias_search_without_a_resistor_value_fails_with_one_line():
+    print("bias: a resistor without a value stops with one line")
+    values = dict(RESISTORS)
+    del values["RB1"]
+    with pytest.raises(ModelError, match="no value for resistor RB1") as caught:
+        model.solve_bias(resistor_design(), SquareLaw(), 1e-5, resistors=values)
+    assert "\n" not in str(caught.value)
+    with pytest.raises(ModelError, match="resistor R2 is 'big' ohm"):
+        model.solve_bias(resistor_design(), SquareLaw(), 1e-5, resistors=dict(RESISTORS, R2="big"))
+
+
+def test_net_on_gates_alone_fails_with_one_line():
+    print("bias: a gate net that no resistor or drain reaches stops with one line")
+    design = resistor_design()
+    design.devices = [device for device in design.devices if device.name != "R2"]
+    with pytest.raises(ModelError, match="net vz has no DC path") as caught:
+        model.solve_bias(design, SquareLaw(), 1e-5, resistors=RESISTORS)
+    assert "\n" not in str(caught.value)
+
+
+# Kit values
+
+def test_passive_values_of_every_device(tmp_path):
+    print("kit: every resistor and capacitor of the committed design at tt, scaled by its segments and copies")
+    design = record.load(SIZES)
+    tt = spice.corners(LIMITS)["tt"]
+    kit = model.passive_values(design, tt, tmp_path)
+    for name, found in kit.items():
+        print(f"  {name}: {found.value:.4g}, body {found.body:.3g} F")
+    assert set(kit) == {device.name for device in design.devices if device.kind in (model.RESISTOR, model.CAPACITOR)}
+
+    # R1 and R3 are 5 and 20 segments of the same length, C5 two copies of one square
+    assert kit["R3"].value / kit["R1"].value == pytest.approx(4.0, rel=1e-9)
+    assert kit["R3"].body / kit["R1"].body == pytest.approx(4.0, rel=1e-9)
+    assert 1e5 < kit["R1"].value < 1e7 and 0 < kit["R1"].body < 1e-12
+    assert kit["C1"].value == pytest.approx(kit["C2"].value, rel=1e-9)
+    assert 1e-12 < kit["C5"].value < 1e-11 and kit["C5"].body == 0
+
+    # the sizer's form: Rc and Cc alone, as a pair
+    pair = replace(design, devices=[design.device("Rc"), design.device("Cc")])
+    assert model.passives(pair, tt, tmp_path / "pair") == (kit["Rc"].value, kit["Cc"].value)
+
+
+def test_missing_passive_value_in_the_output_fails_with_one_line(tmp_path, monkeypatch):
+    print("kit: an output without the value of C2 stops with one line naming it")
+    design = coupled_design()
+    tt = spice.corners(LIMITS)["tt"]
+    printed = "value0 = 1e6\nbody0 = 2e-14\nvalue1 = 4e-14\nvalue3 = 2.7e2\nbody3 = 1e-15\nvalue4 = 1e-11\n"
+    monkeypatch.setattr(spice, "batch", lambda *args, **options: printed)
+    with pytest.raises(ModelError, match="no value for cap_mim_m3_1 C2") as caught:
+        model.passive_values(design, tt, tmp_path)
+    assert "\n" not in str(caught.value)
+
+    print("kit: an output without the body capacitance of R1 stops with one line naming it")
+    printed = printed.replace("value4", "value2 = 5e-14\nvalue4").replace("body0 = 2e-14\n", "")
+    with pytest.raises(ModelError, match="no body capacitance for R1") as caught:
+        model.passive_values(design, tt, tmp_path)
+    assert "\n" not in str(caught.value)
+
+
+def test_passives_need_rc_and_cc_by_name(tmp_path):
+    print("kit: a design without a resistor named Rc stops with one line")
+    design = record.load(SIZES)
+    renamed = replace(design, devices=[replace(device, name="Rz") if device.name == "Rc" else device
+                                       for device in design.devices])
+    with pytest.raises(ModelError, match="needs a res_xhigh_po named Rc") as caught:
+        model.passives(renamed, spice.corners(LIMITS)["tt"], tmp_path)
+    assert "\n" not in str(caught.value)
+
+
+# Roots that a change moves
+
+def test_sensitivities_pair_each_root_in_either_order():
+    print("sensitivities: a pole that moves as 1/C and one that stays, given in both orders")
+    roots = [complex(-1e4), complex(-1e7)]
+    moved = [complex(-1e4 / 1.01), complex(-1e7)]
+    for before, after in ((roots, moved), (roots[::-1], moved[::-1]), (roots, moved[::-1])):
+        found = dict(model.sensitivities(before, after, 0.01))
+        assert found[complex(-1e4)] == pytest.approx(-1.0)
+        assert found[complex(-1e7)] == pytest.approx(0.0)
+
+
+def test_moved_roots_keep_a_sensitivity_just_past_half():
+    print("moved roots: sensitivity 0.51 is kept, 0.49 is not")
+    step = 0.01
+    before = SimpleNamespace(roots=lambda: ([complex(-1e4), complex(-1e6)], [complex(-1e5)]))
+    after = SimpleNamespace(roots=lambda: ([complex(-1e4 * (1 + step) ** -0.51), complex(-1e6 * (1 + step) ** -0.49)],
+                                           [complex(-1e5 * (1 + step) ** 0.51)]))
+    poles, zeros = model.moved_roots(before, after, step)
+    assert [root for root, _ in poles] == [complex(-1e4)]
+    assert [root for root, _ in zeros] == [complex(-1e5)]
+    assert zeros[0][1] == pytest.approx(0.51)
+
+
+@pytest.mark.parametrize("step", [0.0, -1.0, math.nan])
+def test_sensitivity_of_no_change_fails_with_one_line(step):
+    print(f"sensitivities: a change of {step} stops with one line")
+    with pytest.raises(ModelError, match="gives no sensitivity"):
+        model.sensitivities([complex(-1.0)], [complex(-1.0)], step)

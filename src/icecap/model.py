@@ -23,8 +23,14 @@ IBIAS_A = 2e-6
 AC_RAILS = {"VSS": GROUND, "VREF": GROUND, "VIN": SUPPLY}
 
 # starting point of the bias search, as offsets from VIN where the net hangs from it
-START = {"VOUT": 1.2, "vg": -0.8, "va": 0.3, "vset": 0.4, "vcn": 0.9, "vbp": -0.9, "vbn": 0.3, "IBIAS": 0.6}
-FROM_SUPPLY = ("vg", "vbp")
+START = {"VOUT": 1.2, "vg": -0.8, "va": 0.3, "vset": 0.4, "vcn": 0.9, "vbp": -0.9, "vbn": 0.3, "IBIAS": 0.6,
+         "vx": 0.6, "vy": 0.9, "vxf": 0.9, "vt": 0.3, "vd2": -0.8, "vd5": -0.8, "vb3": 0.6}
+FROM_SUPPLY = ("vg", "vbp", "vd2", "vd5")
+
+# passives by kind, and the two that the compensation and its faults name
+RESISTOR = "res_xhigh_po"
+CAPACITOR = "cap_mim_m3_1"
+RC_NAME, CC_NAME = "Rc", "Cc"
 
 # frequency grid of the loop and psrr testbenches
 LOOP_FREQUENCIES = np.logspace(0, 10, 201)
@@ -74,6 +80,17 @@ class Point:
             if quantity in ("cgs", "cgd", "cgb", "cdb", "csb", "gmbs") and value < 0:
                 raise ModelError(f"{self.name}: {quantity} is {value:g}, below zero")
         return self
+
+
+@dataclass
+class Passive:
+    """Kit value of one resistor (ohm) or capacitor (F) at a corner, whole device, and a resistor's capacitance
+    to its body in F."""
+    name: str
+    kind: str
+    pins: dict
+    value: float
+    body: float = 0.0
 
 
 @dataclass
@@ -140,31 +157,59 @@ def _mos(design):
     return devices
 
 
+def _resistors(design):
+    return [device for device in design.devices if device.kind == RESISTOR]
+
+
+def _dc_net(net):
+    return "VOUT" if net == "VSNS" else net
+
+
 def _unknown_nets(design):
     """Nets whose voltage the bias search finds; VSNS is strapped to VOUT."""
     fixed = {GROUND, SUPPLY, "VREF", "VSNS"}
     nets = []
-    for device in _mos(design):
+    for device in _mos(design) + _resistors(design):
         for net in device.pins.values():
             if net not in fixed and net not in nets:
                 nets.append(net)
+
+    # a net on gates and capacitors alone has no DC solution
+    driven = {_dc_net(device.pins[pin]) for device in _mos(design) for pin in ("d", "s")}
+    driven |= {_dc_net(net) for device in _resistors(design) for net in device.pins.values()}
+    floating = [net for net in nets if net not in driven]
+    if floating:
+        raise ModelError(f"{design.path}: net {floating[0]} has no DC path, only gates and capacitors")
     return nets
 
 
-def _residuals(design, tables, nets, voltages, iload, strict=False):
-    """Current leaving each unknown net through the devices and the sources, in A."""
+def _conductances(design, resistors):
+    """Conductance of every resistor of the design in S, from {name: ohm}; a missing value raises ModelError."""
+    found = {}
+    for device in _resistors(design):
+        value = (resistors or {}).get(device.name)
+        if value is None:
+            raise ModelError(f"{design.path}: the bias search has no value for resistor {device.name}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ModelError(f"{design.path}: resistor {device.name} is {value!r} ohm, not a positive number")
+        found[device.name] = 1 / value
+    return found
+
+
+def _residuals(design, tables, nets, voltages, iload, strict=False, conductances=None):
+    """Current leaving each unknown net through the devices, the resistors and the sources, in A."""
     leaving = dict.fromkeys(nets, 0.0)
-    for device in _mos(design):
-        current = _current(tables, device, voltages, strict)
-        drain, source = device.pins["d"], device.pins["s"]
-        if drain == "VSNS":
-            drain = "VOUT"
-        if source == "VSNS":
-            source = "VOUT"
-        if drain in leaving:
-            leaving[drain] += current
-        if source in leaving:
-            leaving[source] -= current
+    branches = [(device.pins["d"], device.pins["s"], _current(tables, device, voltages, strict))
+                for device in _mos(design)]
+    for device in _resistors(design):
+        plus, minus = device.pins["p"], device.pins["n"]
+        branches.append((plus, minus, (voltages[plus] - voltages[minus]) * conductances[device.name]))
+    for plus, minus, current in branches:
+        plus, minus = _dc_net(plus), _dc_net(minus)
+        if plus in leaving:
+            leaving[plus] += current
+        if minus in leaving:
+            leaving[minus] -= current
     if "VOUT" in leaving:
         leaving["VOUT"] += iload
     if "IBIAS" in leaving:
@@ -172,19 +217,37 @@ def _residuals(design, tables, nets, voltages, iload, strict=False):
     return np.array([leaving[net] for net in nets])
 
 
-def solve_bias(design, tables, iload, vin=None, start=None):
+def _starts(design, nets, vin, start):
+    """Starting voltage of each unknown net; a net without one takes that of a net it reaches by a resistor."""
+    guess = dict(START, **(start or {}))
+    values = {net: vin + guess[net] if net in FROM_SUPPLY and not start else guess[net] for net in nets if net in guess}
+    known = {GROUND: 0.0, SUPPLY: vin, "VREF": VREF_V, **values}
+    changed = True
+    while changed:
+        changed = False
+        for device in _resistors(design):
+            plus, minus = device.pins["p"], device.pins["n"]
+            for here, there in ((plus, minus), (minus, plus)):
+                if here in nets and here not in known and there in known:
+                    known[here] = values[here] = known[there]
+                    changed = True
+    missing = [net for net in nets if net not in values]
+    if missing:
+        raise ModelError(f"{design.path}: no starting voltage for net {missing[0]}")
+    return np.array([values[net] for net in nets])
+
+
+def solve_bias(design, tables, iload, vin=None, start=None, resistors=None):
     """Node voltages and device operating points of the closed regulator at a load current, from the tables.
 
-    Damped Newton steps on the node currents, with a Jacobian of finite differences. A search that does not meet
-    the tolerance within NEWTON_STEPS steps raises ModelError.
+    `resistors` gives every resistor of the design in ohm, {name: value}. Damped Newton steps on the node
+    currents, with a Jacobian of finite differences. A search that does not meet the tolerance within
+    NEWTON_STEPS steps raises ModelError.
     """
     vin = tables.corner.vdd if vin is None else vin
     nets = _unknown_nets(design)
-    guess = dict(START, **(start or {}))
-    missing = [net for net in nets if net not in guess]
-    if missing:
-        raise ModelError(f"{design.path}: no starting voltage for net {missing[0]}")
-    values = np.array([vin + guess[net] if net in FROM_SUPPLY and not start else guess[net] for net in nets])
+    conductances = _conductances(design, resistors)
+    values = _starts(design, nets, vin, start)
 
     def voltages_of(vector):
         found = {GROUND: 0.0, SUPPLY: vin, "VREF": VREF_V}
@@ -193,7 +256,7 @@ def solve_bias(design, tables, iload, vin=None, start=None):
         return found
 
     def residual(vector):
-        return _residuals(design, tables, nets, voltages_of(vector), iload)
+        return _residuals(design, tables, nets, voltages_of(vector), iload, conductances=conductances)
 
     current = residual(values)
     for step in range(NEWTON_STEPS):
@@ -224,7 +287,7 @@ def solve_bias(design, tables, iload, vin=None, start=None):
                          f"after {NEWTON_STEPS} steps at corner {tables.corner.name}")
 
     voltages = voltages_of(values)
-    _residuals(design, tables, nets, voltages, iload, strict=True)
+    _residuals(design, tables, nets, voltages, iload, strict=True, conductances=conductances)
     points = {device.name: operating_point(tables, device, voltages) for device in _mos(design)}
     return Bias(voltages, points, iload, vin, step)
 
@@ -278,14 +341,22 @@ def _ac_node(net):
     return AC_RAILS.get(net, net)
 
 
-def elements(design, bias, rc, cc, cload, rload=math.inf, rename=None, rc_end=None):
-    """Branches of the small-signal circuit of the cell at a bias, with Rc, Cc and the load at VOUT.
+def elements(design, bias, rc, cc, cload, rload=math.inf, rename=None, rc_end=None, kit=None):
+    """Branches of the small-signal circuit of the cell at a bias, with its passives and the load at VOUT.
 
-    `rename` moves nets, such as VSNS onto VOUT for the closed loop, and `rc_end` moves the VOUT end of Rc onto
-    a node of its own, where the probe of the inner loop goes.
+    Rc and Cc take the values `rc` and `cc`, and every other resistor and capacitor its value in `kit`,
+    {name: Passive}. A resistor's body capacitance is split between its two ends. `rename` moves nets, such as
+    VSNS onto VOUT for the closed loop, and `rc_end` moves the VOUT end of Rc onto a node of its own, where the
+    probe of the inner loop goes.
     """
-    rename = rename or {}
+    rename = dict(rename or {})
     node = lambda net: rename.get(net, _ac_node(net))
+    compensation = _named(design, RC_NAME, RESISTOR)
+    _named(design, CC_NAME, CAPACITOR)
+    if rc == 0:
+        # a shorted Rc joins its two pins, so Cc hangs on VOUT directly
+        rename[compensation.pins["n"]] = node(compensation.pins["p"])
+
     found = []
     for name, point in bias.points.items():
         d, g, s, b = (node(point.pins[pin]) for pin in ("d", "g", "s", "b"))
@@ -300,19 +371,28 @@ def elements(design, bias, rc, cc, cload, rload=math.inf, rename=None, rc_end=No
             Element("c", f"Csb_{name}", (s, b), point.csb),
         ]
 
-    resistor = _passive(design, "res_xhigh_po")
-    capacitor = _passive(design, "cap_mim_m3_1")
-    top, bottom = node(capacitor.pins["top"]), node(capacitor.pins["bottom"])
-    if rc == 0:
-        # a shorted Rc joins its two pins, so Cc hangs on VOUT directly
-        joined = {node(resistor.pins["n"]): node(resistor.pins["p"])}
-        top, bottom = joined.get(top, top), joined.get(bottom, bottom)
-    else:
-        ends = [node(resistor.pins[pin]) for pin in ("p", "n")]
-        if rc_end:
+    for device in design.devices:
+        if device.kind not in (RESISTOR, CAPACITOR):
+            continue
+        known = (kit or {}).get(device.name)
+        if device.name in (RC_NAME, CC_NAME):
+            value, body = (rc if device.name == RC_NAME else cc), known.body if known else 0.0
+        elif known is None:
+            raise ModelError(f"{design.path}: no kit value for {device.kind} {device.name}")
+        else:
+            value, body = known.value, known.body
+        if device.kind == CAPACITOR:
+            found.append(Element("c", f"C_{device.name}", (node(device.pins["top"]), node(device.pins["bottom"])),
+                                 value))
+            continue
+        if device.name == RC_NAME and rc == 0:
+            continue
+        ends = [node(device.pins[pin]) for pin in ("p", "n")]
+        if device.name == RC_NAME and rc_end:
             ends = [rc_end if end == node("VOUT") else end for end in ends]
-        found.append(Element("g", "G_Rc", tuple(ends), 1 / rc))
-    found.append(Element("c", "C_Cc", (top, bottom), cc))
+        found.append(Element("g", f"G_{device.name}", tuple(ends), 1 / value))
+        found += [Element("c", f"Cbody_{device.name}_{pin}", (end, GROUND), body / 2) for pin, end in zip("pn", ends)]
+
     found.append(Element("c", "C_LOAD", (node("VOUT"), GROUND), cload))
     if math.isfinite(rload):
         found.append(Element("g", "G_LOAD", (node("VOUT"), GROUND), 1 / rload))
@@ -320,13 +400,6 @@ def elements(design, bias, rc, cc, cload, rload=math.inf, rename=None, rc_end=No
     # drop branches that a rail or a diode connection shorts out
     return [element for element in found if element.value != 0 and (element.kind == "gm" or element.nodes[0] != element.nodes[1])
             and not (element.kind == "gm" and element.control[0] == element.control[1])]
-
-
-def _passive(design, kind):
-    found = [device for device in design.devices if device.kind == kind]
-    if len(found) != 1:
-        raise ModelError(f"{design.path}: the model needs exactly one {kind}, the design has {len(found)}")
-    return found[0]
 
 
 def stamp(branches, nodes):
@@ -424,63 +497,124 @@ class Linear:
         """Determinant of G + sC, or with the column of `unknown` replaced by the excitation (Cramer's rule).
 
         The entries are made exact rationals, so the polynomials can be divided and their common factors removed
-        without rounding.
+        without rounding. Each row is scaled to whole numbers first and the determinant divided by the scales
+        after, because the elimination runs several times faster on integers than on fractions.
         """
         import sympy
+        from fractions import Fraction
         from sympy.polys.matrices import DomainMatrix
 
         s = sympy.Symbol("s")
-        ring = sympy.QQ[s]
-        exact = lambda value: sympy.Rational(float(value))
-        columns = [(self.g[:, index], self.c[:, index]) for index in range(len(self.names))]
+        ring = sympy.ZZ[s]
+        variable = ring.gens[0]
+        size = len(self.names)
+        columns = [(self.g[:, index], self.c[:, index]) for index in range(size)]
         if unknown is not None:
             columns[self.names.index(unknown)] = excitation
-        entries = [[ring.from_sympy(exact(columns[column][0][row]) + exact(columns[column][1][row]) * s)
-                    for column in range(len(self.names))] for row in range(len(self.names))]
-        determinant = DomainMatrix(entries, (len(self.names), len(self.names)), ring).det()
-        return sympy.Poly(ring.to_sympy(determinant), s, domain="QQ")
+
+        # scale each row to integers
+        entries, scales = [], Fraction(1)
+        for row in range(size):
+            values = [(Fraction(float(columns[column][0][row])), Fraction(float(columns[column][1][row])))
+                      for column in range(size)]
+            scale = math.lcm(*(part.denominator for pair in values for part in pair))
+            scales *= scale
+            entries.append([ring(int(constant * scale)) + ring(int(slope * scale)) * variable
+                            for constant, slope in values])
+        determinant = DomainMatrix(entries, (size, size), ring).det()
+        whole = sympy.Poly.from_list(determinant.to_dense() or [0], s, domain="QQ")
+        return whole.quo_ground(sympy.QQ(scales.numerator, scales.denominator))
 
 
 # Passives
 
-PASSIVE_DECK = """values of Rc and Cc at one corner
+PASSIVE_DECK = """kit values of the resistors and capacitors at one corner
 {header}
 {lines}
-vres rp 0 dc 1.205
-vresn rn 0 dc 1.195
-vcap ct 0 dc 0 ac 1
 .control
 op
-print -0.01/i(vres)
+{operating}
 ac lin 1 1meg 1meg
-print imag(-i(vcap))/(2*pi*1e6)
+{alternating}
 .endc
 .end
 """
 
 
-def passives(design, corner, folder):
-    """Rc in ohm and Cc in F of a design at a corner, from the kit's models by an operating point and an AC point.
+def passive_values(design, corner, folder):
+    """Every resistor and capacitor of a design at a corner, {name: Passive}, from one run of the kit's models.
 
-    The resistor is read with 10 mV across it about 1.2 V, the bias of Rc in the cell, because res_xhigh_po
-    reads up to 12 % low with 1 V across a short segment. Its body and the bottom plate of the capacitor are
-    grounded, so their parasitic capacitances are left out.
+    A resistor segment is read with 10 mV across it about 1.2 V, the bias of Rc in the cell, because
+    res_xhigh_po reads up to 12 % low with 1 V across a short segment. Its capacitance to the body is read with
+    both ends driven together at 1 MHz. A capacitor is read at 1 MHz with its bottom plate grounded, and the
+    model has no bottom-plate capacitance to leave out.
     """
-    resistor = _passive(design, "res_xhigh_po")
-    capacitor = _passive(design, "cap_mim_m3_1")
-    lines = [f"xres rp rn 0 {resistor.model} L={resistor.l:g}",
-             f"xcap ct 0 {capacitor.model} W={capacitor.w:g} L={capacitor.l:g}"]
+    devices = [device for device in design.devices if device.kind in (RESISTOR, CAPACITOR)]
+    if not devices:
+        raise ModelError(f"{design.path}: no resistor or capacitor to read")
+    lines, operating, alternating = [], [], []
+    for index, device in enumerate(devices):
+        if device.kind == RESISTOR:
+            lines += [f"xres{index} rp{index} rn{index} 0 {device.model} L={device.l:g}",
+                      f"vresp{index} rp{index} 0 dc 1.205", f"vresn{index} rn{index} 0 dc 1.195",
+                      f"xbody{index} rb{index} rb{index} 0 {device.model} L={device.l:g}",
+                      f"vbody{index} rb{index} 0 dc 1.2 ac 1"]
+            operating.append(f"let value{index} = -0.01/i(vresp{index})")
+            operating.append(f"print value{index}")
+            alternating.append(f"let body{index} = imag(-i(vbody{index}))/(2*pi*1e6)")
+            alternating.append(f"print body{index}")
+        else:
+            lines += [f"xcap{index} ct{index} 0 {device.model} W={device.w:g} L={device.l:g}",
+                      f"vcap{index} ct{index} 0 dc 0 ac 1"]
+            alternating.append(f"let value{index} = imag(-i(vcap{index}))/(2*pi*1e6)")
+            alternating.append(f"print value{index}")
+
+    # run the deck in a folder of its own
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    deck = PASSIVE_DECK.format(header=spice.header(corner).rstrip("\n"), lines="\n".join(lines))
+    deck = PASSIVE_DECK.format(header=spice.header(corner).rstrip("\n"), lines="\n".join(lines),
+                               operating="\n".join(operating), alternating="\n".join(alternating))
     (folder / "passives.sp").write_text(deck)
-    log = spice.batch(folder, "passives.sp", f"passives of {design.name} at {corner.name}")
-    values = [float(line.split("=")[1]) for line in log.splitlines() if line.strip().startswith(("-0.01/i(vres)", "imag("))]
-    if len(values) != 2 or not all(math.isfinite(value) and value > 0 for value in values):
-        raise ModelError(f"{folder / 'passives.log'}: no resistance and capacitance in the output")
-    unit_ohm, unit_farad = values
-    return unit_ohm * resistor.series / resistor.parallel, unit_farad * capacitor.parallel
+    try:
+        log = spice.batch(folder, "passives.sp", f"passives of {design.name} at {corner.name}")
+        figures = spice.figures(log, str(folder / "passives.log"))
+    except spice.SpiceError as error:
+        raise ModelError(str(error)) from None
+
+    # whole devices from one segment or unit
+    found = {}
+    for index, device in enumerate(devices):
+        value = figures.get(f"value{index}")
+        body = figures.get(f"body{index}", 0.0 if device.kind == CAPACITOR else None)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise ModelError(f"{folder / 'passives.log'}: no value for {device.kind} {device.name} in the output")
+        if body is None or not math.isfinite(body) or body < 0:
+            raise ModelError(f"{folder / 'passives.log'}: no body capacitance for {device.name} in the output")
+        if device.kind == RESISTOR:
+            found[device.name] = Passive(device.name, device.kind, dict(device.pins),
+                                         value * device.series / device.parallel, body * device.series * device.parallel)
+        else:
+            found[device.name] = Passive(device.name, device.kind, dict(device.pins), value * device.parallel)
+    return found
+
+
+def passives(design, corner, folder):
+    """Rc in ohm and Cc in F of a design at a corner, from the kit's models by an operating point and an AC point."""
+    _named(design, RC_NAME, RESISTOR)
+    _named(design, CC_NAME, CAPACITOR)
+    found = passive_values(design, corner, folder)
+    return found[RC_NAME].value, found[CC_NAME].value
+
+
+def _named(design, name, kind):
+    """The device that keeps a role by its name, such as Rc; a missing one, or one of another kind, raises."""
+    found = [device for device in design.devices if device.name == name]
+    if not found:
+        raise ModelError(f"{design.path}: the model needs a {kind} named {name}, the design has none")
+    if found[0].kind != kind:
+        raise ModelError(f"{design.path}: {name} is a {found[0].kind}, the model needs a {kind}")
+    return found[0]
 
 
 # Transfer functions
@@ -538,30 +672,42 @@ def _tian(linear, sense, drive, frequencies, exact):
     return Transfer(np.asarray(frequencies), values, numerator, denominator)
 
 
-def loop_gain(design, bias, rc, cc, cload, rload=math.inf, frequencies=LOOP_FREQUENCIES, exact=True, scale=None):
+def _scaled(branches, scale):
+    """The branches with named ones multiplied, such as {"C_Cc": 1.01}; a name that matches none raises."""
+    scale = scale or {}
+    unknown = sorted(set(scale) - {element.name for element in branches})
+    if unknown:
+        raise ModelError(f"no branch {unknown[0]} in the small-signal circuit to scale")
+    for element in branches:
+        element.value *= scale.get(element.name, 1.0)
+    return branches
+
+
+def loop_gain(design, bias, rc, cc, cload, rload=math.inf, frequencies=LOOP_FREQUENCIES, exact=True, scale=None,
+              kit=None):
     """Loop gain broken at VSNS by the probe of the loop testbench, with the Miller loop closed.
 
     `scale` multiplies named branches, such as {"C_Cc": 1.01}, to find which roots a branch moves.
     """
-    branches = elements(design, bias, rc, cc, cload, rload)
-    for element in branches:
-        element.value *= (scale or {}).get(element.name, 1.0)
+    branches = _scaled(elements(design, bias, rc, cc, cload, rload, kit=kit), scale)
     linear = Linear(branches, _unknowns(branches), probe=("VSNS", "VOUT"))
     return _tian(linear, "VSNS", "VOUT", frequencies, exact)
 
 
-def inner_loop_gain(design, bias, rc, cc, cload, rload=math.inf, frequencies=LOOP_FREQUENCIES, exact=True):
+def inner_loop_gain(design, bias, rc, cc, cload, rload=math.inf, frequencies=LOOP_FREQUENCIES, exact=True,
+                    scale=None, kit=None):
     """Gain of the Miller loop through Rc and Cc, probed between VOUT and Rc, with VSNS held at AC ground."""
-    branches = elements(design, bias, rc, cc, cload, rload, rename={"VSNS": GROUND}, rc_end="vrc")
-    if not any(element.name == "G_Rc" for element in branches):
+    branches = _scaled(elements(design, bias, rc, cc, cload, rload, rename={"VSNS": GROUND}, rc_end="vrc", kit=kit),
+                       scale)
+    if not any(element.name == f"G_{RC_NAME}" for element in branches):
         raise ModelError("the inner loop has no Rc to probe")
     linear = Linear(branches, _unknowns(branches), probe=("vrc", "VOUT"))
     return _tian(linear, "vrc", "VOUT", frequencies, exact)
 
 
-def supply_gain(design, bias, rc, cc, cload, rload=math.inf, frequencies=PSRR_FREQUENCIES):
+def supply_gain(design, bias, rc, cc, cload, rload=math.inf, frequencies=PSRR_FREQUENCIES, scale=None, kit=None):
     """VOUT over VIN with the loop closed, as the psrr testbench measures it."""
-    branches = elements(design, bias, rc, cc, cload, rload, rename={"VSNS": "VOUT"})
+    branches = _scaled(elements(design, bias, rc, cc, cload, rload, rename={"VSNS": "VOUT"}, kit=kit), scale)
     linear = Linear(branches, _unknowns(branches))
     run = linear.response(frequencies, linear.excitation(rails={SUPPLY: 1.0}))
     return Transfer(np.asarray(frequencies), run["VOUT"])
@@ -638,6 +784,46 @@ def owner(zeros, moved, step, taken=()):
     return best
 
 
+def sensitivities(roots, moved, step):
+    """d ln|root| / d ln x of each root when a quantity x rises by `step`, as [(root, sensitivity)].
+
+    Each root is paired with the nearest of `moved`, the roots after the change. A complex pair is listed once.
+    """
+    if not math.isfinite(step) or step <= -1 or step == 0:
+        raise ModelError(f"a change of {step!r} of a quantity gives no sensitivity")
+    moved = np.asarray(moved, dtype=complex)
+    found = []
+    for root in roots:
+        if root == 0 or root.imag < 0 or not len(moved):
+            continue
+        after = moved[np.argmin(np.abs(moved - root))]
+        found.append((root, math.log(abs(after) / abs(root)) / math.log(1 + step)))
+    return found
+
+
+def moved_roots(before, after, step, least=0.5):
+    """Poles and zeros of the transfer `before` that a change of ln(1 + step) moves by at least `least` times as
+    much in magnitude, as (poles, zeros), each a list of (root, sensitivity) by rising magnitude."""
+    found = []
+    for roots, moved in zip(before.roots(), after.roots()):
+        found.append([(root, value) for root, value in sensitivities(roots, moved, step) if abs(value) >= least])
+    return tuple(found)
+
+
+def capacitances_of(branches, device):
+    """Names of the capacitance branches of one device: a capacitor, a transistor's pin capacitances or the
+    body capacitance of a resistor."""
+    names = []
+    for element in branches:
+        if element.kind != "c":
+            continue
+        if element.name.split("_", 1)[1] == device or element.name.startswith(f"Cbody_{device}_"):
+            names.append(element.name)
+    if not names:
+        raise ModelError(f"no capacitance of {device} in the small-signal circuit")
+    return names
+
+
 def hertz(root):
     """Magnitude of a root in Hz, or None."""
     return None if root is None else abs(root) / (2 * math.pi)
@@ -690,41 +876,54 @@ class Model:
         self.corners = corners
         self.tables_folder = Path(tables)
         self.work = Path(work)
-        self._tables, self._passives, self._biases = {}, {}, {}
+        self._tables, self._kits, self._biases = {}, {}, {}
 
     def tables(self, corner):
         if corner.name not in self._tables:
             self._tables[corner.name] = Tables(corner, self.tables_folder)
         return self._tables[corner.name]
 
+    def kit(self, corner):
+        """Every resistor and capacitor of the design at a corner, {name: Passive}."""
+        if corner.name not in self._kits:
+            self._kits[corner.name] = passive_values(self.design, corner, self.work / "passives" / corner.name)
+        return self._kits[corner.name]
+
     def passives(self, corner):
-        if corner.name not in self._passives:
-            self._passives[corner.name] = passives(self.design, corner, self.work / "passives" / corner.name)
-        return self._passives[corner.name]
+        """Rc in ohm and Cc in F at a corner."""
+        _named(self.design, RC_NAME, RESISTOR)
+        _named(self.design, CC_NAME, CAPACITOR)
+        found = self.kit(corner)
+        return found[RC_NAME].value, found[CC_NAME].value
 
     def bias(self, corner, iload, design=None):
         design = design or self.design
         key = (corner.name, iload, id(design))
         if key not in self._biases:
-            self._biases[key] = (design, solve_bias(design, self.tables(corner), iload))
+            resistors = {name: passive.value for name, passive in self.kit(corner).items() if passive.kind == RESISTOR}
+            self._biases[key] = (design, solve_bias(design, self.tables(corner), iload, resistors=resistors))
         return self._biases[key][1]
 
-    def predict(self, corner, iload, cload, rc=None, design=None, exact=True):
-        """Figures of the loop, the inner loop and supply rejection at one corner, load and CLOAD."""
+    def predict(self, corner, iload, cload, rc=None, design=None, exact=True, scale=None):
+        """Figures of the loop, the inner loop and supply rejection at one corner, load and CLOAD.
+
+        `scale` multiplies named branches of the small-signal circuit, such as {"C_C2": 0} to leave C2 out.
+        """
         design = design or self.design
         bias = self.bias(corner, iload, design)
         nominal_rc, cc = self.passives(corner)
         rc = nominal_rc if rc is None else rc
+        kit = self.kit(corner)
 
-        loop = loop_gain(design, bias, rc, cc, cload, exact=exact)
+        loop = loop_gain(design, bias, rc, cc, cload, exact=exact, scale=scale, kit=kit)
         from icecap.measure import MeasureError, loop_figures
         try:
             figures = loop_figures(loop.frequencies, loop.values)
         except MeasureError as error:
             raise ModelError(f"loop gain at {corner.name}, {iload * 1e3:g} mA, {cload * 1e12:g} pF: {error}") from None
-        inner = inner_loop_gain(design, bias, rc, cc, cload, exact=False) if rc > 0 else None
+        inner = inner_loop_gain(design, bias, rc, cc, cload, exact=False, scale=scale, kit=kit) if rc > 0 else None
         inner_ugf, inner_pm = margins(inner.frequencies, inner.values) if inner else (None, None)
-        supply = supply_gain(design, bias, rc, cc, cload)
+        supply = supply_gain(design, bias, rc, cc, cload, scale=scale, kit=kit)
         found = {
             "corner": corner.name, "iload_ma": iload * 1e3, "cload_pf": cload * 1e12, "rc_ohm": rc, "cc_pf": cc * 1e12,
             "vout_v": bias.voltages["VOUT"], "a0_db": figures["gain_db"], "ugf_hz": figures["ugf_hz"],
@@ -740,8 +939,10 @@ class Model:
         roots = pick(poles, zeros)
         roots["z2"] = None
         step = 0.01
-        for name, branch in (("z2", "C_Cc"), ("z1", f"Cgd_{_role(design, 'pass')}")):
-            moved = loop_gain(design, bias, rc, cc, cload, scale={branch: 1 + step}).roots()[1]
+        for name, branch in (("z2", f"C_{CC_NAME}"), ("z1", f"Cgd_{_role(design, 'pass')}")):
+            nudged = dict(scale or {})
+            nudged[branch] = nudged.get(branch, 1.0) * (1 + step)
+            moved = loop_gain(design, bias, rc, cc, cload, scale=nudged, kit=kit).roots()[1]
             roots[name] = owner(zeros, moved, step, taken=[roots["z2"]] if name == "z1" else [])
         found.update({f"{name}_hz": hertz(root) for name, root in roots.items()})
         found["z1_right_half"] = roots["z1"] is not None and roots["z1"].real > 0
@@ -944,11 +1145,11 @@ def _plain(value):
     raise TypeError(f"{type(value).__name__} is not JSON")
 
 
-def equations(design, bias, rc, cc, cload):
+def equations(design, bias, rc, cc, cload, kit=None):
     """Nodal equations of the closed loop in symbols, one line a node, with VIN as the supply's input."""
     import sympy
 
-    branches = elements(design, bias, rc, cc, cload, rename={"VSNS": "VOUT"})
+    branches = elements(design, bias, rc, cc, cload, rename={"VSNS": "VOUT"}, kit=kit)
     symbolic = [replace(element, value=sympy.Symbol(element.name)) for element in branches]
     nodes = _unknowns(branches)
     conductance, capacitance = stamp(symbolic, set(nodes))

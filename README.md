@@ -64,7 +64,9 @@ the phase margin of the inner loop at every corner, load and CLOAD to model.json
 
 It also prints the expressions 5 to 8 of the paper beside the model, and the phase-margin and load-regulation
 changes of the three faults of the specification. Where the poles are not 10 times apart, the expressions' own
-assumption fails, and the tool says so and uses the model. `make model-report` runs the loop and psrr testbenches
+assumption fails, and the tool says so and uses the model. Every resistor and capacitor of the design enters the
+circuit at the kit's value for the corner, read by one ngspice run, and the resistors carry their DC current in the
+bias search. Rc and Cc are found by name. `make model-report` runs the loop and psrr testbenches
 at the five corners with `signoff sim` and writes doc/small_signal_model.md, which compares the two. The exact
 poles and zeros come from the determinant of the nodal matrix, solved with SymPy.
 
