@@ -155,7 +155,7 @@ def main():
     tt = corners["tt"]
     rc, cc = built.passives(tt)
 
-    # the dynamic biasing at tt
+    # study the dynamic biasing at tt
     roots = moved_roots(built, design, tt)
     dominant = dominant_roots(built, design, tt)
     variants = coupling_variants(built, tt)
@@ -249,7 +249,7 @@ def dynamic_section(design, built, cases, dynamic, commit):
     kit = built.kit(tt)
     case_name = lambda iload, cload: f"{iload * 1e3:g} mA, {cload * 1e12:g} pF"
 
-    # lowest pole or zero that a device sets, and how far the nearest root of the other kind lies
+    # describe the lowest pole or zero that a device sets, and the nearest root of the other kind
     def described(name, kind, case):
         poles, zeros = roots[case][2][name]
         found = poles if kind == "pole" else zeros

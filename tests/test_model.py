@@ -358,14 +358,14 @@ def test_passive_values_of_every_device(tmp_path):
         print(f"  {name}: {found.value:.4g}, body {found.body:.3g} F")
     assert set(kit) == {device.name for device in design.devices if device.kind in (model.RESISTOR, model.CAPACITOR)}
 
-    # R1 and R3 are 5 and 20 segments of the same length, C5 two copies of one square
+    # compare R1 and R3, 5 and 20 segments of one length, and C5, two copies of one square
     assert kit["R3"].value / kit["R1"].value == pytest.approx(4.0, rel=1e-9)
     assert kit["R3"].body / kit["R1"].body == pytest.approx(4.0, rel=1e-9)
     assert 1e5 < kit["R1"].value < 1e7 and 0 < kit["R1"].body < 1e-12
     assert kit["C1"].value == pytest.approx(kit["C2"].value, rel=1e-9)
     assert 1e-12 < kit["C5"].value < 1e-11 and kit["C5"].body == 0
 
-    # the sizer's form: Rc and Cc alone, as a pair
+    # read Rc and Cc alone, as the sizer does
     pair = replace(design, devices=[design.device("Rc"), design.device("Cc")])
     assert model.passives(pair, tt, tmp_path / "pair") == (kit["Rc"].value, kit["Cc"].value)
 

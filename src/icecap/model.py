@@ -174,7 +174,7 @@ def _unknown_nets(design):
             if net not in fixed and net not in nets:
                 nets.append(net)
 
-    # a net on gates and capacitors alone has no DC solution
+    # refuse a net on gates and capacitors alone, which has no DC solution
     driven = {_dc_net(device.pins[pin]) for device in _mos(design) for pin in ("d", "s")}
     driven |= {_dc_net(net) for device in _resistors(design) for net in device.pins.values()}
     floating = [net for net in nets if net not in driven]
@@ -582,7 +582,7 @@ def passive_values(design, corner, folder):
     except spice.SpiceError as error:
         raise ModelError(str(error)) from None
 
-    # whole devices from one segment or unit
+    # scale one segment or unit to the whole device
     found = {}
     for index, device in enumerate(devices):
         value = figures.get(f"value{index}")
