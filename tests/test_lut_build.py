@@ -370,8 +370,8 @@ def test_design_sizes_are_those_of_the_committed_transistors():
     folder = Path(__file__).resolve().parents[1] / "design" / "ldo_analog_rail"
     devices, lengths, widths = lut_build.design_sizes(folder)
     assert devices == ("nfet_01v8", "pfet_01v8")
-    assert lengths == (0.18, 0.35, 0.5, 2.0, 8.0)
-    assert 11.0 in widths and 2.2 in widths and 0.95 in widths
+    assert lengths == (0.18, 0.35, 0.5, 1.0, 2.0, 8.0)
+    assert 11.0 in widths and 2.2 in widths and 4.25 in widths
 
 
 def test_design_without_transistors_fails(tmp_path):

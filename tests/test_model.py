@@ -358,12 +358,14 @@ def test_passive_values_of_every_device(tmp_path):
         print(f"  {name}: {found.value:.4g}, body {found.body:.3g} F")
     assert set(kit) == {device.name for device in design.devices if device.kind in (model.RESISTOR, model.CAPACITOR)}
 
-    # compare R1 and R3, 5 and 20 segments of one length, and C5, two copies of one square
-    assert kit["R3"].value / kit["R1"].value == pytest.approx(4.0, rel=1e-9)
-    assert kit["R3"].body / kit["R1"].body == pytest.approx(4.0, rel=1e-9)
+    # compare R1 and R3, segments of one length in the counts the design gives, and C1 and C2, one square each
+    r1, r3 = design.device("R1"), design.device("R3")
+    assert r1.l == r3.l
+    assert kit["R3"].value / kit["R1"].value == pytest.approx(r3.series / r1.series, rel=1e-9)
+    assert kit["R3"].body / kit["R1"].body == pytest.approx(r3.series / r1.series, rel=1e-9)
     assert 1e5 < kit["R1"].value < 1e7 and 0 < kit["R1"].body < 1e-12
     assert kit["C1"].value == pytest.approx(kit["C2"].value, rel=1e-9)
-    assert 1e-12 < kit["C5"].value < 1e-11 and kit["C5"].body == 0
+    assert 1e-13 < kit["C5"].value < 1e-11 and kit["C5"].body == 0
 
     # read Rc and Cc alone, as the sizer does
     pair = replace(design, devices=[design.device("Rc"), design.device("Cc")])

@@ -1265,9 +1265,7 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
     try:
         written = write_outputs(sizing, stage, spec_label(spec_path), out / "sizes.toml")
         ringing = ring_checks(spec, stage / f"{spec.name}.spice", corners, work, jobs)
-        for check in ringing:
-            print(f"  {check.what:34s} {check.value:7.2f} {check.unit}  limit {check.limit:g}  margin "
-                  f"{check.margin:+.2f}  at {check.corner}")
+        print_checks(ringing)
         stop_on(spec_path, ringing)
         design_tables(stage, model_tables, corners, jobs)
         cases, faults = predict(written, corners, model_tables, work, loads, cloads, jobs)
@@ -1280,14 +1278,17 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
         low = min(cases, key=lambda case: case["pm_deg"])
         late = [Check("phase margin (model)", low["pm_deg"], pm_limit, low["corner"], "deg")]
         late += psrr_checks(spec, cases)
-        late += load_step_checks(spec, stage / f"{spec.name}.spice", corners, work, jobs)
-        line_step = line_step_figures(spec, stage / f"{spec.name}.spice", corners, work, jobs)
         print("\nRows before layout, at the worst corner")
-        for check in late:
-            print(f"  {check.what:34s} {check.value:7.2f} {check.unit}  limit {check.limit:g}  margin "
-                  f"{check.margin:+.2f}  at {check.corner}")
+        print_checks(late)
+
+        # stop on the model before the schematic runs, which take longer
+        stop_on(spec_path, late)
+        stepped = load_step_checks(spec, stage / f"{spec.name}.spice", corners, work, jobs)
+        line_step = line_step_figures(spec, stage / f"{spec.name}.spice", corners, work, jobs)
+        print_checks(stepped)
         for key, found in line_step.items():
             print(f"  {'line step ' + key.split('_')[0] + ' (schematic)':34s} {found['value']:7.2f} mV  at {found['where']}")
+        late += stepped
         stop_on(spec_path, late)
         target = pm_limit + chosen["pm_margin_deg"]
         if low["pm_deg"] < target:
@@ -1310,6 +1311,12 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
         shutil.rmtree(stage, ignore_errors=True)
     print(f"icecap size: wrote {', '.join(str(out / name) for name in names)}")
     return 0
+
+
+def print_checks(checks):
+    for check in checks:
+        print(f"  {check.what:34s} {check.value:7.2f} {check.unit}  limit {check.limit:g}  margin "
+              f"{check.margin:+.2f}  at {check.corner}")
 
 
 def stop_on(spec_path, checks):

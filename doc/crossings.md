@@ -8,9 +8,9 @@ specification allow beside the five sign-off corners ("icecap-sizer architecture
 Every figure below comes from one run of the schematic netlist, without layout parasitics, made by this
 command:
 
-    signoff sim signoff/crossings.toml load_reg dc loop psrr startup ring load_step --schematic --samples 0 --corner CROSSING --out build/signoff/crossings/CROSSING -j 6, once for each crossing
+    signoff sim signoff/crossings.toml load_reg dc loop psrr startup ring load_step line_step --schematic --samples 0 --corner CROSSING --out build/signoff/crossings/CROSSING -j 2, once for each crossing
 
-The run ended at 2026-12-24 23:03 UTC. Each figure is the worst value over the conditions of its row at that crossing.
+The run ended at 2026-12-25 04:04 UTC. Each figure is the worst value over the conditions of its row at that crossing.
 Rows of testbenches that the command does not name are not covered here.
 
 ## Crossings
@@ -29,262 +29,301 @@ Rows of testbenches that the command does not name are not covered here.
 | ss_rclow_hot | ss | 1.62 | 125 | low | every binding row met |
 | ff_rchigh_cold | ff | 1.98 | -40 | high | every binding row met |
 | ff_rchigh_hot | ff | 1.98 | 125 | high | every binding row met |
-| ff_hot_1v62 | ff | 1.62 | 125 | low | every binding row met |
+| ff_hot_1v62 | ff | 1.62 | 125 | low | failed: ring_quiet |
 
 ## Worst figures
 
 | crossing | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|---|
-| sf_1v62_cold | iq | at most 60 | 54.812 | uA | iload=0.1m | met |
-| sf_1v62_cold | pm_0p1ma | at least 45 | 60.45 | deg | cload=100p iload=0.1m | met |
-| sf_1v62_cold | pm_1ma | at least 45 | 85.508 | deg | cload=100p iload=1m | met |
-| sf_1v62_cold | pm_10ma | at least 45 | 90.113 | deg | cload=100p iload=10m | met |
-| sf_1v62_cold | load_step_undershoot | at most 150 | 70.043 | mV | cload=100p | met |
-| sf_1v62_cold | load_step_overshoot | at most 150 | 64.604 | mV | cload=0 | met |
-| sf_1v62_cold | psrr_10k | at least 40 | 45.423 | dB | cload=0 iload=10m | met |
-| sf_1v62_cold | load_regulation | at most 0.5 | 0.059325 | mV/mA |  | met |
-| sf_1v62_cold | line_regulation | at most 5 | 0.12943 | mV/V | iload=10m | met |
-| sf_1v62_cold | dropout | at most 200 | 125.31 | mV | iload=10m | met (stretch) |
-| sf_1v62_cold | psrr_1meg | at least 20 | 9.0619 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v62_cold | ring_excess | at most 59.7 | 14.536 | % | cload=100p iload=0.1m | met |
+| sf_1v62_cold | iq | at most 60 | 54.97 | uA | iload=0.1m | met |
+| sf_1v62_cold | pm_0p1ma | at least 45 | 65.451 | deg | cload=100p iload=0.1m | met |
+| sf_1v62_cold | pm_1ma | at least 45 | 97.264 | deg | cload=100p iload=1m | met |
+| sf_1v62_cold | pm_10ma | at least 45 | 103.27 | deg | cload=100p iload=10m | met |
+| sf_1v62_cold | load_step_undershoot | at most 150 | 65.693 | mV | cload=100p | met |
+| sf_1v62_cold | load_step_overshoot | at most 150 | 61.773 | mV | cload=0 | met |
+| sf_1v62_cold | psrr_10k | at least 40 | 57.262 | dB | cload=0 iload=10m | met |
+| sf_1v62_cold | load_regulation | at most 0.5 | 0.056452 | mV/mA |  | met |
+| sf_1v62_cold | line_regulation | at most 5 | 1.2351 | mV/V | iload=10m | met |
+| sf_1v62_cold | dropout | at most 200 | 129.83 | mV | iload=10m | met (stretch) |
+| sf_1v62_cold | psrr_1meg | at least 20 | 11.494 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v62_cold | ring_excess | at most 59.7 | 39.695 | % | cload=100p iload=0.1m | met |
 | sf_1v62_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v62_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v62_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v62_cold | ring_shift | at most 1 | 0.024113 | mV | cload=0 iload=10m | met |
-| sf_1v62_cold | startup_settle | at most 20 | 9.9156 | us | cload=0 iload=10m | met |
-| sf_1v62_cold | startup_overshoot | at most 24 | 4.4828 | mV | cload=100p iload=0.1m | met |
-| sf_1v62_cold | vout_dc | 1.188 to 1.212 | 1.1936 | V | iload=10m | met |
-| sf_1v62_hot | iq | at most 60 | 56.116 | uA | iload=0.1m | met |
-| sf_1v62_hot | pm_0p1ma | at least 45 | 58.134 | deg | cload=100p iload=0.1m | met |
-| sf_1v62_hot | pm_1ma | at least 45 | 84.173 | deg | cload=100p iload=1m | met |
-| sf_1v62_hot | pm_10ma | at least 45 | 89.474 | deg | cload=100p iload=10m | met |
-| sf_1v62_hot | load_step_undershoot | at most 150 | 132.56 | mV | cload=100p | met |
-| sf_1v62_hot | load_step_overshoot | at most 150 | 126.15 | mV | cload=0 | met |
-| sf_1v62_hot | psrr_10k | at least 40 | 45.277 | dB | cload=0 iload=10m | met |
-| sf_1v62_hot | load_regulation | at most 0.5 | 0.11485 | mV/mA |  | met |
-| sf_1v62_hot | line_regulation | at most 5 | 0.97385 | mV/V | iload=10m | met |
-| sf_1v62_hot | dropout | at most 200 | 78.875 | mV | iload=10m | met (stretch) |
-| sf_1v62_hot | psrr_1meg | at least 20 | 6.4109 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v62_hot | ring_excess | at most 59.7 | 18.799 | % | cload=100p iload=0.1m | met |
+| sf_1v62_cold | ring_residual | at most 5 | 0.0024298 | % | cload=100p iload=0.1m | met |
+| sf_1v62_cold | ring_quiet | at most 0.1 | 2.2252e-06 | % | cload=100p iload=1m | met |
+| sf_1v62_cold | ring_shift | at most 1 | 0.022954 | mV | cload=0 iload=10m | met |
+| sf_1v62_cold | startup_settle | at most 20 | 10.426 | us | cload=0 iload=10m | met |
+| sf_1v62_cold | startup_overshoot | at most 24 | 6.9309e-09 | mV | cload=0 iload=0.1m | met |
+| sf_1v62_cold | line_step_overshoot | at most 150 | 15.226 | mV | cload=100p iload=0.1m | met |
+| sf_1v62_cold | line_step_undershoot | at most 150 | 19.803 | mV | cload=100p iload=0.1m | met |
+| sf_1v62_cold | vref_current | at most 2 | 1.6476 | uA | iload=0.1m | met |
+| sf_1v62_cold | vout_dc | 1.188 to 1.212 | 1.1946 | V | iload=10m | met |
+| sf_1v62_hot | iq | at most 60 | 56.311 | uA | iload=0.1m | met |
+| sf_1v62_hot | pm_0p1ma | at least 45 | 66.492 | deg | cload=100p iload=0.1m | met |
+| sf_1v62_hot | pm_1ma | at least 45 | 97.965 | deg | cload=100p iload=1m | met |
+| sf_1v62_hot | pm_10ma | at least 45 | 104.21 | deg | cload=100p iload=10m | met |
+| sf_1v62_hot | load_step_undershoot | at most 150 | 125.27 | mV | cload=100p | met |
+| sf_1v62_hot | load_step_overshoot | at most 150 | 119.99 | mV | cload=0 | met |
+| sf_1v62_hot | psrr_10k | at least 40 | 53.917 | dB | cload=0 iload=10m | met |
+| sf_1v62_hot | load_regulation | at most 0.5 | 0.11428 | mV/mA |  | met |
+| sf_1v62_hot | line_regulation | at most 5 | 1.2659 | mV/V | iload=10m | met |
+| sf_1v62_hot | dropout | at most 200 | 80.915 | mV | iload=10m | met (stretch) |
+| sf_1v62_hot | psrr_1meg | at least 20 | 8.6993 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v62_hot | ring_excess | at most 59.7 | 38.546 | % | cload=100p iload=0.1m | met |
 | sf_1v62_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v62_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v62_hot | ring_quiet | at most 0.1 | 0.0038986 | % | cload=100p iload=0.1m | met |
-| sf_1v62_hot | ring_shift | at most 1 | 0.035454 | mV | cload=0 iload=10m | met |
-| sf_1v62_hot | startup_settle | at most 20 | 9.9675 | us | cload=0 iload=10m | met |
-| sf_1v62_hot | startup_overshoot | at most 24 | 6.5476 | mV | cload=100p iload=0.1m | met |
-| sf_1v62_hot | vout_dc | 1.188 to 1.212 | 1.1886 | V | iload=10m | met |
-| sf_1v98_cold | iq | at most 60 | 54.924 | uA | iload=0.1m | met |
-| sf_1v98_cold | pm_0p1ma | at least 45 | 60.137 | deg | cload=100p iload=0.1m | met |
-| sf_1v98_cold | pm_1ma | at least 45 | 85.519 | deg | cload=100p iload=1m | met |
-| sf_1v98_cold | pm_10ma | at least 45 | 90.211 | deg | cload=100p iload=10m | met |
-| sf_1v98_cold | load_step_undershoot | at most 150 | 70.984 | mV | cload=100p | met |
-| sf_1v98_cold | load_step_overshoot | at most 150 | 65.231 | mV | cload=0 | met |
-| sf_1v98_cold | psrr_10k | at least 40 | 48.043 | dB | cload=0 iload=10m | met |
-| sf_1v98_cold | load_regulation | at most 0.5 | 0.054838 | mV/mA |  | met |
-| sf_1v98_cold | line_regulation | at most 5 | 0.12943 | mV/V | iload=10m | met |
-| sf_1v98_cold | dropout | at most 200 | 125.31 | mV | iload=10m | met (stretch) |
-| sf_1v98_cold | psrr_1meg | at least 20 | 9.0282 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v98_cold | ring_excess | at most 59.7 | 16.869 | % | cload=0 iload=1m | met |
+| sf_1v62_hot | ring_residual | at most 5 | 0.0049657 | % | cload=100p iload=0.1m | met |
+| sf_1v62_hot | ring_quiet | at most 0.1 | 0.0070362 | % | cload=100p iload=0.1m | met |
+| sf_1v62_hot | ring_shift | at most 1 | 0.035289 | mV | cload=0 iload=10m | met |
+| sf_1v62_hot | startup_settle | at most 20 | 12.558 | us | cload=100p iload=10m | met |
+| sf_1v62_hot | startup_overshoot | at most 24 | 1.2871e-08 | mV | cload=0 iload=0.1m | met |
+| sf_1v62_hot | line_step_overshoot | at most 150 | 22.086 | mV | cload=100p iload=0.1m | met |
+| sf_1v62_hot | line_step_undershoot | at most 150 | 25.665 | mV | cload=100p iload=0.1m | met |
+| sf_1v62_hot | vref_current | at most 2 | 1.759 | uA | iload=0.1m | met |
+| sf_1v62_hot | vout_dc | 1.188 to 1.212 | 1.1884 | V | iload=10m | met |
+| sf_1v98_cold | iq | at most 60 | 55.052 | uA | iload=0.1m | met |
+| sf_1v98_cold | pm_0p1ma | at least 45 | 64.936 | deg | cload=100p iload=0.1m | met |
+| sf_1v98_cold | pm_1ma | at least 45 | 97.23 | deg | cload=100p iload=1m | met |
+| sf_1v98_cold | pm_10ma | at least 45 | 103.3 | deg | cload=100p iload=10m | met |
+| sf_1v98_cold | load_step_undershoot | at most 150 | 66.329 | mV | cload=100p | met |
+| sf_1v98_cold | load_step_overshoot | at most 150 | 62.209 | mV | cload=0 | met |
+| sf_1v98_cold | psrr_10k | at least 40 | 59.172 | dB | cload=0 iload=10m | met |
+| sf_1v98_cold | load_regulation | at most 0.5 | 0.051829 | mV/mA |  | met |
+| sf_1v98_cold | line_regulation | at most 5 | 1.2351 | mV/V | iload=10m | met |
+| sf_1v98_cold | dropout | at most 200 | 129.83 | mV | iload=10m | met (stretch) |
+| sf_1v98_cold | psrr_1meg | at least 20 | 11.619 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v98_cold | ring_excess | at most 59.7 | 40.944 | % | cload=100p iload=0.1m | met |
 | sf_1v98_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v98_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
+| sf_1v98_cold | ring_residual | at most 5 | 0.0024378 | % | cload=100p iload=0.1m | met |
 | sf_1v98_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v98_cold | ring_shift | at most 1 | 0.020111 | mV | cload=0 iload=10m | met |
-| sf_1v98_cold | startup_settle | at most 20 | 9.8947 | us | cload=100p iload=10m | met |
-| sf_1v98_cold | startup_overshoot | at most 24 | 6.231 | mV | cload=100p iload=0.1m | met |
-| sf_1v98_cold | vout_dc | 1.188 to 1.212 | 1.1937 | V | iload=10m | met |
-| sf_1v98_hot | iq | at most 60 | 56.177 | uA | iload=0.1m | met |
-| sf_1v98_hot | pm_0p1ma | at least 45 | 57.863 | deg | cload=100p iload=0.1m | met |
-| sf_1v98_hot | pm_1ma | at least 45 | 84.086 | deg | cload=100p iload=1m | met |
-| sf_1v98_hot | pm_10ma | at least 45 | 89.49 | deg | cload=100p iload=10m | met |
-| sf_1v98_hot | load_step_undershoot | at most 150 | 133.41 | mV | cload=100p | met |
-| sf_1v98_hot | load_step_overshoot | at most 150 | 127.14 | mV | cload=0 | met |
-| sf_1v98_hot | psrr_10k | at least 40 | 45.285 | dB | cload=0 iload=10m | met |
-| sf_1v98_hot | load_regulation | at most 0.5 | 0.11202 | mV/mA |  | met |
-| sf_1v98_hot | line_regulation | at most 5 | 0.97385 | mV/V | iload=10m | met |
-| sf_1v98_hot | dropout | at most 200 | 78.875 | mV | iload=10m | met (stretch) |
-| sf_1v98_hot | psrr_1meg | at least 20 | 6.5444 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v98_hot | ring_excess | at most 59.7 | 19.393 | % | cload=100p iload=0.1m | met |
+| sf_1v98_cold | ring_shift | at most 1 | 0.019022 | mV | cload=0 iload=10m | met |
+| sf_1v98_cold | startup_settle | at most 20 | 10.435 | us | cload=0 iload=10m | met |
+| sf_1v98_cold | startup_overshoot | at most 24 | 3.9602e-09 | mV | cload=0 iload=10m | met |
+| sf_1v98_cold | line_step_overshoot | at most 150 | 15.226 | mV | cload=100p iload=0.1m | met |
+| sf_1v98_cold | line_step_undershoot | at most 150 | 19.803 | mV | cload=100p iload=0.1m | met |
+| sf_1v98_cold | vref_current | at most 2 | 1.6476 | uA | iload=0.1m | met |
+| sf_1v98_cold | vout_dc | 1.188 to 1.212 | 1.195 | V | iload=10m | met |
+| sf_1v98_hot | iq | at most 60 | 56.369 | uA | iload=0.1m | met |
+| sf_1v98_hot | pm_0p1ma | at least 45 | 66.023 | deg | cload=100p iload=0.1m | met |
+| sf_1v98_hot | pm_1ma | at least 45 | 97.785 | deg | cload=100p iload=1m | met |
+| sf_1v98_hot | pm_10ma | at least 45 | 104.13 | deg | cload=100p iload=10m | met |
+| sf_1v98_hot | load_step_undershoot | at most 150 | 125.99 | mV | cload=100p | met |
+| sf_1v98_hot | load_step_overshoot | at most 150 | 120.81 | mV | cload=0 | met |
+| sf_1v98_hot | psrr_10k | at least 40 | 55.057 | dB | cload=0 iload=10m | met |
+| sf_1v98_hot | load_regulation | at most 0.5 | 0.11143 | mV/mA |  | met |
+| sf_1v98_hot | line_regulation | at most 5 | 1.2659 | mV/V | iload=10m | met |
+| sf_1v98_hot | dropout | at most 200 | 80.915 | mV | iload=10m | met (stretch) |
+| sf_1v98_hot | psrr_1meg | at least 20 | 8.8693 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v98_hot | ring_excess | at most 59.7 | 39.524 | % | cload=100p iload=0.1m | met |
 | sf_1v98_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v98_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v98_hot | ring_quiet | at most 0.1 | 0.019067 | % | cload=100p iload=0.1m | met |
-| sf_1v98_hot | ring_shift | at most 1 | 0.032201 | mV | cload=100p iload=10m | met |
-| sf_1v98_hot | startup_settle | at most 20 | 9.9396 | us | cload=0 iload=10m | met |
-| sf_1v98_hot | startup_overshoot | at most 24 | 8.495 | mV | cload=100p iload=0.1m | met |
+| sf_1v98_hot | ring_residual | at most 5 | 0.0049455 | % | cload=100p iload=0.1m | met |
+| sf_1v98_hot | ring_quiet | at most 0.1 | 0.039636 | % | cload=100p iload=0.1m | met |
+| sf_1v98_hot | ring_shift | at most 1 | 0.032082 | mV | cload=0 iload=10m | met |
+| sf_1v98_hot | startup_settle | at most 20 | 11.818 | us | cload=0 iload=10m | met |
+| sf_1v98_hot | startup_overshoot | at most 24 | 6.0396e-08 | mV | cload=100p iload=10m | met |
+| sf_1v98_hot | line_step_overshoot | at most 150 | 22.086 | mV | cload=100p iload=0.1m | met |
+| sf_1v98_hot | line_step_undershoot | at most 150 | 25.665 | mV | cload=100p iload=0.1m | met |
+| sf_1v98_hot | vref_current | at most 2 | 1.759 | uA | iload=0.1m | met |
 | sf_1v98_hot | vout_dc | 1.188 to 1.212 | 1.1889 | V | iload=10m | met |
-| fs_1v62_cold | iq | at most 60 | 56.437 | uA | iload=0.1m | met |
-| fs_1v62_cold | pm_0p1ma | at least 45 | 58.946 | deg | cload=100p iload=0.1m | met |
-| fs_1v62_cold | pm_1ma | at least 45 | 84.865 | deg | cload=100p iload=1m | met |
-| fs_1v62_cold | pm_10ma | at least 45 | 89.919 | deg | cload=100p iload=10m | met |
-| fs_1v62_cold | load_step_undershoot | at most 150 | 66.356 | mV | cload=100p | met |
-| fs_1v62_cold | load_step_overshoot | at most 150 | 62.441 | mV | cload=0 | met |
-| fs_1v62_cold | psrr_10k | at least 40 | 49.144 | dB | cload=0 iload=10m | met |
-| fs_1v62_cold | load_regulation | at most 0.5 | 0.052844 | mV/mA |  | met |
-| fs_1v62_cold | line_regulation | at most 5 | 0.94087 | mV/V | iload=10m | met |
-| fs_1v62_cold | dropout | at most 200 | 73.04 | mV | iload=10m | met (stretch) |
-| fs_1v62_cold | psrr_1meg | at least 20 | 9.6943 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v62_cold | ring_excess | at most 59.7 | 17.419 | % | cload=100p iload=0.1m | met |
+| fs_1v62_cold | iq | at most 60 | 56.453 | uA | iload=0.1m | met |
+| fs_1v62_cold | pm_0p1ma | at least 45 | 62.466 | deg | cload=100p iload=0.1m | met |
+| fs_1v62_cold | pm_1ma | at least 45 | 94.358 | deg | cload=100p iload=1m | met |
+| fs_1v62_cold | pm_10ma | at least 45 | 100.87 | deg | cload=100p iload=10m | met |
+| fs_1v62_cold | load_step_undershoot | at most 150 | 62.844 | mV | cload=100p | met |
+| fs_1v62_cold | load_step_overshoot | at most 150 | 59.77 | mV | cload=0 | met |
+| fs_1v62_cold | psrr_10k | at least 40 | 58.694 | dB | cload=0 iload=10m | met |
+| fs_1v62_cold | load_regulation | at most 0.5 | 0.05197 | mV/mA |  | met |
+| fs_1v62_cold | line_regulation | at most 5 | 1.1068 | mV/V | iload=10m | met |
+| fs_1v62_cold | dropout | at most 200 | 74.921 | mV | iload=10m | met (stretch) |
+| fs_1v62_cold | psrr_1meg | at least 20 | 12.017 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v62_cold | ring_excess | at most 59.7 | 42.344 | % | cload=100p iload=0.1m | met |
 | fs_1v62_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v62_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v62_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v62_cold | ring_shift | at most 1 | 0.020445 | mV | cload=0 iload=10m | met |
-| fs_1v62_cold | startup_settle | at most 20 | 10.13 | us | cload=100p iload=0.1m | met |
-| fs_1v62_cold | startup_overshoot | at most 24 | 4.0254 | mV | cload=100p iload=0.1m | met |
-| fs_1v62_cold | vout_dc | 1.188 to 1.212 | 1.2104 | V | iload=0.1m | met |
-| fs_1v62_hot | iq | at most 60 | 57.12 | uA | iload=0.1m | met |
-| fs_1v62_hot | pm_0p1ma | at least 45 | 56.741 | deg | cload=100p iload=0.1m | met |
-| fs_1v62_hot | pm_1ma | at least 45 | 83.537 | deg | cload=100p iload=1m | met |
-| fs_1v62_hot | pm_10ma | at least 45 | 89.218 | deg | cload=100p iload=10m | met |
-| fs_1v62_hot | load_step_undershoot | at most 150 | 128.17 | mV | cload=100p | met |
-| fs_1v62_hot | load_step_overshoot | at most 150 | 124.68 | mV | cload=0 | met |
-| fs_1v62_hot | psrr_10k | at least 40 | 45.756 | dB | cload=0 iload=10m | met |
-| fs_1v62_hot | load_regulation | at most 0.5 | 0.1204 | mV/mA |  | met |
-| fs_1v62_hot | line_regulation | at most 5 | 1.0064 | mV/V | iload=10m | met |
-| fs_1v62_hot | dropout | at most 200 | 59.986 | mV | iload=10m | met (stretch) |
-| fs_1v62_hot | psrr_1meg | at least 20 | 6.8773 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v62_hot | ring_excess | at most 59.7 | 21.727 | % | cload=100p iload=0.1m | met |
+| fs_1v62_cold | ring_residual | at most 5 | 0.0017149 | % | cload=100p iload=0.1m | met |
+| fs_1v62_cold | ring_quiet | at most 0.1 | 0.019558 | % | cload=100p iload=0.1m | met |
+| fs_1v62_cold | ring_shift | at most 1 | 0.020133 | mV | cload=0 iload=10m | met |
+| fs_1v62_cold | startup_settle | at most 20 | 9.9646 | us | cload=0 iload=10m | met |
+| fs_1v62_cold | startup_overshoot | at most 24 | 1.2871e-08 | mV | cload=0 iload=0.1m | met |
+| fs_1v62_cold | line_step_overshoot | at most 150 | 14.619 | mV | cload=100p iload=0.1m | met |
+| fs_1v62_cold | line_step_undershoot | at most 150 | 18.498 | mV | cload=100p iload=0.1m | met |
+| fs_1v62_cold | vref_current | at most 2 | 1.538 | uA | iload=0.1m | met |
+| fs_1v62_cold | vout_dc | 1.188 to 1.212 | 1.2109 | V | iload=0.1m | met |
+| fs_1v62_hot | iq | at most 60 | 57.212 | uA | iload=0.1m | met |
+| fs_1v62_hot | pm_0p1ma | at least 45 | 63.562 | deg | cload=100p iload=0.1m | met |
+| fs_1v62_hot | pm_1ma | at least 45 | 95.599 | deg | cload=100p iload=1m | met |
+| fs_1v62_hot | pm_10ma | at least 45 | 102.4 | deg | cload=100p iload=10m | met |
+| fs_1v62_hot | load_step_undershoot | at most 150 | 122.62 | mV | cload=100p | met |
+| fs_1v62_hot | load_step_overshoot | at most 150 | 118.49 | mV | cload=0 | met |
+| fs_1v62_hot | psrr_10k | at least 40 | 54.337 | dB | cload=0 iload=10m | met |
+| fs_1v62_hot | load_regulation | at most 0.5 | 0.12377 | mV/mA |  | met |
+| fs_1v62_hot | line_regulation | at most 5 | 1.2294 | mV/V | iload=10m | met |
+| fs_1v62_hot | dropout | at most 200 | 60.78 | mV | iload=10m | met (stretch) |
+| fs_1v62_hot | psrr_1meg | at least 20 | 8.9885 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v62_hot | ring_excess | at most 59.7 | 41.493 | % | cload=100p iload=0.1m | met |
 | fs_1v62_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v62_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v62_hot | ring_quiet | at most 0.1 | 0.0002965 | % | cload=100p iload=1m | met |
-| fs_1v62_hot | ring_shift | at most 1 | 0.034084 | mV | cload=100p iload=10m | met |
-| fs_1v62_hot | startup_settle | at most 20 | 10.158 | us | cload=100p iload=0.1m | met |
-| fs_1v62_hot | startup_overshoot | at most 24 | 6.2002 | mV | cload=100p iload=0.1m | met |
-| fs_1v62_hot | vout_dc | 1.188 to 1.212 | 1.209 | V | iload=0.1m | met |
-| fs_1v98_cold | iq | at most 60 | 56.523 | uA | iload=0.1m | met |
-| fs_1v98_cold | pm_0p1ma | at least 45 | 58.525 | deg | cload=100p iload=0.1m | met |
-| fs_1v98_cold | pm_1ma | at least 45 | 84.825 | deg | cload=100p iload=1m | met |
-| fs_1v98_cold | pm_10ma | at least 45 | 89.991 | deg | cload=100p iload=10m | met |
-| fs_1v98_cold | load_step_undershoot | at most 150 | 66.927 | mV | cload=100p | met |
-| fs_1v98_cold | load_step_overshoot | at most 150 | 62.914 | mV | cload=0 | met |
-| fs_1v98_cold | psrr_10k | at least 40 | 48.95 | dB | cload=0 iload=10m | met |
-| fs_1v98_cold | load_regulation | at most 0.5 | 0.050218 | mV/mA |  | met |
-| fs_1v98_cold | line_regulation | at most 5 | 0.94087 | mV/V | iload=10m | met |
-| fs_1v98_cold | dropout | at most 200 | 73.04 | mV | iload=10m | met (stretch) |
-| fs_1v98_cold | psrr_1meg | at least 20 | 9.8084 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v98_cold | ring_excess | at most 59.7 | 18.259 | % | cload=100p iload=0.1m | met |
+| fs_1v62_hot | ring_residual | at most 5 | 0.0038425 | % | cload=100p iload=0.1m | met |
+| fs_1v62_hot | ring_quiet | at most 0.1 | 0.013357 | % | cload=100p iload=1m | met |
+| fs_1v62_hot | ring_shift | at most 1 | 0.034511 | mV | cload=100p iload=10m | met |
+| fs_1v62_hot | startup_settle | at most 20 | 9.9873 | us | cload=0 iload=10m | met |
+| fs_1v62_hot | startup_overshoot | at most 24 | 7.2278e-08 | mV | cload=0 iload=10m | met |
+| fs_1v62_hot | line_step_overshoot | at most 150 | 21.52 | mV | cload=100p iload=0.1m | met |
+| fs_1v62_hot | line_step_undershoot | at most 150 | 24.863 | mV | cload=100p iload=0.1m | met |
+| fs_1v62_hot | vref_current | at most 2 | 1.6245 | uA | iload=0.1m | met |
+| fs_1v62_hot | vout_dc | 1.188 to 1.212 | 1.2076 | V | iload=0.1m | met |
+| fs_1v98_cold | iq | at most 60 | 56.536 | uA | iload=0.1m | met |
+| fs_1v98_cold | pm_0p1ma | at least 45 | 61.858 | deg | cload=100p iload=0.1m | met |
+| fs_1v98_cold | pm_1ma | at least 45 | 94.261 | deg | cload=100p iload=1m | met |
+| fs_1v98_cold | pm_10ma | at least 45 | 100.8 | deg | cload=100p iload=10m | met |
+| fs_1v98_cold | load_step_undershoot | at most 150 | 63.572 | mV | cload=100p | met |
+| fs_1v98_cold | load_step_overshoot | at most 150 | 60.313 | mV | cload=0 | met |
+| fs_1v98_cold | psrr_10k | at least 40 | 59.952 | dB | cload=0 iload=10m | met |
+| fs_1v98_cold | load_regulation | at most 0.5 | 0.049419 | mV/mA |  | met |
+| fs_1v98_cold | line_regulation | at most 5 | 1.1068 | mV/V | iload=10m | met |
+| fs_1v98_cold | dropout | at most 200 | 74.921 | mV | iload=10m | met (stretch) |
+| fs_1v98_cold | psrr_1meg | at least 20 | 12.161 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v98_cold | ring_excess | at most 59.7 | 43.639 | % | cload=100p iload=0.1m | met |
 | fs_1v98_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v98_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v98_cold | ring_quiet | at most 0.1 | 1.7712e-05 | % | cload=100p iload=0.1m | met |
-| fs_1v98_cold | ring_shift | at most 1 | 0.018318 | mV | cload=0 iload=10m | met |
-| fs_1v98_cold | startup_settle | at most 20 | 10.129 | us | cload=100p iload=0.1m | met |
-| fs_1v98_cold | startup_overshoot | at most 24 | 5.54 | mV | cload=100p iload=0.1m | met |
-| fs_1v98_cold | vout_dc | 1.188 to 1.212 | 1.2107 | V | iload=0.1m | met |
-| fs_1v98_hot | iq | at most 60 | 57.178 | uA | iload=0.1m | met |
-| fs_1v98_hot | pm_0p1ma | at least 45 | 56.443 | deg | cload=100p iload=0.1m | met |
-| fs_1v98_hot | pm_1ma | at least 45 | 83.437 | deg | cload=100p iload=1m | met |
-| fs_1v98_hot | pm_10ma | at least 45 | 89.226 | deg | cload=100p iload=10m | met |
-| fs_1v98_hot | load_step_undershoot | at most 150 | 129.04 | mV | cload=100p | met |
-| fs_1v98_hot | load_step_overshoot | at most 150 | 125.67 | mV | cload=0 | met |
-| fs_1v98_hot | psrr_10k | at least 40 | 45.951 | dB | cload=0 iload=10m | met |
-| fs_1v98_hot | load_regulation | at most 0.5 | 0.11896 | mV/mA |  | met |
-| fs_1v98_hot | line_regulation | at most 5 | 1.0064 | mV/V | iload=10m | met |
-| fs_1v98_hot | dropout | at most 200 | 59.986 | mV | iload=10m | met (stretch) |
-| fs_1v98_hot | psrr_1meg | at least 20 | 7.0515 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v98_hot | ring_excess | at most 59.7 | 22.387 | % | cload=100p iload=0.1m | met |
+| fs_1v98_cold | ring_residual | at most 5 | 0.0017287 | % | cload=100p iload=0.1m | met |
+| fs_1v98_cold | ring_quiet | at most 0.1 | 0.00019808 | % | cload=100p iload=0.1m | met |
+| fs_1v98_cold | ring_shift | at most 1 | 0.018041 | mV | cload=0 iload=10m | met |
+| fs_1v98_cold | startup_settle | at most 20 | 9.965 | us | cload=0 iload=10m | met |
+| fs_1v98_cold | startup_overshoot | at most 24 | 4.3565e-08 | mV | cload=0 iload=0.1m | met |
+| fs_1v98_cold | line_step_overshoot | at most 150 | 14.619 | mV | cload=100p iload=0.1m | met |
+| fs_1v98_cold | line_step_undershoot | at most 150 | 18.498 | mV | cload=100p iload=0.1m | met |
+| fs_1v98_cold | vref_current | at most 2 | 1.538 | uA | iload=0.1m | met |
+| fs_1v98_cold | vout_dc | 1.188 to 1.212 | 1.2113 | V | iload=0.1m | met |
+| fs_1v98_hot | iq | at most 60 | 57.27 | uA | iload=0.1m | met |
+| fs_1v98_hot | pm_0p1ma | at least 45 | 63.12 | deg | cload=100p iload=0.1m | met |
+| fs_1v98_hot | pm_1ma | at least 45 | 95.399 | deg | cload=100p iload=1m | met |
+| fs_1v98_hot | pm_10ma | at least 45 | 102.27 | deg | cload=100p iload=10m | met |
+| fs_1v98_hot | load_step_undershoot | at most 150 | 123.53 | mV | cload=100p | met |
+| fs_1v98_hot | load_step_overshoot | at most 150 | 119.54 | mV | cload=0 | met |
+| fs_1v98_hot | psrr_10k | at least 40 | 55.373 | dB | cload=0 iload=10m | met |
+| fs_1v98_hot | load_regulation | at most 0.5 | 0.1221 | mV/mA |  | met |
+| fs_1v98_hot | line_regulation | at most 5 | 1.2294 | mV/V | iload=10m | met |
+| fs_1v98_hot | dropout | at most 200 | 60.78 | mV | iload=10m | met (stretch) |
+| fs_1v98_hot | psrr_1meg | at least 20 | 9.1748 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v98_hot | ring_excess | at most 59.7 | 42.504 | % | cload=100p iload=0.1m | met |
 | fs_1v98_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v98_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v98_hot | ring_quiet | at most 0.1 | 0.00040376 | % | cload=100p iload=10m | met |
-| fs_1v98_hot | ring_shift | at most 1 | 0.031872 | mV | cload=100p iload=10m | met |
-| fs_1v98_hot | startup_settle | at most 20 | 10.186 | us | cload=100p iload=0.1m | met |
-| fs_1v98_hot | startup_overshoot | at most 24 | 7.9809 | mV | cload=100p iload=0.1m | met |
-| fs_1v98_hot | vout_dc | 1.188 to 1.212 | 1.2094 | V | iload=0.1m | met |
-| ss_rclow_cold | iq | at most 60 | 56.054 | uA | iload=0.1m | met |
-| ss_rclow_cold | pm_0p1ma | at least 45 | 55.236 | deg | cload=100p iload=0.1m | met |
-| ss_rclow_cold | pm_1ma | at least 45 | 82.724 | deg | cload=100p iload=1m | met |
-| ss_rclow_cold | pm_10ma | at least 45 | 88.445 | deg | cload=100p iload=10m | met |
-| ss_rclow_cold | load_step_undershoot | at most 150 | 66.74 | mV | cload=100p | met |
-| ss_rclow_cold | load_step_overshoot | at most 150 | 60.514 | mV | cload=0 | met |
-| ss_rclow_cold | psrr_10k | at least 40 | 49.342 | dB | cload=0 iload=10m | met |
-| ss_rclow_cold | load_regulation | at most 0.5 | 0.054225 | mV/mA |  | met |
-| ss_rclow_cold | line_regulation | at most 5 | 0.681 | mV/V | iload=10m | met |
-| ss_rclow_cold | dropout | at most 200 | 109.44 | mV | iload=10m | met (stretch) |
-| ss_rclow_cold | psrr_1meg | at least 20 | 10.581 | dB | cload=100p iload=10m | missed (stretch) |
-| ss_rclow_cold | ring_excess | at most 59.7 | 25.366 | % | cload=100p iload=0.1m | met |
+| fs_1v98_hot | ring_residual | at most 5 | 0.0038363 | % | cload=100p iload=0.1m | met |
+| fs_1v98_hot | ring_quiet | at most 0.1 | 0.0015599 | % | cload=100p iload=10m | met |
+| fs_1v98_hot | ring_shift | at most 1 | 0.032662 | mV | cload=0 iload=10m | met |
+| fs_1v98_hot | startup_settle | at most 20 | 9.9776 | us | cload=0 iload=10m | met |
+| fs_1v98_hot | startup_overshoot | at most 24 | 3.0693e-08 | mV | cload=0 iload=0.1m | met |
+| fs_1v98_hot | line_step_overshoot | at most 150 | 21.52 | mV | cload=100p iload=0.1m | met |
+| fs_1v98_hot | line_step_undershoot | at most 150 | 24.863 | mV | cload=100p iload=0.1m | met |
+| fs_1v98_hot | vref_current | at most 2 | 1.6245 | uA | iload=0.1m | met |
+| fs_1v98_hot | vout_dc | 1.188 to 1.212 | 1.208 | V | iload=0.1m | met |
+| ss_rclow_cold | iq | at most 60 | 56.27 | uA | iload=0.1m | met |
+| ss_rclow_cold | pm_0p1ma | at least 45 | 57.912 | deg | cload=100p iload=0.1m | met |
+| ss_rclow_cold | pm_1ma | at least 45 | 91.074 | deg | cload=100p iload=1m | met |
+| ss_rclow_cold | pm_10ma | at least 45 | 98.468 | deg | cload=100p iload=10m | met |
+| ss_rclow_cold | load_step_undershoot | at most 150 | 63.03 | mV | cload=100p | met |
+| ss_rclow_cold | load_step_overshoot | at most 150 | 58.25 | mV | cload=0 | met |
+| ss_rclow_cold | psrr_10k | at least 40 | 57.572 | dB | cload=0 iload=10m | met |
+| ss_rclow_cold | load_regulation | at most 0.5 | 0.052836 | mV/mA |  | met |
+| ss_rclow_cold | line_regulation | at most 5 | 1.1255 | mV/V | iload=10m | met |
+| ss_rclow_cold | dropout | at most 200 | 114.1 | mV | iload=10m | met (stretch) |
+| ss_rclow_cold | psrr_1meg | at least 20 | 13.45 | dB | cload=100p iload=10m | missed (stretch) |
+| ss_rclow_cold | ring_excess | at most 59.7 | 51.294 | % | cload=100p iload=0.1m | met |
 | ss_rclow_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| ss_rclow_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
+| ss_rclow_cold | ring_residual | at most 5 | 0.00032876 | % | cload=100p iload=0.1m | met |
 | ss_rclow_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| ss_rclow_cold | ring_shift | at most 1 | 0.022117 | mV | cload=0 iload=10m | met |
-| ss_rclow_cold | startup_settle | at most 20 | 9.8566 | us | cload=100p iload=10m | met |
-| ss_rclow_cold | startup_overshoot | at most 24 | 3.8363 | mV | cload=100p iload=0.1m | met |
-| ss_rclow_cold | vout_dc | 1.188 to 1.212 | 1.2027 | V | iload=0.1m | met |
-| ss_rclow_hot | iq | at most 60 | 56.873 | uA | iload=0.1m | met |
-| ss_rclow_hot | pm_0p1ma | at least 45 | 53.706 | deg | cload=100p iload=0.1m | met |
-| ss_rclow_hot | pm_1ma | at least 45 | 81.689 | deg | cload=100p iload=1m | met |
-| ss_rclow_hot | pm_10ma | at least 45 | 88.109 | deg | cload=100p iload=10m | met |
-| ss_rclow_hot | load_step_undershoot | at most 150 | 125.9 | mV | cload=100p | met |
-| ss_rclow_hot | load_step_overshoot | at most 150 | 117.03 | mV | cload=0 | met |
-| ss_rclow_hot | psrr_10k | at least 40 | 46.837 | dB | cload=100p iload=10m | met |
-| ss_rclow_hot | load_regulation | at most 0.5 | 0.10772 | mV/mA |  | met |
-| ss_rclow_hot | line_regulation | at most 5 | 0.89782 | mV/V | iload=10m | met |
-| ss_rclow_hot | dropout | at most 200 | 74.886 | mV | iload=10m | met (stretch) |
-| ss_rclow_hot | psrr_1meg | at least 20 | 7.678 | dB | cload=100p iload=10m | missed (stretch) |
-| ss_rclow_hot | ring_excess | at most 59.7 | 28.866 | % | cload=100p iload=0.1m | met |
+| ss_rclow_cold | ring_shift | at most 1 | 0.02158 | mV | cload=0 iload=10m | met |
+| ss_rclow_cold | startup_settle | at most 20 | 9.976 | us | cload=0 iload=10m | met |
+| ss_rclow_cold | startup_overshoot | at most 24 | -2.2204e-13 | mV | cload=0 iload=0.1m | met |
+| ss_rclow_cold | line_step_overshoot | at most 150 | 13.823 | mV | cload=100p iload=0.1m | met |
+| ss_rclow_cold | line_step_undershoot | at most 150 | 15.877 | mV | cload=100p iload=0.1m | met |
+| ss_rclow_cold | vref_current | at most 2 | 1.5927 | uA | iload=0.1m | met |
+| ss_rclow_cold | vout_dc | 1.188 to 1.212 | 1.2033 | V | iload=0.1m | met |
+| ss_rclow_hot | iq | at most 60 | 57.114 | uA | iload=0.1m | met |
+| ss_rclow_hot | pm_0p1ma | at least 45 | 59.896 | deg | cload=100p iload=0.1m | met |
+| ss_rclow_hot | pm_1ma | at least 45 | 92.544 | deg | cload=100p iload=1m | met |
+| ss_rclow_hot | pm_10ma | at least 45 | 100.2 | deg | cload=100p iload=10m | met |
+| ss_rclow_hot | load_step_undershoot | at most 150 | 121.08 | mV | cload=100p | met |
+| ss_rclow_hot | load_step_overshoot | at most 150 | 112.73 | mV | cload=0 | met |
+| ss_rclow_hot | psrr_10k | at least 40 | 53.045 | dB | cload=0 iload=10m | met |
+| ss_rclow_hot | load_regulation | at most 0.5 | 0.11067 | mV/mA |  | met |
+| ss_rclow_hot | line_regulation | at most 5 | 1.1811 | mV/V | iload=10m | met |
+| ss_rclow_hot | dropout | at most 200 | 76.933 | mV | iload=10m | met (stretch) |
+| ss_rclow_hot | psrr_1meg | at least 20 | 10.126 | dB | cload=100p iload=10m | missed (stretch) |
+| ss_rclow_hot | ring_excess | at most 59.7 | 47.58 | % | cload=100p iload=0.1m | met |
 | ss_rclow_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| ss_rclow_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| ss_rclow_hot | ring_quiet | at most 0.1 | 0.019412 | % | cload=100p iload=0.1m | met |
-| ss_rclow_hot | ring_shift | at most 1 | 0.033623 | mV | cload=0 iload=10m | met |
-| ss_rclow_hot | startup_settle | at most 20 | 9.8734 | us | cload=0 iload=10m | met |
-| ss_rclow_hot | startup_overshoot | at most 24 | 5.9323 | mV | cload=100p iload=0.1m | met |
-| ss_rclow_hot | vout_dc | 1.188 to 1.212 | 1.2009 | V | iload=0.1m | met |
-| ff_rchigh_cold | iq | at most 60 | 55.316 | uA | iload=0.1m | met |
-| ff_rchigh_cold | pm_0p1ma | at least 45 | 63.968 | deg | cload=100p iload=0.1m | met |
-| ff_rchigh_cold | pm_1ma | at least 45 | 87.381 | deg | cload=100p iload=1m | met |
-| ff_rchigh_cold | pm_10ma | at least 45 | 91.471 | deg | cload=100p iload=10m | met |
-| ff_rchigh_cold | load_step_undershoot | at most 150 | 69.254 | mV | cload=100p | met |
-| ff_rchigh_cold | load_step_overshoot | at most 150 | 66.266 | mV | cload=0 | met |
-| ff_rchigh_cold | psrr_10k | at least 40 | 47.15 | dB | cload=0 iload=10m | met |
-| ff_rchigh_cold | load_regulation | at most 0.5 | 0.054889 | mV/mA |  | met |
-| ff_rchigh_cold | line_regulation | at most 5 | 0.80303 | mV/V | iload=10m | met |
-| ff_rchigh_cold | dropout | at most 200 | 78.452 | mV | iload=10m | met (stretch) |
-| ff_rchigh_cold | psrr_1meg | at least 20 | 8.243 | dB | cload=100p iload=10m | missed (stretch) |
-| ff_rchigh_cold | ring_excess | at most 59.7 | 13.823 | % | cload=0 iload=1m | met |
+| ss_rclow_hot | ring_residual | at most 5 | 0.00074202 | % | cload=100p iload=0.1m | met |
+| ss_rclow_hot | ring_quiet | at most 0.1 | 0.070141 | % | cload=100p iload=0.1m | met |
+| ss_rclow_hot | ring_shift | at most 1 | 0.034433 | mV | cload=0 iload=10m | met |
+| ss_rclow_hot | startup_settle | at most 20 | 10.179 | us | cload=100p iload=10m | met |
+| ss_rclow_hot | startup_overshoot | at most 24 | 4.9505e-09 | mV | cload=0 iload=10m | met |
+| ss_rclow_hot | line_step_overshoot | at most 150 | 20.221 | mV | cload=100p iload=0.1m | met |
+| ss_rclow_hot | line_step_undershoot | at most 150 | 23.117 | mV | cload=100p iload=0.1m | met |
+| ss_rclow_hot | vref_current | at most 2 | 1.6784 | uA | iload=0.1m | met |
+| ss_rclow_hot | vout_dc | 1.188 to 1.212 | 1.1984 | V | iload=10m | met |
+| ff_rchigh_cold | iq | at most 60 | 55.243 | uA | iload=0.1m | met |
+| ff_rchigh_cold | pm_0p1ma | at least 45 | 70.103 | deg | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | pm_1ma | at least 45 | 100.02 | deg | cload=100p iload=1m | met |
+| ff_rchigh_cold | pm_10ma | at least 45 | 105.18 | deg | cload=100p iload=10m | met |
+| ff_rchigh_cold | load_step_undershoot | at most 150 | 64.728 | mV | cload=100p | met |
+| ff_rchigh_cold | load_step_overshoot | at most 150 | 63.077 | mV | cload=0 | met |
+| ff_rchigh_cold | psrr_10k | at least 40 | 57.171 | dB | cload=0 iload=10m | met |
+| ff_rchigh_cold | load_regulation | at most 0.5 | 0.05264 | mV/mA |  | met |
+| ff_rchigh_cold | line_regulation | at most 5 | 1.2351 | mV/V | iload=10m | met |
+| ff_rchigh_cold | dropout | at most 200 | 80.294 | mV | iload=10m | met (stretch) |
+| ff_rchigh_cold | psrr_1meg | at least 20 | 10.335 | dB | cload=100p iload=10m | missed (stretch) |
+| ff_rchigh_cold | ring_excess | at most 59.7 | 31.99 | % | cload=100p iload=0.1m | met |
 | ff_rchigh_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| ff_rchigh_cold | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| ff_rchigh_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| ff_rchigh_cold | ring_shift | at most 1 | 0.019779 | mV | cload=0 iload=10m | met |
-| ff_rchigh_cold | startup_settle | at most 20 | 9.8532 | us | cload=0 iload=10m | met |
-| ff_rchigh_cold | startup_overshoot | at most 24 | 6.4714 | mV | cload=100p iload=0.1m | met |
-| ff_rchigh_cold | vout_dc | 1.188 to 1.212 | 1.2006 | V | iload=0.1m | met |
-| ff_rchigh_hot | iq | at most 60 | 56.42 | uA | iload=0.1m | met |
-| ff_rchigh_hot | pm_0p1ma | at least 45 | 61.047 | deg | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | pm_1ma | at least 45 | 85.734 | deg | cload=100p iload=1m | met |
-| ff_rchigh_hot | pm_10ma | at least 45 | 90.449 | deg | cload=100p iload=10m | met |
-| ff_rchigh_hot | load_step_undershoot | at most 150 | 133.82 | mV | cload=100p | met |
-| ff_rchigh_hot | load_step_overshoot | at most 150 | 132.36 | mV | cload=0 | met |
-| ff_rchigh_hot | psrr_10k | at least 40 | 44.273 | dB | cload=0 iload=10m | met |
-| ff_rchigh_hot | load_regulation | at most 0.5 | 0.1282 | mV/mA |  | met |
-| ff_rchigh_hot | line_regulation | at most 5 | 1.1715 | mV/V | iload=0.1m | met |
-| ff_rchigh_hot | dropout | at most 200 | 61.477 | mV | iload=10m | met (stretch) |
-| ff_rchigh_hot | psrr_1meg | at least 20 | 5.7969 | dB | cload=100p iload=10m | missed (stretch) |
-| ff_rchigh_hot | ring_excess | at most 59.7 | 13.462 | % | cload=0 iload=1m | met |
+| ff_rchigh_cold | ring_residual | at most 5 | 0.011706 | % | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | ring_quiet | at most 0.1 | 0.013554 | % | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | ring_shift | at most 1 | 0.01919 | mV | cload=0 iload=10m | met |
+| ff_rchigh_cold | startup_settle | at most 20 | 10.437 | us | cload=0 iload=10m | met |
+| ff_rchigh_cold | startup_overshoot | at most 24 | 6.703e-07 | mV | cload=0 iload=0.1m | met |
+| ff_rchigh_cold | line_step_overshoot | at most 150 | 17.232 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | line_step_undershoot | at most 150 | 25.519 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | vref_current | at most 2 | 1.6182 | uA | iload=0.1m | met |
+| ff_rchigh_cold | vout_dc | 1.188 to 1.212 | 1.2018 | V | iload=0.1m | met |
+| ff_rchigh_hot | iq | at most 60 | 56.457 | uA | iload=0.1m | met |
+| ff_rchigh_hot | pm_0p1ma | at least 45 | 70.107 | deg | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | pm_1ma | at least 45 | 100.39 | deg | cload=100p iload=1m | met |
+| ff_rchigh_hot | pm_10ma | at least 45 | 105.86 | deg | cload=100p iload=10m | met |
+| ff_rchigh_hot | load_step_undershoot | at most 150 | 126.03 | mV | cload=100p | met |
+| ff_rchigh_hot | load_step_overshoot | at most 150 | 125.88 | mV | cload=0 | met |
+| ff_rchigh_hot | psrr_10k | at least 40 | 56.723 | dB | cload=0 iload=10m | met |
+| ff_rchigh_hot | load_regulation | at most 0.5 | 0.12718 | mV/mA |  | met |
+| ff_rchigh_hot | line_regulation | at most 5 | 1.3319 | mV/V | iload=0.1m | met |
+| ff_rchigh_hot | dropout | at most 200 | 62.197 | mV | iload=10m | met (stretch) |
+| ff_rchigh_hot | psrr_1meg | at least 20 | 7.7357 | dB | cload=100p iload=10m | missed (stretch) |
+| ff_rchigh_hot | ring_excess | at most 59.7 | 32.702 | % | cload=100p iload=0.1m | met |
 | ff_rchigh_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| ff_rchigh_hot | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| ff_rchigh_hot | ring_quiet | at most 0.1 | 0.00047914 | % | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | ring_shift | at most 1 | 0.033824 | mV | cload=100p iload=10m | met |
-| ff_rchigh_hot | startup_settle | at most 20 | 9.8633 | us | cload=0 iload=10m | met |
-| ff_rchigh_hot | startup_overshoot | at most 24 | 9.1714 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | ring_residual | at most 5 | 0.02228 | % | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | ring_quiet | at most 0.1 | 0.00082374 | % | cload=100p iload=10m | met |
+| ff_rchigh_hot | ring_shift | at most 1 | 0.034119 | mV | cload=0 iload=10m | met |
+| ff_rchigh_hot | startup_settle | at most 20 | 10.643 | us | cload=0 iload=10m | met |
+| ff_rchigh_hot | startup_overshoot | at most 24 | 1.3713e-06 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | line_step_overshoot | at most 150 | 23.686 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | line_step_undershoot | at most 150 | 27.85 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | vref_current | at most 2 | 1.7005 | uA | iload=0.1m | met |
 | ff_rchigh_hot | vout_dc | 1.188 to 1.212 | 1.1971 | V | iload=10m | met |
-| ff_hot_1v62 | iq | at most 60 | 56.359 | uA | iload=0.1m | met |
-| ff_hot_1v62 | pm_0p1ma | at least 45 | 55.17 | deg | cload=100p iload=0.1m | met |
-| ff_hot_1v62 | pm_1ma | at least 45 | 82.605 | deg | cload=100p iload=1m | met |
-| ff_hot_1v62 | pm_10ma | at least 45 | 88.445 | deg | cload=100p iload=10m | met |
-| ff_hot_1v62 | load_step_undershoot | at most 150 | 127.2 | mV | cload=100p | met |
-| ff_hot_1v62 | load_step_overshoot | at most 150 | 117.94 | mV | cload=0 | met |
-| ff_hot_1v62 | psrr_10k | at least 40 | 46.101 | dB | cload=0 iload=10m | met |
-| ff_hot_1v62 | load_regulation | at most 0.5 | 0.12673 | mV/mA |  | met |
-| ff_hot_1v62 | line_regulation | at most 5 | 1.1715 | mV/V | iload=0.1m | met |
-| ff_hot_1v62 | dropout | at most 200 | 61.487 | mV | iload=10m | met (stretch) |
-| ff_hot_1v62 | psrr_1meg | at least 20 | 7.1526 | dB | cload=100p iload=10m | missed (stretch) |
-| ff_hot_1v62 | ring_excess | at most 59.7 | 25.261 | % | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | iq | at most 60 | 56.696 | uA | iload=0.1m | met |
+| ff_hot_1v62 | pm_0p1ma | at least 45 | 61.889 | deg | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | pm_1ma | at least 45 | 94.012 | deg | cload=100p iload=1m | met |
+| ff_hot_1v62 | pm_10ma | at least 45 | 100.89 | deg | cload=100p iload=10m | met |
+| ff_hot_1v62 | load_step_undershoot | at most 150 | 121.04 | mV | cload=100p | met |
+| ff_hot_1v62 | load_step_overshoot | at most 150 | 113.87 | mV | cload=0 | met |
+| ff_hot_1v62 | psrr_10k | at least 40 | 52.165 | dB | cload=0 iload=10m | met |
+| ff_hot_1v62 | load_regulation | at most 0.5 | 0.1257 | mV/mA |  | met |
+| ff_hot_1v62 | line_regulation | at most 5 | 1.3425 | mV/V | iload=0.1m | met |
+| ff_hot_1v62 | dropout | at most 200 | 62.254 | mV | iload=10m | met (stretch) |
+| ff_hot_1v62 | psrr_1meg | at least 20 | 9.6932 | dB | cload=100p iload=10m | missed (stretch) |
+| ff_hot_1v62 | ring_excess | at most 59.7 | 42.877 | % | cload=100p iload=0.1m | met |
 | ff_hot_1v62 | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| ff_hot_1v62 | ring_residual | at most 5 | 0 | % | cload=0 iload=0.1m | met |
-| ff_hot_1v62 | ring_quiet | at most 0.1 | 0.044364 | % | cload=100p iload=0.1m | met |
-| ff_hot_1v62 | ring_shift | at most 1 | 0.035904 | mV | cload=0 iload=10m | met |
-| ff_hot_1v62 | startup_settle | at most 20 | 9.9005 | us | cload=100p iload=10m | met |
-| ff_hot_1v62 | startup_overshoot | at most 24 | 6.1546 | mV | cload=100p iload=0.1m | met |
-| ff_hot_1v62 | vout_dc | 1.188 to 1.212 | 1.1967 | V | iload=10m | met |
+| ff_hot_1v62 | ring_residual | at most 5 | 0.00066756 | % | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | ring_quiet | at most 0.1 | 0.14872 | % | cload=100p iload=0.1m | missed |
+| ff_hot_1v62 | ring_shift | at most 1 | 0.035622 | mV | cload=0 iload=10m | met |
+| ff_hot_1v62 | startup_settle | at most 20 | 10.232 | us | cload=0 iload=10m | met |
+| ff_hot_1v62 | startup_overshoot | at most 24 | 0 | mV | cload=0 iload=0.1m | met |
+| ff_hot_1v62 | line_step_overshoot | at most 150 | 21.081 | mV | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | line_step_undershoot | at most 150 | 24.315 | mV | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | vref_current | at most 2 | 1.8376 | uA | iload=0.1m | met |
+| ff_hot_1v62 | vout_dc | 1.188 to 1.212 | 1.197 | V | iload=10m | met |
 
 ## Misses
 
-Every binding row was met at every crossing.
+At ff_hot_1v62, ring_quiet is 0.14872 % (cload=100p iload=0.1m) against at most 0.1 %, 0.0487 % outside. A crossing with a miss must be mended and kept as a corner, or listed as pending.
 
 Stretch rows not met at some crossing, which gate nothing: psrr_1meg.
