@@ -7,7 +7,8 @@ while the static core was built worked cases through on those changes (R3-1 and 
 for the device tables (R6-1 and up) and for the sizer, the Rc·gm1 check and the sizing rules (R8-1 and up). A
 review of the sizer and the tables, made by sizing other specifications and by simulating lone devices between
 grid points, found R13-1 to R13-4, and mending R13-2 brought out R13-5. A fresh reviewer then worked cases
-through on that change (R13-6 and up). Each
+through on that change (R13-6 and up). Building the dynamic biasing of Fig. 2 raised R14-1 to R14-4 and R14-15 to
+R14-17, and a fresh reviewer's cases on that change are R14-5 to R14-14. Each
 finding is kept here with the case that fails, its severity, the fix or the reason for none, and the test, run or pending row that covers it.
 A pending row is named where the part is not built yet.
 
@@ -28,7 +29,9 @@ A pending row is named where the part is not built yet.
        10 GHz, a loop gain below 1 at the first point or above 1 at the last is a named failure, and a second method
        is compared at 10 mA.
      - tests/test_design.py (only M2 on VSNS), tests/test_measure.py (named failures), tests/test_loop_methods.py
-       (Tian probe against the broken loop, 1 deg and 0.5 dB), signoff rows pm_0p1ma, pm_1ma, pm_10ma
+       (Tian probe against the broken loop, 1 deg and 0.5 dB), signoff rows pm_0p1ma, pm_1ma, pm_10ma. With the
+       dynamic biasing, C2 and C4 are drawn to VOUT inside the cell, and tests/test_design.py holds M2 alone on
+       VSNS among the 32 devices
    * - DR2
      - Rc = 1/gm1 against Rc at the maximum load, or a short, moved the phase margin at 0.1 mA by only 2 to 2.5 deg,
        and re-running the sizer for fault 1 raised Cc and undid the fault.
@@ -49,7 +52,10 @@ A pending row is named where the part is not built yet.
      - high
      - Five sign-off corners, each with its own temperature, short-form testbenches, crossings outside CI, and the
        measured time of each whole run recorded in the issue's closing note.
-     - the locked corner table; .ci/run prints the time of the sign-off run and of the whole run
+     - the locked corner table; .ci/run prints the time of the sign-off run and of the whole run. The dynamic
+       biasing doubled the time of one extracted run: a 2 us ring run at tt on the first extraction of that issue
+       took 39.3 s against 19.8 s, with the same 2014 time points and 4028 iterations, and the extracted VSS net has
+       400 nodes and 12683 resistors against 242 and 5488 before. R14-17 gives the CI time
    * - DR4
      - The aggressor transient with the extracted pass array took about 29 minutes a run.
      - high
@@ -150,7 +156,9 @@ A pending row is named where the part is not built yet.
        forward with a binding settling row and a binding overshoot row, because at the hot corners leakage starts
        the late bias in time to settle but only after VOUT has followed VIN.
      - benches/startup.sp (the stalled cell fails at tt, ss_cold and ff_cold, and overshoots by 363 to 729 mV at the
-       hot corners), signoff rows startup_settle and startup_overshoot
+       hot corners), signoff rows startup_settle and startup_overshoot. The dynamic biasing puts the gate of MB10
+       on `vcn` again, but `vcn` is now fed from VREF through RB1 and no longer from the pfet mirror, so the mirror
+       does not bias its own feed (R14-1); the start-up rows and the crossings cover it
    * - R3-2
      - The first ring measure counted a lobe only where VOUT crossed the settled value, so a fast mode riding on the
        first dip (50 MHz, damping 0.02, 30 % of the dip) passed with 0 % overshoot.
@@ -408,3 +416,125 @@ A pending row is named where the part is not built yet.
        stops with one line where neither is known. The model's planted faults stay at 0.1 mA and 10 mA, the loads
        of the rows pm_0p1ma and load_regulation that they are judged against.
      - tests/test_rc_check.py (the least load read, a missing or garbled one, and the check at 1 mA failing)
+   * - R14-1
+     - MB10, the cascode of the pfet-mirror feed with its gate on VREF, had 54 mV less than its vdsat at ss_cold
+       from the tables (pending row icecap:design:mb10_headroom), because the pfet diode MB6 leaves vbp at 0.43 V
+       there. Dropping the cascode raised line_regulation to 8.2 mV/V and took psrr_10k to 40.2 dB at ss_hot on
+       the schematic (scratch runs of the issue of the dynamic biasing).
+     - high
+     - M13, the dynamic sink of Fig. 2a, feeds MB6 through MB10, whose gate is on `vcn`; `vcn` is fed from VREF
+       through RB1, so it does not hang from the pfet mirror (R3-1), and the sizer sets MB10's width so that M13
+       and MB10 keep the same least headroom over the corners, 82 mV above vdsat from the tables.
+     - the sizer's headroom table, which stops below headroom_v; tests/test_size.py (operating point of the
+       sized design, with vt, vd2 and vb3); signoff rows line_regulation, psrr_10k, startup_settle and
+       startup_overshoot
+   * - R14-2
+     - A first C1 drawn by hand (about 44 fF with its edges, against 1 Mohm) raised IBIAS2 too far, so VOUT fell
+       by 11 to 14 mV during the rising ramp, and the hold after it still moved by 0.2 mV at ss_hot and ss_cold.
+     - medium
+     - C1 comes from the ramp form of expression 1, for the swing of M13's gate that raises IBIAS2 by the current
+       that slews Cc and Cgd of M1 with VIN (3.80 uA for 0.36 V in 1 us), and C3 likewise for IBIAS3. The printed
+       form is printed beside it and not used.
+     - tests/test_size.py (the ramp form against a transient of the drawn R1 and C1, 34.47 fF against 34.45 fF
+       from the kit's models; a hand calculation; a swing at the ramp's ceiling stops with one line); signoff rows
+       line_step_overshoot and line_step_undershoot
+   * - R14-3
+     - With five resistors in the cell, the planted short of Rc covered the terminals of every resistor, so the
+       fault no longer showed a shorted Rc alone.
+     - medium
+     - The deliberate test bug covers Rc alone.
+     - fault entries rc_short_lvs and rc_short_pm
+   * - R14-4
+     - The line-step measure took an edge of exactly 0.99 us for a wrong edge where its time points were read from
+       text, and it did not check that the hold after the falling edge had settled.
+     - low
+     - The 1 % of the edge check is widened by a millionth of itself, and the last hold must settle as the
+       others do.
+     - tests/test_measure.py (edges of 0.99 and 1.02 us, a drift of 0.099 and 0.101 mV in each of the three
+       holds, a committed run at ss_hot read sample by sample)
+   * - R14-5
+     - signoff refused both line-step rows at the five corners with SIGNOFF ERROR, because the testbench drives VIN
+       itself and never uses {vdd}; one corner at a time, as `make crossings` runs, it passed.
+     - high
+     - Both rows give that reason.
+     - tests/test_dynamic_bias.py (the rows run at the five corners); the sign-off run of R14-17
+   * - R14-6
+     - The 150 mV line-step rows pass a cell whose coupling capacitors are gone: 41.6 mV of undershoot at ss_hot,
+       10 mA and 100 pF on the schematic without C1 to C4, against 26.4 mV with them.
+     - medium
+     - None in this issue; VOUT at the end of the rising ramp tells the two apart (+1.25 against +21.5 mV at tt),
+       and the study of what the dynamic biasing buys is where a row belongs.
+     - pending row icecap:dynamic:dead_coupling; tests/test_dynamic_bias.py as an expected failure
+   * - R14-7
+     - C2 closes a loop from VOUT through M13 and the pfet mirror to `vg` that the probe at VSNS leaves closed.
+       ring_excess reached 50.4 % at ff_hot with 0.1 mA and 100 pF after extraction in the first sign-off run of
+       the change, and coupling_ratio = 2 gave 66 to 69 % on the schematic, which the sizer drew without remark.
+     - medium
+     - The sizer runs the ring testbench on the written netlist at the least load and the greatest CLOAD at every
+       corner before the layout, and stops above the ring_excess limit of the sign-off configuration.
+     - tests/test_dynamic_bias.py (coupling_ratio = 2 stops); signoff rows ring_excess to ring_shift
+   * - R14-8
+     - R3 and C5 first filtered the reference with 10 us, so after start-up vxf lagged vcn and VOUT stayed 6 to
+       9 mV low for tens of microseconds; at the crossing sf_1v62_hot VOUT was still 1.188 V at 40 us.
+     - medium
+     - filter_tau_us = 1 with R3 of 1 Mohm. The line step is unchanged (26.4 mV at worst on the schematic with
+       1, 2 or 10 us), and start-up at sf_1v62_hot settles in 12.5 us.
+     - tests/test_dynamic_bias.py (start-up at sf_1v62_hot); `make crossings` (doc/crossings.md)
+   * - R14-9
+     - The ramp form saw C1 alone against R, while C2 or C4 and the gate share the charge, so C3/(C3 + C4) capped
+       the swing of M27 below what was asked for a VIN range of 1.75 to 1.85 V (36.8 against 53.6 mV).
+     - medium
+     - The ramp form takes C2 or C4 as coupling_ratio times C and the gate's capacitance from the tables, and a
+       swing at or above the share of the ramp that the capacitors pass has no C.
+     - tests/test_size.py (the ceiling with C2 as large as C1, and the swing of the solved C)
+   * - R14-10
+     - The rise of IBIAS3 was a fixed 0.5 uA, so a VIN range of 1.78 to 1.82 V, whose step needs 0.42 uA in all,
+       stopped the sizer on C3.
+     - low
+     - The rise of IBIAS3 is ibias3_boost_share of the slewing current, as boost_share is for IBIAS2.
+     - tests/test_dynamic_bias.py (that range is sized)
+   * - R14-11
+     - vin_v = [1.8, 1.8] passed the conditions and stopped on a gate swing of 0 mV.
+     - low
+     - check_conditions refuses a VIN range with equal ends, naming conditions.vin_v.
+     - tests/test_dynamic_bias.py
+   * - R14-12
+     - The coupling acts about 100 ns late and outlasts the ramp, so with 100 ns edges the line step undershoots by
+       161 mV at tt and 0.1 mA on the schematic, against 38 mV without C1 to C4.
+     - low
+     - None in this issue; no row judges edges faster than 1 us until the aggressor bench.
+     - pending rows icecap:dynamic:fast_edges and icecap:bench:aggressor
+   * - R14-13
+     - MR and RB1 draw up to 1.84 uA from VREF on the schematic at ff_hot, near the 2 uA of the port table, and
+       only the sizer checked it, from tables that read vcn 42 mV high at MB9's narrow finger.
+     - low
+     - The dc testbench reports vref_ua, which a binding row of the project's own holds within 2 uA.
+     - tests/test_measure.py (the figure either side of 2 uA, a source that takes current in fails); signoff row
+       vref_current
+   * - R14-14
+     - ring_quiet is 0.149 % at the crossing ff_hot_1v62 with 0.1 mA and 100 pF on the schematic, against 0.1 %.
+     - low
+     - None in this issue; VOUT is still settling from the start of the transient in the quiet window.
+     - pending row icecap:crossing:ring_quiet; doc/crossings.md
+   * - R14-15
+     - The small-signal model took one resistor and one capacitor. With the new devices, the roots of the RC
+       networks lie below the UGF, not at the very high frequency that section 3 of the paper gives (R3 with C5 a
+       pole at 11.6 kHz and a zero 0.85 % away, R2 a pole at 456 kHz, R1 a zero at 692 kHz at tt), while those of
+       the differential amplifier lie 13 or more times above the UGF.
+     - medium
+     - The model takes every resistor and capacitor at the kit's values, with resistor currents in the bias
+       search; at tt it meets the simulated phase margin within 0.4 deg and PSRR within 0.05 dB with and without
+       C1 to C4.
+     - tests/test_model.py, tests/test_model_agreement.py; doc/small_signal_model.md (section Dynamic biasing);
+       pending row icecap:model:high_frequency
+   * - R14-16
+     - Cc is sized by expression 3 with p2 = gm1/CLOAD, while the model's p2 is now a pole pair of the path through
+       C2 and the pfet mirror near the UGF and its phase margin lies 19 to 61 deg above expression 3's.
+     - medium
+     - None in this issue; a smaller Cc would buy PSRR at 1 MHz, which the study of the next issue takes up.
+     - pending rows icecap:size:cc_rule and icecap:stretch:psrr_1meg
+   * - R14-17
+     - CI time on two cores with the dynamic biasing and the line step.
+     - high
+     - CI_TIME_TEXT
+     - .ci/run on a clean clone pinned to two cores (closing note of the issue of the dynamic biasing)

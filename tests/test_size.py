@@ -559,3 +559,27 @@ def test_line_step_figures_pick_the_greatest_in_both_orders(monkeypatch, tmp_pat
 ])
 def test_missing_or_garbled_key_of_the_dynamic_biasing_stops(tmp_path, old, new, words):
     stops(icecap_size(spec_with(tmp_path, old, new), tmp_path), *words)
+
+
+@pytest.mark.parametrize("first, second", [(20.0, 30.0), (30.0, 20.0)])
+def test_ring_checks_pick_the_greatest_in_both_orders(monkeypatch, tmp_path, first, second):
+    spec = specification.load(SPEC)
+    corners = spice.corners(LIMITS)
+    values = iter([first, second, 10.0, 10.0, 10.0])
+
+    def run(deck, netlist, corner, folder, params, post=None, expect=()):
+        assert params == {"iload": repr(1e-4), "cload": repr(1e-10)}
+        return {"ring_excess_pct": next(values)}
+
+    monkeypatch.setattr(spice, "run", run)
+    check, = size.ring_checks(spec, tmp_path / "cell.spice", corners, tmp_path, 1)
+    names = list(corners)
+    assert (check.value, check.corner) == (30.0, names[1] if second == 30.0 else names[0])
+    assert check.limit == 59.7 and check.margin == pytest.approx(29.7)
+
+
+def test_ring_limit_without_a_sign_off_configuration_is_noted(monkeypatch, tmp_path, capsys):
+    spec = specification.load(SPEC)
+    monkeypatch.setattr(spec, "name", "other_rail")
+    assert size.ring_checks(spec, tmp_path / "cell.spice", spice.corners(LIMITS), tmp_path, 1) == []
+    assert "no signoff/other_rail.toml" in capsys.readouterr().out

@@ -3,8 +3,11 @@
 `icecap` takes the written specification of a capacitor-less low-dropout regulator to a cell that is laid out,
 extracted and signed off on the SkyWater SKY130 1.8 V devices. The regulator is the cascoded flipped-voltage
 follower of "Internally compensated LDO regulator based on the Cascoded FVF" (Hinojo, Luján-Martínez, Torralba and
-Ramírez-Angulo): pass device M1, error transistor M2, cascode M3, Miller Rc-Cc, and a replica MR that sets the gate
-of M2 from VREF. It makes the 1.2 V analog rail from the noisy 1.8 V digital supply.
+Ramírez-Angulo): pass device M1, error transistor M2, cascode M3, Miller Rc-Cc, the RC-coupled dynamic biasing of
+the paper's Fig. 2 (M13 with C1, C2 and R1 drives IBIAS2, and the differential amplifier M21 to M27 with C3, C4,
+R2 and the reference filter R3-C5 drives IBIAS3), and a replica MR that sets the gate of M2 from VREF. It makes the
+1.2 V analog rail from the noisy 1.8 V digital supply, so the line step and the rejection of VIN are judged beside
+the loop and the load step.
 
 ## Quick start
 
@@ -101,7 +104,9 @@ beside the paper's expressions with the worst corner and margin of each, and the
 fault. Before it writes anything it judges the phase margin and psrr_10k from the model and the two load-step rows
 from the load_step testbench on the schematic netlist, at every corner and CLOAD, with the load stepped between
 the ends of the ILOAD range. It also runs the line_step testbench there and prints its worst overshoot and
-undershoot, which the project's own rows in the sign-off configuration judge. A specification that no design
+undershoot, which the project's own rows in the sign-off configuration judge, and it runs the ring testbench at
+the least load and the greatest CLOAD at every corner, because C2 and C4 close loops from VOUT to `vg` that the
+probe at VSNS leaves closed, and stops above the ring_excess limit of that configuration. A specification that no design
 can meet, a missing or garbled key, and tables that lack a corner or a length stop it with one line and exit status
 2, and leave no sizes.toml behind. For example, cload_pf = [0, 200] doubles Cc to 12 units, which takes psrr_10k at
 100 pF to 38.9 dB at ss_hot in the model, and iload_ma = [0.1, 20] with pass_max_w = 25 gives M1 128 fingers of
