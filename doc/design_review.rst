@@ -518,13 +518,15 @@ A pending row is named where the part is not built yet.
      - pending row icecap:crossing:ring_quiet; doc/crossings.md
    * - R14-15
      - The small-signal model took one resistor and one capacitor. With the new devices, the roots of the RC
-       networks lie below the UGF, not at the very high frequency that section 3 of the paper gives (R3 with C5 a
-       pole at 11.6 kHz and a zero 0.85 % away, R2 a pole at 456 kHz, R1 a zero at 692 kHz at tt), while those of
-       the differential amplifier lie 13 or more times above the UGF.
+       networks lie below the UGF, not at the very high frequency that section 3 of the paper gives (at tt, R3 with
+       C5 a pole at 132 kHz 1.3 % from a zero, R2 a pole at 465 kHz 4.4 % from a zero, R1 a zero at 877 kHz), while
+       the differential amplifier's lie near 71 MHz, about 30 times the UGF (doc/small_signal_model.md at commit
+       7e0b68a).
      - medium
      - The model takes every resistor and capacitor at the kit's values, with resistor currents in the bias
-       search; at tt it meets the simulated phase margin within 0.4 deg and PSRR within 0.05 dB with and without
-       C1 to C4.
+       search; at tt it meets the simulated phase margin within 0.5 deg and PSRR within 0.05 dB with and without
+       C1 to C4. C2 and C4 add 6.8 to 13.9 deg of phase margin there, and C1 and C3 11.4 to 11.8 dB of PSRR at
+       10 kHz.
      - tests/test_model.py, tests/test_model_agreement.py; doc/small_signal_model.md (section Dynamic biasing);
        pending row icecap:model:high_frequency
    * - R14-16

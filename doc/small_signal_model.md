@@ -4,7 +4,7 @@
 
 The model solves the small-signal circuit of the regulator core by nodal analysis and compares what it predicts with simulations of the committed design. Its operating points come from the device tables: the bias of every node is found from the tables' drain currents, and gm, gmb, gds and the pin capacitances are then read at that bias and scaled by the fingers of each device. Every resistor and capacitor takes the kit's value at each corner, read by one operating point and one AC point of the passives alone.
 
-This report was made at commit 55751c9 by `python3 doc/small_signal_model.py --tables build/lut/ldo_analog_rail`, the script of `make model-report`, on tables made by `icecap lut --design build/ldo_analog_rail --corners tt,ss,ff --out build/lut/ldo_analog_rail`. The script runs these simulations on the schematic netlist:
+This report was made at commit 7e0b68a by `python3 doc/small_signal_model.py --tables build/lut/ldo_analog_rail`, the script of `make model-report`, on tables made by `icecap lut --design build/ldo_analog_rail --corners tt,ss,ff --out build/lut/ldo_analog_rail`. The script runs these simulations on the schematic netlist:
 
 - `signoff sim signoff/ldo_analog_rail.toml loop --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/model-report/loop -j 2`
 - `signoff sim signoff/ldo_analog_rail.toml psrr --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at iload=0.1m,1m,10m --out build/model-report/psrr -j 2`
@@ -52,49 +52,49 @@ The simulated p2 and z2 are read from a rational fit (vector fitting, at most 12
 
 | corner | ILOAD (mA) | CLOAD (pF) | A0 (dB) | UGF | PM (deg) | p2 | z2 | PSRR 10 kHz (dB) | PSRR 1 MHz (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.1 | 0 | 69.48 / 69.48 | 2.23 MHz / 2.24 MHz | 103.6 / 103.7 | 2.3 MHz / 2.34 MHz | 328 MHz / 326 MHz | 54.48 / 54.47 | 9.99 / 9.96 |
-| tt | 0.1 | 100 | 69.48 / 69.48 | 2.18 MHz / 2.19 MHz | 65.97 / 65.62 | 1.9 MHz / 1.91 MHz | 328 MHz / 485 MHz (miss) | 54.48 / 54.47 | 9.18 / 9.15 |
-| tt | 1 | 0 | 76.64 / 76.63 | 2.39 MHz / 2.4 MHz | 107.6 / 107.8 | 2.36 MHz / 2.41 MHz | 36 MHz / 34.6 MHz | 54.38 / 54.36 | 10.2 / 10.1 |
-| tt | 1 | 100 | 76.64 / 76.63 | 2.47 MHz / 2.49 MHz | 100.7 / 100.7 | 2.36 MHz / 2.4 MHz | 36 MHz / 30.7 MHz | 54.38 / 54.36 | 10.1 / 10 |
-| tt | 10 | 0 | 77.14 / 77.1 | 2.36 MHz / 2.37 MHz | 108.4 / 108.6 | 2.36 MHz / 2.41 MHz | 32.4 MHz / 31 MHz | 54.29 / 54.27 | 10.1 / 10.1 |
-| tt | 10 | 100 | 77.14 / 77.1 | 2.38 MHz / 2.39 MHz | 107.2 / 107.3 | 2.36 MHz / 2.41 MHz | 32.4 MHz / 31 MHz | 54.29 / 54.27 | 10.1 / 10 |
-| ss_hot | 0.1 | 0 | 67.28 / 67.33 | 1.57 MHz / 1.6 MHz | 106.8 / 106.6 | 1.93 MHz / 1.98 MHz | 485 MHz / 898 MHz (miss) | 53.47 / 53.54 | 7.65 / 7.7 |
-| ss_hot | 0.1 | 100 | 67.28 / 67.33 | 1.62 MHz / 1.65 MHz | 72.67 / 71.85 | 1.59 MHz / 1.6 MHz | 485 MHz / 379 MHz | 53.47 / 53.54 | 6.45 / 6.5 |
-| ss_hot | 1 | 0 | 75.81 / 75.88 | 1.66 MHz / 1.7 MHz | 110.7 / 110.6 | 1.98 MHz / 2.02 MHz | none / none (miss) | 53.33 / 53.41 | 7.84 / 7.89 |
-| ss_hot | 1 | 100 | 75.81 / 75.88 | 1.73 MHz / 1.77 MHz | 104.8 / 104.5 | 1.98 MHz / 2.02 MHz | none / none (miss) | 53.33 / 53.41 | 7.68 / 7.72 |
-| ss_hot | 10 | 0 | 75.45 / 75.49 | 1.62 MHz / 1.65 MHz | 111.5 / 111.4 | 1.97 MHz / 2.02 MHz | 25.7 MHz / 24.9 MHz | 53.27 / 53.35 | 7.73 / 7.77 |
-| ss_hot | 10 | 100 | 75.45 / 75.49 | 1.63 MHz / 1.67 MHz | 110.6 / 110.4 | 1.98 MHz / 2.02 MHz | 25.7 MHz / 24.8 MHz | 53.27 / 53.35 | 7.7 / 7.74 |
-| ss_cold | 0.1 | 0 | 72.11 / 72.2 | 2.41 MHz / 2.49 MHz | 106 / 105.7 | 2.38 MHz / 2.44 MHz | 62.2 MHz / 59.8 MHz | 48.79 / 48.93 | 9.87 / 9.96 |
-| ss_cold | 0.1 | 100 | 72.11 / 72.2 | 2.44 MHz / 2.5 MHz | 71.14 / 69.95 | 2.06 MHz / 2.08 MHz | 62.2 MHz / 49.5 MHz | 48.79 / 48.93 | 9.29 / 9.39 |
-| ss_cold | 1 | 0 | 79.62 / 79.75 | 2.57 MHz / 2.65 MHz | 109.8 / 109.6 | 2.45 MHz / 2.51 MHz | 26.8 MHz / 26.6 MHz | 48.7 / 48.84 | 10 / 10.1 |
-| ss_cold | 1 | 100 | 79.62 / 79.75 | 2.65 MHz / 2.74 MHz | 103.7 / 103.2 | 2.45 MHz / 2.51 MHz | 26.8 MHz / 27.7 MHz | 48.7 / 48.84 | 9.94 / 10 |
-| ss_cold | 10 | 0 | 78.25 / 78.35 | 2.53 MHz / 2.61 MHz | 110.5 / 110.4 | 2.44 MHz / 2.5 MHz | 25.1 MHz / 24.7 MHz | 48.64 / 48.78 | 9.94 / 10 |
-| ss_cold | 10 | 100 | 78.25 / 78.35 | 2.55 MHz / 2.63 MHz | 109.4 / 109.1 | 2.45 MHz / 2.5 MHz | 25.1 MHz / 24.6 MHz | 48.64 / 48.78 | 9.92 / 10 |
-| ff_cold | 0.1 | 0 | 69.59 / 69.47 | 3.09 MHz / 3.04 MHz | 99.27 / 99.96 | 2.68 MHz / 2.72 MHz | none / none (miss) | 56.64 / 56.46 | 12.6 / 12.4 |
-| ff_cold | 0.1 | 100 | 69.59 / 69.47 | 2.88 MHz / 2.85 MHz | 61.54 / 61.9 | 2.29 MHz / 2.31 MHz | none / none (miss) | 56.64 / 56.46 | 12 / 11.9 |
-| ff_cold | 1 | 0 | 74.84 / 74.66 | 3.3 MHz / 3.24 MHz | 103 / 103.7 | 2.75 MHz / 2.8 MHz | 47.3 MHz / 37.4 MHz | 56.59 / 56.41 | 12.7 / 12.5 |
-| ff_cold | 1 | 100 | 74.84 / 74.66 | 3.38 MHz / 3.32 MHz | 95.51 / 96.17 | 2.74 MHz / 2.81 MHz | 47.3 MHz / 467 MHz (miss) | 56.59 / 56.41 | 12.6 / 12.5 |
-| ff_cold | 10 | 0 | 75.52 / 75.31 | 3.29 MHz / 3.23 MHz | 103.7 / 104.4 | 2.75 MHz / 2.8 MHz | 43 MHz / 37.7 MHz | 56.49 / 56.31 | 12.6 / 12.5 |
-| ff_cold | 10 | 100 | 75.52 / 75.31 | 3.31 MHz / 3.25 MHz | 102.2 / 102.9 | 2.75 MHz / 2.8 MHz | 43 MHz / 37.4 MHz | 56.49 / 56.31 | 12.6 / 12.5 |
-| ff_hot | 0.1 | 0 | 62.68 / 62.58 | 2.01 MHz / 1.98 MHz | 100.4 / 100.9 | 2.21 MHz / 2.27 MHz | 95.5 MHz / 76.6 MHz | 56.11 / 55.85 | 9.89 / 9.78 |
-| ff_hot | 0.1 | 100 | 62.68 / 62.58 | 1.89 MHz / 1.88 MHz | 62.95 / 63.31 | 1.77 MHz / 1.78 MHz | 95.5 MHz / 76.6 MHz | 56.11 / 55.85 | 8.79 / 8.66 |
-| ff_hot | 1 | 0 | 70.69 / 70.57 | 2.15 MHz / 2.11 MHz | 104.4 / 104.9 | 2.27 MHz / 2.31 MHz | 52.7 MHz / 58.9 MHz | 56.56 / 56.39 | 10 / 9.93 |
-| ff_hot | 1 | 100 | 70.69 / 70.57 | 2.22 MHz / 2.19 MHz | 96.93 / 97.48 | 2.26 MHz / 2.31 MHz | 52.7 MHz / 58.1 MHz | 56.56 / 56.39 | 9.89 / 9.78 |
-| ff_hot | 10 | 0 | 72.84 / 72.71 | 2.13 MHz / 2.1 MHz | 105.2 / 105.7 | 2.27 MHz / 2.33 MHz | 44.2 MHz / 40.6 MHz | 56.51 / 56.36 | 9.99 / 9.87 |
-| ff_hot | 10 | 100 | 72.84 / 72.71 | 2.15 MHz / 2.11 MHz | 104 / 104.5 | 2.27 MHz / 2.31 MHz | 44.2 MHz / 46.3 MHz | 56.51 / 56.36 | 9.96 / 9.85 |
+| tt | 0.1 | 0 | 70.07 / 70.06 | 2.28 MHz / 2.3 MHz | 99.53 / 99.67 | 2.28 MHz / 2.35 MHz | 321 MHz / 187 MHz (miss) | 59.06 / 59.05 | 10.5 / 10.4 |
+| tt | 0.1 | 100 | 70.07 / 70.06 | 2.15 MHz / 2.16 MHz | 64.1 / 63.68 | 1.9 MHz / 1.93 MHz | 321 MHz / 220 MHz (miss) | 59.06 / 59.05 | 9.64 / 9.6 |
+| tt | 1 | 0 | 77.29 / 77.28 | 2.45 MHz / 2.48 MHz | 103.5 / 103.7 | 2.34 MHz / 2.38 MHz | 35.6 MHz / 35.4 MHz | 59 / 58.99 | 10.6 / 10.6 |
+| tt | 1 | 100 | 77.29 / 77.28 | 2.51 MHz / 2.54 MHz | 96.66 / 96.66 | 2.33 MHz / 2.37 MHz | 35.6 MHz / 33.7 MHz | 59 / 58.99 | 10.5 / 10.5 |
+| tt | 10 | 0 | 77.82 / 77.78 | 2.44 MHz / 2.46 MHz | 104.3 / 104.5 | 2.34 MHz / 2.4 MHz | 32.3 MHz / 32.6 MHz | 58.45 / 58.43 | 10.6 / 10.5 |
+| tt | 10 | 100 | 77.82 / 77.78 | 2.45 MHz / 2.47 MHz | 103 / 103.2 | 2.34 MHz / 2.39 MHz | 32.3 MHz / 32.3 MHz | 58.45 / 58.43 | 10.5 / 10.5 |
+| ss_hot | 0.1 | 0 | 67.75 / 67.79 | 1.63 MHz / 1.67 MHz | 102 / 101.9 | 1.91 MHz / 1.97 MHz | 590 MHz / 377 MHz (miss) | 57.9 / 58.04 | 7.93 / 7.97 |
+| ss_hot | 0.1 | 100 | 67.75 / 67.79 | 1.61 MHz / 1.64 MHz | 69.71 / 68.95 | 1.58 MHz / 1.59 MHz | 590 MHz / 470 MHz | 57.9 / 58.04 | 6.7 / 6.75 |
+| ss_hot | 1 | 0 | 76.36 / 76.43 | 1.74 MHz / 1.79 MHz | 105.9 / 106 | 1.96 MHz / 2.02 MHz | 28.7 MHz / 29.1 MHz | 57.83 / 57.97 | 8.09 / 8.13 |
+| ss_hot | 1 | 100 | 76.36 / 76.43 | 1.79 MHz / 1.84 MHz | 99.98 / 99.75 | 1.95 MHz / 1.99 MHz | 28.7 MHz / 28.1 MHz | 57.83 / 57.97 | 7.92 / 7.97 |
+| ss_hot | 10 | 0 | 76.02 / 76.05 | 1.7 MHz / 1.74 MHz | 106.7 / 106.8 | 1.96 MHz / 2.01 MHz | 25.7 MHz / 26 MHz | 56.66 / 56.76 | 7.95 / 8 |
+| ss_hot | 10 | 100 | 76.02 / 76.05 | 1.71 MHz / 1.75 MHz | 105.8 / 105.8 | 1.96 MHz / 2 MHz | 25.7 MHz / 25.8 MHz | 56.66 / 56.76 | 7.92 / 7.97 |
+| ss_cold | 0.1 | 0 | 72.77 / 72.84 | 2.48 MHz / 2.56 MHz | 101.7 / 101.4 | 2.31 MHz / 2.41 MHz | 72.4 MHz / 81.2 MHz | 56.92 / 56.99 | 10.6 / 10.7 |
+| ss_cold | 0.1 | 100 | 72.77 / 72.84 | 2.41 MHz / 2.47 MHz | 68.75 / 67.59 | 2.01 MHz / 2.02 MHz | 72.4 MHz / 80.7 MHz | 56.92 / 56.99 | 9.97 / 10.1 |
+| ss_cold | 1 | 0 | 80.31 / 80.41 | 2.65 MHz / 2.75 MHz | 105.5 / 105.4 | 2.37 MHz / 2.46 MHz | 26.8 MHz / 27 MHz | 56.67 / 56.74 | 10.7 / 10.8 |
+| ss_cold | 1 | 100 | 80.31 / 80.41 | 2.71 MHz / 2.81 MHz | 99.37 / 98.9 | 2.37 MHz / 2.43 MHz | 26.8 MHz / 28.8 MHz | 56.67 / 56.74 | 10.6 / 10.7 |
+| ss_cold | 10 | 0 | 78.91 / 78.99 | 2.61 MHz / 2.71 MHz | 106.2 / 106.1 | 2.37 MHz / 2.43 MHz | 25.1 MHz / 24.9 MHz | 56.05 / 56.11 | 10.6 / 10.7 |
+| ss_cold | 10 | 100 | 78.91 / 78.99 | 2.63 MHz / 2.72 MHz | 105 / 104.8 | 2.37 MHz / 2.45 MHz | 25.1 MHz / 25.4 MHz | 56.05 / 56.11 | 10.6 / 10.7 |
+| ff_cold | 0.1 | 0 | 70.26 / 70.16 | 3.12 MHz / 3.08 MHz | 96.08 / 96.6 | 2.67 MHz / 2.72 MHz | none / none (miss) | 58.73 / 58.54 | 13.2 / 13 |
+| ff_cold | 0.1 | 100 | 70.26 / 70.16 | 2.84 MHz / 2.81 MHz | 60.2 / 60.41 | 2.29 MHz / 2.31 MHz | none / none (miss) | 58.73 / 58.54 | 12.7 / 12.5 |
+| ff_cold | 1 | 0 | 75.57 / 75.41 | 3.35 MHz / 3.3 MHz | 99.8 / 100.3 | 2.73 MHz / 2.78 MHz | 46.8 MHz / 43.1 MHz | 58.71 / 58.52 | 13.3 / 13.1 |
+| ff_cold | 1 | 100 | 75.57 / 75.41 | 3.4 MHz / 3.35 MHz | 92.44 / 92.9 | 2.72 MHz / 2.77 MHz | 46.8 MHz / 29.7 MHz (miss) | 58.71 / 58.52 | 13.2 / 13 |
+| ff_cold | 10 | 0 | 76.27 / 76.08 | 3.34 MHz / 3.29 MHz | 100.4 / 100.9 | 2.74 MHz / 2.78 MHz | none / none (miss) | 58.47 / 58.28 | 13.2 / 13.1 |
+| ff_cold | 10 | 100 | 76.27 / 76.08 | 3.36 MHz / 3.31 MHz | 98.98 / 99.47 | 2.74 MHz / 2.79 MHz | none / none (miss) | 58.47 / 58.28 | 13.2 / 13 |
+| ff_hot | 0.1 | 0 | 63.1 / 63.01 | 2.05 MHz / 2.03 MHz | 96.74 / 97.19 | 2.25 MHz / 2.3 MHz | 92.2 MHz / 74.6 MHz | 53 / 52.81 | 9.99 / 9.87 |
+| ff_hot | 0.1 | 100 | 63.1 / 63.01 | 1.86 MHz / 1.85 MHz | 61.13 / 61.39 | 1.8 MHz / 1.87 MHz | 92.2 MHz / 74.6 MHz | 53 / 52.81 | 8.85 / 8.71 |
+| ff_hot | 1 | 0 | 71.21 / 71.1 | 2.2 MHz / 2.18 MHz | 100.8 / 101.2 | 2.3 MHz / 2.33 MHz | 53.8 MHz / 54.6 MHz | 53.17 / 53.01 | 10.1 / 9.98 |
+| ff_hot | 1 | 100 | 71.21 / 71.1 | 2.25 MHz / 2.23 MHz | 93.35 / 93.79 | 2.28 MHz / 2.31 MHz | 53.8 MHz / 54.6 MHz | 53.17 / 53.01 | 9.95 / 9.83 |
+| ff_hot | 10 | 0 | 73.43 / 73.31 | 2.19 MHz / 2.17 MHz | 101.5 / 102 | 2.3 MHz / 2.34 MHz | 44.5 MHz / 44.4 MHz | 53.05 / 52.9 | 10 / 9.92 |
+| ff_hot | 10 | 100 | 73.43 / 73.31 | 2.21 MHz / 2.18 MHz | 100.3 / 100.8 | 2.3 MHz / 2.34 MHz | 44.5 MHz / 44.1 MHz | 53.05 / 52.9 | 10 / 9.89 |
 
 Each cell gives the model's figure, then the simulated one. The worst error of each kind is listed below.
 
 | figure | tolerance | worst error | where |
 |---|---|---|---|
-| pm_deg | 10 | +1.19 | ss_cold 0.1 mA 100 pF |
-| a0_db | 3 | +0.21 | ff_cold 10 mA 0 pF |
-| psrr_10k_db | 3 | +0.25 | ff_hot 0.1 mA 0 pF |
-| ugf_hz | 0.3 (relative) | -3.2% | ss_cold 1 mA 100 pF |
-| p2_hz | 0.3 (relative) | -2.8% | ss_hot 0.1 mA 0 pF |
-| z2_hz | 0.3 (relative) | -89.9% | ff_cold 1 mA 100 pF |
+| pm_deg | 10 | +1.16 | ss_cold 0.1 mA 100 pF |
+| a0_db | 3 | +0.19 | ff_cold 10 mA 0 pF |
+| psrr_10k_db | 3 | +0.19 | ff_cold 10 mA 0 pF |
+| ugf_hz | 0.3 (relative) | -3.5% | ss_cold 1 mA 100 pF |
+| p2_hz | 0.3 (relative) | -4.0% | ss_cold 0.1 mA 0 pF |
+| z2_hz | 0.3 (relative) | +71.7% | tt 0.1 mA 0 pF |
 
-The largest z2 error, at ff_cold 1 mA 100 pF, is that of a zero 14 times above the UGF, where it has no weight in the phase margin. Out there several zeros and poles of both the model and the fit lie within a factor of two of each other, so pairing by nearness is loose, and a miss of z2 there says more about the pairing than about the circuit. Above 100 MHz the model's loop gain also falls below the simulated one at 0.1 mA with 100 pF (by 10 dB at 300 MHz at tt, in the static cell as well), so a zero out there is not resolved by either.
+The largest z2 error, at tt 0.1 mA 0 pF, is that of a zero 141 times above the UGF, where it has no weight in the phase margin. Out there several zeros and poles of both the model and the fit lie within a factor of two of each other, so pairing by nearness is loose, and a miss of z2 there says more about the pairing than about the circuit. Above 100 MHz the model's loop gain also falls below the simulated one at 0.1 mA with 100 pF (by 10 dB at 300 MHz at tt, in the static cell as well), so a zero out there is not resolved by either.
 
 The model has no parasitics of the layout, so its figures stand for the schematic netlist. The tables describe each finger as extraction writes it, while the schematic netlist writes a device as one instance of nf fingers, so small differences of bias between the two are expected.
 
@@ -102,56 +102,56 @@ The model has no parasitics of the layout, so its figures stand for the schemati
 
 | corner | ILOAD (mA) | CLOAD (pF) | p1 | p2 | p3 | z1 | z2 | poles 10 times apart | inner PM (deg) | inner UGF |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.1 | 0 | 324 Hz | 2.3 MHz | 49.4 MHz | 592 MHz | 328 MHz | yes | 83 | 167 MHz |
-| tt | 0.1 | 100 | 324 Hz | 1.9 MHz | 2.96 MHz | 592 MHz | 328 MHz | no | 85.2 | 3.4 MHz |
-| tt | 1 | 0 | 146 Hz | 2.36 MHz | 46.4 MHz | none | 36 MHz | yes | 63.5 | 688 MHz |
-| tt | 1 | 100 | 146 Hz | 2.36 MHz | 25.9 MHz | none | 36 MHz | yes | 88.6 | 21.3 MHz |
-| tt | 10 | 0 | 137 Hz | 2.36 MHz | 46.2 MHz | none | 32.4 MHz | yes | 70.7 | 1.35 GHz |
-| tt | 10 | 100 | 137 Hz | 2.36 MHz | 46.2 MHz | none | 32.4 MHz | yes | 70.6 | 103 MHz |
-| ss_hot | 0.1 | 0 | 314 Hz | 1.93 MHz | 44.1 MHz | 357 MHz (right) | 485 MHz | yes | 82.1 | 140 MHz |
-| ss_hot | 0.1 | 100 | 313 Hz | 1.59 MHz | 4.32 MHz | 357 MHz (right) | 485 MHz | no | 85 | 2.86 MHz |
-| ss_hot | 1 | 0 | 120 Hz | 1.98 MHz | 41.5 MHz | none | none | yes | 61.5 | 563 MHz |
-| ss_hot | 1 | 100 | 120 Hz | 1.98 MHz | 20.2 MHz | none | none | yes | 88.5 | 17.1 MHz |
-| ss_hot | 10 | 0 | 124 Hz | 1.97 MHz | 41.2 MHz | none | 25.7 MHz | yes | 70.6 | 1.09 GHz |
-| ss_hot | 10 | 100 | 124 Hz | 1.98 MHz | 41.2 MHz | none | 25.7 MHz | yes | 72 | 86.9 MHz |
-| ss_cold | 0.1 | 0 | 211 Hz | 2.38 MHz | 13.3 MHz | none | 62.2 MHz | no | 77.7 | 193 MHz |
-| ss_cold | 0.1 | 100 | 211 Hz | 2.06 MHz | 5.94 MHz | none | 62.2 MHz | no | 84.6 | 4.24 MHz |
-| ss_cold | 1 | 0 | 90.8 Hz | 2.45 MHz | 13.2 MHz | none | 26.8 MHz | no | 58.5 | 703 MHz |
-| ss_cold | 1 | 100 | 90.8 Hz | 2.45 MHz | 13.3 MHz | none | 26.8 MHz | no | 85.4 | 26.5 MHz |
-| ss_cold | 10 | 0 | 105 Hz | 2.44 MHz | 13.2 MHz | none | 25.1 MHz | no | 70.9 | 1.22 GHz |
-| ss_cold | 10 | 100 | 105 Hz | 2.45 MHz | 13.2 MHz | none | 25.1 MHz | no | 65.5 | 109 MHz |
-| ff_cold | 0.1 | 0 | 446 Hz | 2.68 MHz | 3.44 MHz | none | none | no | 85.3 | 206 MHz |
-| ff_cold | 0.1 | 100 | 445 Hz | 2.29 MHz | 3.41 MHz | none | none | no | 87.1 | 4.19 MHz |
-| ff_cold | 1 | 0 | 250 Hz | 2.75 MHz | 3.43 MHz | none | 47.3 MHz | no | 68.9 | 824 MHz |
-| ff_cold | 1 | 100 | 250 Hz | 2.74 MHz | 3.42 MHz | none | 47.3 MHz | no | 90 | 26.1 MHz |
-| ff_cold | 10 | 0 | 231 Hz | 2.75 MHz | 3.43 MHz | none | 43 MHz | no | 76.3 | 1.54 GHz |
-| ff_cold | 10 | 100 | 231 Hz | 2.75 MHz | 3.42 MHz | none | 43 MHz | no | 72.2 | 120 MHz |
-| ff_hot | 0.1 | 0 | 808 Hz | 2.21 MHz | 45.2 MHz | none | 95.5 MHz (right) | yes | 88.5 | 144 MHz |
-| ff_hot | 0.1 | 100 | 807 Hz | 1.77 MHz | 4.4 MHz | none | 95.5 MHz (right) | no | 88.3 | 2.77 MHz |
-| ff_hot | 1 | 0 | 332 Hz | 2.27 MHz | 42.3 MHz | none | 52.7 MHz | yes | 71.1 | 652 MHz |
-| ff_hot | 1 | 100 | 332 Hz | 2.26 MHz | 19.8 MHz | none | 52.7 MHz | no | 92 | 16.6 MHz |
-| ff_hot | 10 | 0 | 258 Hz | 2.27 MHz | 242 MHz | none | 44.2 MHz | yes | 73.8 | 1.44 GHz |
-| ff_hot | 10 | 100 | 258 Hz | 2.27 MHz | 176 MHz | none | 44.2 MHz | yes | 78 | 93.2 MHz |
+| tt | 0.1 | 0 | 373 Hz | 2.28 MHz | 3.04 MHz | 664 MHz | 321 MHz | no | 82.9 | 166 MHz |
+| tt | 0.1 | 100 | 373 Hz | 1.9 MHz | 3 MHz | 664 MHz | 321 MHz | no | 86.5 | 3.3 MHz |
+| tt | 1 | 0 | 168 Hz | 2.34 MHz | 3.03 MHz | none | 35.6 MHz | no | 63.1 | 683 MHz |
+| tt | 1 | 100 | 168 Hz | 2.33 MHz | 3.02 MHz | none | 35.6 MHz | no | 88.8 | 21.3 MHz |
+| tt | 10 | 0 | 158 Hz | 2.34 MHz | 3.03 MHz | none | 32.3 MHz | no | 70.3 | 1.35 GHz |
+| tt | 10 | 100 | 158 Hz | 2.34 MHz | 3.03 MHz | none | 32.3 MHz | no | 70.5 | 104 MHz |
+| ss_hot | 0.1 | 0 | 366 Hz | 1.91 MHz | 43 MHz | 317 MHz (right) | 590 MHz | yes | 81.9 | 138 MHz |
+| ss_hot | 0.1 | 100 | 366 Hz | 1.58 MHz | 4.48 MHz | 317 MHz (right) | 590 MHz | no | 86.2 | 2.78 MHz |
+| ss_hot | 1 | 0 | 140 Hz | 1.96 MHz | 38.6 MHz | none | 28.7 MHz | yes | 61.2 | 558 MHz |
+| ss_hot | 1 | 100 | 140 Hz | 1.95 MHz | 20.7 MHz | none | 28.7 MHz | yes | 88.8 | 17.1 MHz |
+| ss_hot | 10 | 0 | 144 Hz | 1.96 MHz | 38.4 MHz | none | 25.7 MHz | yes | 70.2 | 1.09 GHz |
+| ss_hot | 10 | 100 | 144 Hz | 1.96 MHz | 38.5 MHz | none | 25.7 MHz | yes | 72 | 87 MHz |
+| ss_cold | 0.1 | 0 | 249 Hz | 2.31 MHz | 46.9 MHz | none | 72.4 MHz | yes | 77.5 | 191 MHz |
+| ss_cold | 0.1 | 100 | 249 Hz | 2.01 MHz | 3.36 MHz | none | 72.4 MHz | no | 85.8 | 4.13 MHz |
+| ss_cold | 1 | 0 | 108 Hz | 2.37 MHz | 45.6 MHz | none | 26.8 MHz | yes | 58.2 | 697 MHz |
+| ss_cold | 1 | 100 | 108 Hz | 2.37 MHz | 33.1 MHz | none | 26.8 MHz | yes | 85.7 | 26.5 MHz |
+| ss_cold | 10 | 0 | 125 Hz | 2.37 MHz | 45.5 MHz | none | 25.1 MHz | yes | 70.4 | 1.21 GHz |
+| ss_cold | 10 | 100 | 125 Hz | 2.37 MHz | 45.5 MHz | none | 25.1 MHz | yes | 65.4 | 109 MHz |
+| ff_cold | 0.1 | 0 | 504 Hz | 2.67 MHz | 3.5 MHz | none | none | no | 85.1 | 205 MHz |
+| ff_cold | 0.1 | 100 | 504 Hz | 2.29 MHz | 3.46 MHz | none | none | no | 88.4 | 4.08 MHz |
+| ff_cold | 1 | 0 | 283 Hz | 2.73 MHz | 3.49 MHz | none | 46.8 MHz | no | 68.5 | 819 MHz |
+| ff_cold | 1 | 100 | 283 Hz | 2.72 MHz | 3.48 MHz | none | 46.8 MHz | no | 90.2 | 26.1 MHz |
+| ff_cold | 10 | 0 | 261 Hz | 2.74 MHz | 3.49 MHz | none | none | no | 75.9 | 1.54 GHz |
+| ff_cold | 10 | 100 | 261 Hz | 2.74 MHz | 3.48 MHz | none | none | no | 72.2 | 120 MHz |
+| ff_hot | 0.1 | 0 | 909 Hz | 2.25 MHz | 2.56 MHz | none | 92.2 MHz (right) | no | 88.4 | 143 MHz |
+| ff_hot | 0.1 | 100 | 908 Hz | 1.8 MHz | 2.54 MHz | none | 92.2 MHz (right) | no | 89.7 | 2.69 MHz |
+| ff_hot | 1 | 0 | 372 Hz | 2.3 MHz | 2.56 MHz | none | 53.8 MHz | no | 70.8 | 648 MHz |
+| ff_hot | 1 | 100 | 372 Hz | 2.28 MHz | 2.55 MHz | none | 53.8 MHz | no | 92.3 | 16.6 MHz |
+| ff_hot | 10 | 0 | 287 Hz | 2.3 MHz | 2.56 MHz | none | 44.5 MHz | no | 73.4 | 1.43 GHz |
+| ff_hot | 10 | 100 | 287 Hz | 2.3 MHz | 2.56 MHz | none | 44.5 MHz | no | 78 | 93.3 MHz |
 
-A zero marked (right) lies in the right half plane. At 0.1 mA Rc is close to 1/gm1, so the zero of Rc and Cc moves far out (between 62.2 MHz and 485 MHz where it is named) and at some corners into the right half plane, where it meets the feedforward zero of Cgd1. The inner loop (the Miller loop through Rc and Cc, with the regulation loop open) keeps at least 59 deg of margin over every load, CLOAD and corner.
+A zero marked (right) lies in the right half plane. At 0.1 mA Rc is close to 1/gm1, so the zero of Rc and Cc moves far out (between 72.4 MHz and 590 MHz where it is named) and at some corners into the right half plane, where it meets the feedforward zero of Cgd1. The inner loop (the Miller loop through Rc and Cc, with the regulation loop open) keeps at least 58 deg of margin over every load, CLOAD and corner.
 
 ## Dynamic biasing
 
-The dynamic biasing of Fig. 2 of "Internally compensated LDO regulator based on the Cascoded FVF" replaces the fixed sink of the pfet mirror and the gate bias of MB3. M13, whose gate `vx` is held at the voltage of IBIAS through R1, sinks the current that the diode MB6 mirrors into `vg` through MB7. C1 and C2 couple `vx` from VIN and VOUT. The differential pair M26 and M27 compares `vy`, which R2 holds at `vcn` and C3 and C4 couple from VIN and VOUT, with `vxf`, the same voltage filtered by R3 and C5. M23 mirrors the load M22 of the reference side into the diode M24, whose gate `vb3` drives MB3. `vcn` itself is now fed from VREF through RB1, which carries the current of MB9, so `vcn` sits 312 mV below VREF at tt.
+The dynamic biasing of Fig. 2 of "Internally compensated LDO regulator based on the Cascoded FVF" replaces the fixed sink of the pfet mirror and the gate bias of MB3. M13, whose gate `vx` is held at the voltage of IBIAS through R1, sinks the current that the diode MB6 mirrors into `vg` through MB7. C1 and C2 couple `vx` from VIN and VOUT. The differential pair M26 and M27 compares `vy`, which R2 holds at `vcn` and C3 and C4 couple from VIN and VOUT, with `vxf`, the same voltage filtered by R3 and C5. M23 mirrors the load M22 of the reference side into the diode M24, whose gate `vb3` drives MB3. `vcn` itself is now fed from VREF through RB1, which carries the current of MB9, so `vcn` sits 305 mV below VREF at tt.
 
 The kit's values at tt are listed below, with the body capacitance of each resistor, which the model splits between the resistor's two ends.
 
 | device | value | body capacitance |
 |---|---|---|
-| C1 | 39.6 fF | - |
-| C2 | 39.6 fF | - |
-| C3 | 117 fF | - |
-| C4 | 117 fF | - |
-| C5 | 2530 fF | - |
-| R1 | 1289 kohm | 5.78 fF |
-| R2 | 1289 kohm | 5.78 fF |
-| R3 | 5156 kohm | 23.1 fF |
-| RB1 | 496.9 kohm | 2.3 fF |
+| C1 | 34.28 fF | - |
+| C2 | 34.28 fF | - |
+| C3 | 153.5 fF | - |
+| C4 | 153.5 fF | - |
+| C5 | 1001 fF | - |
+| R1 | 999.9 kohm | 4.49 fF |
+| R2 | 999.9 kohm | 4.49 fF |
+| R3 | 999.9 kohm | 4.49 fF |
+| RB1 | 437.7 kohm | 1.98 fF |
 
 ### Poles and zeros
 
@@ -159,17 +159,16 @@ Section 3 of the paper leaves the RC coupling and the differential amplifier out
 
 | device | 0.1 mA, 0 pF | 0.1 mA, 100 pF | 1 mA, 100 pF | 10 mA, 100 pF |
 |---|---|---|---|---|
-| UGF | 2.23 MHz | 2.18 MHz | 2.47 MHz | 2.38 MHz |
-| C1 | zero 2.36 GHz (+0.52) (right) | zero 2.36 GHz (+0.52) (right) | none | none |
-| C2 | zero 2.36 GHz (-1.66) (right) | zero 2.36 GHz (-1.66) (right) | pole 146 Hz (-0.51) | pole 137 Hz (-0.52) |
-| C5 | pole 11.6 kHz (-0.99), 0.85 % from a zero; zero 11.7 kHz (-0.99), 0.84 % from a pole | pole 11.6 kHz (-0.99), 0.85 % from a zero; zero 11.7 kHz (-0.99), 0.84 % from a pole | pole 11.6 kHz (-0.99), 0.85 % from a zero; zero 11.7 kHz (-0.99), 0.85 % from a pole | pole 11.6 kHz (-0.99), 0.84 % from a zero; zero 11.7 kHz (-0.99), 0.83 % from a pole |
-| R1 | zero 692 kHz (-0.96); zero 3.26 MHz (-0.98), 8.3 % from a pole; zero 3.27 MHz (+0.93), 8.5 % from a pole | zero 692 kHz (-0.96); zero 3.26 MHz (-0.98), 9.3 % from a pole; zero 3.27 MHz (+0.93), 9.5 % from a pole | pole 146 Hz (-0.51); zero 692 kHz (-0.96) | pole 137 Hz (-0.52); zero 692 kHz (-0.96) |
-| R2 | zero 443 kHz (-0.87), 2.8 % from a pole; pole 455 kHz (-0.80), 2.7 % from a zero | zero 443 kHz (-0.87), 2.8 % from a pole; pole 456 kHz (-0.80), 2.8 % from a zero | zero 443 kHz (-0.87), 2.7 % from a pole; pole 455 kHz (-0.80), 2.7 % from a zero | zero 443 kHz (-0.87), 2.7 % from a pole; pole 455 kHz (-0.80), 2.6 % from a zero |
-| R3 | pole 11.6 kHz (-0.97), 0.85 % from a zero; zero 11.7 kHz (-0.97), 0.84 % from a pole | pole 11.6 kHz (-0.97), 0.85 % from a zero; zero 11.7 kHz (-0.97), 0.84 % from a pole | pole 11.6 kHz (-0.97), 0.85 % from a zero; zero 11.7 kHz (-0.97), 0.85 % from a pole | pole 11.6 kHz (-0.97), 0.84 % from a zero; zero 11.7 kHz (-0.97), 0.83 % from a pole |
-| M13 | zero 692 kHz (-0.51); zero 3.26 MHz (-0.59), 8.3 % from a pole; zero 3.27 MHz (+0.58), 8.5 % from a pole; zero 2.36 GHz (+1.49) (right) | zero 692 kHz (-0.51); zero 3.26 MHz (-0.59), 9.3 % from a pole; zero 3.27 MHz (+0.58), 9.5 % from a pole; zero 2.36 GHz (+1.49) (right) | zero 692 kHz (-0.51) | zero 692 kHz (-0.51) |
-| M25 | zero 32 MHz (-0.97), 0.0015 % from a pole; pole 32 MHz (-0.97), 0.0015 % from a zero | zero 32 MHz (-0.97), 0.00076 % from a pole; pole 32 MHz (-0.97), 0.00076 % from a zero | zero 32 MHz (-0.97), 0.00031 % from a pole; pole 32 MHz (-0.97), 0.00031 % from a zero | pole 32 MHz (-0.97), 0.00035 % from a zero; zero 32 MHz (-0.97), 0.00035 % from a pole |
+| UGF | 2.28 MHz | 2.15 MHz | 2.51 MHz | 2.45 MHz |
+| C2 | zero 1.74 GHz (-1.04) (right) | zero 1.74 GHz (-1.04) (right) | none | none |
+| C5 | pole 132 kHz (-0.98), 1.3 % from a zero; zero 134 kHz (-0.98), 1.3 % from a pole | pole 132 kHz (-0.98), 1.3 % from a zero; zero 134 kHz (-0.98), 1.3 % from a pole | pole 132 kHz (-0.98), 1.3 % from a zero; zero 134 kHz (-0.98), 1.3 % from a pole | pole 132 kHz (-0.98), 1.3 % from a zero; zero 134 kHz (-0.98), 1.3 % from a pole |
+| R1 | zero 877 kHz (-0.94) | zero 877 kHz (-0.94) | zero 877 kHz (-0.94) | zero 877 kHz (-0.94) |
+| R2 | zero 445 kHz (-0.87), 4.7 % from a pole; pole 465 kHz (-0.78), 4.4 % from a zero | zero 445 kHz (-0.87), 4.9 % from a pole; pole 466 kHz (-0.77), 4.7 % from a zero | zero 445 kHz (-0.87), 4.7 % from a pole; pole 466 kHz (-0.78), 4.5 % from a zero | zero 445 kHz (-0.87), 4.6 % from a pole; pole 465 kHz (-0.78), 4.4 % from a zero |
+| R3 | pole 132 kHz (-0.84), 1.3 % from a zero; zero 134 kHz (-0.84), 1.3 % from a pole | pole 132 kHz (-0.84), 1.3 % from a zero; zero 134 kHz (-0.84), 1.3 % from a pole | pole 132 kHz (-0.84), 1.3 % from a zero; zero 134 kHz (-0.84), 1.3 % from a pole | pole 132 kHz (-0.84), 1.3 % from a zero; zero 134 kHz (-0.84), 1.3 % from a pole |
+| M13 | zero 877 kHz (-0.58); zero 1.74 GHz (+1.08) (right) | zero 877 kHz (-0.58); zero 1.74 GHz (+1.08) (right) | zero 877 kHz (-0.58) | zero 877 kHz (-0.58) |
+| M25 | pole 70.9 MHz (-0.95), 0.0052 % from a zero; zero 70.9 MHz (-0.95), 0.0052 % from a pole | pole 70.9 MHz (-0.95), 0.0037 % from a zero; zero 70.9 MHz (-0.95), 0.0037 % from a pole | zero 70.9 MHz (-0.95), 0.0031 % from a pole; pole 70.9 MHz (-0.95), 0.0031 % from a zero | zero 70.9 MHz (-0.95), 0.001 % from a pole; pole 70.9 MHz (-0.95), 0.001 % from a zero |
 
-The coupling network puts its roots below the UGF, not above it, because its resistors are megohms. At 0.1 mA with 100 pF (UGF 2.18 MHz), R3 with C5 sets a pole at 11.6 kHz, 0.85 % from a zero, R2 with the capacitance at `vy` (C3, C4 and the gate of M27) sets a pole at 456 kHz, 2.8 % from a zero, and R1 with the capacitance at `vx` (C1, C2 and the gate of M13) sets a zero at 692 kHz with no pole within 10 %. A pole with a zero a few per cent away leaves the loop gain almost as it was. The zero of R1 stands alone and lifts the phase about the UGF, which is why the phase margin exceeds 90 deg without CLOAD. The devices of the differential amplifier set roots at 13 times the UGF or higher, so for the differential amplifier the paper's assumption holds.
+The coupling network puts its roots below the UGF, not above it, because its resistors are megohms. At 0.1 mA with 100 pF (UGF 2.15 MHz), R3 with C5 sets a pole at 132 kHz, 1.3 % from a zero, R2 with the capacitance at `vy` (C3, C4 and the gate of M27) sets a pole at 466 kHz, 4.7 % from a zero, and R1 with the capacitance at `vx` (C1, C2 and the gate of M13) sets a zero at 877 kHz with no pole within 10 %. A pole with a zero a few per cent away leaves the loop gain almost as it was. The zero of R1 stands alone and lifts the phase about the UGF, which is why the phase margin exceeds 90 deg without CLOAD. The devices of the differential amplifier set roots at 28 times the UGF or higher, so for the differential amplifier the paper's assumption holds.
 
 ### The dominant pole and p2
 
@@ -177,14 +176,14 @@ The coupling also moves the two lowest poles that the doublet rule keeps. The ta
 
 | case | p1, with and without C1 to C4 | p2, with and without C1 to C4 | p2 against MB6 | p2 against MB7 | p2 against MB10 | p2 against M13 | p2 against Cc | p2 against M2 |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 mA, 0 pF | 324 Hz / 721 Hz | 2.3 MHz / 2.74 MHz | -0.05 | -0.37 | -0.00 | -0.26 | -0.28 | +0.00 |
-| 0.1 mA, 100 pF | 324 Hz / 720 Hz | 1.9 MHz / 2.35 MHz | -0.03 | -0.23 | -0.00 | -0.21 | -0.18 | +0.00 |
-| 1 mA, 100 pF | 146 Hz / 339 Hz | 2.36 MHz / 2.74 MHz | -0.06 | -0.39 | -0.00 | -0.25 | -0.28 | +0.00 |
-| 10 mA, 100 pF | 137 Hz / 318 Hz | 2.36 MHz / 2.76 MHz | -0.06 | -0.39 | -0.00 | -0.26 | -0.29 | +0.00 |
+| 0.1 mA, 0 pF | 373 Hz / 685 Hz | 2.28 MHz / 2.65 MHz | -0.05 | -0.36 | -0.03 | -0.29 | -0.22 | +0.00 |
+| 0.1 mA, 100 pF | 373 Hz / 684 Hz | 1.9 MHz / 1.66 MHz | -0.03 | -0.23 | -0.03 | -0.24 | -0.13 | +0.00 |
+| 1 mA, 100 pF | 168 Hz / 320 Hz | 2.33 MHz / 2.64 MHz | -0.05 | -0.37 | -0.03 | -0.28 | -0.22 | +0.00 |
+| 10 mA, 100 pF | 158 Hz / 300 Hz | 2.34 MHz / 2.66 MHz | -0.05 | -0.37 | -0.03 | -0.28 | -0.23 | +0.00 |
 
-In the static cell p2 was the output pole, near 46 MHz at tt without CLOAD, and the poles of the mirror nodes `vbn` and `vbp` (a few MHz) had zeros beside them, because little signal entered the mirror. Now M13 drives `vbn` from `vx`, MB10 takes its gate from `vcn`, and C2 closes a fast path from VOUT into the mirror, so the mirror's poles stay in the loop gain. The p2 above is such a pole pair near the UGF, which no single device sets (no sensitivity exceeds 0.39), and the output pole is now p3.
+In the static cell p2 was the output pole, near 46 MHz at tt without CLOAD, and the poles of the mirror nodes `vbn` and `vbp` (a few MHz) had zeros beside them, because little signal entered the mirror. Now M13 drives `vbn` from `vx`, MB10 takes its gate from `vcn`, and C2 closes a fast path from VOUT into the mirror, so the mirror's poles stay in the loop gain. The p2 above is such a pole pair near the UGF, which no single device sets (no sensitivity exceeds 0.37), and the output pole is now p3.
 
-C2 and R1 also lower p1. Below the corner of R1 with the capacitance at `vx`, the path from VOUT through C2, M13 and the mirror into `vg` acts as a second Miller capacitance of C2·R1·gm13 times the mirror ratio of MB7 to MB6, 13.6 pF at tt against 10.5 pF of Cc. Above that corner it fades, so the UGF stays where it was and the zero of R1 adds phase.
+C2 and R1 also lower p1. Below the corner of R1 with the capacitance at `vx`, the path from VOUT through C2, M13 and the mirror into `vg` acts as a second Miller capacitance of C2·R1·gm13 times the mirror ratio of MB7 to MB6, 9.0 pF at tt against 10.5 pF of Cc. Above that corner it fades, so the UGF stays where it was and the zero of R1 adds phase.
 
 ### Phase margin and supply rejection
 
@@ -192,25 +191,25 @@ The model is solved with the coupling capacitors left out in turn. C1 and C3 cou
 
 | ILOAD (mA) | CLOAD (pF) | PM (deg) | PM without C1 to C4 | PM without C1 and C3 | PM without C2 and C4 | UGF, with and without C1 to C4 |
 |---|---|---|---|---|---|---|
-| 0.1 | 0 | 103.6 / 103.7 | 86.1 / 86.06 | 110.8 | 85.86 | 2.23 MHz / 2.16 MHz |
-| 0.1 | 100 | 65.97 / 65.62 | 57.68 / 57.64 | 70.75 | 57.49 | 2.18 MHz / 1.89 MHz |
-| 1 | 0 | 107.6 / 107.8 | 89.96 / 89.91 | 114.5 | 89.72 | 2.39 MHz / 2.33 MHz |
-| 1 | 100 | 100.7 / 100.7 | 84.27 / 84.22 | 107.9 | 84.05 | 2.47 MHz / 2.32 MHz |
-| 10 | 0 | 108.4 / 108.6 | 90.48 / 90.43 | 115.3 | 90.24 | 2.36 MHz / 2.32 MHz |
-| 10 | 100 | 107.2 / 107.3 | 89.43 / 89.36 | 114.2 | 89.19 | 2.38 MHz / 2.32 MHz |
+| 0.1 | 0 | 99.53 / 99.67 | 86.1 / 86.08 | 104.3 | 85.89 | 2.28 MHz / 2.2 MHz |
+| 0.1 | 100 | 64.1 / 63.68 | 57.45 / 57.43 | 67.82 | 57.28 | 2.15 MHz / 1.91 MHz |
+| 1 | 0 | 103.5 / 103.7 | 90.01 / 89.99 | 108.2 | 89.8 | 2.45 MHz / 2.37 MHz |
+| 1 | 100 | 96.66 / 96.66 | 84.23 / 84.2 | 101.5 | 84.04 | 2.51 MHz / 2.36 MHz |
+| 10 | 0 | 104.3 / 104.5 | 90.54 / 90.52 | 108.9 | 90.33 | 2.44 MHz / 2.36 MHz |
+| 10 | 100 | 103 / 103.2 | 89.47 / 89.43 | 107.7 | 89.26 | 2.45 MHz / 2.36 MHz |
 
 | ILOAD (mA) | CLOAD (pF) | 10 kHz (dB) | 10 kHz without C1 to C4 | 10 kHz without C1 and C3 | 10 kHz without C2 and C4 | 1 MHz (dB) | 1 MHz without C1 to C4 | 1 MHz without C1 and C3 | 1 MHz without C2 and C4 |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.1 | 0 | 54.48 / 54.47 | 46.98 / 46.97 | 46.98 | 54.41 | 9.992 / 9.957 | 8.146 / 8.129 | 10.69 | 8.203 |
-| 0.1 | 100 | 54.48 / 54.47 | 46.98 / 46.97 | 46.98 | 54.41 | 9.184 / 9.148 | 7.113 / 7.094 | 9.932 | 7.166 |
-| 1 | 0 | 54.38 / 54.36 | 46.96 / 46.94 | 46.96 | 54.31 | 10.16 / 10.13 | 8.14 / 8.124 | 10.69 | 8.398 |
-| 1 | 100 | 54.38 / 54.36 | 46.96 / 46.94 | 46.96 | 54.31 | 10.06 / 10.02 | 8.005 / 7.988 | 10.59 | 8.262 |
-| 10 | 0 | 54.29 / 54.27 | 46.81 / 46.79 | 46.81 | 54.21 | 10.1 / 10.07 | 8.032 / 8.014 | 10.59 | 8.344 |
-| 10 | 100 | 54.29 / 54.27 | 46.81 / 46.79 | 46.81 | 54.21 | 10.08 / 10.05 | 8.007 / 7.989 | 10.57 | 8.319 |
+| 0.1 | 0 | 59.06 / 59.05 | 47.22 / 47.21 | 47.22 | 58.96 | 10.48 / 10.43 | 8.277 / 8.263 | 10.22 | 9.399 |
+| 0.1 | 100 | 59.06 / 59.05 | 47.22 / 47.21 | 47.22 | 58.96 | 9.641 / 9.597 | 7.258 / 7.242 | 9.418 | 8.378 |
+| 1 | 0 | 59 / 58.99 | 47.2 / 47.19 | 47.2 | 58.9 | 10.63 / 10.59 | 8.274 / 8.26 | 10.21 | 9.584 |
+| 1 | 100 | 59 / 58.99 | 47.2 / 47.19 | 47.2 | 58.9 | 10.52 / 10.48 | 8.14 / 8.126 | 10.11 | 9.45 |
+| 10 | 0 | 58.45 / 58.43 | 47.05 / 47.04 | 47.05 | 58.36 | 10.56 / 10.51 | 8.169 / 8.153 | 10.11 | 9.511 |
+| 10 | 100 | 58.45 / 58.43 | 47.05 / 47.04 | 47.05 | 58.36 | 10.54 / 10.49 | 8.144 / 8.128 | 10.1 | 9.487 |
 
-In the model the coupling capacitors raise the phase margin by +8.3 to +17.9 deg and PSRR at 10 kHz by +7.4 to +7.5 dB over the six cases. The phase comes from C2 and C4 (+8.5 to +18.2 deg), the rejection from C1 and C3 (+7.4 to +7.5 dB at 10 kHz), and each pair alone does little for the other figure.
+In the model the coupling capacitors raise the phase margin by +6.6 to +13.7 deg and PSRR at 10 kHz by +11.4 to +11.8 dB over the six cases. The phase comes from C2 and C4 (+6.8 to +13.9 deg), the rejection from C1 and C3 (+11.4 to +11.8 dB at 10 kHz), and each pair alone does little for the other figure.
 
-The simulated figures with every coupling capacitor come from the loop and psrr runs listed at the top. Those without C1 to C4 come from `benches/loop.sp` and `benches/psrr.sp`, run by the script through `icecap.spice` on the copy of the netlist in `build/model-report/uncoupled`, at commit 55751c9.
+The simulated figures with every coupling capacitor come from the loop and psrr runs listed at the top. Those without C1 to C4 come from `benches/loop.sp` and `benches/psrr.sp`, run by the script through `icecap.spice` on the copy of the netlist in `build/model-report/uncoupled`, at commit 7e0b68a.
 
 ## Expressions of the paper
 
@@ -218,30 +217,31 @@ Expressions 5 to 8 of "Internally compensated LDO regulator based on the Cascode
 
 | corner | ILOAD (mA) | CLOAD (pF) | apart | z1 (5) | z2 (6) | p1 (7) | p2 (8) | PM (3) (deg) | gain of (4) at UGF |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.1 | 0 | yes | 3.77 GHz / 592 MHz (+536%) | 31.7 MHz / 328 MHz (-90%) | 1.89e-05 Hz / 324 Hz (-100%) | 25.9 MHz / 2.3 MHz (+1028%) | 46.2 / 104 | 2.14e+03 |
-| tt | 0.1 | 100 | no | 3.77 GHz / 592 MHz (+536%) | 31.7 MHz / 328 MHz (-90%) | 1.89e-05 Hz / 324 Hz (-100%) | 416 kHz / 1.9 MHz (-78%) | 41.5 / 66 | 1.96e+03 |
-| tt | 1 | 0 | yes | 31 GHz / none | 31.7 MHz / 36 MHz (-12%) | 0.000141 Hz / 146 Hz (-100%) | 82.4 MHz / 2.36 MHz (+3392%) | 48.5 / 108 | 4.79e+03 |
-| tt | 1 | 100 | yes | 31 GHz / none | 31.7 MHz / 36 MHz (-12%) | 0.000141 Hz / 146 Hz (-100%) | 1.5 MHz / 2.36 MHz (-36%) | 47.6 / 101 | 4.7e+03 |
-| tt | 10 | 0 | yes | 187 GHz / none | 31.7 MHz / 32.4 MHz (-2%) | 0.00101 Hz / 137 Hz (-100%) | 407 MHz / 2.36 MHz (+17120%) | 49.2 / 108 | 5.1e+03 |
-| tt | 10 | 100 | yes | 187 GHz / none | 31.7 MHz / 32.4 MHz (-2%) | 0.00101 Hz / 137 Hz (-100%) | 8.24 MHz / 2.36 MHz (+249%) | 49 / 107 | 5.08e+03 |
-| ss_hot | 0.1 | 0 | yes | 2.98 GHz / 357 MHz (+734%) | 25.1 MHz / 485 MHz (-95%) | 8.63e-06 Hz / 314 Hz (-100%) | 19.8 MHz / 1.93 MHz (+925%) | 51.1 / 107 | 1.8e+03 |
-| ss_hot | 1 | 0 | yes | 21.8 GHz / none | 25.1 MHz / none | 6.37e-05 Hz / 120 Hz (-100%) | 57.3 MHz / 1.98 MHz (+2797%) | none / 111 | none |
-| ss_hot | 1 | 100 | yes | 21.8 GHz / none | 25.1 MHz / none | 6.37e-05 Hz / 120 Hz (-100%) | 1.03 MHz / 1.98 MHz (-48%) | none / 105 | none |
-| ss_hot | 10 | 0 | yes | 124 GHz / none | 25.1 MHz / 25.7 MHz (-2%) | 0.00065 Hz / 124 Hz (-100%) | 340 MHz / 1.97 MHz (+17140%) | 54.3 / 111 | 4.59e+03 |
-| ss_hot | 10 | 100 | yes | 124 GHz / none | 25.1 MHz / 25.7 MHz (-2%) | 0.00065 Hz / 124 Hz (-100%) | 6.92 MHz / 1.98 MHz (+250%) | 54.1 / 111 | 4.58e+03 |
-| ff_hot | 0.1 | 0 | yes | 3.38 GHz / none | 42.8 MHz / 95.5 MHz (-55%) | 1.73e-05 Hz / 808 Hz (-100%) | 26.4 MHz / 2.21 MHz (+1092%) | 49 / 100 | 1.01e+03 |
-| ff_hot | 1 | 0 | yes | 29.6 GHz / none | 42.8 MHz / 52.7 MHz (-19%) | 0.000127 Hz / 332 Hz (-100%) | 97.5 MHz / 2.27 MHz (+4203%) | 48.9 / 104 | 2.49e+03 |
-| ff_hot | 10 | 0 | yes | 224 GHz / none | 42.8 MHz / 44.2 MHz (-3%) | 0.000869 Hz / 258 Hz (-100%) | 504 MHz / 2.27 MHz (+22095%) | 49.6 / 105 | 3.2e+03 |
-| ff_hot | 10 | 100 | yes | 224 GHz / none | 42.8 MHz / 44.2 MHz (-3%) | 0.000869 Hz / 258 Hz (-100%) | 9.83 MHz / 2.27 MHz (+332%) | 49.4 / 104 | 3.19e+03 |
+| tt | 0.1 | 0 | no | 3.77 GHz / 664 MHz (+468%) | 31.7 MHz / 321 MHz (-90%) | 1.81e-05 Hz / 373 Hz (-100%) | 26 MHz / 2.28 MHz (+1038%) | 45.4 / 99.5 | 2.25e+03 |
+| tt | 0.1 | 100 | no | 3.77 GHz / 664 MHz (+468%) | 31.7 MHz / 321 MHz (-90%) | 1.81e-05 Hz / 373 Hz (-100%) | 417 kHz / 1.9 MHz (-78%) | 41.9 / 64.1 | 2.11e+03 |
+| tt | 1 | 0 | no | 31 GHz / none | 31.7 MHz / 35.6 MHz (-11%) | 0.000135 Hz / 168 Hz (-100%) | 82.5 MHz / 2.34 MHz (+3427%) | 47.6 / 104 | 5.06e+03 |
+| tt | 1 | 100 | no | 31 GHz / none | 31.7 MHz / 35.6 MHz (-11%) | 0.000135 Hz / 168 Hz (-100%) | 1.5 MHz / 2.33 MHz (-36%) | 46.8 / 96.7 | 4.99e+03 |
+| tt | 10 | 0 | no | 187 GHz / none | 31.7 MHz / 32.3 MHz (-2%) | 0.000974 Hz / 158 Hz (-100%) | 407 MHz / 2.34 MHz (+17282%) | 48.2 / 104 | 5.4e+03 |
+| tt | 10 | 100 | no | 187 GHz / none | 31.7 MHz / 32.3 MHz (-2%) | 0.000974 Hz / 158 Hz (-100%) | 8.25 MHz / 2.34 MHz (+252%) | 48 / 103 | 5.39e+03 |
+| ss_hot | 0.1 | 0 | yes | 2.98 GHz / 317 MHz (+839%) | 25.1 MHz / 590 MHz (-96%) | 8.32e-06 Hz / 366 Hz (-100%) | 19.9 MHz / 1.91 MHz (+939%) | 49.7 / 102 | 1.86e+03 |
+| ss_hot | 1 | 0 | yes | 21.8 GHz / none | 25.1 MHz / 28.7 MHz (-13%) | 6.14e-05 Hz / 140 Hz (-100%) | 57.4 MHz / 1.96 MHz (+2834%) | 51.8 / 106 | 4.92e+03 |
+| ss_hot | 1 | 100 | yes | 21.8 GHz / none | 25.1 MHz / 28.7 MHz (-13%) | 6.14e-05 Hz / 140 Hz (-100%) | 1.03 MHz / 1.95 MHz (-47%) | 51 / 100 | 4.85e+03 |
+| ss_hot | 10 | 0 | yes | 124 GHz / none | 25.1 MHz / 25.7 MHz (-2%) | 0.000631 Hz / 144 Hz (-100%) | 342 MHz / 1.96 MHz (+17363%) | 52.8 / 107 | 4.78e+03 |
+| ss_hot | 10 | 100 | yes | 124 GHz / none | 25.1 MHz / 25.7 MHz (-2%) | 0.000631 Hz / 144 Hz (-100%) | 6.95 MHz / 1.96 MHz (+255%) | 52.6 / 106 | 4.77e+03 |
+| ss_cold | 0.1 | 0 | yes | 4.71 GHz / none | 24.7 MHz / 72.4 MHz (-66%) | 2.53e-05 Hz / 249 Hz (-100%) | 26.9 MHz / 2.31 MHz (+1063%) | 45 / 102 | 2.97e+03 |
+| ss_cold | 1 | 0 | yes | 35.5 GHz / none | 24.7 MHz / 26.8 MHz (-8%) | 0.000185 Hz / 108 Hz (-100%) | 75 MHz / 2.37 MHz (+3062%) | 47.5 / 105 | 6.94e+03 |
+| ss_cold | 1 | 100 | yes | 35.5 GHz / none | 24.7 MHz / 26.8 MHz (-8%) | 0.000185 Hz / 108 Hz (-100%) | 1.44 MHz / 2.37 MHz (-39%) | 46.9 / 99.4 | 6.85e+03 |
+| ss_cold | 10 | 0 | yes | 173 GHz / none | 24.7 MHz / 25.1 MHz (-2%) | 0.00171 Hz / 125 Hz (-100%) | 377 MHz / 2.37 MHz (+15817%) | 48.2 / 106 | 5.96e+03 |
+| ss_cold | 10 | 100 | yes | 173 GHz / none | 24.7 MHz / 25.1 MHz (-2%) | 0.00171 Hz / 125 Hz (-100%) | 7.95 MHz / 2.37 MHz (+235%) | 48 / 105 | 5.94e+03 |
 
-Each cell gives the expression, then the model, at tt and at every other corner, load and CLOAD where the poles are 10 times apart (tt 0.1 mA 0 pF, tt 1 mA 0 pF, tt 1 mA 100 pF, tt 10 mA 0 pF, tt 10 mA 100 pF, ss_hot 0.1 mA 0 pF, ss_hot 1 mA 0 pF, ss_hot 1 mA 100 pF, ss_hot 10 mA 0 pF, ss_hot 10 mA 100 pF, ff_hot 0.1 mA 0 pF, ff_hot 1 mA 0 pF, ff_hot 10 mA 0 pF, ff_hot 10 mA 100 pF). Where they are, expressions 5, 7 and 8 miss the model by far more than 20 %, and so does expression 6 at 0.1 mA, so the tool uses the model throughout. The causes are these.
+Each cell gives the expression, then the model, at tt and at every other corner, load and CLOAD where the poles are 10 times apart (ss_hot 0.1 mA 0 pF, ss_hot 1 mA 0 pF, ss_hot 1 mA 100 pF, ss_hot 10 mA 0 pF, ss_hot 10 mA 100 pF, ss_cold 0.1 mA 0 pF, ss_cold 1 mA 0 pF, ss_cold 1 mA 100 pF, ss_cold 10 mA 0 pF, ss_cold 10 mA 100 pF). Where they are, expressions 5, 7 and 8 miss the model by far more than 20 %, and so does expression 6 at 0.1 mA, so the tool uses the model throughout. The causes are these.
 
 - Expression 5 takes gm1/Cgd1 alone. In this cell the zero of Cgd1 meets the zero of Rc and Cc, and the two share their sensitivity to both capacitances.
 - Expression 6 leaves out the 1/gm1 that the output node puts in series with Rc. With Rc = 1/gm1 at the minimum load (expression 2) the two cancel, which pushes the zero out by an order of magnitude. At 10 mA, where Rc is far above 1/gm1, the expression holds within a few per cent.
 - Expression 7 is dimensionally inconsistent as printed. A pure number is added to ro3 and ro2, and two resistances are multiplied, so the result is not a frequency.
 - Expression 8 takes the resistance of the output node with Cc left out. The Miller loop ties the output to gm1 through Cc, which moves the output pole up to about gm1/CLOAD (pole splitting). With the dynamic biasing the model's p2 is no longer the output pole but a pole pair of the mirror path near the UGF (see Dynamic biasing), which the expression does not describe.
 - Expression 4 has no dominant pole, so its gain never falls to 1 and it cannot give a UGF.
-- Expression 3, given the model's own p2 and z2, misses the model's phase margin by -61 to -19 deg. It counts one pole and one zero above the UGF, while the dynamic biasing puts a zero of R1 below the UGF and a pole pair near it.
+- Expression 3, given the model's own p2 and z2, misses the model's phase margin by -58 to -16 deg. It counts one pole and one zero above the UGF, while the dynamic biasing puts a zero of R1 below the UGF and a pole pair near it.
 
 ## Faults
 
@@ -249,10 +249,10 @@ Each fault of the specification is planted in the model as it would be built. Rc
 
 | corner | PM at 0.1 mA (deg) | Rc at maximum load | Rc shorted | half the pass fingers | load regulation (mV/mA) | with half the pass fingers |
 |---|---|---|---|---|---|---|
-| tt | 66 | 60.7 (-5.2) | 60.6 (-5.4) | 67.1 (+1.2) | 0.0765 | 0.0868 (+0.0104) |
-| ss_hot | 72.7 | 67.5 (-5.1) | 67.4 (-5.3) | 73 (+0.4) | 0.1196 | 0.1320 (+0.0124) |
-| ss_cold | 71.1 | 63.5 (-7.7) | 63.3 (-7.9) | 72.4 (+1.3) | 0.0588 | 0.0722 (+0.0135) |
-| ff_cold | 61.5 | 56.8 (-4.7) | 56.7 (-4.8) | 62.9 (+1.4) | 0.0543 | 0.0632 (+0.0089) |
-| ff_hot | 63 | 59.8 (-3.2) | 59.7 (-3.2) | 63.6 (+0.6) | 0.1326 | 0.1370 (+0.0043) |
+| tt | 64.1 | 59.3 (-4.8) | 59.2 (-4.9) | 65.2 (+1.1) | 0.0707 | 0.0802 (+0.0095) |
+| ss_hot | 69.7 | 65.1 (-4.6) | 65 (-4.8) | 70 (+0.3) | 0.1119 | 0.1235 (+0.0116) |
+| ss_cold | 68.8 | 61.8 (-7.0) | 61.6 (-7.1) | 69.9 (+1.2) | 0.0540 | 0.0665 (+0.0125) |
+| ff_cold | 60.2 | 55.8 (-4.4) | 55.7 (-4.5) | 61.6 (+1.3) | 0.0499 | 0.0580 (+0.0081) |
+| ff_hot | 61.1 | 58.3 (-2.9) | 58.2 (-3.0) | 61.7 (+0.6) | 0.1246 | 0.1284 (+0.0037) |
 
-In the model, a shorted Rc lowers the phase margin at 0.1 mA by 3.2 to 7.9 deg, against 2.2 to 5.6 deg measured after extraction by the sign-off of the static cell, before the dynamic biasing. Rc at the maximum load lowers it by 3.2 to 7.7 deg, against 2.1 to 5.5 deg measured, and half the pass fingers raise load regulation by 0.0043 to 0.0135 mV/mA, against 0.005 to 0.015 mV/mA measured. The lowest phase margin of any fault at any corner is 56.7 deg, above the 45 deg limit, and the highest load regulation is 0.137 mV/mA against 0.5 mV/mA. The model therefore expects none of the three rows (pm_0p1ma for the two faults of Rc, load_regulation for half the pass fingers) to catch its fault. LVS catches the two layout faults, and the check of Rc·gm1 at 0.1 mA (`python -m icecap.rc_check`) catches fault 1.
+In the model, a shorted Rc lowers the phase margin at 0.1 mA by 3.0 to 7.1 deg, against 2.2 to 5.6 deg measured after extraction by the sign-off of the static cell, before the dynamic biasing. Rc at the maximum load lowers it by 2.9 to 7.0 deg, against 2.1 to 5.5 deg measured, and half the pass fingers raise load regulation by 0.0037 to 0.0125 mV/mA, against 0.005 to 0.015 mV/mA measured. The lowest phase margin of any fault at any corner is 55.7 deg, above the 45 deg limit, and the highest load regulation is 0.128 mV/mA against 0.5 mV/mA. The model therefore expects none of the three rows (pm_0p1ma for the two faults of Rc, load_regulation for half the pass fingers) to catch its fault. LVS catches the two layout faults, and the check of Rc·gm1 at 0.1 mA (`python -m icecap.rc_check`) catches fault 1.
