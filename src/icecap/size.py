@@ -435,6 +435,11 @@ class Sizer:
             self.reached[name] = reached
         return width
 
+    def unit_width(self, names, kind, length, current, gm_id):
+        """Finger width of a mirror that carries `current` a finger at `gm_id`."""
+        width = self.tables.width_for(self.typical, kind, length, current, gm_id, MIRROR_VDS_V)
+        return self.settled(names, kind, length, finger(width), current, gm_id, MIRROR_VDS_V)
+
     def fingers(self, current_ua, what):
         unit = self.choice["unit_ua"]
         count = current_ua / unit
@@ -476,12 +481,8 @@ class Sizer:
         devices = {}
 
         # mirrors: one unit a finger at their gm/ID
-        nw = self.settled("MB1, MB2, MB5, MB11, M21, M13", "nfet_01v8", c["nmirror_l"],
-                          finger(tables.width_for(tt, "nfet_01v8", c["nmirror_l"], unit, c["nmirror_gm_id"], MIRROR_VDS_V)),
-                          unit, c["nmirror_gm_id"], MIRROR_VDS_V)
-        pw = self.settled("MB6, MB7", "pfet_01v8", c["pmirror_l"],
-                          finger(tables.width_for(tt, "pfet_01v8", c["pmirror_l"], unit, c["pmirror_gm_id"], MIRROR_VDS_V)),
-                          unit, c["pmirror_gm_id"], MIRROR_VDS_V)
+        nw = self.unit_width("MB1, MB2, MB5, MB11, M21, M13", "nfet_01v8", c["nmirror_l"], unit, c["nmirror_gm_id"])
+        pw = self.unit_width("MB6, MB7", "pfet_01v8", c["pmirror_l"], unit, c["pmirror_gm_id"])
         for name, current in (("MB1", "ibias"), ("MB2", "ibias1"), ("M13", "feed"), ("MB5", "replica"),
                               ("MB11", "bleeder"), ("M21", "tail")):
             devices[name] = _device(name, w=nw, l=c["nmirror_l"], nf=self.fingers(currents[current], name))
@@ -527,12 +528,8 @@ class Sizer:
             pw = tables.width_for(tt, "nfet_01v8", c["pair_l"], half, c["pair_gm_id"], PAIR_VDS_V, vt)
             vt = vcn - tables.vgs(tt, "nfet_01v8", c["pair_l"], pw, half / pw, PAIR_VDS_V, vt)
         pw = self.settled("M26, M27", "nfet_01v8", c["pair_l"], finger(pw), half, c["pair_gm_id"], PAIR_VDS_V, vt)
-        lw = self.settled("M22, M23, M25", "pfet_01v8", c["load_l"],
-                          finger(tables.width_for(tt, "pfet_01v8", c["load_l"], half, c["load_gm_id"], MIRROR_VDS_V)),
-                          half, c["load_gm_id"], MIRROR_VDS_V)
-        mw = self.settled("M24, MB3", "nfet_01v8", c["nmirror_l"],
-                          finger(tables.width_for(tt, "nfet_01v8", c["nmirror_l"], half, c["nmirror_gm_id"], MIRROR_VDS_V)),
-                          half, c["nmirror_gm_id"], MIRROR_VDS_V)
+        lw = self.unit_width("M22, M23, M25", "pfet_01v8", c["load_l"], half, c["load_gm_id"])
+        mw = self.unit_width("M24, MB3", "nfet_01v8", c["nmirror_l"], half, c["nmirror_gm_id"])
         found = {name: _device(name, w=pw, l=c["pair_l"], nf=1) for name in ("M26", "M27")}
         found.update({name: _device(name, w=lw, l=c["load_l"], nf=1) for name in ("M22", "M23", "M25")})
         found["M24"] = _device("M24", w=mw, l=c["nmirror_l"], nf=1)
