@@ -260,7 +260,8 @@ def test_output_folder_that_is_a_file_stops(tmp_path):
     assert "afile" in result.stderr
 
 
-# Rows judged before layout, which stop the sizer after the model; the design's own tables are reused
+# Rows judged before layout, which stop the sizer on the schematic runs or the model; the design's own tables
+# are reused
 
 def test_psrr_row_above_the_model_stops_and_leaves_nothing(tmp_path):
     path = spec_with(tmp_path, r"^min = 40$", "min = 54")
@@ -406,8 +407,7 @@ def test_load_step_runs_between_the_ends_of_the_load_range(tmp_path):
     assert max(loads) == pytest.approx(20e-3, rel=1e-6) and min(loads) == pytest.approx(1e-4, rel=1e-6)
 
 
-# One run of icecap size on a wider CLOAD range; the transistors are those of the default, so its tables are reused.
-# Cc for 200 pF takes psrr_10k at 100 pF below its limit, so the run stops after the model and the load step.
+# Runs of icecap size on a wider CLOAD range; the transistors are those of the default, so its tables are reused.
 
 def test_wider_cload_range_is_printed_compensated_and_judged(tmp_path):
     path = spec_with(tmp_path, r"^cload_pf = .*$", "cload_pf = [0, 200]")
@@ -428,8 +428,6 @@ def test_wider_cload_range_with_a_smaller_ibias3_share_is_compensated_and_judged
     stops(result, "load_step.sp at ss_hot", "not settled")
     needed = re.search(r"^Cc .* needed \(expression 3 .* 0\.1 mA, 200 pF\): (\d+) x ", result.stdout, re.M)
     assert needed and int(needed[1]) > record.load(SIZES).device("Cc").parallel
-    for load in ("0.1mA", "1mA", "10mA"):
-        assert re.search(rf"^ +{re.escape(load)} +200pF +PM ", result.stdout, re.M), f"no {load} 200 pF row"
     assert "load step from 0.1 to 10 mA on the schematic netlist at 5 corners and CLOAD 0, 100, 200 pF" in result.stdout
 
 

@@ -1261,32 +1261,34 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
     names = ("sizes.toml", "params.spice", f"{spec.name}.spice", "prediction.json")
     try:
         written = write_outputs(sizing, stage, spec_label(spec_path), out / "sizes.toml")
-        ringing = ring_checks(spec, stage / f"{spec.name}.spice", corners, work, jobs)
+        netlist_path = stage / f"{spec.name}.spice"
+
+        # rows that the schematic netlist judges, first, because its runs take less time than the model
+        print("\nRows before layout, at the worst corner")
+        ringing = ring_checks(spec, netlist_path, corners, work, jobs)
         print_checks(ringing)
         stop_on(spec_path, ringing)
+        stepped = load_step_checks(spec, netlist_path, corners, work, jobs)
+        line_step = line_step_figures(spec, netlist_path, corners, work, jobs)
+        print_checks(stepped)
+        for key, found in line_step.items():
+            print(f"  {'line step ' + key.split('_')[0] + ' (schematic)':34s} {found['value']:7.2f} mV  at {found['where']}")
+        stop_on(spec_path, stepped)
+
+        # then the model's
         design_tables(stage, model_tables, corners, jobs)
         cases, faults = predict(written, corners, model_tables, work, loads, cloads, jobs)
         pm_limit = sizer.pm_limit()
         gain_needed = {(name, load * 1e3): gain_needed_db(spec, sizer.gm_pass(corner, written.device("M1"), load))
                        for name, corner in corners.items() for load in loads}
         print_predictions(case_rows(cases, pm_limit, gain_needed), faults, pm_limit)
-
-        # rows that the model and the schematic netlist can judge before layout
         low = min(cases, key=lambda case: case["pm_deg"])
         late = [Check("phase margin (model)", low["pm_deg"], pm_limit, low["corner"], "deg")]
         late += psrr_checks(spec, cases)
-        print("\nRows before layout, at the worst corner")
+        print("\nRows of the model, at the worst corner")
         print_checks(late)
-
-        # stop on the model before the schematic runs, which take longer
         stop_on(spec_path, late)
-        stepped = load_step_checks(spec, stage / f"{spec.name}.spice", corners, work, jobs)
-        line_step = line_step_figures(spec, stage / f"{spec.name}.spice", corners, work, jobs)
-        print_checks(stepped)
-        for key, found in line_step.items():
-            print(f"  {'line step ' + key.split('_')[0] + ' (schematic)':34s} {found['value']:7.2f} mV  at {found['where']}")
-        late += stepped
-        stop_on(spec_path, late)
+        late = ringing + stepped + late
         target = pm_limit + chosen["pm_margin_deg"]
         if low["pm_deg"] < target:
             print(f"icecap size: note: the model's lowest phase margin, {low['pm_deg']:.1f} deg at {low['corner']}, "
@@ -1298,7 +1300,7 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
             "conditions": {"iload_a": loads, "cload_f": cloads},
             "pass": sizer.notes_pass, "rc": sizer.rc_target, "cc": sizer.cc_need, "dynamic": sizer.dynamic, "line_step": line_step,
             "gm_id_reached": sizer.reached,
-            "checks": [dict(check.__dict__, margin=check.margin) for check in checks + ringing + late],
+            "checks": [dict(check.__dict__, margin=check.margin) for check in checks + late],
             "bias": voltages, "predictions": cases, "faults": faults,
         }
         record.write_atomic(stage / "prediction.json", json.dumps(prediction, indent=1, default=float) + "\n")
