@@ -283,3 +283,82 @@ def test_resistor_turned_just_past_the_tallest_cap(height, turned):
         print(f"{height} um beside caps in order {order}: turned {resistor.turned}, "
               f"{resistor.width * tech.DBU:g} x {resistor.height * tech.DBU:g} um")
         assert resistor.turned == turned
+
+
+EXTRA_NFET = '''
+[[device]]
+name = "M4"
+kind = "nfet_01v8"
+pins = {d = "vset", g = "va", s = "VSS", b = "VSS"}
+w = 2.0
+l = 0.5
+nf = 3
+'''
+
+EXTRA_PFETS = '''
+[[device]]
+name = "M5"
+kind = "pfet_01v8"
+pins = {d = "va", g = "vg", s = "VIN", b = "VIN"}
+w = 1.0
+l = 0.5
+nf = 2
+
+[[device]]
+name = "M6"
+kind = "pfet_01v8"
+pins = {d = "vset", g = "vg", s = "VIN", b = "VIN"}
+w = 1.0
+l = 0.5
+nf = 1
+'''
+
+
+@pytest.mark.parametrize("ahead", [True, False])
+def test_loose_nfets_share_one_ring(tmp_path, ahead):
+    # add a second loose nfet ahead of M3 or after every device
+    text = SMALL.read_text()
+    marker = '[[device]]\nname = "M3"'
+    text = text.replace(marker, EXTRA_NFET.strip() + "\n\n" + marker) if ahead else text + EXTRA_NFET
+    (tmp_path / "sizes.toml").write_text(text)
+    record = design.load(tmp_path / "sizes.toml")
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    _, pfets, nfets, _, _ = top.make_parts(layout, record)
+    print(f"M4 ahead {ahead}: nfet parts {[part.name for part in nfets]}, pfet parts {[part.name for part in pfets]}")
+    assert sorted(part.name for part in nfets) == ["nfet_01v8_VSS_shared", "nmirror"]
+    assert sorted(part.name for part in pfets) == ["M2", "MR"]
+
+    # check one ring around both arrays
+    shared = next(part for part in nfets if part.name == "nfet_01v8_VSS_shared")
+    called = {layout.cell(index).name for index in shared.block.cell.called_cells()}
+    assert {"layout_small_M3", "layout_small_M4"} <= called
+    assert [name for name in called if name.endswith("_ring")] == ["layout_small_nfet_01v8_VSS_shared_ring"]
+    tap = _flat(layout, shared.block.cell, "tap")
+    inside = tap.bbox().enlarged(-round(0.5 / tech.DBU), -round(0.5 / tech.DBU))
+    for name in ("layout_small_M3", "layout_small_M4"):
+        diff = kdb.Region()
+        for instance in layout.cell("layout_small_nfet_01v8_VSS_shared").each_inst():
+            if instance.cell.name == name:
+                diff = _flat(layout, instance.cell, "diff").transformed(instance.trans)
+        print(f"{name}: diffusion {diff.bbox()} inside {inside}")
+        assert not diff.is_empty() and inside.contains(diff.bbox().p1) and inside.contains(diff.bbox().p2)
+
+    # check the device pins leave out the ring
+    nets = [pin.net for pin in shared.device_pins()]
+    print(f"device pins {nets}")
+    assert sorted(nets) == sorted(["vg", "va"] + ["IBIAS"] * 4 + ["vset", "VSS"] + ["va"] * 4)
+    assert [pin.net for pin in shared.pins()[len(nets):]] == ["VSS"] * 4
+    assert top.build(record).top_cell().name == record.name
+
+
+def test_pass_device_keeps_its_own_ring(tmp_path):
+    (tmp_path / "sizes.toml").write_text(SMALL.read_text() + EXTRA_PFETS)
+    record = design.load(tmp_path / "sizes.toml")
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    passes, pfets, _, _, _ = top.make_parts(layout, record)
+    print(f"pass parts {[part.name for part in passes]}, pfet parts {[part.name for part in pfets]}")
+    assert [part.name for part in passes] == ["M1"]
+    assert sorted(part.name for part in pfets) == ["M2", "MR", "pfet_01v8_VIN_shared"]
+    assert layout.has_cell("layout_small_M1_ring")

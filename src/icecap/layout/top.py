@@ -111,6 +111,20 @@ def _wrap(layout, name, block, ring):
     return Block(cell, list(block.pins) + list(ring.pins))
 
 
+def _side_by_side(layout, name, blocks):
+    """Blocks in one cell, left to right and bottom aligned, BLOCK_SPACE apart."""
+    cell = layout.create_cell(name)
+    pins = []
+    x = 0
+    for block in blocks:
+        box = block.bbox()
+        trans = kdb.Trans(x - box.left, -box.bottom)
+        cell.insert(kdb.CellInstArray(block.cell.cell_index(), trans))
+        pins += [Pin(pin.net, pin.layer, pin.box.transformed(trans)) for pin in block.pins]
+        x += box.width() + tech.um(BLOCK_SPACE)
+    return Block(cell, pins)
+
+
 def _is_pass(device):
     return device.kind in MOS and {device.pins["d"], device.pins["s"]} == set(POWER)
 
@@ -148,6 +162,14 @@ def make_parts(layout, design):
         if device.kind in MOS and device.group:
             groups.setdefault(device.group, []).append(device)
 
+    # Ungrouped MOS devices of one kind and body net share one ring, because every ring adds its own mesh of taps
+    # to the extracted body net. The pass device keeps a ring of its own.
+    ungrouped = {}
+    for device in design.devices:
+        if device.kind in MOS and not device.group and not _is_pass(device):
+            ungrouped.setdefault((device.kind, device.pins["b"]), []).append(device)
+    sharing = {member.name: members for members in ungrouped.values() if len(members) > 1 for member in members}
+
     def ringed(name, block, devices):
         body = _body(design, devices)
         kind = "n" if devices[0].kind == "pfet_01v8" else "p"
@@ -166,6 +188,15 @@ def make_parts(layout, design):
                 units = [(member.name, dict(member.pins), member.nf) for member in members]
                 block = mirror(layout, f"{prefix}_{device.group}", first.kind, first.w, first.l, units)
                 part = Part(device.group, ringed(device.group, block, members), own_pins=len(block.pins))
+            elif device.name in sharing:
+                members = sharing[device.name]
+                if device is not members[0]:
+                    continue
+                name = f"{device.kind}_{device.pins['b']}_shared"
+                arrays = [mos_array(layout, f"{prefix}_{member.name}", member.kind, member.w, member.l, member.nf,
+                                    dict(member.pins)) for member in members]
+                block = _side_by_side(layout, f"{prefix}_{name}", arrays)
+                part = Part(name, ringed(name, block, members), own_pins=len(block.pins))
             elif device.kind in MOS:
                 block = mos_array(layout, f"{prefix}_{device.name}", device.kind, device.w, device.l, device.nf,
                                   dict(device.pins))

@@ -121,10 +121,13 @@ equal. doc/first_cut.md keeps the hand calculation of the first cut beside the s
 `signoff run`.
 
 `icecap layout` places the drawn devices in rows, each with a channel of met3 trunks below it that the blocks'
-pins are strapped down to. The pass device takes the bottom row. The pfet and nfet blocks, each in its own guard
-ring, fill the rows of the core inside a ring of p-tap on VSS, and the resistors and MIM capacitors fill the rows
-above it. Every row is filled tallest part first, and a resistor that would stand taller than every capacitor is
-laid on its side. A res_xhigh_po terminal that is too narrow for a strap is given a wider met1 landing pad.
+pins are strapped down to. The pass device takes the bottom row. The pfet and nfet blocks fill the rows of the
+core inside a ring of p-tap on VSS, and the resistors and MIM capacitors fill the rows above it. Each mirror group
+is a block in a guard ring of its own. The other MOS devices of one kind and body net, apart from the pass device,
+are placed side by side in one shared guard ring, because every further ring on VSS adds a mesh of taps that
+swells the extracted VSS net. Every row is filled tallest part first, and a resistor that would stand taller than
+every capacitor is laid on its side. A res_xhigh_po terminal that is too narrow for a strap is given a wider met1
+landing pad.
 
 `python -m icecap.rc_check build/ldo_analog_rail` measures gm1 of the built netlist with ngspice at the least load
 that prediction.json of the folder records (or at `--iload`, in A), and Rc apart with 10 mV across it about 1.2 V,
