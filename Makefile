@@ -83,8 +83,9 @@ crossings: design
 	$(PYTHON) -m icecap.crossings signoff/crossings.toml build/signoff/crossings doc/crossings.md \
 		--corners $(CROSSINGS) --benches $(CROSSING_BENCHES) --command '$(CROSSING_RUN), once for each crossing' && exit $$status
 
+# two workers, each taking whole test files, so that a module's fixtures and work folders stay in one process
 test: lut design design-lut
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -n 2 --dist loadfile
 
 clean:
 	rm -rf build

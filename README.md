@@ -24,7 +24,7 @@ listed in signoff/pending, which is the list of what is not met or not built yet
 
 | tool | used for |
 |---|---|
-| Python 3.11 with venv, and PyPI | the `icecap` package, klayout (klayout.db), NumPy, SciPy, SymPy, pytest |
+| Python 3.11 with venv, and PyPI | the `icecap` package, klayout (klayout.db), NumPy, SciPy, SymPy, pytest and pytest-xdist (the tests run in two workers) |
 | sky130A under `$PDK_ROOT` | models, xschem symbols, DRC and extraction decks |
 | xschem | netlisting the schematic |
 | ngspice 45 | the testbenches |
