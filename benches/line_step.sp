@@ -1,9 +1,10 @@
 line step testbench of ldo_analog_rail
-* Rest 2 us at the low end of VIN, ramp to the high end in 1 us, hold 5 us, ramp back in 1 us and hold 5 us. The
+* Rest 2 us at the low end of VIN, ramp to the high end in 1 us, hold 10 us, ramp back in 1 us and hold 10 us. The
 * process and temperature come from the corner; the ends of VIN are those of the specification's range, which
-* icecap size sets for a specification with another range.
+* icecap size sets for a specification with another range. After extraction VOUT still drifts by 0.1 mV in the
+* second half of a 5 us hold at tt and ff_hot, so the holds are 10 us long.
 .param line_low=1.62 line_high=1.98
-vin VIN 0 pwl(0 {line_low} 2u {line_low} 3u {line_high} 8u {line_high} 9u {line_low} 14u {line_low})
+vin VIN 0 pwl(0 {line_low} 2u {line_low} 3u {line_high} 13u {line_high} 14u {line_low} 24u {line_low})
 vref VREF 0 1.2
 ibias VIN IBIAS 2u
 iload VOUT 0 {iload}
@@ -26,7 +27,7 @@ set wr_singlescale
 
 * Keep every step within 10 ns, as in the load step.
 save v(VIN) v(VOUT)
-tran 10n 14u 0 10n
+tran 10n 24u 0 10n
 wrdata line_step.txt v(VIN) v(VOUT)
 .endc
 .end
