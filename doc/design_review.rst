@@ -8,7 +8,7 @@ for the device tables (R6-1 and up) and for the sizer, the Rc·gm1 check and the
 review of the sizer and the tables, made by sizing other specifications and by simulating lone devices between
 grid points, found R13-1 to R13-4, and mending R13-2 brought out R13-5. A fresh reviewer then worked cases
 through on that change (R13-6 and up). Building the dynamic biasing of Fig. 2 raised R14-1 to R14-4 and R14-15 to
-R14-17, and a fresh reviewer's cases on that change are R14-5 to R14-14. Each
+R14-17, and a fresh reviewer's cases on that change are R14-5 to R14-14; R14-18 came from the sign-off run of the change. Each
 finding is kept here with the case that fails, its severity, the fix or the reason for none, and the test, run or pending row that covers it.
 A pending row is named where the part is not built yet.
 
@@ -146,7 +146,9 @@ A pending row is named where the part is not built yet.
        and corner (doc/small_signal_model.md, section Poles, zeros and the inner loop; tests/test_model.py for the
        margin arithmetic). tests/test_model_agreement.py probes the inner loop of the schematic netlist the same way
        at tt: 62.1 deg simulated against 65.6 deg in the model at 1 mA with no CLOAD, the lowest case at tt, and
-       93.2 against 93.3 deg at 0.1 mA with 100 pF
+       93.2 against 93.3 deg at 0.1 mA with 100 pF. With the dynamic biasing the ring bench also covers the loops
+       that C2 and C4 close (R14-7): ring_excess is 50.9 % at worst after extraction (ff_hot, 0.1 mA, 100 pF, in the
+       run of R14-17), and the sizer runs the bench on the schematic before the layout
    * - R3-1
      - The pfet-mirror feed MB4 was cascoded by MB10 with its gate on `vcn`, while `vcn` was biased from the pfet
        mirror. The loop had a state with no current: with VIN, VREF and IBIAS ramped from zero in 10 us, VOUT sat at
@@ -536,7 +538,23 @@ A pending row is named where the part is not built yet.
      - None in this issue; a smaller Cc would buy PSRR at 1 MHz, which the study of the next issue takes up.
      - pending rows icecap:size:cc_rule and icecap:stretch:psrr_1meg
    * - R14-17
-     - CI time on two cores with the dynamic biasing and the line step.
+     - With the dynamic biasing every extracted run took about twice as long (DR3), the sizer grew by its model of
+       32 devices and its schematic runs, and the tests by the cases of the new devices, so CI on two cores was
+       heading past its 60 minutes (make design 387 s, the tests 1022 s in a run of the change).
      - high
-     - CI_TIME_TEXT
+     - Ungrouped MOS devices of one kind and body share one guard ring (the extracted VSS net falls from 12683 to
+       8043 resistors, and a 2 us ring run at tt from 38 s to 32 s), the tests run in two workers with a test file
+       to each (528 s), and the sizer judges its schematic runs before the model, so a design that misses a load
+       step stops before the longest step. The whole CI run at commit 8b699ae took 3388 s on two cores (sign-off
+       1941 s of simulation and 426 s of faults); it stopped on the line-step rows, whose 5 us holds had not
+       settled after extraction (R14-18).
      - .ci/run on a clean clone pinned to two cores (closing note of the issue of the dynamic biasing)
+   * - R14-18
+     - After extraction VOUT still drifted by 0.100 to 0.116 mV in the second half of the 5 us holds of the line
+       step at tt and ff_hot, so the measure refused 8 of the 20 runs and both line-step rows had no value; on the
+       schematic the holds had settled.
+     - high
+     - The holds are 10 us. On the same extraction every run then settles, with 25.5 mV of overshoot at worst
+       (ss_hot, 0.1 mA, 100 pF) and 39.1 mV of undershoot (ss_cold, 0.1 mA, 100 pF), against 32.2 and 43.9 mV of the
+       static design.
+     - benches/line_step.sp; signoff rows line_step_overshoot and line_step_undershoot
