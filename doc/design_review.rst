@@ -431,8 +431,9 @@ A pending row is named where the part is not built yet.
        sized design, with vt, vd2 and vb3); signoff rows line_regulation, psrr_10k, startup_settle and
        startup_overshoot
    * - R14-2
-     - A first C1 drawn by hand (about 44 fF with its edges, against 1 Mohm) raised IBIAS2 too far, so VOUT fell
-       by 11 to 14 mV during the rising ramp, and the hold after it still moved by 0.2 mV at ss_hot and ss_cold.
+     - A first C1 chosen before the sizer had the ramp form (about 44 fF with its edges, against 1 Mohm) raised
+       IBIAS2 too far, so VOUT fell by 11 to 14 mV during the rising ramp, and the hold after it still moved by
+       0.2 mV at ss_hot and ss_cold.
      - medium
      - C1 comes from the ramp form of expression 1, for the swing of M13's gate that raises IBIAS2 by the current
        that slews Cc and Cgd of M1 with VIN (3.80 uA for 0.36 V in 1 us), and C3 likewise for IBIAS3. The printed
