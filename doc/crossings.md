@@ -10,7 +10,7 @@ command:
 
     signoff sim signoff/crossings.toml load_reg dc loop psrr startup ring load_step line_step --schematic --samples 0 --corner CROSSING --out build/signoff/crossings/CROSSING -j 2, once for each crossing
 
-The run ended at 2026-12-25 04:04 UTC. Each figure is the worst value over the conditions of its row at that crossing.
+The run ended at 2026-12-25 06:37 UTC. Each figure is the worst value over the conditions of its row at that crossing.
 Rows of testbenches that the command does not name are not covered here.
 
 ## Crossings
@@ -252,7 +252,7 @@ Rows of testbenches that the command does not name are not covered here.
 | ss_rclow_hot | startup_settle | at most 20 | 10.179 | us | cload=100p iload=10m | met |
 | ss_rclow_hot | startup_overshoot | at most 24 | 4.9505e-09 | mV | cload=0 iload=10m | met |
 | ss_rclow_hot | line_step_overshoot | at most 150 | 20.221 | mV | cload=100p iload=0.1m | met |
-| ss_rclow_hot | line_step_undershoot | at most 150 | 23.117 | mV | cload=100p iload=0.1m | met |
+| ss_rclow_hot | line_step_undershoot | at most 150 | 23.116 | mV | cload=100p iload=0.1m | met |
 | ss_rclow_hot | vref_current | at most 2 | 1.6784 | uA | iload=0.1m | met |
 | ss_rclow_hot | vout_dc | 1.188 to 1.212 | 1.1984 | V | iload=10m | met |
 | ff_rchigh_cold | iq | at most 60 | 55.243 | uA | iload=0.1m | met |
@@ -273,7 +273,7 @@ Rows of testbenches that the command does not name are not covered here.
 | ff_rchigh_cold | ring_shift | at most 1 | 0.01919 | mV | cload=0 iload=10m | met |
 | ff_rchigh_cold | startup_settle | at most 20 | 10.437 | us | cload=0 iload=10m | met |
 | ff_rchigh_cold | startup_overshoot | at most 24 | 6.703e-07 | mV | cload=0 iload=0.1m | met |
-| ff_rchigh_cold | line_step_overshoot | at most 150 | 17.232 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | line_step_overshoot | at most 150 | 17.242 | mV | cload=100p iload=0.1m | met |
 | ff_rchigh_cold | line_step_undershoot | at most 150 | 25.519 | mV | cload=100p iload=0.1m | met |
 | ff_rchigh_cold | vref_current | at most 2 | 1.6182 | uA | iload=0.1m | met |
 | ff_rchigh_cold | vout_dc | 1.188 to 1.212 | 1.2018 | V | iload=0.1m | met |
@@ -296,7 +296,7 @@ Rows of testbenches that the command does not name are not covered here.
 | ff_rchigh_hot | startup_settle | at most 20 | 10.643 | us | cload=0 iload=10m | met |
 | ff_rchigh_hot | startup_overshoot | at most 24 | 1.3713e-06 | mV | cload=100p iload=0.1m | met |
 | ff_rchigh_hot | line_step_overshoot | at most 150 | 23.686 | mV | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | line_step_undershoot | at most 150 | 27.85 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | line_step_undershoot | at most 150 | 27.851 | mV | cload=100p iload=0.1m | met |
 | ff_rchigh_hot | vref_current | at most 2 | 1.7005 | uA | iload=0.1m | met |
 | ff_rchigh_hot | vout_dc | 1.188 to 1.212 | 1.1971 | V | iload=10m | met |
 | ff_hot_1v62 | iq | at most 60 | 56.696 | uA | iload=0.1m | met |
