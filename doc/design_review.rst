@@ -283,8 +283,14 @@ A pending row is named where the part is not built yet.
      - The design tables hold every width at every length of both kinds (70 instances for 15 transistors), so a
        combination no device has can fail its second simulation and stop the sizer, and the build costs time.
      - medium
-     - None in this issue. With R8-4 every finger is bounded, which keeps the extra combinations ordinary devices.
-     - pending row icecap:lut:design_grid
+     - The design tables sweep only the kind, length and finger width of each transistor of the design (10
+       instances for the 21 transistors of the sized design with the dynamic biasing, against 108 for every
+       combination), and a look-up at a size the table does not hold stops with one line. One corner of the design
+       tables took 21.3 s against 333.6 s on one core (`icecap lut --design build/ldo_analog_rail --corners tt
+       -j 1`, at commit ce654ea and on the branch of the change, with the machine loaded by other runs).
+     - tests/test_lut_build.py (a grid of two sizes in eight sweeps two instances and checks only those two; a
+       size it does not hold stops with one line; a gap in a held size is refused and one in a size it does not
+       hold is not; grids of other sizes differ in either order)
    * - R8-6
      - The sizer reads the tables at any finger width by interpolating in 1/W between 1 and 8 um, across four model
        bins. Node voltages of the sized design are 6 to 16 mV off an operating point, while the MB4 and MB5

@@ -368,10 +368,80 @@ def test_release_of_ngspice():
 
 def test_design_sizes_are_those_of_the_committed_transistors():
     folder = Path(__file__).resolve().parents[1] / "design" / "ldo_analog_rail"
-    devices, lengths, widths = lut_build.design_sizes(folder)
+    devices, lengths, widths, sizes = lut_build.design_sizes(folder)
     assert devices == ("nfet_01v8", "pfet_01v8")
     assert lengths == (0.18, 0.35, 0.5, 1.0, 2.0, 8.0)
     assert 11.0 in widths and 2.2 in widths and 4.25 in widths
+    assert ("pfet_01v8", 0.18, 11.0) in sizes and ("nfet_01v8", 8.0, 0.45) in sizes
+    assert ("pfet_01v8", 8.0, 0.45) not in sizes
+    assert len(sizes) < len(devices) * len(lengths) * len(widths)
+
+
+# Design tables: only the sizes the design holds
+
+SPARSE = Grid("tt", ("nfet_01v8", "pfet_01v8"), (0.5, 1.0), (1.0, 2.0), (27.0,),
+              sizes=(("nfet_01v8", 0.5, 2.0), ("pfet_01v8", 1.0, 1.0)))
+
+
+def test_sparse_grid_sweeps_only_its_sizes():
+    print("sweep deck of a grid with two sizes of eight combinations")
+    assert [entry[1:] for entry in lut_build.names(SPARSE)] == [("nfet_01v8", 0.5, 2.0), ("pfet_01v8", 1.0, 1.0)]
+    assert {(lone.device, lone.length, lone.width) for lone in lut_check.lones(SPARSE)} == set(SPARSE.sizes)
+    instances = [line for line in lut_build.deck(SPARSE, "* models\n").splitlines() if line.startswith("x")]
+    assert len(instances) == 2
+
+
+def test_grids_of_other_sizes_differ_in_either_order():
+    other = Grid("tt", SPARSE.devices, SPARSE.lengths, SPARSE.widths, SPARSE.temps, sizes=SPARSE.sizes[:1])
+    assert SPARSE.difference(other).startswith("sizes nfet_01v8 L 0.5 W 2 against")
+    assert other.difference(SPARSE).startswith("sizes nfet_01v8 L 0.5 W 2, pfet_01v8 L 1 W 1 against")
+    assert SPARSE.difference(SPARSE) is None
+    dense = Grid("tt", SPARSE.devices, SPARSE.lengths, SPARSE.widths, SPARSE.temps)
+    assert dense.difference(SPARSE) is not None and SPARSE.difference(dense) is not None
+
+
+def test_design_of_a_garbled_size_fails(tmp_path):
+    text = (Path(__file__).resolve().parents[1] / "design" / "ldo_analog_rail" / "sizes.toml").read_text()
+    (tmp_path / "sizes.toml").write_text(text.replace("w = 11\n", "w = \"eleven\"\n", 1))
+    with pytest.raises(DesignError, match="w"):
+        lut_build.design_sizes(tmp_path)
+
+
+@pytest.fixture(scope="module")
+def sparse_table(tmp_path_factory):
+    print("sweep of a sparse grid: two sizes of eight")
+    out = tmp_path_factory.mktemp("sparse") / "lut"
+    grid = Grid("tt", ("nfet_01v8", "pfet_01v8"), (0.5, 1.0), (1.0, 2.0), (27.0,),
+                sizes=(("nfet_01v8", 0.5, 2.0), ("pfet_01v8", 1.0, 1.0)))
+    lut_build.build_tables([grid], out, 1, False, "icecap lut --design (test)")
+    return lut.read(lut.table_path(out, "tt"))
+
+
+def test_sparse_table_holds_only_its_sizes(sparse_table):
+    assert sparse_table.grid.sizes == (("nfet_01v8", 0.5, 2.0), ("pfet_01v8", 1.0, 1.0))
+    current = sparse_table.arrays["nfet_01v8.id"]
+    assert np.all(np.isfinite(current[0, 1])) and np.all(np.isnan(current[0, 0])) and np.all(np.isnan(current[1]))
+    assert sparse_table.value("nfet_01v8", "id", 0.5, 2.0, 27.0, 0.9, 0.9) > 1e-6
+    assert sparse_table.value("pfet_01v8", "gm_id", 1.0, 1.0, 27.0, 0.6, 0.9) > 1
+    assert {(entry["device"], entry["length"], entry["width"]) for entry in sparse_table.meta["checks"]} == \
+        set(sparse_table.grid.sizes)
+
+
+def test_sparse_table_refuses_a_size_it_does_not_hold(sparse_table):
+    with pytest.raises(LutError, match=r"nfet_01v8 at L 1 um and W 2 um is not in the table, which holds only "
+                                       r"nfet_01v8 L 0.5 W 2, pfet_01v8 L 1 W 1") as error:
+        sparse_table.value("nfet_01v8", "id", 1.0, 2.0, 27.0, 0.9, 0.9)
+    assert one_line(error)
+
+
+def test_sparse_table_with_a_gap_in_a_held_size_is_refused(sparse_table, tmp_path):
+    arrays = {key: value.copy() for key, value in sparse_table.arrays.items()}
+    arrays["pfet_01v8.gm"][1, 0, 0, 0, 5, 5] = np.nan
+    with pytest.raises(LutError, match="pfet_01v8.gm holds values that are not finite at pfet_01v8 L 1 W 1"):
+        lut.refuse(sparse_table.grid, arrays)
+    arrays["pfet_01v8.gm"][1, 0, 0, 0, 5, 5] = sparse_table.arrays["pfet_01v8.gm"][1, 0, 0, 0, 5, 5]
+    arrays["pfet_01v8.gm"][0, 1, 0, 0, 5, 5] = np.inf
+    lut.refuse(sparse_table.grid, arrays)
 
 
 def test_design_without_transistors_fails(tmp_path):

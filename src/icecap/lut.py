@@ -61,18 +61,42 @@ class Grid:
     vgs: tuple = VGS
     vds: tuple = VDS
     vsb: tuple = VSB
+    # (device, length, width) of each instance swept, or empty for every combination of the three axes
+    sizes: tuple = ()
 
     @property
     def shape(self):
         return (len(self.lengths), len(self.widths), len(self.temps), len(self.vsb), len(self.vds), len(self.vgs))
 
+    def holds(self, device, length, width):
+        """Whether the grid sweeps this device at this length and finger width."""
+        if not self.sizes:
+            return True
+        return any(known == device and _equal(known_length, length) and _equal(known_width, width)
+                   for known, known_length, known_width in self.sizes)
+
+    def instances(self):
+        """(device, length, width) of every instance swept, in the order of the axes."""
+        return [(device, length, width) for device in self.devices for length in self.lengths
+                for width in self.widths if self.holds(device, length, width)]
+
+    def swept(self, device):
+        """Mask over the length and width axes of the combinations of one device that are swept."""
+        return np.array([[self.holds(device, length, width) for width in self.widths] for length in self.lengths])
+
     def as_dict(self):
-        return {name: list(value) if isinstance(value, tuple) else value for name, value in self.__dict__.items()}
+        fields = {name: list(value) if isinstance(value, tuple) else value for name, value in self.__dict__.items()}
+        fields["sizes"] = [list(size) for size in self.sizes]
+        return fields
 
     def difference(self, other):
         """The first field in which two grids differ, as words, or None."""
         for name in self.__dataclass_fields__:
             mine, theirs = getattr(self, name), getattr(other, name)
+            if name == "sizes":
+                if sorted(self.instances()) != sorted(other.instances()):
+                    return (f"sizes {_sizes(other.instances())} against {_sizes(self.instances())}")
+                continue
             if isinstance(mine, tuple):
                 same = len(mine) == len(theirs) and all(_equal(a, b) for a, b in zip(mine, theirs))
             else:
@@ -97,6 +121,10 @@ def _equal(first, second):
     if isinstance(first, str) or isinstance(second, str):
         return first == second
     return math.isclose(float(first), float(second), rel_tol=1e-9, abs_tol=1e-9)
+
+
+def _sizes(instances):
+    return ", ".join(f"{device} L {length:g} W {width:g}" for device, length, width in instances) or "none"
 
 
 def _listed(values):
@@ -142,16 +170,19 @@ def refuse(grid, arrays):
     """
     vds = np.array(grid.vds)
     for device in grid.devices:
+        swept = np.broadcast_to(grid.swept(device)[:, :, None, None, None, None], grid.shape)
         for quantity in STORED:
             key = f"{device}.{quantity}"
             if key not in arrays:
                 raise LutError(f"{grid.corner}: no {quantity} of {device}")
             if arrays[key].shape != grid.shape:
                 raise LutError(f"{grid.corner}: {key} has shape {arrays[key].shape}, the grid {grid.shape}")
-            if not np.all(np.isfinite(arrays[key])):
-                raise LutError(f"{grid.corner}: {key} holds values that are not finite at {_where(grid, device, ~np.isfinite(arrays[key]))}")
+            if not np.all(np.isfinite(arrays[key][swept])):
+                raise LutError(f"{grid.corner}: {key} holds values that are not finite at "
+                               f"{_where(grid, device, swept & ~np.isfinite(arrays[key]))}")
 
-        current = arrays[f"{device}.id"].astype(float)
+        # combinations that are not swept hold no values, and are left out of every test below
+        current = np.where(swept, arrays[f"{device}.id"].astype(float), 1.0)
         conducting = current[..., 1:, :]
         if np.any(conducting <= 0):
             mask = np.zeros(grid.shape, bool)
@@ -160,7 +191,7 @@ def refuse(grid, arrays):
 
         # gm/ID against q/kT, where the current is defined
         ratio = np.zeros(grid.shape)
-        ratio[..., 1:, :] = arrays[f"{device}.gm"][..., 1:, :] / conducting
+        ratio[..., 1:, :] = np.where(swept, arrays[f"{device}.gm"], 0.0)[..., 1:, :] / conducting
         limit = np.array([thermal_limit(temp) for temp in grid.temps])[None, None, :, None, None, None]
         over = ratio > limit
         if np.any(over):
@@ -169,7 +200,8 @@ def refuse(grid, arrays):
                            f"{thermal_limit(grid.temps[index[2]]):.2f} /V at {_point(grid, device, index)}")
 
         # drain current rising with VGS in saturation
-        saturated = vds[None, None, None, None, :, None] >= arrays[f"{device}.vdsat"]
+        vdsat = np.where(swept, arrays[f"{device}.vdsat"], np.inf)
+        saturated = vds[None, None, None, None, :, None] >= vdsat
         pairs = saturated[..., 1:] & saturated[..., :-1]
         flat = pairs & (np.diff(current, axis=-1) <= 0)
         if np.any(flat):
@@ -225,8 +257,9 @@ def read(path):
     try:
         fields = meta["grid"]
         grid = Grid(fields["corner"], *(tuple(fields[name]) for name in
-                                        ("devices", "lengths", "widths", "temps", "vgs", "vds", "vsb")))
-    except (KeyError, TypeError) as error:
+                                        ("devices", "lengths", "widths", "temps", "vgs", "vds", "vsb")),
+                    tuple((str(device), float(length), float(width)) for device, length, width in fields.get("sizes", [])))
+    except (KeyError, TypeError, ValueError) as error:
         raise LutError(f"{path}: table has no grid field {error}") from None
     try:
         refuse(grid, arrays)
@@ -277,6 +310,9 @@ class Table:
             raise LutError(f"{self.path}: no quantity {name} (there are {', '.join(STORED + RATIOS)})")
         key = (device, name, self._index(self.grid.lengths, length, "L", " um"),
                self._index(self.grid.widths, width, "W", " um"), self._index(self.grid.temps, temp, "temperature", " C"))
+        if not self.grid.holds(device, length, width):
+            raise LutError(f"{self.path}: {device} at L {length:g} um and W {width:g} um is not in the table, which "
+                           f"holds only {_sizes(self.grid.instances())}")
         if key not in self._interpolators:
             self._interpolators[key] = self._interpolator(device, name, *key[2:])
         return self._interpolators[key]

@@ -102,7 +102,8 @@ def names(grid):
     return [(f"x{device_index}_{length_index}_{width_index}", device, length, width)
             for device_index, device in enumerate(grid.devices)
             for length_index, length in enumerate(grid.lengths)
-            for width_index, width in enumerate(grid.widths)]
+            for width_index, width in enumerate(grid.widths)
+            if grid.holds(device, length, width)]
 
 
 def _step(axis, name):
@@ -256,7 +257,7 @@ def _unwrap(vectors):
 def assemble(grid, folder):
     """The stored arrays of a corner from its raw files, and the version line of the ngspice that wrote them."""
     folder = Path(folder)
-    arrays = {f"{device}.{quantity}": np.zeros(grid.shape) for device in grid.devices for quantity in lut.STORED}
+    arrays = {f"{device}.{quantity}": np.full(grid.shape, np.nan) for device in grid.devices for quantity in lut.STORED}
     points = len(grid.vds) * len(grid.vgs)
     order = sweeps(grid)
     instances = names(grid)
@@ -423,7 +424,8 @@ def _names(text, what):
 
 
 def design_sizes(folder):
-    """Devices, lengths and finger widths of every transistor of a design folder's sizes.toml."""
+    """Devices, lengths and finger widths of the transistors of a design folder's sizes.toml, and the
+    (device, length, width) of each, so that only the combinations the design holds are swept."""
     from icecap import design as record
 
     transistors = [device for device in record.load(folder).devices if device.kind in lut.DEVICES]
@@ -432,7 +434,8 @@ def design_sizes(folder):
     devices = tuple(sorted({device.kind for device in transistors}))
     lengths = tuple(sorted({device.l for device in transistors}))
     widths = tuple(sorted({device.w for device in transistors}))
-    return devices, lengths, widths
+    sizes = tuple(sorted({(device.kind, device.l, device.w) for device in transistors}))
+    return devices, lengths, widths, sizes
 
 
 def grids(args):
@@ -441,13 +444,14 @@ def grids(args):
     devices = _names(args.devices, "devices")
     lengths = _numbers(args.L, "L")
     widths = _numbers(args.W, "W")
+    sizes = ()
     if getattr(args, "design", None):
-        devices, lengths, widths = design_sizes(args.design)
+        devices, lengths, widths, sizes = design_sizes(args.design)
     temps = _numbers(args.temps, "temps") if args.temps else default_temps()
-    return checked_grids(corners, devices, lengths, widths, temps, args.jobs)
+    return checked_grids(corners, devices, lengths, widths, temps, args.jobs, sizes)
 
 
-def checked_grids(corners, devices, lengths, widths, temps, jobs):
+def checked_grids(corners, devices, lengths, widths, temps, jobs, sizes=()):
     """The grid of every corner, after checking each name and size against the kit."""
     known = kit_corners()
     for corner in corners:
@@ -461,10 +465,11 @@ def checked_grids(corners, devices, lengths, widths, temps, jobs):
         found = bins(device, text)
         for length in lengths:
             for width in widths:
-                check_bin(device, length, width, found)
+                if not sizes or (device, length, width) in sizes:
+                    check_bin(device, length, width, found)
     if jobs < 1:
         raise LutError(f"-j {jobs}: at least one corner must run at a time")
-    return [Grid(corner, devices, lengths, widths, temps) for corner in corners]
+    return [Grid(corner, devices, lengths, widths, temps, sizes=tuple(sizes)) for corner in corners]
 
 
 def main(args):
@@ -474,8 +479,8 @@ def main(args):
 
 def design_tables(folder, corners, out, jobs):
     """Tables at the lengths and widths of a design folder's transistors, at the process corners given."""
-    devices, lengths, widths = design_sizes(folder)
-    planned = checked_grids(corners, devices, lengths, widths, default_temps(), jobs)
+    devices, lengths, widths, sizes = design_sizes(folder)
+    planned = checked_grids(corners, devices, lengths, widths, default_temps(), jobs, sizes)
     command = (f"icecap lut --design {shlex.quote(str(folder))} --corners {','.join(corners)} "
                f"--out {shlex.quote(str(out))} -j {jobs}")
     return build_tables(planned, Path(out), jobs, False, command)

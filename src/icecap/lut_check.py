@@ -151,6 +151,8 @@ def lones(grid):
     for device in grid.devices:
         for length in grid.lengths:
             for width in grid.widths:
+                if not grid.holds(device, length, width):
+                    continue
                 for bias in BIASES:
                     found.append(Lone(f"x{len(found)}", device, length, width, 1, bias))
                 found.append(Lone(f"x{len(found)}", device, length, width, FINGERS, "saturation"))

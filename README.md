@@ -62,10 +62,13 @@ fingers.
 from device tables at the design's bias, and writes the predicted A0, UGF, phase margin, poles and zeros, PSRR and
 the phase margin of the inner loop at every corner, load and CLOAD to model.json in the design folder:
 
-    make design-lut    # tables at the design's own lengths and widths, at tt, ss and ff
+    make design-lut    # tables at the design's own device sizes, at tt, ss and ff
     icecap model build/ldo_analog_rail --tables build/lut/ldo_analog_rail
 
-It also prints the expressions 5 to 8 of the paper beside the model, and the phase-margin and load-regulation
+The design tables sweep only the device kind, length and finger width of each transistor of the design,
+and a look-up at any other size stops with one line naming the sizes the table holds.
+
+`icecap model` also prints the expressions 5 to 8 of the paper beside the model, and the phase-margin and load-regulation
 changes of the three faults of the specification. Where the poles are not 10 times apart, the expressions' own
 assumption fails, and the tool says so and uses the model. Every resistor and capacitor of the design enters the
 circuit at the kit's value for the corner, read by one ngspice run, and the resistors carry their DC current in the
