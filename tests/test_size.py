@@ -106,7 +106,29 @@ def test_cc_does_not_depend_on_rc(sized):
     sizer, design, _, _, _ = sized
     other = replace(design, devices=[replace(device, l=device.l * 3) if device.name == "Rc" else device
                                      for device in design.devices])
-    assert sizer.cc_device(other, sizer.pm_limit() + sizer.choice["pm_margin_deg"]) == design.device("Cc")
+    parts = sizer.cc_device(other, sizer.pm_limit() + sizer.choice["pm_margin_deg"])
+    assert parts == [design.device("Cc"), design.device("Ca")]
+
+
+def test_cc_is_shared_between_vg_and_the_cascode_source(sized):
+    print("Cc to vg and Ca to va, each its share of the Cc of expression 3")
+    sizer, design, _, _, _ = sized
+    cc, ca = design.device("Cc"), design.device("Ca")
+    assert cc.pins == {"top": "vg", "bottom": "vc"} and ca.pins == {"top": "va", "bottom": "vc"}
+    farad = lambda device: sizer.passive_values(sizer.typical, design.device("Rc"), device)[1]
+    need = sizer.cc_need["farad"]
+    miller, cascode = sizer.choice["cc_miller_share"], sizer.choice["cc_cascode_share"]
+    assert miller * need <= farad(cc) < miller * need * 1.2
+    assert cascode * need <= farad(ca) < cascode * need * 1.2
+
+
+@pytest.mark.parametrize("key, value, words", [
+    (r"^cc_miller_share = .*\n", "", ["[sizing] has no cc_miller_share"]),
+    (r"^cc_cascode_share = .*$", "cc_cascode_share = -1", ["sizing.cc_cascode_share must be a positive number"]),
+    (r"^cc_miller_share = .*$", 'cc_miller_share = "half"', ["sizing.cc_miller_share must be a positive number"]),
+])
+def test_missing_or_garbled_share_of_cc_stops(tmp_path, key, value, words):
+    stops(icecap_size(spec_with(tmp_path, key, value), tmp_path), *words)
 
 
 # Second simulations

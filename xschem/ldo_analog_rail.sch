@@ -34,21 +34,21 @@ C {lab_pin.sym} 280 70 0 1 {name=l21 sig_type=std_logic lab=va}
 C {lab_pin.sym} 280 130 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 100 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 100 0 0 {name=l24 sig_type=std_logic lab=IBIAS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 0 {name=MB3 L=\{l_mb3\} W=\{w_mb3\} nf=\{nf_mb3\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 70 0 1 {name=l25 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 540 130 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 540 100 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 100 0 0 {name=l28 sig_type=std_logic lab=vb3}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 100 0 0 {name=MB5 L=\{l_mb5\} W=\{w_mb5\} nf=\{nf_mb5\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 70 0 1 {name=l29 sig_type=std_logic lab=vset}
-C {lab_pin.sym} 1060 130 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 100 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 100 0 0 {name=l32 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1060 70 0 1 {name=l25 sig_type=std_logic lab=vset}
+C {lab_pin.sym} 1060 130 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 100 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 100 0 0 {name=l28 sig_type=std_logic lab=IBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MB11 L=\{l_mb11\} W=\{w_mb11\} nf=\{nf_mb11\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 70 0 1 {name=l33 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1320 130 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 100 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 100 0 0 {name=l36 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1320 70 0 1 {name=l29 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1320 130 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 100 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 100 0 0 {name=l32 sig_type=std_logic lab=IBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 900 0 0 {name=M21 L=\{l_m21\} W=\{w_m21\} nf=\{nf_m21\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 870 0 1 {name=l33 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 280 930 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 900 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 900 0 0 {name=l36 sig_type=std_logic lab=IBIAS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MB6 L=\{l_mb6\} W=\{w_mb6\} nf=\{nf_mb6\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l37 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 -370 0 1 {name=l38 sig_type=std_logic lab=vbp}
@@ -74,45 +74,45 @@ C {lab_pin.sym} 800 -180 0 1 {name=l53 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 800 -120 0 1 {name=l54 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 800 -150 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -150 0 0 {name=l56 sig_type=std_logic lab=vcn}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1040 400 0 0 {name=RB1 L=\{l_rb1\} model=res_xhigh_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 370 0 1 {name=l57 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1040 430 0 1 {name=l58 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1020 400 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 900 0 0 {name=M21 L=\{l_m21\} W=\{w_m21\} nf=\{nf_m21\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 870 0 1 {name=l60 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 280 930 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 900 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 900 0 0 {name=l63 sig_type=std_logic lab=IBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=M26 L=\{l_m26\} W=\{w_m26\} nf=\{nf_m26\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 620 0 1 {name=l64 sig_type=std_logic lab=vd2}
-C {lab_pin.sym} 20 680 0 1 {name=l65 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 20 650 0 1 {name=l66 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 650 0 0 {name=l67 sig_type=std_logic lab=vxf}
+C {lab_pin.sym} 20 620 0 1 {name=l57 sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 20 680 0 1 {name=l58 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 20 650 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 650 0 0 {name=l60 sig_type=std_logic lab=vxf}
 C {sky130_fd_pr/nfet_01v8.sym} 520 650 0 0 {name=M27 L=\{l_m27\} W=\{w_m27\} nf=\{nf_m27\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 620 0 1 {name=l68 sig_type=std_logic lab=vd5}
-C {lab_pin.sym} 540 680 0 1 {name=l69 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 540 650 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 650 0 0 {name=l71 sig_type=std_logic lab=vy}
+C {lab_pin.sym} 540 620 0 1 {name=l61 sig_type=std_logic lab=vd5}
+C {lab_pin.sym} 540 680 0 1 {name=l62 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 540 650 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 650 0 0 {name=l64 sig_type=std_logic lab=vy}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M22 L=\{l_m22\} W=\{w_m22\} nf=\{nf_m22\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l72 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 20 430 0 1 {name=l73 sig_type=std_logic lab=vd2}
-C {lab_pin.sym} 20 400 0 1 {name=l74 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} -20 400 0 0 {name=l75 sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 20 370 0 1 {name=l65 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 20 430 0 1 {name=l66 sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 20 400 0 1 {name=l67 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -20 400 0 0 {name=l68 sig_type=std_logic lab=vd2}
 C {sky130_fd_pr/pfet_01v8.sym} 260 400 0 0 {name=M23 L=\{l_m23\} W=\{w_m23\} nf=\{nf_m23\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 370 0 1 {name=l76 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 280 430 0 1 {name=l77 sig_type=std_logic lab=vb3}
-C {lab_pin.sym} 280 400 0 1 {name=l78 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 240 400 0 0 {name=l79 sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 280 370 0 1 {name=l69 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 280 430 0 1 {name=l70 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 280 400 0 1 {name=l71 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 240 400 0 0 {name=l72 sig_type=std_logic lab=vd2}
 C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=M25 L=\{l_m25\} W=\{w_m25\} nf=\{nf_m25\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 370 0 1 {name=l80 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 540 430 0 1 {name=l81 sig_type=std_logic lab=vd5}
-C {lab_pin.sym} 540 400 0 1 {name=l82 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 500 400 0 0 {name=l83 sig_type=std_logic lab=vd5}
+C {lab_pin.sym} 540 370 0 1 {name=l73 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 540 430 0 1 {name=l74 sig_type=std_logic lab=vd5}
+C {lab_pin.sym} 540 400 0 1 {name=l75 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 500 400 0 0 {name=l76 sig_type=std_logic lab=vd5}
 C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=M24 L=\{l_m24\} W=\{w_m24\} nf=\{nf_m24\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 370 0 1 {name=l84 sig_type=std_logic lab=vb3}
-C {lab_pin.sym} 800 430 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 800 400 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 400 0 0 {name=l87 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 800 370 0 1 {name=l77 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 800 430 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 400 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 400 0 0 {name=l80 sig_type=std_logic lab=vb3}
+C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 0 {name=MB3 L=\{l_mb3\} W=\{w_mb3\} nf=\{nf_mb3\} mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 70 0 1 {name=l81 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 540 130 0 1 {name=l82 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 100 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 100 0 0 {name=l84 sig_type=std_logic lab=vb3}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1040 400 0 0 {name=RB1 L=\{l_rb1\} model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 370 0 1 {name=l85 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1040 430 0 1 {name=l86 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1020 400 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1300 400 0 0 {name=R1 L=\{l_r1\} model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 370 0 1 {name=l88 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1300 430 0 1 {name=l89 sig_type=std_logic lab=vx}
@@ -147,11 +147,14 @@ C {lab_pin.sym} 1280 -400 0 0 {name=l109 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -150 0 0 {name=Cc W=\{w_cc\} L=\{l_cc\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1300 -180 0 1 {name=l110 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1300 -120 0 1 {name=l111 sig_type=std_logic lab=vc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -150 0 0 {name=Ca W=\{w_ca\} L=\{l_ca\} MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1560 -180 0 1 {name=l112 sig_type=std_logic lab=va}
+C {lab_pin.sym} 1560 -120 0 1 {name=l113 sig_type=std_logic lab=vc}
 C {iopin.sym} -300 -360 0 0 {name=p1 lab=VIN sim_pinnumber=1}
 C {opin.sym} -300 -320 0 0 {name=p2 lab=VOUT sim_pinnumber=2}
 C {ipin.sym} -300 -280 0 0 {name=p3 lab=VSNS sim_pinnumber=3}
 C {ipin.sym} -300 -240 0 0 {name=p4 lab=VREF sim_pinnumber=4}
 C {ipin.sym} -300 -200 0 0 {name=p5 lab=IBIAS sim_pinnumber=5}
 C {iopin.sym} -300 -160 0 0 {name=p6 lab=VSS sim_pinnumber=6}
-T {ldo_analog_rail: cascoded FVF core, replica, bias mirrors, Miller Rc-Cc and the dynamic biasing of Fig. 2} -300 -540 0 0 0.5 0.5 {}
+T {ldo_analog_rail: cascoded FVF core, replica, bias mirrors, Miller Rc-Cc to vg and va and the dynamic biasing of Fig. 2} -300 -540 0 0 0.5 0.5 {}
 T {Generated by make_schematic.py in this folder from the devices and pins of sizes.toml} -300 -500 0 0 0.3 0.3 {}

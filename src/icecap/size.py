@@ -50,6 +50,8 @@ CHOICES = {
     "segment_um": "longest res_xhigh_po segment of R1 to R3 and RB1",
     "bias_gm_id": "gm/ID of MB9",
     "cc_unit_um": "side of the largest cap_mim_m3_1 unit",
+    "cc_miller_share": "share of the Cc of expression 3 drawn from vc to vg",
+    "cc_cascode_share": "share of the Cc of expression 3 drawn from vc to va, the source of M3",
     "rc_w": "width of the res_xhigh_po segments of Rc",
 }
 
@@ -102,11 +104,12 @@ TOPOLOGY = [
     ("C5", "cap_mim_m3_1", {"top": "vxf", "bottom": "VSS"}, "", "filter of the reference vxf"),
     ("Rc", "res_xhigh_po", {"p": "VOUT", "n": "vc"}, "", ""),
     ("Cc", "cap_mim_m3_1", {"top": "vg", "bottom": "vc"}, "", ""),
+    ("Ca", "cap_mim_m3_1", {"top": "va", "bottom": "vc"}, "", "cascode compensation"),
 ]
 MOS_KINDS = ("pfet_01v8", "nfet_01v8")
 COMMENTS = {"M1": "Core", "MB1": "Bias mirrors from IBIAS, one unit current a finger", "MB9": "Cascode bias",
             "M13": "Dynamic biasing of IBIAS2 (Fig. 2a)", "M26": "Dynamic biasing of IBIAS3 (Fig. 2b)",
-            "RB1": "Coupling and bias resistors and capacitors of the dynamic biasing", "Rc": "Miller compensation"}
+            "RB1": "Coupling and bias resistors and capacitors of the dynamic biasing", "Rc": "Miller compensation, to vg and to the cascode source va"}
 
 # line step that expression 1 sizes C1 and C3 for, the edge of the line-step testbench
 LINE_EDGE_S = 1e-6
@@ -756,7 +759,12 @@ class Sizer:
         return _device("Rc", w=width, l=length, parallel=parallel)
 
     def cc_device(self, design, target):
-        """Cc by expression 3 with no credit for z2: UGF = gm2/(2 pi Cc), p2 = gm1/(2 pi (CLOAD + Cout))."""
+        """Cc by expression 3 with no credit for z2: UGF = gm2/(2 pi Cc), p2 = gm1/(2 pi (CLOAD + Cout)).
+
+        Its Miller share is drawn from vc to vg and its cascode share from vc to va (Ca), where the current of Cc
+        reaches vg through M3. The part on va takes the VIN ripple on vg out of the loop's path at 1 MHz, and the part
+        on vg damps the pole pair that va alone would leave near 30 MHz.
+        """
         c, tables = self.choice, self.tables
         m1, m2, mb11 = design.device("M1"), design.device("M2"), design.device("MB11")
         loads, cloads = loop_cases(self.spec)
@@ -781,8 +789,22 @@ class Sizer:
                 for cload in cloads:
                     needed[(name, load, cload)] = (gm2 * (cload + output) / (ratio * gm1), unit_farad)
 
-        # whole units of the largest side, then the side that reaches the need at every corner
         (corner_name, load, cload), (farad, unit_farad) = max(needed.items(), key=lambda item: item[1][0] / item[1][1])
+        self.cc_need = {"corner": corner_name, "iload_a": load, "cload_f": cload, "farad": farad,
+                        "units_needed": farad / unit_farad}
+
+        # the Miller part to vg and the cascode part to va, each a share of the need at every corner
+        parts = []
+        for name, share in (("Cc", c["cc_miller_share"]), ("Ca", c["cc_cascode_share"])):
+            part = {key: (farad * share, unit_farad) for key, (farad, unit_farad) in needed.items()}
+            units = self.mim_units(part, resistor)
+            parts.append(_device(name, w=units.w, l=units.l, parallel=units.parallel))
+        return parts
+
+    def mim_units(self, needed, resistor):
+        """Whole units of the largest side, then the side that reaches the need at every corner."""
+        c = self.choice
+        _, (farad, unit_farad) = max(needed.items(), key=lambda item: item[1][0] / item[1][1])
         count = math.ceil(farad / unit_farad - 1e-9)
         side = step_up(c["cc_unit_um"] * math.sqrt(farad / unit_farad / count), 0.1)
         while True:
@@ -790,14 +812,11 @@ class Sizer:
             short = [key for key, (farad, _) in needed.items()
                      if self.passive_values(self.corners[key[0]], resistor, trial)[1] < farad]
             if not short:
-                break
+                return trial
             if side >= c["cc_unit_um"]:
                 count, side = count + 1, step_up(c["cc_unit_um"] * math.sqrt(farad / unit_farad / (count + 1)), 0.1)
             else:
                 side = round(side + 0.1, 6)
-        self.cc_need = {"corner": corner_name, "iload_a": load, "cload_f": cload, "farad": farad,
-                        "units_needed": farad / unit_farad}
-        return trial
 
     # dynamic biasing: coupling, filter and bias networks
 
@@ -940,8 +959,7 @@ class Sizer:
         if target >= 90:
             raise SizingError(f"{self.spec.path}: a phase-margin target of {target:g} deg (the limit and "
                               "sizing.pm_margin_deg) is not below the 90 deg of expression 3")
-        cc = self.cc_device(with_rc, target)
-        return replace(with_rc, devices=devices + [with_rc.device("Rc"), cc])
+        return replace(with_rc, devices=devices + [with_rc.device("Rc")] + self.cc_device(with_rc, target))
 
 
 # Predictions of the small-signal model
@@ -1369,10 +1387,12 @@ def print_sizing(sizer, sizing):
     print(f"\nRc {sizer.rc_target['rc_ohm']:.1f} ohm = 1/gm1 at the least load (expression 2, gm1 "
           f"{sizer.rc_target['gm1_s'] * 1e3:.3f} mS at {sizer.typical.name}): {rc.parallel} x res_xhigh_po "
           f"{rc.w:g} x {rc.l:g} um")
-    need = sizer.cc_need
+    need, ca = sizer.cc_need, sizing.design.device("Ca")
     print(f"Cc {need['farad'] * 1e12:.2f} pF needed (expression 3 with no z2 credit, "
           f"{sizer.pm_limit() + c['pm_margin_deg']:g} deg, at {need['corner']}, {need['iload_a'] * 1e3:g} mA, "
-          f"{need['cload_f'] * 1e12:g} pF): {cc.parallel} x cap_mim_m3_1 {cc.w:g} x {cc.l:g} um")
+          f"{need['cload_f'] * 1e12:g} pF)")
+    print(f"  {c['cc_miller_share']:g} of it from vc to vg (Cc): {cc.parallel} x cap_mim_m3_1 {cc.w:g} x {cc.l:g} um")
+    print(f"  {c['cc_cascode_share']:g} of it from vc to va (Ca): {ca.parallel} x cap_mim_m3_1 {ca.w:g} x {ca.l:g} um")
 
     print_coupling(sizer, sizing)
 

@@ -3,7 +3,8 @@
 `icecap` takes the written specification of a capacitor-less low-dropout regulator to a cell that is laid out,
 extracted and signed off on the SkyWater SKY130 1.8 V devices. The regulator is the cascoded flipped-voltage
 follower of "Internally compensated LDO regulator based on the Cascoded FVF" (Hinojo, Luján-Martínez, Torralba and
-Ramírez-Angulo): pass device M1, error transistor M2, cascode M3, Miller Rc-Cc, the RC-coupled dynamic biasing of
+Ramírez-Angulo): pass device M1, error transistor M2, cascode M3, Miller Rc-Cc (drawn part to the gate of M1 and
+part to the source of the cascode, Ca), the RC-coupled dynamic biasing of
 the paper's Fig. 2 (M13 with C1, C2 and R1 drives IBIAS2, and the differential amplifier M21 to M27 with C3, C4,
 R2 and the reference filter R3-C5 drives IBIAS3), and a replica MR that sets the gate of M2 from VREF. It makes the
 1.2 V analog rail from the noisy 1.8 V digital supply, so the line step and the rejection of VIN are judged beside
@@ -94,7 +95,11 @@ than the tables' widest), runs MR at the current density of M2, and sizes the ca
 for the headroom of M13 (MB10's gate is on `vcn`, which RB1 feeds from VREF, so both keep room at the slow cold
 corner and the bias has no state without current). Rc is 1/gm1 at the least load (expression 2 of the paper), and Cc is the smallest
 capacitor that meets the phase-margin limit plus the design margin by expression 3 with no credit for z2, at
-every corner, load and CLOAD, with the capacitor corners applied. The dynamic biasing of Fig. 2 follows: C1
+every corner, load and CLOAD, with the capacitor corners applied. A share of that capacitance (cc_miller_share) is
+drawn from Rc to `vg` as Cc, and another (cc_cascode_share) from Rc to `va`, the source of M3, as Ca. The current of
+Ca reaches `vg` through M3, so the loop keeps its bandwidth while less capacitance ties `vg` to VOUT, and `vg`
+follows VIN more closely at 1 MHz, which is where M1 passes the ripple of VIN to VOUT. The part on `vg` damps the
+pole pair near 30 MHz that Ca alone leaves at 1 and 10 mA. The dynamic biasing of Fig. 2 follows: C1
 and C3 give the gates of M13 and M27 the swing that raises IBIAS2 by the current that slews Cc and Cgd of M1 with
 a line step of the VIN range in 1 us, and IBIAS3 by ibias3_boost_ua. Each C is the response of its RC network to
 a ramp, dVgate = (dVin/dt) R C (1 - exp(-dt/RC)), solved for C with R1 or R2 at the kit's value. Expression 1 as
