@@ -448,7 +448,7 @@ def test_wider_cload_range_with_a_smaller_ibias3_share_is_compensated_and_judged
 
     # Cc of 12 units slows the load step at ss_hot past the 0.1 mV that a settled hold allows
     stops(result, "load_step.sp at ss_hot", "not settled")
-    needed = re.search(r"^Cc .* needed \(expression 3 .* 0\.1 mA, 200 pF\): (\d+) x ", result.stdout, re.M)
+    needed = re.search(r"^Cc .* needed \(expression 3 .* 0\.1 mA, 200 pF\)\n  .* \(Cc\): (\d+) x ", result.stdout, re.M)
     assert needed and int(needed[1]) > record.load(SIZES).device("Cc").parallel
     assert "load step from 0.1 to 10 mA on the schematic netlist at 5 corners and CLOAD 0, 100, 200 pF" in result.stdout
 
