@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from icecap import pdk
-from icecap.design import DesignError
+from icecap.design import BIASINGS, DesignError
 from icecap.lut import LutError
 from icecap.model import ModelError
 from icecap.pdk import PdkError
@@ -39,6 +39,14 @@ def _model(args):
 def _lookup(args):
     from icecap import lut
     return lut.main(args)
+
+
+def _one_line_errors(command):
+    """Make a command's refusal of its arguments one line with exit status 2, without the usage text."""
+    def error(message):
+        command.exit(2, f"{command.prog}: {message}\n")
+
+    command.error = error
 
 
 def parser():
@@ -88,7 +96,10 @@ def parser():
     sizing.add_argument("--tables", default=str(lut.FOLDER), help="folder of the device tables of icecap lut")
     sizing.add_argument("--model-tables", help="folder for the tables at the design's sizes (default: build/lut/NAME)")
     sizing.add_argument("-j", "--jobs", type=int, default=default_jobs(), help="corners run at once")
+    sizing.add_argument("--biasing", choices=BIASINGS, default="dynamic",
+                        help="dynamic, the RC-coupled biasing of Fig. 2 (default), or static, the bias mirrors before it")
     sizing.set_defaults(run=_size, kit=True)
+    _one_line_errors(sizing)
 
     model = commands.add_parser("model", help="predict loop gain, poles and zeros, supply rejection and the faults from the small-signal model")
     model.add_argument("folder", help="design folder holding sizes.toml, such as build/ldo_analog_rail")

@@ -14,6 +14,7 @@ KINDS = {
 }
 XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 PORTS = ("VIN", "VOUT", "VSNS", "VREF", "IBIAS", "VSS")
+BIASINGS = ("dynamic", "static")
 
 
 class DesignError(Exception):
@@ -51,6 +52,7 @@ class Design:
     devices: list
     path: Path = None
     notes: dict = field(default_factory=dict)
+    biasing: str = "dynamic"
 
     def device(self, name):
         for device in self.devices:
@@ -149,6 +151,9 @@ def load(path):
     ports = tuple(cell.get("ports", ()))
     if ports != PORTS:
         raise DesignError(f"{path}: [cell] ports must be {' '.join(PORTS)}")
+    biasing = cell.get("biasing", "dynamic")
+    if biasing not in BIASINGS:
+        raise DesignError(f"{path}: [cell] biasing must be {' or '.join(BIASINGS)}, not {biasing!r}")
     entries = table.get("device")
     if not isinstance(entries, list) or not entries:
         raise DesignError(f"{path}: no [[device]] entries")
@@ -157,7 +162,7 @@ def load(path):
     for name in names:
         if names.count(name) > 1:
             raise DesignError(f"{path}: device {name} is listed twice")
-    return Design(cell["name"], ports, devices, path, table.get("notes", {}))
+    return Design(cell["name"], ports, devices, path, table.get("notes", {}), biasing)
 
 
 def write_atomic(path, text):
@@ -195,6 +200,8 @@ def text(record, header=(), comments=None):
     comments = comments or {}
     lines = [f"# {line}" if line else "#" for line in header]
     lines += ["", "[cell]", f'name = "{record.name}"', "ports = [" + ", ".join(f'"{port}"' for port in record.ports) + "]"]
+    if record.biasing != "dynamic":
+        lines.append(f'biasing = "{record.biasing}"')
     for device in record.devices:
         lines.append("")
         if device.name in comments:

@@ -32,15 +32,21 @@ def run_xschem(schematic, folder, name, rcfile):
     """Netlist the schematic into a scratch folder under `folder`; return the text."""
     if shutil.which("xschem") is None:
         raise DesignError("xschem is not on PATH")
+    if not Path(schematic).is_file():
+        raise DesignError(f"{schematic}: no such schematic")
 
     # xschem can exit 1 when it has no user folder
     (Path.home() / ".xschem").mkdir(exist_ok=True)
 
+    # Netlist a copy named after the cell, because xschem names the .subckt after the schematic's file and the
+    # static variant's schematic has a file of its own.
     scratch = Path(tempfile.mkdtemp(dir=folder, prefix=".xschem-"))
     try:
+        copy = scratch / f"{name}.sch"
+        shutil.copyfile(schematic, copy)
         command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
                    "--tcl", "set undo_type memory; set top_is_subckt 1",
-                   "-o", str(scratch), "-N", f"{name}.spice", str(schematic)]
+                   "-o", str(scratch), "-N", f"{name}.spice", str(copy)]
         result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
         output = scratch / f"{name}.spice"
         if result.returncode != 0 or not output.is_file():
@@ -192,12 +198,19 @@ def netlist_text(sizes, raw, schematic):
     return "\n".join([title, header, *body, ".ends", ""])
 
 
+def schematic_of(sizes):
+    """The xschem schematic of a design's biasing: NAME.sch, or NAME_static.sch for the static mirrors."""
+    suffix = "" if sizes.biasing == "dynamic" else f"_{sizes.biasing}"
+    schematic = ROOT / "xschem" / f"{sizes.name}{suffix}.sch"
+    if not schematic.is_file():
+        raise DesignError(f"{schematic}: no such schematic")
+    return schematic
+
+
 def main(args):
     folder = Path(args.folder)
     sizes = design.load(folder / "sizes.toml")
-    schematic = ROOT / "xschem" / f"{sizes.name}.sch"
-    if not schematic.is_file():
-        raise DesignError(f"{schematic}: no such schematic")
+    schematic = schematic_of(sizes)
     rcfile = pdk.tech("xschem", "xschemrc")
 
     # write the parameter file for the schematic

@@ -103,10 +103,37 @@ TOPOLOGY = [
     ("Rc", "res_xhigh_po", {"p": "VOUT", "n": "vc"}, "", ""),
     ("Cc", "cap_mim_m3_1", {"top": "vg", "bottom": "vc"}, "", ""),
 ]
+
+# the cell before the dynamic biasing: IBIAS3 and the pfet-mirror feed mirrored from IBIAS, vcn fed by MB8, and
+# MB10's gate on VREF
+STATIC_TOPOLOGY = [
+    ("M1", "pfet_01v8", {"d": "VOUT", "g": "vg", "s": "VIN", "b": "VIN"}, "", "pass"),
+    ("M2", "pfet_01v8", {"d": "va", "g": "vset", "s": "VSNS", "b": "VSNS"}, "", "error"),
+    ("MR", "pfet_01v8", {"d": "vset", "g": "vset", "s": "VREF", "b": "VREF"}, "", "replica"),
+    ("M3", "nfet_01v8", {"d": "vg", "g": "vcn", "s": "va", "b": "VSS"}, "", "cascode"),
+    ("MB1", "nfet_01v8", {"d": "IBIAS", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "reference"),
+    ("MB2", "nfet_01v8", {"d": "va", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "ibias1"),
+    ("MB3", "nfet_01v8", {"d": "vg", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "ibias3"),
+    ("MB4", "nfet_01v8", {"d": "vbn", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "pfet mirror feed"),
+    ("MB5", "nfet_01v8", {"d": "vset", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "replica sink"),
+    ("MB11", "nfet_01v8", {"d": "VOUT", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "output bleeder"),
+    ("MB6", "pfet_01v8", {"d": "vbp", "g": "vbp", "s": "VIN", "b": "VIN"}, "pmirror", "pfet mirror reference"),
+    ("MB7", "pfet_01v8", {"d": "vg", "g": "vbp", "s": "VIN", "b": "VIN"}, "pmirror", "ibias2"),
+    ("MB8", "pfet_01v8", {"d": "vcn", "g": "vbp", "s": "VIN", "b": "VIN"}, "pmirror", "cascode bias feed"),
+    ("MB9", "nfet_01v8", {"d": "vcn", "g": "vcn", "s": "VSS", "b": "VSS"}, "", "cascode bias diode"),
+    ("MB10", "nfet_01v8", {"d": "vbp", "g": "VREF", "s": "vbn", "b": "VSS"}, "", "pfet mirror feed cascode"),
+    ("Rc", "res_xhigh_po", {"p": "VOUT", "n": "vc"}, "", ""),
+    ("Cc", "cap_mim_m3_1", {"top": "vg", "bottom": "vc"}, "", ""),
+]
+TOPOLOGIES = {"dynamic": TOPOLOGY, "static": STATIC_TOPOLOGY}
 MOS_KINDS = ("pfet_01v8", "nfet_01v8")
 COMMENTS = {"M1": "Core", "MB1": "Bias mirrors from IBIAS, one unit current a finger", "MB9": "Cascode bias",
             "M13": "Dynamic biasing of IBIAS2 (Fig. 2a)", "M26": "Dynamic biasing of IBIAS3 (Fig. 2b)",
             "RB1": "Coupling and bias resistors and capacitors of the dynamic biasing", "Rc": "Miller compensation"}
+
+# MB10 of the static mirrors has at most vbp - VREF + Vth above its vdsat whatever its size, so its headroom is
+# printed and does not stop
+UNBOUNDED = {"dynamic": (), "static": ("MB10 at vbp",)}
 
 # line step that expression 1 sizes C1 and C3 for, the edge of the line-step testbench
 LINE_EDGE_S = 1e-6
@@ -232,7 +259,7 @@ def loop_cases(spec):
     return _merged(loads), _merged(cloads)
 
 
-def check_conditions(spec, corners):
+def check_conditions(spec, corners, biasing="dynamic"):
     """The rows' loads and CLOAD values against their ranges, and the VIN and temperature ranges against the corner
     table, at whose supplies and temperatures the sizer designs.
 
@@ -244,8 +271,9 @@ def check_conditions(spec, corners):
         load_step_ends(spec)
     low, high = span["vin_v"]
     if not low < high:
+        sized = "that C1 and C3 are sized for" if biasing == "dynamic" else "that the sizer runs"
         raise SizingError(f"{spec.path}: conditions.vin_v = [{low:g}, {high:g}] holds one supply, so the line step "
-                          "that C1 and C3 are sized for has no step")
+                          f"{sized} has no step")
     for row in spec.rows:
         for name in ROW_CONDITIONS:
             row_points(spec, row, name)
@@ -394,8 +422,8 @@ def worst(values, lowest=True):
     return next((corner, value) for corner, value in values.items() if value == found)
 
 
-def _device(name, **sizes):
-    for entry in TOPOLOGY:
+def _device(name, topology=TOPOLOGY, **sizes):
+    for entry in topology:
         if entry[0] == name:
             _, kind, pins, group, role = entry
             return Device(name, kind, dict(pins), group=group, role=role, **sizes)
@@ -405,7 +433,13 @@ def _device(name, **sizes):
 # Sizing steps
 
 class Sizer:
-    def __init__(self, spec, tables, corners, work):
+    def __init__(self, spec, tables, corners, work, biasing="dynamic"):
+        if biasing not in TOPOLOGIES:
+            raise SizingError(f"biasing must be {' or '.join(TOPOLOGIES)}, not {biasing!r}")
+        self.biasing = biasing
+        self.topology = TOPOLOGIES[biasing]
+        self.sink = "M13" if biasing == "dynamic" else "MB4"
+        self.dynamic = None
         self.spec = spec
         self.tables = tables
         self.corners = corners
@@ -417,6 +451,9 @@ class Sizer:
         self.ibias = condition(spec, "ibias_ua") * 1e-6
         self.loads = [value * RANGES["iload_ma"][0] for value in ranges(spec)["iload_ma"]]
         self.reached = {}
+
+    def device(self, name, **sizes):
+        return _device(name, self.topology, **sizes)
 
     def settled(self, names, kind, length, width, current, gm_id, vds, vsb=0.0):
         """A stepped finger width, stopped when it is too wide or misses its gm/ID by more than 10 %."""
@@ -454,20 +491,28 @@ class Sizer:
         found = {"ibias": self.ibias * 1e6, "ibias1": c["error_ua"] + c["cascode_ua"],
                  "ibias2": c["cascode_ua"] + c["ibias3_ua"], "ibias3": c["ibias3_ua"], "error": c["error_ua"],
                  "cascode": c["cascode_ua"], "replica": c["replica_ua"], "feed": c["feed_ua"],
-                 "cascode_bias": c["cascode_bias_ua"], "bleeder": c["bleeder_ua"], "tail": c["tail_ua"],
-                 "ibias3_drive": c["tail_ua"] / 2}
+                 "cascode_bias": c["cascode_bias_ua"], "bleeder": c["bleeder_ua"]}
+        dynamic = self.biasing == "dynamic"
+        if dynamic:
+            found.update({"tail": c["tail_ua"], "ibias3_drive": c["tail_ua"] / 2})
 
         # IBIAS2 and the M2 current end in IBIAS1 or IBIAS3, and IBIAS3 comes from IBIAS2, so none is counted again
         found["iq"] = (found["ibias"] + found["ibias1"] + found["ibias3"] + found["feed"] + found["cascode_bias"]
-                       + found["bleeder"] + found["replica"] + found["tail"] + found["ibias3_drive"])
+                       + found["bleeder"] + found["replica"])
+        if dynamic:
+            found["iq"] = found["iq"] + found["tail"] + found["ibias3_drive"]
         ceiling = limit(self.spec, "iq", "max")
         if found["iq"] > ceiling:
             raise SizingError(f"{self.spec.path}: the bias needs {found['iq']:g} uA of quiescent current, above the "
                               f"iq limit of {ceiling:g} uA")
-        drawn = found["replica"] + found["cascode_bias"]
+
+        # the static mirrors feed vcn from MB8, so only MR draws from VREF
+        drawn = found["replica"] + (found["cascode_bias"] if dynamic else 0.0)
         if drawn > condition(self.spec, "vref_max_ua"):
-            raise SizingError(f"{self.spec.path}: MR and RB1 draw {drawn:g} uA from VREF, above "
-                              f"conditions.vref_max_ua = {condition(self.spec, 'vref_max_ua'):g}")
+            raise SizingError(f"{self.spec.path}: {'MR and RB1 draw' if dynamic else 'MR draws'} {drawn:g} uA from "
+                              f"VREF, above conditions.vref_max_ua = {condition(self.spec, 'vref_max_ua'):g}")
+        if not dynamic:
+            return found
         share = found["ibias3"] / found["ibias3_drive"]
         if abs(share - round(share)) > 1e-9 or round(share) < 1:
             raise SizingError(f"{self.spec.path}: IBIAS3 of {found['ibias3']:g} uA is not a whole number of M24's "
@@ -481,13 +526,24 @@ class Sizer:
         devices = {}
 
         # mirrors: one unit a finger at their gm/ID
-        nw = self.unit_width("MB1, MB2, MB5, MB11, M21, M13", "nfet_01v8", c["nmirror_l"], unit, c["nmirror_gm_id"])
-        pw = self.unit_width("MB6, MB7", "pfet_01v8", c["pmirror_l"], unit, c["pmirror_gm_id"])
-        for name, current in (("MB1", "ibias"), ("MB2", "ibias1"), ("M13", "feed"), ("MB5", "replica"),
-                              ("MB11", "bleeder"), ("M21", "tail")):
-            devices[name] = _device(name, w=nw, l=c["nmirror_l"], nf=self.fingers(currents[current], name))
-        for name, current in (("MB6", "feed"), ("MB7", "ibias2")):
-            devices[name] = _device(name, w=pw, l=c["pmirror_l"], nf=self.fingers(currents[current], name))
+        if self.biasing == "dynamic":
+            nmirror = (("MB1", "ibias"), ("MB2", "ibias1"), ("M13", "feed"), ("MB5", "replica"), ("MB11", "bleeder"),
+                       ("M21", "tail"))
+            pmirror = (("MB6", "feed"), ("MB7", "ibias2"))
+            nnames, pnames = "MB1, MB2, MB5, MB11, M21, M13", "MB6, MB7"
+        else:
+            nmirror = (("MB1", "ibias"), ("MB2", "ibias1"), ("MB3", "ibias3"), ("MB4", "feed"), ("MB5", "replica"),
+                       ("MB11", "bleeder"))
+            pmirror = (("MB6", "feed"), ("MB7", "ibias2"))
+            nnames, pnames = "MB1, MB2, MB3, MB4, MB5, MB11", "MB6, MB7, MB8"
+        nw = self.unit_width(nnames, "nfet_01v8", c["nmirror_l"], unit, c["nmirror_gm_id"])
+        pw = self.unit_width(pnames, "pfet_01v8", c["pmirror_l"], unit, c["pmirror_gm_id"])
+        for name, current in nmirror:
+            devices[name] = self.device(name, w=nw, l=c["nmirror_l"], nf=self.fingers(currents[current], name))
+        for name, current in pmirror:
+            devices[name] = self.device(name, w=pw, l=c["pmirror_l"], nf=self.fingers(currents[current], name))
+        if self.biasing == "static":
+            devices["MB8"] = self.bias_feed(currents["cascode_bias"], pw)
 
         # error transistor and its replica at one current density
         ew = self.settled("M2, MR", "pfet_01v8", c["error_l"],
@@ -510,11 +566,28 @@ class Sizer:
         cw = self.settled("M3", "nfet_01v8", c["cascode_l"], finger(cw), unit, c["cascode_gm_id"], CASCODE_VDS_V, va)
         devices["M3"] = _device("M3", w=cw, l=c["cascode_l"], nf=self.fingers(c["cascode_ua"], "M3"))
 
-        devices.update(self.amplifier(currents, vcn))
-        devices["MB10"] = _device("MB10", w=self.feed_cascode(devices), l=c["bias_l"], nf=1)
+        if self.biasing == "dynamic":
+            devices.update(self.amplifier(currents, vcn))
+        devices["MB10"] = self.device("MB10", w=self.feed_cascode(devices), l=c["bias_l"], nf=1)
         devices["M1"] = self.pass_device()
-        design = Design("placeholder", record.PORTS, [devices[entry[0]] for entry in TOPOLOGY if entry[1] in MOS_KINDS])
+        design = Design("placeholder", record.PORTS,
+                        [devices[entry[0]] for entry in self.topology if entry[1] in MOS_KINDS], biasing=self.biasing)
         return design, currents
+
+    def bias_feed(self, current_ua, width):
+        """MB8 of the static mirrors, which carries the bias of vcn from the pfet mirror.
+
+        A bias that is not a whole number of unit fingers (0.6 uA in the default specification, chosen for RB1 of
+        the dynamic biasing) is carried by fewer, narrower fingers of the mirror's length. Those cannot share the
+        mirror's interdigitated block, so MB8 is then drawn on its own.
+        """
+        c = self.choice
+        count = max(1, math.ceil(current_ua / c["unit_ua"] - 1e-9))
+        feed = self.device("MB8", w=width, l=c["pmirror_l"], nf=count)
+        if abs(count * c["unit_ua"] - current_ua) < 1e-9:
+            return feed
+        share = finger(width * current_ua / (c["unit_ua"] * count))
+        return replace(feed, w=share, group="")
 
     # differential amplifier of IBIAS3
 
@@ -544,13 +617,14 @@ class Sizer:
         return self.tables.vgs(corner, "nfet_01v8", mb9.l, mb9.w, current / mb9.total_width, 0, diode=True)
 
     def feed_nodes(self, corner, devices, width):
-        """vbp, vbn and the headroom of MB10 and M13 above their vdsat at one corner."""
+        """vbp, vbn and the headroom of MB10 and of the sink below it (M13, or MB4 of the static mirrors) above
+        their vdsat at one corner."""
         c, tables = self.choice, self.tables
         feed = c["feed_ua"] * 1e-6
-        mb6, m13 = devices["MB6"], devices["M13"]
+        mb6, m13 = devices["MB6"], devices[self.sink]
         vsg6 = tables.vgs(corner, "pfet_01v8", mb6.l, mb6.w, feed / mb6.total_width, 0, diode=True)
         vbp = corner.vdd - vsg6
-        vcn = self.vcn(corner, devices["MB9"])
+        vcn = self.vcn(corner, devices["MB9"]) if self.biasing == "dynamic" else self.vref
         vbn = 0.2
         for _ in range(SETTLE_STEPS):
             vgs10 = tables.vgs(corner, "nfet_01v8", c["bias_l"], width, feed / width, max(vbp - vbn, 0.05), vbn)
@@ -569,6 +643,11 @@ class Sizer:
         def balance(width):
             found = [self.feed_nodes(corner, devices, width) for corner in self.corners.values()]
             return min(nodes[3] for nodes in found) - min(nodes[2] for nodes in found)
+
+        # With its gate on VREF, MB10 leaves MB4 headroom_v above its vdsat at every corner and takes the rest.
+        if self.biasing == "static":
+            balance = lambda width: (min(self.feed_nodes(corner, devices, width)[3] for corner in self.corners.values())
+                                     - self.choice["headroom_v"])
 
         low_width, high_width = MIN_WIDTH_UM, 40.0
         for _ in range(30):
@@ -680,7 +759,21 @@ class Sizer:
         vdsat_n = lambda vds: figure(mb1, "vdsat", vgs_n, max(vds, 0.05))
         vdsat_p = lambda vds: figure(mb6, "vdsat", vsg_p, max(vds, 0.05))
         vdsat3 = figure(m3, "vdsat", vgs3, max(vg[self.loads[1]] - va, 0.05), va)
-        vbp, vbn, own, below = self.feed_nodes(corner, {"MB6": mb6, "M13": get("M13"), "MB9": mb9}, get("MB10").w)
+        vbp, vbn, own, below = self.feed_nodes(corner, {"MB6": mb6, self.sink: get(self.sink), "MB9": mb9},
+                                               get("MB10").w)
+        headroom = {
+            "MB2 at va": va - vdsat_n(va),
+            "MB5 at vset": vset - vdsat_n(vset),
+            "M3 at full load": vg[self.loads[1]] - va - vdsat3,
+            "MB3 at full load": vg[self.loads[1]] - vdsat_n(vg[self.loads[1]]),
+            "MB7 at the least load": corner.vdd - vg[self.loads[0]] - vdsat_p(corner.vdd - vg[self.loads[0]]),
+            f"{self.sink} at vbn": below,
+            "MB10 at vbp": own,
+        }
+        voltages = {"vcn": vcn, "va": va, "vset": vset, "vout": vout, "vbp": vbp, "vbn": vbn}
+        if self.biasing == "static":
+            voltages.update({"vg_least_load": vg[self.loads[0]], "vg_full_load": vg[self.loads[1]]})
+            return voltages, headroom
 
         # differential amplifier: tail, pair and the IBIAS3 drive
         half = c["tail_ua"] / 2 * 1e-6
@@ -695,21 +788,13 @@ class Sizer:
         vdsat26 = figure(m26, "vdsat", vgs26, max(vd2 - vt, 0.05), vt)
         vdsat23 = figure(m23, "vdsat", vsg23, max(corner.vdd - vb3, 0.05))
 
-        headroom = {
-            "MB2 at va": va - vdsat_n(va),
-            "MB5 at vset": vset - vdsat_n(vset),
-            "M3 at full load": vg[self.loads[1]] - va - vdsat3,
-            "MB3 at full load": vg[self.loads[1]] - vdsat_n(vg[self.loads[1]]),
-            "MB7 at the least load": corner.vdd - vg[self.loads[0]] - vdsat_p(corner.vdd - vg[self.loads[0]]),
-            "M13 at vbn": below,
-            "MB10 at vbp": own,
+        headroom.update({
             "M21 at vt": vt - vdsat_n(vt),
             "M26 at vd2": vd2 - vt - vdsat26,
             "M23 at vb3": corner.vdd - vb3 - vdsat23,
-        }
-        voltages = {"vcn": vcn, "va": va, "vset": vset, "vout": vout, "vbp": vbp, "vbn": vbn, "vt": vt, "vd2": vd2,
-                    "vb3": vb3,
-                    "vg_least_load": vg[self.loads[0]], "vg_full_load": vg[self.loads[1]]}
+        })
+        voltages.update({"vt": vt, "vd2": vd2, "vb3": vb3,
+                         "vg_least_load": vg[self.loads[0]], "vg_full_load": vg[self.loads[1]]})
         return voltages, headroom
 
     def bias_checks(self, design):
@@ -718,7 +803,8 @@ class Sizer:
         checks = []
         for what in next(iter(found.values()))[1]:
             corner, value = worst({name: found[name][1][what] for name in found})
-            checks.append(Check(f"headroom of {what}", value, self.choice["headroom_v"], corner, "V"))
+            checks.append(Check(f"headroom of {what}", value, self.choice["headroom_v"], corner, "V",
+                                stops=what not in UNBOUNDED[self.biasing]))
         vout = {name: found[name][0]["vout"] for name in found}
         for lowest in (True, False):
             corner, value = worst(vout, lowest)
@@ -1055,13 +1141,13 @@ def write_outputs(sizing, folder, label, named):
     folder = Path(folder)
     name = sizing.design.name
     header = [line.format(name=name, spec=label) for line in HEADER]
+    if sizing.design.biasing != "dynamic":
+        header[0] += f", with the {sizing.design.biasing} bias mirrors of the cell before the dynamic biasing"
     record.write_atomic(folder / "sizes.toml", record.text(sizing.design, header, COMMENTS))
     written = record.load(folder / "sizes.toml")
     if written.devices != sizing.design.devices:
         raise SizingError(f"{folder / 'sizes.toml'}: reads back differently from the sizes written")
-    schematic = netlist.ROOT / "xschem" / f"{name}.sch"
-    if not schematic.is_file():
-        raise SizingError(f"{schematic}: no such schematic")
+    schematic = netlist.schematic_of(written)
     record.write_atomic(folder / "params.spice", netlist.params_text(replace(written, path=named)))
     raw = netlist.run_xschem(schematic, folder, name, pdk.tech("xschem", "xschemrc"))
     record.write_atomic(folder / f"{name}.spice", netlist.netlist_text(replace(written, path=named), raw, schematic))
@@ -1226,7 +1312,7 @@ def line_step_figures(spec, netlist_path, corners, work, jobs):
     return found
 
 
-def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
+def run(spec_path, out, tables_folder, model_tables, jobs, work=None, biasing="dynamic"):
     import shutil
 
     spec = specification.load(spec_path)
@@ -1239,18 +1325,22 @@ def run(spec_path, out, tables_folder, model_tables, jobs, work=None):
     out = Path(out)
     work = Path(work) if work else out / "size"
     tables = Tables(tables_folder, corners, lengths)
-    sizer = Sizer(spec, tables, corners, work)
+    sizer = Sizer(spec, tables, corners, work, biasing)
 
     # the conditions designed at, then the transistors, their bias and the compensation
     print(f"icecap size: {spec.name} from {spec_path} with the tables in {tables_folder}")
-    notes = check_conditions(spec, corners)
+    if biasing != "dynamic":
+        print(f"icecap size: {biasing} biasing, the bias mirrors of the cell before the dynamic biasing of Fig. 2")
+    notes = check_conditions(spec, corners, biasing)
     loads, cloads = loop_cases(spec)
     print_conditions(spec, corners, loads, cloads, notes)
     transistors, currents = sizer.size()
     transistors = replace(transistors, name=spec.name)
     checks, voltages = sizer.bias_checks(transistors)
-    sized = sizer.couple(sizer.compensate(transistors))
-    checks.append(sizer.vref_check(sized))
+    sized = sizer.compensate(transistors)
+    if biasing == "dynamic":
+        sized = sizer.couple(sized)
+        checks.append(sizer.vref_check(sized))
     sizing = Sizing(sized, currents, chosen, checks)
     print_sizing(sizer, sizing)
     stop_on(spec_path, checks)
@@ -1349,13 +1439,15 @@ def print_sizing(sizer, sizing):
     print("\nBranch currents (uA)")
     for key in ("ibias", "ibias1", "ibias2", "ibias3", "error", "cascode", "replica", "feed", "cascode_bias", "bleeder",
                 "tail", "ibias3_drive"):
-        print(f"  {key:14s} {currents[key]:6.1f}")
+        if key in currents:
+            print(f"  {key:14s} {currents[key]:6.1f}")
     print(f"  {'quiescent':14s} {currents['iq']:6.1f}  (iq limit {limit(sizer.spec, 'iq', 'max'):g})")
 
     print("\nDevices")
     print(f"  {'device':6s} {'kind':12s} {'L':>6s} {'w':>7s} {'nf':>4s}  {'gm/ID chosen, reached':>21s}")
     targets = {"M2": "error_gm_id", "MR": "error_gm_id", "M3": "cascode_gm_id", "MB9": "bias_gm_id",
-               "M13": "nmirror_gm_id", "M26": "pair_gm_id", "M27": "pair_gm_id", "M25": "load_gm_id"}
+               "M13": "nmirror_gm_id", "M26": "pair_gm_id", "M27": "pair_gm_id", "M25": "load_gm_id",
+               "MB8": "pmirror_gm_id"}
     for device in sizing.design.devices:
         if device.kind not in ("pfet_01v8", "nfet_01v8"):
             continue
@@ -1363,7 +1455,8 @@ def print_sizing(sizer, sizing):
                                            "ibias3": "nmirror_gm_id", "dpload": "load_gm_id"}.get(device.group)
         choice = f"{c[key]:10.1f} {sizer.reached[device.name]:10.1f}" if key else f"{'-':>10s} {'-':>10s}"
         reason = {"M1": f"{sizer.loads[1] * 1e3:g} mA at the dropout limit at {sizer.notes_pass['corner']}",
-                  "MB10": "vbp shared with M13 at every corner"}.get(device.name, "")
+                  "MB10": "vbp shared with M13 at every corner" if sizer.biasing == "dynamic"
+                  else "MB4 headroom at every corner"}.get(device.name, "")
         print(f"  {device.name:6s} {device.kind:12s} {device.l:6g} {device.w:7g} {device.nf:4d}  {choice}  {reason}")
     rc, cc = sizing.design.device("Rc"), sizing.design.device("Cc")
     print(f"\nRc {sizer.rc_target['rc_ohm']:.1f} ohm = 1/gm1 at the least load (expression 2, gm1 "
@@ -1374,12 +1467,13 @@ def print_sizing(sizer, sizing):
           f"{sizer.pm_limit() + c['pm_margin_deg']:g} deg, at {need['corner']}, {need['iload_a'] * 1e3:g} mA, "
           f"{need['cload_f'] * 1e12:g} pF): {cc.parallel} x cap_mim_m3_1 {cc.w:g} x {cc.l:g} um")
 
-    print_coupling(sizer, sizing)
+    if sizer.biasing == "dynamic":
+        print_coupling(sizer, sizing)
 
     print("\nBias at the worst corner")
     for check in sizing.checks:
         print(f"  {check.what:34s} {check.value:7.3f} {check.unit}  limit {check.limit:.3f}  margin "
-              f"{check.margin:+.3f}  at {check.corner}")
+              f"{check.margin:+.3f}  at {check.corner}{'' if check.stops else '  (printed, does not stop)'}")
 
 
 def print_coupling(sizer, sizing):
@@ -1433,7 +1527,7 @@ def main(args):
     """`icecap size`: size the core from a specification."""
     try:
         return run(args.spec, args.out, args.tables, args.model_tables or Path(lut.FOLDER) / Path(args.out).name,
-                   args.jobs)
+                   args.jobs, biasing=args.biasing)
     except (SizingError, DesignError, lut.LutError, spice.SpiceError) as error:
         print(f"icecap size: {error}", file=sys.stderr)
         return 2
