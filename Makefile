@@ -2,6 +2,11 @@
 
 NAME := ldo_analog_rail
 BUILD := build/$(NAME)
+
+# dynamic, the RC-coupled biasing of Fig. 2, or static, the bias mirrors before it (make static)
+BIASING := dynamic
+SCHEMATIC := xschem/$(NAME)$(if $(filter static,$(BIASING)),_static).sch
+
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SYSTEM_PYTHON ?= python3
@@ -12,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 # a sizing that stops leaves no sizes.toml behind
 .DELETE_ON_ERROR:
 
-.PHONY: setup lut lut-benchmark design-lut model model-report design netlist layout signoff sizing-study crossings test clean
+.PHONY: setup lut lut-benchmark design-lut model model-report design static netlist layout signoff sizing-study crossings test clean
 
 setup: $(VENV)/.installed
 
@@ -31,7 +36,7 @@ lut-benchmark: setup
 	$(PYTHON) benchmarks/lut_speed.py
 
 # tables at the lengths and widths of the design, at the processes of the corner table, for the model
-DESIGN_TABLES := build/lut/$(NAME)
+DESIGN_TABLES := build/lut/$(notdir $(BUILD))
 design-lut: design
 	$(PYTHON) -m icecap.cli lut --design $(BUILD) --corners tt,ss,ff --out $(DESIGN_TABLES)
 
@@ -45,11 +50,11 @@ model-report: design-lut
 # sizing from the specification and the tables; icecap lut builds a missing or stale table first and keeps the rest
 LUT_TABLES := $(foreach corner,tt ss ff sf fs,build/lut/sky130A_$(corner).npz)
 SIZER := size design lut lut_build lut_check paper spec spice netlist pdk model measure poles cli
-SIZED_FROM := specs/$(NAME).toml xschem/$(NAME).sch signoff/$(NAME).limits.toml benches/load_step.sp \
+SIZED_FROM := specs/$(NAME).toml $(SCHEMATIC) signoff/$(NAME).limits.toml benches/load_step.sp \
 	$(foreach module,$(SIZER),src/icecap/$(module).py)
 $(BUILD)/sizes.toml: $(SIZED_FROM) $(wildcard $(LUT_TABLES)) | setup
 	$(PYTHON) -m icecap.cli lut
-	$(PYTHON) -m icecap.cli size specs/$(NAME).toml -o $(BUILD) --model-tables $(DESIGN_TABLES)
+	$(PYTHON) -m icecap.cli size specs/$(NAME).toml -o $(BUILD) --model-tables $(DESIGN_TABLES) --biasing $(BIASING)
 
 netlist: $(BUILD)/sizes.toml
 	$(PYTHON) -m icecap.cli netlist $(BUILD)
@@ -58,6 +63,10 @@ layout: $(BUILD)/sizes.toml
 	$(PYTHON) -m icecap.cli layout $(BUILD)
 
 design: $(BUILD)/sizes.toml layout
+
+# the cell with the static bias mirrors, in a folder of its own
+static:
+	$(MAKE) design BIASING=static BUILD=build/$(NAME)_static
 
 signoff: design
 	signoff run signoff/$(NAME).toml

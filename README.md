@@ -37,7 +37,7 @@ listed in signoff/pending, which is the list of what is not met or not built yet
 |---|---|---|
 | device tables | `icecap lut` | build/lut/sky130A_CORNER.npz, gm/ID, gm/gds and fT tables of nfet_01v8 and pfet_01v8 |
 | sizing | `icecap size specs/ldo_analog_rail.toml -o build/ldo_analog_rail` | sizes.toml, params.spice, ldo_analog_rail.spice and prediction.json |
-| netlist | `icecap netlist build/ldo_analog_rail` | params.spice and ldo_analog_rail.spice from sizes.toml and the xschem schematic, after you edit sizes.toml |
+| netlist | `icecap netlist build/ldo_analog_rail` | params.spice and ldo_analog_rail.spice from sizes.toml and the xschem schematic of the biasing it records, after you edit sizes.toml |
 | layout | `icecap layout build/ldo_analog_rail` | ldo_analog_rail.gds, drawn from sizes.toml with the project's own primitives, and its LEF abstract |
 | sign-off | `signoff run signoff/ldo_analog_rail.toml` | build/signoff/ldo_analog_rail/report.json and the tables |
 
@@ -119,6 +119,8 @@ design/ldo_analog_rail/sizes.toml is the committed copy of what `icecap size` wr
 equal. doc/first_cut.md keeps the hand calculation of the first cut beside the sized values, and doc/sizing.md
 (`make sizing-study`, outside CI) shows what Rc and Cc each buy. `make signoff` runs `make design` and then
 `signoff run`.
+`make static` builds the cell with the static bias mirrors of the design before the dynamic biasing (`icecap size
+--biasing static`) into build/ldo_analog_rail_static, and design/ldo_analog_rail_static/sizes.toml is its committed copy.
 
 `icecap layout` places the drawn devices in rows, each with a channel of met3 trunks below it that the blocks'
 pins are strapped down to. The pass device takes the bottom row. The pfet and nfet blocks fill the rows of the
@@ -140,7 +142,7 @@ the maximum load, which the phase margin alone cannot catch (DR2).
 |---|---|
 | specs/ | the specification, held equal to the locked limits by a test |
 | design/ldo_analog_rail/ | the committed sizes written by `icecap size` |
-| xschem/ | the schematic and the script that wrote it |
+| xschem/ | the schematics of the dynamic and the static biasing, and the script that wrote them |
 | views/ | the committed LEF abstract, held equal to the rebuilt one at sign-off |
 | benches/ | ngspice testbenches |
 | benchmarks/ | the speed benchmark of the device tables |
