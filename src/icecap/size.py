@@ -527,20 +527,18 @@ class Sizer:
 
         # mirrors: one unit a finger at their gm/ID
         if self.biasing == "dynamic":
-            nmirror = (("MB1", "ibias"), ("MB2", "ibias1"), ("M13", "feed"), ("MB5", "replica"), ("MB11", "bleeder"),
-                       ("M21", "tail"))
-            pmirror = (("MB6", "feed"), ("MB7", "ibias2"))
-            nnames, pnames = "MB1, MB2, MB5, MB11, M21, M13", "MB6, MB7"
+            nfets = (("MB1", "ibias"), ("MB2", "ibias1"), ("M13", "feed"), ("MB5", "replica"), ("MB11", "bleeder"),
+                     ("M21", "tail"))
+            names = "MB1, MB2, MB5, MB11, M21, M13", "MB6, MB7"
         else:
-            nmirror = (("MB1", "ibias"), ("MB2", "ibias1"), ("MB3", "ibias3"), ("MB4", "feed"), ("MB5", "replica"),
-                       ("MB11", "bleeder"))
-            pmirror = (("MB6", "feed"), ("MB7", "ibias2"))
-            nnames, pnames = "MB1, MB2, MB3, MB4, MB5, MB11", "MB6, MB7, MB8"
-        nw = self.unit_width(nnames, "nfet_01v8", c["nmirror_l"], unit, c["nmirror_gm_id"])
-        pw = self.unit_width(pnames, "pfet_01v8", c["pmirror_l"], unit, c["pmirror_gm_id"])
-        for name, current in nmirror:
+            nfets = (("MB1", "ibias"), ("MB2", "ibias1"), ("MB3", "ibias3"), ("MB4", "feed"), ("MB5", "replica"),
+                     ("MB11", "bleeder"))
+            names = "MB1, MB2, MB3, MB4, MB5, MB11", "MB6, MB7, MB8"
+        nw = self.unit_width(names[0], "nfet_01v8", c["nmirror_l"], unit, c["nmirror_gm_id"])
+        pw = self.unit_width(names[1], "pfet_01v8", c["pmirror_l"], unit, c["pmirror_gm_id"])
+        for name, current in nfets:
             devices[name] = self.device(name, w=nw, l=c["nmirror_l"], nf=self.fingers(currents[current], name))
-        for name, current in pmirror:
+        for name, current in (("MB6", "feed"), ("MB7", "ibias2")):
             devices[name] = self.device(name, w=pw, l=c["pmirror_l"], nf=self.fingers(currents[current], name))
         if self.biasing == "static":
             devices["MB8"] = self.bias_feed(currents["cascode_bias"], pw)
@@ -621,18 +619,18 @@ class Sizer:
         their vdsat at one corner."""
         c, tables = self.choice, self.tables
         feed = c["feed_ua"] * 1e-6
-        mb6, m13 = devices["MB6"], devices[self.sink]
+        mb6, sink = devices["MB6"], devices[self.sink]
         vsg6 = tables.vgs(corner, "pfet_01v8", mb6.l, mb6.w, feed / mb6.total_width, 0, diode=True)
         vbp = corner.vdd - vsg6
-        vcn = self.vcn(corner, devices["MB9"]) if self.biasing == "dynamic" else self.vref
+        gate = self.vcn(corner, devices["MB9"]) if self.biasing == "dynamic" else self.vref
         vbn = 0.2
         for _ in range(SETTLE_STEPS):
             vgs10 = tables.vgs(corner, "nfet_01v8", c["bias_l"], width, feed / width, max(vbp - vbn, 0.05), vbn)
-            vbn = min(max(vcn - vgs10, 0.0), 0.9)
+            vbn = min(max(gate - vgs10, 0.0), 0.9)
         vdsat10 = tables.figure(corner, "nfet_01v8", "vdsat", c["bias_l"], width, vgs10, max(vbp - vbn, 0.05), vbn)
-        vgs13 = tables.vgs(corner, "nfet_01v8", m13.l, m13.w, feed / m13.total_width, 0, diode=True)
-        vdsat13 = tables.figure(corner, "nfet_01v8", "vdsat", m13.l, m13.w, vgs13, max(vbn, 0.05))
-        return vbp, vbn, vbp - vbn - vdsat10, vbn - vdsat13
+        vgs_sink = tables.vgs(corner, "nfet_01v8", sink.l, sink.w, feed / sink.total_width, 0, diode=True)
+        vdsat_sink = tables.figure(corner, "nfet_01v8", "vdsat", sink.l, sink.w, vgs_sink, max(vbn, 0.05))
+        return vbp, vbn, vbp - vbn - vdsat10, vbn - vdsat_sink
 
     def feed_cascode(self, devices):
         """Width of MB10 that shares vbp between M13 and MB10, the least headroom of each over the corners equal.
@@ -649,8 +647,11 @@ class Sizer:
             balance = lambda width: (min(self.feed_nodes(corner, devices, width)[3] for corner in self.corners.values())
                                      - self.choice["headroom_v"])
 
+        # Stop once both ends round up to one step, because every later width lies between them and rounds the same.
         low_width, high_width = MIN_WIDTH_UM, 40.0
         for _ in range(30):
+            if step_up(low_width) == step_up(high_width):
+                break
             middle = math.sqrt(low_width * high_width)
             low_width, high_width = (middle, high_width) if balance(middle) < 0 else (low_width, middle)
         return step_up(high_width)
