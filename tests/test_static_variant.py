@@ -24,7 +24,7 @@ LIMITS = ROOT / "signoff" / "ldo_analog_rail.limits.toml"
 DYNAMIC_ONLY = ("M13", "M21", "M22", "M23", "M24", "M25", "M26", "M27", "RB1", "R1", "R2", "R3",
                 "C1", "C2", "C3", "C4", "C5")
 STATIC_DEVICES = ("M1", "M2", "MR", "M3", "MB1", "MB2", "MB3", "MB4", "MB5", "MB11", "MB6", "MB7", "MB8", "MB9",
-                  "MB10", "Rc", "Cc")
+                  "MB10", "Rc", "Cc", "Ca")
 
 # drain, gate, source and body of the bias devices at commit b2e45be
 NODES = {
