@@ -8,7 +8,9 @@ for the device tables (R6-1 and up) and for the sizer, the Rc·gm1 check and the
 review of the sizer and the tables, made by sizing other specifications and by simulating lone devices between
 grid points, found R13-1 to R13-4, and mending R13-2 brought out R13-5. A fresh reviewer then worked cases
 through on that change (R13-6 and up). Building the dynamic biasing of Fig. 2 raised R14-1 to R14-4 and R14-15 to
-R14-17, and a fresh reviewer's cases on that change are R14-5 to R14-14; R14-18 came from the sign-off run of the change. Each
+R14-17, and a fresh reviewer's cases on that change are R14-5 to R14-14; R14-18 came from the sign-off run of the change.
+The study of PSRR at 1 MHz gave R15-1 to R15-3, and a fresh reviewer's cases on the split of Cc that came of it are
+R15-4 and up. Each
 finding is kept here with the case that fails, its severity, the fix or the reason for none, and the test, run or pending row that covers it.
 A pending row is named where the part is not built yet.
 
@@ -542,7 +544,9 @@ A pending row is named where the part is not built yet.
      - Cc is sized by expression 3 with p2 = gm1/CLOAD, while the model's p2 is now a pole pair of the path through
        C2 and the pfet mirror near the UGF and its phase margin lies 19 to 61 deg above expression 3's.
      - medium
-     - None in this issue; a smaller Cc would buy PSRR at 1 MHz, which the study of the next issue takes up.
+     - None in the issue of the dynamic biasing. In the study of PSRR at 1 MHz a smaller Cc bought 1 dB before the
+       ring_excess row failed (R15-2), and the split of Cc (R15-3) took the PSRR instead; the phase margin at
+       0.1 mA is now 71.9 deg after extraction, so Cc is still larger than the limit needs.
      - pending rows icecap:size:cc_rule and icecap:stretch:psrr_1meg
    * - R14-17
      - With the dynamic biasing every extracted run took about twice as long (DR3), the sizer grew by its model of
@@ -565,3 +569,36 @@ A pending row is named where the part is not built yet.
        (ss_hot, 0.1 mA, 100 pF) and 39.1 mV of undershoot (ss_cold, 0.1 mA, 100 pF), against 32.2 and 43.9 mV of the
        static design.
      - benches/line_step.sp; signoff rows line_step_overshoot and line_step_undershoot
+   * - R15-1
+     - PSRR at 1 MHz was 6.3 dB at ss_hot with 10 mA and 100 pF after extraction against the 20 dB stretch row. Split
+       by the path that VIN takes into the cell, in the small-signal model and on the schematic with each path cut
+       in turn, the source of M1 carries almost all of it at every case studied (tt and ss_hot, 0.1 and 10 mA):
+       VIN moves the source of M1 while Cc ties `vg` to VOUT, and the loop gain left at 1 MHz is only 3 to 5 dB.
+       C1 adds a part of -15.5 dB at ss_hot and 10 mA, and C1 at twice its size lowers PSRR by 1.6 dB in the
+       model; Cgs of M1 and the pfet mirror add little.
+     - high
+     - The study is the section on PSRR at 1 MHz of "Dynamic biasing and the rejection of VIN"; model and
+       simulation agree within 0.4 dB for every path at tt. Its candidates led to R15-2 and R15-3.
+     - `make psrr-paths` (outside CI) and tests/test_psrr_paths.py (the parts add up to the whole, a cut removes
+       its part, an empty group stops)
+   * - R15-2
+     - Three attempts that kept Cc on `vg` alone: five of its six units (PSRR +1.0 dB at ss_hot on the schematic,
+       ring_excess 63.7 % at ff_cold with 100 pF against 59.7 %), C1 and C3 at half (+0.4 dB on the schematic, every
+       binding row held, +0.7 dB after extraction), and a MIM capacitor from VIN to `vg` (-0.3 dB with four units).
+       With all of Cc on the cascode source `va` PSRR passed 20 dB at every corner on the schematic, but a pole pair
+       near 30 MHz left -12 deg of phase margin at 1 mA and ff_cold.
+     - high
+     - None of these went into the design; each is recorded with its figures at every corner in the section on
+       the attempts of "Dynamic biasing and the rejection of VIN".
+     - the schematic runs named there; pending row icecap:stretch:psrr_1meg
+   * - R15-3
+     - A part of Cc on `vg` damps the pole pair of R15-2 while the rest on `va` keeps the PSRR: with half of the Cc
+       of expression 3 on `vg` and the whole of it on `va` every binding row held on the schematic.
+     - high
+     - The sizer draws cc_miller_share of the Cc of expression 3 to `vg` (Cc) and cc_cascode_share of it to `va`
+       (Ca), each independent of Rc as DR2 asks, and expression 1 now sizes C1 and C3 for the smaller Cc on `vg`.
+       After extraction PSRR at 1 MHz is SPLIT_PSRR_SHORT, the phase margin at 0.1 mA 71.9 deg at ff_hot with 100 pF
+       and ring_excess 45.0 % at ff_hot with 100 pF, 0.1 mA.
+     - tests/test_size.py (each part is its share of the need, Cc and Ca do not move when Rc is tripled, a missing or
+       garbled share stops); the sign-off rows in CI
+
