@@ -27,20 +27,22 @@ CLOAD = 100e-12
 AGREEMENT_DB = 3.0
 LEDGER = ("Cc", "Cgd of M1", "Cgs and Cgb of M1", "MB7", "M3", "MB3")
 
-# candidate changes: (name, branch scales, extra capacitance from VIN to vg in F at tt)
+# Candidate changes: branch scales, a MIM capacitor from VIN to vg (F at tt), and the share of Cc that is moved
+# from vg to va, the source of the cascode M3.
 CANDIDATES = (
-    ("as built", {}, 0.0),
-    ("Cc at 2/3 (4 of 6 units)", {"C_Cc": 2 / 3}, 0.0),
-    ("Cc at 1/2 (3 of 6 units)", {"C_Cc": 1 / 2}, 0.0),
-    ("MIM of 1 pF from VIN to vg", {}, 1e-12),
-    ("MIM of 2 pF from VIN to vg", {}, 2e-12),
-    ("MIM of 4 pF from VIN to vg", {}, 4e-12),
-    ("C1 twice", {"C_C1": 2.0}, 0.0),
-    ("C3 twice", {"C_C3": 2.0}, 0.0),
-    ("C1 to C4 twice", {"C_C1": 2.0, "C_C2": 2.0, "C_C3": 2.0, "C_C4": 2.0}, 0.0),
-    ("C2 and C4 twice", {"C_C2": 2.0, "C_C4": 2.0}, 0.0),
-    ("Cc at 2/3, C2 and C4 twice", {"C_Cc": 2 / 3, "C_C2": 2.0, "C_C4": 2.0}, 0.0),
-    ("Cc at 2/3, Rc three times", {"C_Cc": 2 / 3, "G_Rc": 1 / 3}, 0.0),
+    ("as built", {}, 0.0, 0.0),
+    ("Cc at 2/3 (4 of 6 units)", {"C_Cc": 2 / 3}, 0.0, 0.0),
+    ("Cc at 1/2 (3 of 6 units)", {"C_Cc": 1 / 2}, 0.0, 0.0),
+    ("MIM of 1 pF from VIN to vg", {}, 1e-12, 0.0),
+    ("MIM of 2 pF from VIN to vg", {}, 2e-12, 0.0),
+    ("MIM of 4 pF from VIN to vg", {}, 4e-12, 0.0),
+    ("C1 twice", {"C_C1": 2.0}, 0.0, 0.0),
+    ("C3 twice", {"C_C3": 2.0}, 0.0, 0.0),
+    ("C1 to C4 twice", {"C_C1": 2.0, "C_C2": 2.0, "C_C3": 2.0, "C_C4": 2.0}, 0.0, 0.0),
+    ("C2 and C4 twice", {"C_C2": 2.0, "C_C4": 2.0}, 0.0, 0.0),
+    ("Cc at 2/3, Rc three times", {"C_Cc": 2 / 3, "G_Rc": 1 / 3}, 0.0, 0.0),
+    ("Cc and Rc to va instead of vg", {"C_Cc": 0.0}, 0.0, 1.0),
+    ("Cc at 2/3 to va instead of vg", {"C_Cc": 0.0}, 0.0, 2 / 3),
 )
 
 
@@ -93,7 +95,7 @@ def ledger_rows(ledger):
     return rows
 
 
-def candidate_figures(built, design, corner, scale, extra_tt, reference):
+def candidate_figures(built, design, corner, scale, extra_tt, moved, reference):
     """PSRR at 10 kHz and 1 MHz at 0.1 and 10 mA with 100 pF, and the phase margin at 0.1 mA with 100 pF and none."""
     rc, cc = built.passives(corner)
     kit = built.kit(corner)
@@ -103,6 +105,8 @@ def candidate_figures(built, design, corner, scale, extra_tt, reference):
     if extra_tt:
         value = extra_tt * kit[model.CC_NAME].value / reference
         extra = (model.Element("c", "C_MIM", ("vg", model.SUPPLY), value),)
+    if moved:
+        extra += (model.Element("c", "C_Cc_va", ("va", "vc"), cc * moved),)
     scale = dict(scale)
     rc = rc / scale.pop("G_Rc", 1.0)
     found = {}
@@ -112,18 +116,18 @@ def candidate_figures(built, design, corner, scale, extra_tt, reference):
         found[f"psrr_10k_{iload}"] = -paths.decibels(run[0])
         found[f"psrr_1meg_{iload}"] = -paths.decibels(run[1])
     bias = built.bias(corner, 1e-4)
-    for cload in (CLOAD, 0.0):
+    for cload, label in ((CLOAD, "100p"), (0.0, "0")):
         loop = paths.loop(design, bias, rc, cc, cload, kit, scale=scale, extra=extra)
-        found[f"pm_{cload}"] = model.margins(loop.frequencies, loop.values)[1]
+        found[f"pm_{label}"] = model.margins(loop.frequencies, loop.values)[1]
     return found
 
 
 def candidates(built, design, corners):
     reference = built.kit(corners["tt"])[model.CC_NAME].value
     found = {}
-    for name, scale, extra in CANDIDATES:
+    for name, scale, extra, moved in CANDIDATES:
         log(f"candidate: {name}")
-        found[name] = {corner: candidate_figures(built, design, corners[corner], scale, extra, reference)
+        found[name] = {corner: candidate_figures(built, design, corners[corner], scale, extra, moved, reference)
                        for corner in CORNERS}
     return found
 
@@ -246,3 +250,267 @@ def simulate_case(design, corner, iload, netlist):
         runs[path.stem] = {"VOUT": table["v(vout)"][points], "vg": table["v(xdut.vg)"][points],
                            "vc": table["v(xdut.vc)"][points]}
     return {"runs": runs, "cgs_m1": figures.get("cgs_m1"), "cgb_m1": figures.get("cgb_m1"), "folder": folder}
+
+
+def simulated_loop(corner, iload):
+    """Loop gain at 1 MHz from the run of signoff sim of the loop testbench."""
+    folder = ROOT / RUNS / "loop" / "spec" / "loop" / f"{corner}_cload_100p_iload_{LOAD_TEXT[iload]}"
+    names = ["v(vout)", "v(vsns)", "i(vprobe)"]
+    try:
+        voltage_run = measure.read_table(folder / "loop_voltage.txt", names)
+        current_run = measure.read_table(folder / "loop_current.txt", names)
+    except measure.MeasureError as error:
+        raise SystemExit(f"paths: {error}") from None
+    gain = measure.tian_gain(voltage_run, current_run)
+    frequency = voltage_run["_scale"].real
+    return gain[int(np.argmin(np.abs(frequency - 1e6)))]
+
+
+# Report
+
+def polar(value):
+    return f"{paths.decibels(value):.1f} dB, {paths.degrees(value):+.0f} deg"
+
+
+def ohms(value):
+    return f"{abs(value):.0f} ohm, {paths.degrees(value):+.0f} deg"
+
+
+def microamps(value):
+    return f"{abs(value) * 1e6:.0f} uA/V, {paths.degrees(value):+.0f} deg"
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def case_name(corner, iload):
+    return f"{corner}, {iload * 1e3:g} mA"
+
+
+def simulated_parts(runs, ports, groups):
+    """Parts of the simulation by group, and the Cgs of M1 from its cut, {name: {node: array}}."""
+    order = list(ports)
+    found = {name: runs[f"alone_{order.index(name) + 1}"] for name in order}
+    found[paths.CGS_PATH] = {node: runs["whole"][node] - runs["cut_cgs"][node] for node in ("VOUT", "vg")}
+    cuts = {name: runs[f"cut_{order.index(name) + 1}"] for name in order}
+    cuts[paths.CGS_PATH] = runs["cut_cgs"]
+    return found, cuts
+
+
+def split_section(cases, simulated, ports):
+    text = []
+    for (corner, iload), case in cases.items():
+        sim = simulated[(corner, iload)]
+        parts_sim, cuts_sim = simulated_parts(sim["runs"], ports, paths.GROUPS)
+        whole, whole_sim = case["whole"], sim["runs"]["whole"]
+        rows = [["every terminal on VIN (whole)", polar(whole["VOUT"][1]), polar(whole_sim["VOUT"][1]),
+                 f"{paths.decibels(whole_sim['VOUT'][1]) - paths.decibels(whole['VOUT'][1]):+.1f}",
+                 polar(whole["vg"][1]), polar(whole_sim["vg"][1]), "", ""]]
+        names = [name for name, _ in paths.GROUPS]
+        model_parts = dict(case["parts"])
+        model_parts[paths.CGS_PATH] = case["fine"][paths.CGS_PATH]
+        for name in names[:1] + [paths.CGS_PATH] + names[1:]:
+            label = f"of which {name}" if name == paths.CGS_PATH else name
+            part, part_sim = model_parts[name], parts_sim[name]
+            rows.append([label, polar(part["VOUT"][1]), polar(part_sim["VOUT"][1]),
+                         f"{paths.decibels(part_sim['VOUT'][1]) - paths.decibels(part['VOUT'][1]):+.1f}",
+                         polar(part["vg"][1]), polar(part_sim["vg"][1]),
+                         polar(case["cuts"][name]["VOUT"][1]), polar(cuts_sim[name]["VOUT"][1])])
+        total = sum(case["parts"][name]["VOUT"] for name in names)
+        total_sim = sum(parts_sim[name]["VOUT"] for name in names)
+        rows.append(["sum of the groups", polar(total[1]), polar(total_sim[1]), "", "", "", "", ""])
+        text += [f"At {case_name(corner, iload)} with 100 pF, where the parts of the model add up to the whole within "
+                 f"{case['worst']:.1g} of it:", "",
+                 table(["path", "VOUT/VIN, model", "simulated", "difference (dB)", "vg/VIN, model", "simulated",
+                        "cut, model", "cut, simulated"], rows), ""]
+    return "\n".join(text)
+
+
+def groups_table(design, ports):
+    rows = []
+    for name, selectors in paths.FINE_GROUPS[:1] + paths.GROUPS:
+        if name == paths.CGS_PATH:
+            rows.append([f"of which {name}", "the gate-source capacitance of M1", "cut as described below"])
+            continue
+        members = ", ".join(selectors)
+        rows.append([name, members, ports[name]])
+    return table(["group", "devices with a pin on VIN", "source in the simulation"], rows)
+
+
+def loop_section(cases, simulated):
+    rows = []
+    for (corner, iload), case in cases.items():
+        sim = simulated[(corner, iload)]
+        total_sim = sim["runs"]["impedance"]["VOUT"][1]
+        cell_sim = 1 / (1 / total_sim - 2j * math.pi * 1e6 * CLOAD)
+        rows.append([case_name(corner, iload), polar(case["loop"]), polar(sim["loop"]),
+                     f"{case['ugf'] / 1e6:.2f} MHz, {case['pm']:.1f} deg", ohms(case["impedance"]), ohms(cell_sim),
+                     polar(case["whole"]["VOUT"][1])])
+    return table(["case", "loop gain at 1 MHz, model", "simulated", "UGF and PM, model",
+                  "output impedance of the cell, model", "simulated", "VOUT/VIN, model"], rows)
+
+
+def ledger_section(cases):
+    header = ["current into vg"] + [case_name(*key) for key in cases]
+    rows = {name: [] for name in LEDGER + ("the rest",)}
+    for case in cases.values():
+        for name, value in ledger_rows(case["ledger"]).items():
+            rows[name].append(microamps(value))
+    return table(header, [[name] + cells for name, cells in rows.items()])
+
+
+def candidate_tables(found):
+    text = []
+    figures = (
+        ("PSRR at 1 MHz with 100 pF (dB), at 0.1 mA / at 10 mA", "psrr_1meg_0.0001", "psrr_1meg_0.01", 1),
+        ("PSRR at 10 kHz with 100 pF (dB), at 0.1 mA / at 10 mA", "psrr_10k_0.0001", "psrr_10k_0.01", 1),
+        ("phase margin at 0.1 mA (deg), with 100 pF / with none", "pm_100p", "pm_0", 1),
+    )
+    for title, first, second, digits in figures:
+        rows = []
+        for name, corners in found.items():
+            cells = [f"{corners[corner][first]:.{digits}f} / {corners[corner][second]:.{digits}f}" for corner in CORNERS]
+            worst = min(min(corners[corner][first], corners[corner][second]) for corner in CORNERS)
+            rows.append([name] + cells + [f"{worst:.{digits}f}"])
+        text += [f"{title}:", "", table(["change"] + list(CORNERS) + ["least"], rows), ""]
+    return "\n".join(text)
+
+
+def report(design, built, cases, simulated, ports, found, commit, args, loop_command):
+    tt, ss_hot = cases[("tt", 1e-4)], cases[("ss_hot", 1e-2)]
+    names = [name for name, _ in paths.GROUPS]
+    largest = lambda case: max(names, key=lambda name: abs(case["parts"][name]["VOUT"][1]))
+    worst_sum = max(case["worst"] for case in cases.values())
+    differences = [abs(paths.decibels(simulated_parts(simulated[key]["runs"], ports, paths.GROUPS)[0][name]["VOUT"][1])
+                       - paths.decibels(cases[key]["parts"][name]["VOUT"][1]))
+                   for key in cases if key[0] == "tt" for name in names]
+    cgs = simulated[("tt", 1e-4)]["cgs_m1"]
+    cgb = simulated[("tt", 1e-4)]["cgb_m1"]
+    model_cgs = built.bias(built.corners["tt"], 1e-4).points["M1"].cgs
+    lines = [
+        "# Supply rejection at 1 MHz, path by path",
+        "",
+        "<!-- Written by doc/psrr_paths.py, with doc/psrr_paths.sp. Edit the script, not this file. -->",
+        "",
+        "The regulator makes the analog rail from a noisy digital VIN, and at 1 MHz it passes most of that noise to "
+        f"VOUT. The small-signal model gives {-paths.decibels(ss_hot['whole']['VOUT'][1]):.1f} dB of rejection at "
+        "ss_hot with 10 mA and 100 pF, where the extracted cell measures 6.3 dB against the stretch target of "
+        "20 dB. This section splits VOUT/VIN at 1 MHz into the paths by which VIN enters the cell, in the model and "
+        "in simulation, and weighs changes to the design against the split.",
+        "",
+        f"It was made at commit {commit} by `python3 doc/psrr_paths.py --tables {args.tables}`, on tables made by "
+        "`icecap lut --design build/ldo_analog_rail --corners tt,ss,ff --out build/lut/ldo_analog_rail`, with the "
+        "design of `make design` in build/ldo_analog_rail. The script runs these simulations on the schematic netlist:",
+        "",
+        f"- `{run_text(loop_command)}`, for the loop gain",
+        f"- ngspice on doc/psrr_paths.sp, which the script writes, with a copy of the schematic netlist whose VIN "
+        f"pins are split by group ({RUNS}/split/ldo_analog_rail_paths.spice), one run at each corner and load in "
+        f"{RUNS}/split",
+        "",
+        "## Loop gain and output impedance at 1 MHz",
+        "",
+        "Every figure is taken at 1 MHz with CLOAD of 100 pF. The output impedance of the cell is what the load "
+        "current and CLOAD see in parallel, with VIN quiet, and 100 pF alone is 1.59 kohm there. The simulated "
+        "impedance is the one at VOUT with CLOAD, less the admittance of CLOAD.",
+        "",
+        loop_section(cases, simulated),
+        "",
+        f"The loop gain left at 1 MHz is {paths.decibels(tt['loop']):.1f} dB at tt with 0.1 mA, so the loop can "
+        "do little against VIN there, and the output impedance of the cell is a few hundred ohm, well below the "
+        "impedance of CLOAD.",
+        "",
+        "## Paths from VIN",
+        "",
+        "In the model each group of terminals on VIN below has a VIN rail of its own, and in the simulation a "
+        "source of its own at the corner's VDD. The bench's 2 uA IBIAS source stays on the main VIN source, which "
+        "carries no AC in any run, because an ideal current source passes no signal. M13 has no pin on VIN, so its "
+        "share comes in through C1.",
+        "",
+        groups_table(design, ports),
+        "",
+        "A group's part is VOUT/VIN with AC 1 on its rail alone. By superposition the parts add up to the whole, "
+        f"and the script stops when they miss it by more than {paths.AGREEMENT:g} of it (the largest miss here is "
+        f"{worst_sum:.1g}). A group's cut is VOUT/VIN with the group's AC set to 0 and its DC kept, which is the "
+        "whole less the part. Cgs of M1 cannot be taken out of a device, so it is cut in the simulation by "
+        "-Cgs(M1) from vg to the source of the M1 group and +Cgs(M1) from vg to a source at VIN's DC level with "
+        "no AC, both ideal capacitors of the study's copy of the netlist. The value comes from ngspice's operating "
+        f"point of M1 (-cgs plus cgso: {cgs * 1e12:.3f} pF at tt and 0.1 mA, against {model_cgs * 1e12:.3f} pF in the "
+        f"model, and Cgb, -cgb plus cgbo, {cgb * 1e12:.3f} pF). Its simulated part is the whole less that cut. In the "
+        "model, the Cgs branch of M1 takes a rail of its own.",
+        "",
+        split_section(cases, simulated, ports),
+        f"At tt, model and simulation agree within {max(differences):.1f} dB for every group. "
+        f"{largest(tt)} is the largest part at every case, through the channel of M1: VIN moves the source of M1 "
+        "while vg does not follow it exactly, so the difference is amplified by gm1 into VOUT.",
+        "",
+        "## vg and the paths from VOUT",
+        "",
+        "Cc with Rc, and Cgd of M1, join vg to VOUT, so they carry no VIN terminal of their own and show in the "
+        "voltage of vg per unit VIN (the tables above) and in the currents into vg. The table gives those currents "
+        "at 1 MHz with every terminal on VIN driven, per volt of VIN, from the model. They add up to nothing.",
+        "",
+        ledger_section(cases),
+        "",
+        "## Candidate changes",
+        "",
+        "Each change is made in the model alone, at the five corners, with the rest of the design as built. The "
+        "added MIM capacitor from VIN to vg takes the capacitor corner of Cc. Rc three times its value would fail "
+        "the check of Rc·gm1 at the least load (`python -m icecap.rc_check`), so that row shows what Rc could buy "
+        "and is no candidate as it stands.",
+        "",
+        candidate_tables(found),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tables", default="build/lut/ldo_analog_rail")
+    parser.add_argument("--out", default="doc/psrr_paths.md")
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    args = parser.parse_args()
+
+    design = record.load(ROOT / FOLDER)
+    corners = spice.corners(ROOT / "signoff" / "ldo_analog_rail.limits.toml")
+    built = model.Model(design, corners, ROOT / args.tables, ROOT / RUNS / "model")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    commit += " with uncommitted changes" if dirty else ""
+
+    # the model's split at tt and ss_hot
+    cases = {}
+    for corner in SPLIT_CORNERS:
+        for iload in LOADS:
+            log(f"model split at {case_name(corner, iload)}")
+            cases[(corner, iload)] = model_case(built, design, corners[corner], iload)
+
+    # the loop testbench, then the split testbench on the schematic netlist
+    loop_command = ["signoff", "sim", CONFIG, "loop", "--schematic", "--corner", ",".join(SPLIT_CORNERS),
+                    "--at", "iload=" + ",".join(LOAD_TEXT[iload] for iload in LOADS), "--out", str(RUNS / "loop"),
+                    "-j", str(args.jobs)]
+    log(run_text(loop_command))
+
+    # signoff sim exits 1 on a missed row, so the figures are read from every run's folder
+    subprocess.run(loop_command, cwd=ROOT, check=False, stdout=subprocess.DEVNULL)
+    text, ports = split_netlist((ROOT / FOLDER / "ldo_analog_rail.spice").read_text(), design, paths.GROUPS)
+    netlist = ROOT / RUNS / "split" / "ldo_analog_rail_paths.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(text)
+    write_atomic(ROOT / DECK, deck(design, ports))
+    simulated = {}
+    for corner, iload in cases:
+        simulated[(corner, iload)] = simulate_case(design, corners[corner], iload, netlist)
+        simulated[(corner, iload)]["loop"] = simulated_loop(corner, iload)
+
+    found = candidates(built, design, corners)
+    write_atomic(ROOT / args.out, report(design, built, cases, simulated, ports, found, commit, args, loop_command))
+    log(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
