@@ -27,23 +27,30 @@ CLOAD = 100e-12
 AGREEMENT_DB = 3.0
 LEDGER = ("Cc", "Cgd of M1", "Cgs and Cgb of M1", "MB7", "M3", "MB3")
 
-# Candidate changes: branch scales, a MIM capacitor from VIN to vg (F at tt), and the share of Cc that is moved
-# from vg to va, the source of the cascode M3.
+# Candidate changes: branch scales, a MIM capacitor from VIN to vg (F at tt), the share of Cc that is moved from vg
+# to va (the source of the cascode M3), and whether the schematic is simulated with the change.
 CANDIDATES = (
-    ("as built", {}, 0.0, 0.0),
-    ("Cc at 2/3 (4 of 6 units)", {"C_Cc": 2 / 3}, 0.0, 0.0),
-    ("Cc at 1/2 (3 of 6 units)", {"C_Cc": 1 / 2}, 0.0, 0.0),
-    ("MIM of 1 pF from VIN to vg", {}, 1e-12, 0.0),
-    ("MIM of 2 pF from VIN to vg", {}, 2e-12, 0.0),
-    ("MIM of 4 pF from VIN to vg", {}, 4e-12, 0.0),
-    ("C1 twice", {"C_C1": 2.0}, 0.0, 0.0),
-    ("C3 twice", {"C_C3": 2.0}, 0.0, 0.0),
-    ("C1 to C4 twice", {"C_C1": 2.0, "C_C2": 2.0, "C_C3": 2.0, "C_C4": 2.0}, 0.0, 0.0),
-    ("C2 and C4 twice", {"C_C2": 2.0, "C_C4": 2.0}, 0.0, 0.0),
-    ("Cc at 2/3, Rc three times", {"C_Cc": 2 / 3, "G_Rc": 1 / 3}, 0.0, 0.0),
-    ("Cc and Rc to va instead of vg", {"C_Cc": 0.0}, 0.0, 1.0),
-    ("Cc at 2/3 to va instead of vg", {"C_Cc": 0.0}, 0.0, 2 / 3),
+    ("as built", {}, 0.0, 0.0, True),
+    ("Cc at 2/3 (4 of 6 units)", {"C_Cc": 2 / 3}, 0.0, 0.0, True),
+    ("Cc at 1/2 (3 of 6 units)", {"C_Cc": 1 / 2}, 0.0, 0.0, False),
+    ("MIM of 1 pF from VIN to vg", {}, 1e-12, 0.0, False),
+    ("MIM of 2 pF from VIN to vg", {}, 2e-12, 0.0, False),
+    ("MIM of 4 pF from VIN to vg", {}, 4e-12, 0.0, False),
+    ("C1 twice", {"C_C1": 2.0}, 0.0, 0.0, False),
+    ("C3 twice", {"C_C3": 2.0}, 0.0, 0.0, False),
+    ("C1 to C4 twice", {"C_C1": 2.0, "C_C2": 2.0, "C_C3": 2.0, "C_C4": 2.0}, 0.0, 0.0, False),
+    ("C2 and C4 twice", {"C_C2": 2.0, "C_C4": 2.0}, 0.0, 0.0, True),
+    ("Cc at 2/3, Rc three times", {"C_Cc": 2 / 3, "G_Rc": 1 / 3}, 0.0, 0.0, False),
+    ("Cc to va", {"C_Cc": 0.0}, 0.0, 1.0, True),
+    ("Cc at 2/3 to va", {"C_Cc": 0.0}, 0.0, 2 / 3, False),
+    ("Cc to va, C1 and C3 at 1/2", {"C_Cc": 0.0, "C_C1": 0.5, "C_C3": 0.5}, 0.0, 1.0, True),
+    ("Cc to va, C1 and C3 at 1/2, C2 and C4 twice", {"C_Cc": 0.0, "C_C1": 0.5, "C_C3": 0.5, "C_C2": 2.0, "C_C4": 2.0},
+     0.0, 1.0, True),
+    ("Cc to va, without C1 and C3", {"C_Cc": 0.0, "C_C1": 0.0, "C_C3": 0.0}, 0.0, 1.0, True),
 )
+PSRR_CASES = ((1e-4, CLOAD), (1e-2, CLOAD), (1e-2, 0.0))
+PM_CASES = (CLOAD, 0.0)
+CLOAD_TEXT = {CLOAD: "100p", 0.0: "0"}
 
 
 def log(text):
@@ -96,7 +103,7 @@ def ledger_rows(ledger):
 
 
 def candidate_figures(built, design, corner, scale, extra_tt, moved, reference):
-    """PSRR at 10 kHz and 1 MHz at 0.1 and 10 mA with 100 pF, and the phase margin at 0.1 mA with 100 pF and none."""
+    """PSRR at 10 kHz and 1 MHz at each of PSRR_CASES, and the phase margin at 0.1 mA at each CLOAD of PM_CASES."""
     rc, cc = built.passives(corner)
     kit = built.kit(corner)
 
@@ -110,25 +117,81 @@ def candidate_figures(built, design, corner, scale, extra_tt, moved, reference):
     scale = dict(scale)
     rc = rc / scale.pop("G_Rc", 1.0)
     found = {}
-    for iload in LOADS:
+    for iload, cload in PSRR_CASES:
         bias = built.bias(corner, iload)
-        run = paths.whole(paths.closed_loop(design, bias, rc, cc, CLOAD, kit, scale=scale, extra=extra))["VOUT"]
-        found[f"psrr_10k_{iload}"] = -paths.decibels(run[0])
-        found[f"psrr_1meg_{iload}"] = -paths.decibels(run[1])
+        run = paths.whole(paths.closed_loop(design, bias, rc, cc, cload, kit, scale=scale, extra=extra))["VOUT"]
+        found[("psrr_10k_db", iload, cload)] = -paths.decibels(run[0])
+        found[("psrr_1meg_db", iload, cload)] = -paths.decibels(run[1])
     bias = built.bias(corner, 1e-4)
-    for cload, label in ((CLOAD, "100p"), (0.0, "0")):
+    for cload in PM_CASES:
         loop = paths.loop(design, bias, rc, cc, cload, kit, scale=scale, extra=extra)
-        found[f"pm_{label}"] = model.margins(loop.frequencies, loop.values)[1]
+        found[("pm_deg", 1e-4, cload)] = model.margins(loop.frequencies, loop.values)[1]
     return found
 
 
 def candidates(built, design, corners):
     reference = built.kit(corners["tt"])[model.CC_NAME].value
     found = {}
-    for name, scale, extra, moved in CANDIDATES:
-        log(f"candidate: {name}")
+    for name, scale, extra, moved, _ in CANDIDATES:
+        log(f"candidate in the model: {name}")
         found[name] = {corner: candidate_figures(built, design, corners[corner], scale, extra, moved, reference)
                        for corner in CORNERS}
+    return found
+
+
+def candidate_netlist(text, scale, moved):
+    """The schematic netlist with a candidate's change: Cc by whole units, its units moved to va, and C1 to C4 at
+    a share of their width (the kit's MIM capacitance is its area)."""
+    units = [line.split()[0] for line in text.splitlines() if line.startswith("XCc_")]
+    keep = len(units) * (moved or scale.get("C_Cc", 1.0))
+    if abs(keep - round(keep)) > 1e-9 or set(scale) - {"C_Cc", "C_C1", "C_C2", "C_C3", "C_C4"}:
+        raise SystemExit(f"paths: no schematic form of the change {scale}")
+    kept = set(units[:round(keep)])
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        name = words[0] if words else ""
+        if name in units:
+            if name not in kept:
+                continue
+            if moved:
+                words[1] = "va"
+        share = scale.get(f"C_{name[1:]}")
+        if share is not None:
+            if share == 0:
+                continue
+            words = [f"W={float(word[2:]) * share:.4g}" if word.startswith("W=") else word for word in words]
+        lines.append(" ".join(words))
+    return "\n".join(lines) + "\n"
+
+
+def simulate_candidate(design, name, scale, moved, corners, jobs):
+    """psrr and loop testbenches on the schematic netlist with a candidate's change, at every corner."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    slug = "".join(character if character.isalnum() else "_" for character in name.lower()).strip("_")
+    folder = ROOT / RUNS / "candidates" / slug
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "ldo_analog_rail.spice"
+    netlist.write_text(candidate_netlist((ROOT / FOLDER / "ldo_analog_rail.spice").read_text(), scale, moved))
+    runs = [("psrr", corner, iload, cload) for corner in CORNERS for iload, cload in PSRR_CASES]
+    runs += [("loop", corner, 1e-4, cload) for corner in CORNERS for cload in PM_CASES]
+
+    def run(job):
+        bench, corner, iload, cload = job
+        where = folder / f"{bench}_{corner}_cload_{CLOAD_TEXT[cload]}_iload_{LOAD_TEXT[iload]}"
+        figures = spice.run(ROOT / "benches" / f"{bench}.sp", netlist, corners[corner], where,
+                            {"iload": LOAD_TEXT[iload], "cload": CLOAD_TEXT[cload]},
+                            post=["python3", "-m", "icecap.measure", bench])
+        return job, figures
+
+    log(f"candidate on the schematic: {name}, {len(runs)} runs in {folder.relative_to(ROOT)}")
+    found = {corner: {} for corner in CORNERS}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for (bench, corner, iload, cload), figures in pool.map(run, runs):
+            names = ("psrr_10k_db", "psrr_1meg_db") if bench == "psrr" else ("pm_deg",)
+            for figure in names:
+                found[corner][(figure, iload, cload)] = figures[figure]
     return found
 
 
@@ -362,24 +425,25 @@ def ledger_section(cases):
     return table(header, [[name] + cells for name, cells in rows.items()])
 
 
-def candidate_tables(found):
+def candidate_tables(found, title_of):
     text = []
     figures = (
-        ("PSRR at 1 MHz with 100 pF (dB), at 0.1 mA / at 10 mA", "psrr_1meg_0.0001", "psrr_1meg_0.01", 1),
-        ("PSRR at 10 kHz with 100 pF (dB), at 0.1 mA / at 10 mA", "psrr_10k_0.0001", "psrr_10k_0.01", 1),
-        ("phase margin at 0.1 mA (deg), with 100 pF / with none", "pm_100p", "pm_0", 1),
+        ("psrr_1meg_db", PSRR_CASES, "PSRR at 1 MHz (dB), at 0.1 mA with 100 pF / 10 mA with 100 pF / 10 mA with none"),
+        ("psrr_10k_db", PSRR_CASES, "PSRR at 10 kHz (dB), at 0.1 mA with 100 pF / 10 mA with 100 pF / 10 mA with none"),
+        ("pm_deg", [(1e-4, cload) for cload in PM_CASES], "phase margin at 0.1 mA (deg), with 100 pF / with none"),
     )
-    for title, first, second, digits in figures:
+    for figure, conditions, title in figures:
         rows = []
         for name, corners in found.items():
-            cells = [f"{corners[corner][first]:.{digits}f} / {corners[corner][second]:.{digits}f}" for corner in CORNERS]
-            worst = min(min(corners[corner][first], corners[corner][second]) for corner in CORNERS)
-            rows.append([name] + cells + [f"{worst:.{digits}f}"])
-        text += [f"{title}:", "", table(["change"] + list(CORNERS) + ["least"], rows), ""]
+            values = {corner: [corners[corner][(figure, iload, cload)] for iload, cload in conditions]
+                      for corner in CORNERS}
+            cells = [" / ".join(f"{value:.1f}" for value in values[corner]) for corner in CORNERS]
+            rows.append([name] + cells + [f"{min(min(row) for row in values.values()):.1f}"])
+        text += [f"{title_of(title)}:", "", table(["change"] + list(CORNERS) + ["least"], rows), ""]
     return "\n".join(text)
 
 
-def report(design, built, cases, simulated, ports, found, commit, args, loop_command):
+def report(design, built, cases, simulated, ports, found, simulated_candidates, commit, args, loop_command):
     tt, ss_hot = cases[("tt", 1e-4)], cases[("ss_hot", 1e-2)]
     names = [name for name, _ in paths.GROUPS]
     largest = lambda case: max(names, key=lambda name: abs(case["parts"][name]["VOUT"][1]))
@@ -461,7 +525,11 @@ def report(design, built, cases, simulated, ports, found, commit, args, loop_com
         "the check of Rc·gm1 at the least load (`python -m icecap.rc_check`), so that row shows what Rc could buy "
         "and is no candidate as it stands.",
         "",
-        candidate_tables(found),
+        candidate_tables(found, lambda title: f"{title}, model"),
+        "The changes that the schematic can take as they are were also simulated, with benches/psrr.sp and "
+        f"benches/loop.sp on copies of the schematic netlist in {RUNS}/candidates, at the same cases:",
+        "",
+        candidate_tables(simulated_candidates, lambda title: f"{title}, simulated"),
     ]
     return "\n".join(lines) + "\n"
 
@@ -508,7 +576,10 @@ def main():
         simulated[(corner, iload)]["loop"] = simulated_loop(corner, iload)
 
     found = candidates(built, design, corners)
-    write_atomic(ROOT / args.out, report(design, built, cases, simulated, ports, found, commit, args, loop_command))
+    simulated_candidates = {name: simulate_candidate(design, name, scale, moved, corners, args.jobs)
+                            for name, scale, _, moved, schematic in CANDIDATES if schematic}
+    write_atomic(ROOT / args.out, report(design, built, cases, simulated, ports, found, simulated_candidates, commit,
+                                         args, loop_command))
     log(f"wrote {args.out}")
 
 

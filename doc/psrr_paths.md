@@ -4,7 +4,7 @@
 
 The regulator makes the analog rail from a noisy digital VIN, and at 1 MHz it passes most of that noise to VOUT. The small-signal model gives 7.9 dB of rejection at ss_hot with 10 mA and 100 pF, where the extracted cell measures 6.3 dB against the stretch target of 20 dB. This section splits VOUT/VIN at 1 MHz into the paths by which VIN enters the cell, in the model and in simulation, and weighs changes to the design against the split.
 
-It was made at commit 0e98eb4 with uncommitted changes by `python3 doc/psrr_paths.py --tables build/lut/ldo_analog_rail`, on tables made by `icecap lut --design build/ldo_analog_rail --corners tt,ss,ff --out build/lut/ldo_analog_rail`, with the design of `make design` in build/ldo_analog_rail. The script runs these simulations on the schematic netlist:
+It was made at commit 6e7d4d8 with uncommitted changes by `python3 doc/psrr_paths.py --tables build/lut/ldo_analog_rail`, on tables made by `icecap lut --design build/ldo_analog_rail --corners tt,ss,ff --out build/lut/ldo_analog_rail`, with the design of `make design` in build/ldo_analog_rail. The script runs these simulations on the schematic netlist:
 
 - `signoff sim signoff/ldo_analog_rail.toml loop --schematic --corner tt,ss_hot --at iload=0.1m,10m --out build/psrr-paths/loop -j 2`, for the loop gain
 - ngspice on doc/psrr_paths.sp, which the script writes, with a copy of the schematic netlist whose VIN pins are split by group (build/psrr-paths/split/ldo_analog_rail_paths.spice), one run at each corner and load in build/psrr-paths/split
@@ -104,43 +104,49 @@ Cc with Rc, and Cgd of M1, join vg to VOUT, so they carry no VIN terminal of the
 
 Each change is made in the model alone, at the five corners, with the rest of the design as built. The added MIM capacitor from VIN to vg takes the capacitor corner of Cc. Rc three times its value would fail the check of Rc·gm1 at the least load (`python -m icecap.rc_check`), so that row shows what Rc could buy and is no candidate as it stands.
 
-PSRR at 1 MHz with 100 pF (dB), at 0.1 mA / at 10 mA:
+PSRR at 1 MHz (dB), at 0.1 mA with 100 pF / 10 mA with 100 pF / 10 mA with none, model:
 
 | change | ss_hot | ss_cold | tt | ff_hot | ff_cold | least |
 |---|---|---|---|---|---|---|
-| as built | 6.7 / 7.9 | 10.0 / 10.6 | 9.6 / 10.5 | 8.9 / 10.0 | 12.7 / 13.2 | 6.7 |
-| Cc at 2/3 (4 of 6 units) | 9.3 / 10.2 | 12.0 / 12.5 | 12.2 / 12.9 | 12.1 / 12.9 | 15.3 / 15.7 | 9.3 |
-| Cc at 1/2 (3 of 6 units) | 10.9 / 11.6 | 12.9 / 13.3 | 13.5 / 14.0 | 14.0 / 14.7 | 16.4 / 16.8 | 10.9 |
-| MIM of 1 pF from VIN to vg | 6.5 / 7.9 | 9.9 / 10.6 | 9.5 / 10.5 | 8.7 / 10.0 | 12.5 / 13.2 | 6.5 |
-| MIM of 2 pF from VIN to vg | 6.4 / 7.8 | 9.8 / 10.5 | 9.4 / 10.5 | 8.5 / 9.9 | 12.4 / 13.1 | 6.4 |
-| MIM of 4 pF from VIN to vg | 6.1 / 7.8 | 9.6 / 10.5 | 9.2 / 10.4 | 8.2 / 9.8 | 12.2 / 13.0 | 6.1 |
-| C1 twice | 5.1 / 6.4 | 7.5 / 8.1 | 7.7 / 8.7 | 7.9 / 9.2 | 10.7 / 11.3 | 5.1 |
-| C3 twice | 6.5 / 7.8 | 9.7 / 10.4 | 9.4 / 10.3 | 8.7 / 9.9 | 12.4 / 13.0 | 6.5 |
-| C1 to C4 twice | 6.0 / 7.3 | 8.7 / 9.3 | 8.6 / 9.5 | 8.5 / 9.6 | 11.3 / 11.9 | 6.0 |
-| C2 and C4 twice | 7.6 / 8.7 | 11.0 / 11.6 | 10.5 / 11.3 | 9.6 / 10.6 | 13.3 / 13.8 | 7.6 |
-| Cc at 2/3, Rc three times | 9.7 / 10.7 | 12.4 / 12.9 | 12.6 / 13.2 | 12.3 / 13.2 | 15.6 / 16.0 | 9.7 |
-| Cc and Rc to va instead of vg | 14.7 / 14.8 | 14.2 / 14.2 | 15.1 / 15.2 | 16.8 / 16.9 | 16.5 / 16.5 | 14.2 |
-| Cc at 2/3 to va instead of vg | 14.1 / 14.2 | 13.9 / 13.9 | 14.7 / 14.8 | 16.4 / 16.4 | 16.3 / 16.3 | 13.9 |
+| as built | 6.7 / 7.9 / 8.0 | 10.0 / 10.6 / 10.6 | 9.6 / 10.5 / 10.6 | 8.9 / 10.0 / 10.0 | 12.7 / 13.2 / 13.2 | 6.7 |
+| Cc at 2/3 (4 of 6 units) | 9.3 / 10.2 / 10.3 | 12.0 / 12.5 / 12.5 | 12.2 / 12.9 / 12.9 | 12.1 / 12.9 / 13.0 | 15.3 / 15.7 / 15.7 | 9.3 |
+| Cc at 1/2 (3 of 6 units) | 10.9 / 11.6 / 11.6 | 12.9 / 13.3 / 13.3 | 13.5 / 14.0 / 14.0 | 14.0 / 14.7 / 14.7 | 16.4 / 16.8 / 16.8 | 10.9 |
+| MIM of 1 pF from VIN to vg | 6.5 / 7.9 / 7.9 | 9.9 / 10.6 / 10.6 | 9.5 / 10.5 / 10.5 | 8.7 / 10.0 / 10.0 | 12.5 / 13.2 / 13.2 | 6.5 |
+| MIM of 2 pF from VIN to vg | 6.4 / 7.8 / 7.9 | 9.8 / 10.5 / 10.6 | 9.4 / 10.5 / 10.5 | 8.5 / 9.9 / 9.9 | 12.4 / 13.1 / 13.1 | 6.4 |
+| MIM of 4 pF from VIN to vg | 6.1 / 7.8 / 7.8 | 9.6 / 10.5 / 10.5 | 9.2 / 10.4 / 10.4 | 8.2 / 9.8 / 9.8 | 12.2 / 13.0 / 13.0 | 6.1 |
+| C1 twice | 5.1 / 6.4 / 6.5 | 7.5 / 8.1 / 8.2 | 7.7 / 8.7 / 8.7 | 7.9 / 9.2 / 9.2 | 10.7 / 11.3 / 11.3 | 5.1 |
+| C3 twice | 6.5 / 7.8 / 7.8 | 9.7 / 10.4 / 10.4 | 9.4 / 10.3 / 10.3 | 8.7 / 9.9 / 9.9 | 12.4 / 13.0 / 13.0 | 6.5 |
+| C1 to C4 twice | 6.0 / 7.3 / 7.3 | 8.7 / 9.3 / 9.3 | 8.6 / 9.5 / 9.5 | 8.5 / 9.6 / 9.7 | 11.3 / 11.9 / 11.9 | 6.0 |
+| C2 and C4 twice | 7.6 / 8.7 / 8.7 | 11.0 / 11.6 / 11.6 | 10.5 / 11.3 / 11.3 | 9.6 / 10.6 / 10.6 | 13.3 / 13.8 / 13.8 | 7.6 |
+| Cc at 2/3, Rc three times | 9.7 / 10.7 / 10.7 | 12.4 / 12.9 / 12.9 | 12.6 / 13.2 / 13.2 | 12.3 / 13.2 / 13.2 | 15.6 / 16.0 / 16.0 | 9.7 |
+| Cc to va | 14.7 / 14.8 / 14.8 | 14.2 / 14.2 / 14.2 | 15.1 / 15.2 / 15.2 | 16.8 / 16.9 / 16.9 | 16.5 / 16.5 / 16.5 | 14.2 |
+| Cc at 2/3 to va | 14.1 / 14.2 / 14.2 | 13.9 / 13.9 / 13.9 | 14.7 / 14.8 / 14.8 | 16.4 / 16.4 / 16.4 | 16.3 / 16.3 / 16.3 | 13.9 |
+| Cc to va, C1 and C3 at 1/2 | 20.1 / 20.2 / 20.2 | 19.6 / 19.7 / 19.7 | 20.7 / 20.7 / 20.7 | 22.5 / 22.6 / 22.6 | 22.2 / 22.2 / 22.2 | 19.6 |
+| Cc to va, C1 and C3 at 1/2, C2 and C4 twice | 22.6 / 22.7 / 22.7 | 22.2 / 22.3 / 22.3 | 23.0 / 23.1 / 23.1 | 24.5 / 24.6 / 24.6 | 24.2 / 24.3 / 24.3 | 22.2 |
+| Cc to va, without C1 and C3 | 41.7 / 39.5 / 39.5 | 45.5 / 43.1 / 43.1 | 43.3 / 42.3 / 42.3 | 40.7 / 40.2 / 40.2 | 44.0 / 43.6 / 43.6 | 39.5 |
 
-PSRR at 10 kHz with 100 pF (dB), at 0.1 mA / at 10 mA:
+PSRR at 10 kHz (dB), at 0.1 mA with 100 pF / 10 mA with 100 pF / 10 mA with none, model:
 
 | change | ss_hot | ss_cold | tt | ff_hot | ff_cold | least |
 |---|---|---|---|---|---|---|
-| as built | 57.9 / 56.7 | 56.9 / 56.0 | 59.1 / 58.4 | 53.0 / 53.1 | 58.7 / 58.5 | 53.0 |
-| Cc at 2/3 (4 of 6 units) | 56.0 / 55.6 | 51.9 / 51.6 | 56.8 / 56.5 | 57.6 / 58.1 | 58.4 / 58.2 | 51.6 |
-| Cc at 1/2 (3 of 6 units) | 52.5 / 52.3 | 50.1 / 49.9 | 54.0 / 53.9 | 57.6 / 58.1 | 56.4 / 56.3 | 49.9 |
-| MIM of 1 pF from VIN to vg | 57.8 / 56.6 | 57.0 / 56.1 | 59.0 / 58.4 | 52.9 / 52.9 | 58.7 / 58.4 | 52.9 |
-| MIM of 2 pF from VIN to vg | 57.7 / 56.4 | 57.1 / 56.2 | 58.9 / 58.3 | 52.8 / 52.8 | 58.6 / 58.3 | 52.8 |
-| MIM of 4 pF from VIN to vg | 57.6 / 56.2 | 57.2 / 56.3 | 58.8 / 58.2 | 52.6 / 52.6 | 58.5 / 58.2 | 52.6 |
-| C1 twice | 48.7 / 48.6 | 45.3 / 45.2 | 50.3 / 50.2 | 57.7 / 58.2 | 53.5 / 53.4 | 45.2 |
-| C3 twice | 59.7 / 58.4 | 54.3 / 53.9 | 59.7 / 59.1 | 54.5 / 54.6 | 59.5 / 59.3 | 53.9 |
-| C1 to C4 twice | 47.2 / 47.2 | 44.4 / 44.3 | 49.0 / 48.9 | 56.6 / 56.9 | 52.3 / 52.2 | 44.3 |
-| C2 and C4 twice | 58.0 / 56.8 | 57.0 / 56.1 | 59.2 / 58.5 | 53.0 / 53.1 | 58.8 / 58.5 | 53.0 |
-| Cc at 2/3, Rc three times | 56.0 / 55.6 | 51.9 / 51.6 | 56.8 / 56.5 | 57.6 / 58.1 | 58.4 / 58.2 | 51.6 |
-| Cc and Rc to va instead of vg | 46.0 / 45.9 | 46.0 / 45.9 | 48.2 / 48.1 | 50.8 / 50.8 | 51.0 / 50.9 | 45.9 |
-| Cc at 2/3 to va instead of vg | 46.0 / 45.9 | 46.0 / 45.9 | 48.2 / 48.1 | 50.7 / 50.7 | 51.0 / 50.9 | 45.9 |
+| as built | 57.9 / 56.7 / 56.7 | 56.9 / 56.0 / 56.0 | 59.1 / 58.4 / 58.4 | 53.0 / 53.1 / 53.1 | 58.7 / 58.5 / 58.5 | 53.0 |
+| Cc at 2/3 (4 of 6 units) | 56.0 / 55.6 / 55.6 | 51.9 / 51.6 / 51.6 | 56.8 / 56.5 / 56.5 | 57.6 / 58.1 / 58.1 | 58.4 / 58.2 / 58.2 | 51.6 |
+| Cc at 1/2 (3 of 6 units) | 52.5 / 52.3 / 52.3 | 50.1 / 49.9 / 49.9 | 54.0 / 53.9 / 53.9 | 57.6 / 58.1 / 58.1 | 56.4 / 56.3 / 56.3 | 49.9 |
+| MIM of 1 pF from VIN to vg | 57.8 / 56.6 / 56.6 | 57.0 / 56.1 / 56.1 | 59.0 / 58.4 / 58.4 | 52.9 / 52.9 / 52.9 | 58.7 / 58.4 / 58.4 | 52.9 |
+| MIM of 2 pF from VIN to vg | 57.7 / 56.4 / 56.4 | 57.1 / 56.2 / 56.2 | 58.9 / 58.3 / 58.3 | 52.8 / 52.8 / 52.8 | 58.6 / 58.3 / 58.3 | 52.8 |
+| MIM of 4 pF from VIN to vg | 57.6 / 56.2 / 56.2 | 57.2 / 56.3 / 56.3 | 58.8 / 58.2 / 58.2 | 52.6 / 52.6 / 52.6 | 58.5 / 58.2 / 58.2 | 52.6 |
+| C1 twice | 48.7 / 48.6 / 48.6 | 45.3 / 45.2 / 45.2 | 50.3 / 50.2 / 50.2 | 57.7 / 58.2 / 58.2 | 53.5 / 53.4 / 53.4 | 45.2 |
+| C3 twice | 59.7 / 58.4 / 58.4 | 54.3 / 53.9 / 53.9 | 59.7 / 59.1 / 59.1 | 54.5 / 54.6 / 54.6 | 59.5 / 59.3 / 59.3 | 53.9 |
+| C1 to C4 twice | 47.2 / 47.2 / 47.2 | 44.4 / 44.3 / 44.3 | 49.0 / 48.9 / 48.9 | 56.6 / 56.9 / 56.9 | 52.3 / 52.2 / 52.2 | 44.3 |
+| C2 and C4 twice | 58.0 / 56.8 / 56.8 | 57.0 / 56.1 / 56.1 | 59.2 / 58.5 / 58.5 | 53.0 / 53.1 / 53.1 | 58.8 / 58.5 / 58.5 | 53.0 |
+| Cc at 2/3, Rc three times | 56.0 / 55.6 / 55.6 | 51.9 / 51.6 / 51.6 | 56.8 / 56.5 / 56.5 | 57.6 / 58.1 / 58.1 | 58.4 / 58.2 / 58.2 | 51.6 |
+| Cc to va | 46.0 / 45.9 / 45.9 | 46.0 / 45.9 / 45.9 | 48.2 / 48.1 / 48.1 | 50.8 / 50.8 / 50.8 | 51.0 / 50.9 / 50.9 | 45.9 |
+| Cc at 2/3 to va | 46.0 / 45.9 / 45.9 | 46.0 / 45.9 / 45.9 | 48.2 / 48.1 / 48.1 | 50.7 / 50.7 / 50.7 | 51.0 / 50.9 / 50.9 | 45.9 |
+| Cc to va, C1 and C3 at 1/2 | 51.6 / 51.3 / 51.3 | 51.6 / 51.3 / 51.3 | 53.5 / 53.3 / 53.3 | 55.0 / 55.2 / 55.2 | 55.6 / 55.5 / 55.5 | 51.3 |
+| Cc to va, C1 and C3 at 1/2, C2 and C4 twice | 51.6 / 51.3 / 51.3 | 51.6 / 51.3 / 51.3 | 53.5 / 53.3 / 53.3 | 55.0 / 55.2 / 55.2 | 55.6 / 55.5 / 55.5 | 51.3 |
+| Cc to va, without C1 and C3 | 58.8 / 57.6 / 57.6 | 59.4 / 57.6 / 57.6 | 59.2 / 58.6 / 58.6 | 57.7 / 58.3 / 58.3 | 59.2 / 59.0 / 59.0 | 57.6 |
 
-phase margin at 0.1 mA (deg), with 100 pF / with none:
+phase margin at 0.1 mA (deg), with 100 pF / with none, model:
 
 | change | ss_hot | ss_cold | tt | ff_hot | ff_cold | least |
 |---|---|---|---|---|---|---|
@@ -155,6 +161,47 @@ phase margin at 0.1 mA (deg), with 100 pF / with none:
 | C1 to C4 twice | 69.6 / 107.7 | 68.4 / 106.4 | 63.2 / 104.2 | 60.6 / 101.6 | 59.3 / 99.7 | 59.3 |
 | C2 and C4 twice | 72.1 / 112.7 | 69.9 / 110.5 | 64.8 / 108.2 | 62.7 / 105.0 | 60.2 / 102.4 | 60.2 |
 | Cc at 2/3, Rc three times | 60.3 / 105.0 | 62.8 / 107.9 | 55.4 / 102.5 | 50.7 / 97.5 | 52.1 / 99.2 | 50.7 |
-| Cc and Rc to va instead of vg | 99.5 / 104.5 | 99.3 / 105.1 | 94.4 / 102.6 | 88.1 / 99.4 | 86.7 / 99.0 | 86.7 |
-| Cc at 2/3 to va instead of vg | 80.3 / 98.6 | 79.7 / 97.8 | 69.0 / 95.0 | 56.7 / 92.5 | 55.6 / 91.1 | 55.6 |
+| Cc to va | 99.5 / 104.5 | 99.3 / 105.1 | 94.4 / 102.6 | 88.1 / 99.4 | 86.7 / 99.0 | 86.7 |
+| Cc at 2/3 to va | 80.3 / 98.6 | 79.7 / 97.8 | 69.0 / 95.0 | 56.7 / 92.5 | 55.6 / 91.1 | 55.6 |
+| Cc to va, C1 and C3 at 1/2 | 101.5 / 106.2 | 101.0 / 106.8 | 96.0 / 104.2 | 89.4 / 100.8 | 87.5 / 100.2 | 87.5 |
+| Cc to va, C1 and C3 at 1/2, C2 and C4 twice | 113.3 / 117.2 | 111.8 / 117.6 | 105.4 / 114.3 | 96.7 / 109.4 | 92.6 / 107.5 | 92.6 |
+| Cc to va, without C1 and C3 | 104.3 / 108.6 | 103.6 / 109.4 | 98.4 / 106.7 | 91.5 / 102.9 | 88.7 / 102.1 | 88.7 |
+
+The changes that the schematic can take as they are were also simulated, with benches/psrr.sp and benches/loop.sp on copies of the schematic netlist in build/psrr-paths/candidates, at the same cases:
+
+PSRR at 1 MHz (dB), at 0.1 mA with 100 pF / 10 mA with 100 pF / 10 mA with none, simulated:
+
+| change | ss_hot | ss_cold | tt | ff_hot | ff_cold | least |
+|---|---|---|---|---|---|---|
+| as built | 6.8 / 8.0 / 8.0 | 10.1 / 10.7 / 10.7 | 9.6 / 10.5 / 10.5 | 8.7 / 9.9 / 9.9 | 12.5 / 13.0 / 13.1 | 6.8 |
+| Cc at 2/3 (4 of 6 units) | 9.3 / 10.3 / 10.3 | 12.1 / 12.5 / 12.5 | 12.1 / 12.8 / 12.8 | 11.9 / 12.8 / 12.8 | 15.1 / 15.5 / 15.5 | 9.3 |
+| C2 and C4 twice | 7.6 / 8.7 / 8.8 | 11.1 / 11.6 / 11.6 | 10.4 / 11.2 / 11.3 | 9.4 / 10.5 / 10.5 | 13.1 / 13.6 / 13.6 | 7.6 |
+| Cc to va | 14.6 / 14.7 / 14.7 | 14.2 / 14.2 / 14.2 | 15.0 / 15.1 / 15.1 | 16.6 / 16.7 / 16.7 | 16.3 / 16.3 / 16.3 | 14.2 |
+| Cc to va, C1 and C3 at 1/2 | 19.6 / 19.7 / 19.7 | 19.1 / 19.2 / 19.2 | 20.3 / 20.4 / 20.4 | 22.2 / 22.3 / 22.3 | 21.9 / 21.9 / 21.9 | 19.1 |
+| Cc to va, C1 and C3 at 1/2, C2 and C4 twice | 22.0 / 22.1 / 22.1 | 21.6 / 21.7 / 21.7 | 22.6 / 22.7 / 22.7 | 24.3 / 24.3 / 24.3 | 23.9 / 23.9 / 23.9 | 21.6 |
+| Cc to va, without C1 and C3 | 42.0 / 39.7 / 39.7 | 46.1 / 43.6 / 43.6 | 43.5 / 42.4 / 42.4 | 40.7 / 40.2 / 40.2 | 44.0 / 43.5 / 43.5 | 39.7 |
+
+PSRR at 10 kHz (dB), at 0.1 mA with 100 pF / 10 mA with 100 pF / 10 mA with none, simulated:
+
+| change | ss_hot | ss_cold | tt | ff_hot | ff_cold | least |
+|---|---|---|---|---|---|---|
+| as built | 58.0 / 56.8 / 56.8 | 57.0 / 56.1 / 56.1 | 59.0 / 58.4 / 58.4 | 52.8 / 52.9 / 52.9 | 58.5 / 58.3 / 58.3 | 52.8 |
+| Cc at 2/3 (4 of 6 units) | 56.0 / 55.6 / 55.6 | 52.0 / 51.7 / 51.7 | 56.8 / 56.5 / 56.5 | 57.4 / 58.0 / 58.0 | 58.2 / 58.1 / 58.1 | 51.7 |
+| C2 and C4 twice | 58.2 / 56.9 / 56.9 | 57.1 / 56.2 / 56.2 | 59.1 / 58.5 / 58.5 | 52.8 / 52.9 / 52.9 | 58.6 / 58.3 / 58.3 | 52.8 |
+| Cc to va | 46.1 / 46.0 / 46.0 | 46.2 / 46.0 / 46.0 | 48.2 / 48.1 / 48.1 | 50.6 / 50.6 / 50.6 | 50.8 / 50.7 / 50.7 | 46.0 |
+| Cc to va, C1 and C3 at 1/2 | 51.3 / 51.0 / 51.0 | 51.3 / 51.0 / 51.0 | 53.2 / 53.0 / 53.0 | 54.7 / 55.0 / 55.0 | 55.3 / 55.2 / 55.2 | 51.0 |
+| Cc to va, C1 and C3 at 1/2, C2 and C4 twice | 51.3 / 51.0 / 51.0 | 51.3 / 51.0 / 51.0 | 53.2 / 53.1 / 53.1 | 54.7 / 55.0 / 55.0 | 55.3 / 55.2 / 55.2 | 51.0 |
+| Cc to va, without C1 and C3 | 58.8 / 57.6 / 57.6 | 59.5 / 57.7 / 57.7 | 59.1 / 58.6 / 58.6 | 57.5 / 58.2 / 58.2 | 59.1 / 58.8 / 58.8 | 57.5 |
+
+phase margin at 0.1 mA (deg), with 100 pF / with none, simulated:
+
+| change | ss_hot | ss_cold | tt | ff_hot | ff_cold | least |
+|---|---|---|---|---|---|---|
+| as built | 68.9 / 101.9 | 67.6 / 101.4 | 63.7 / 99.7 | 61.4 / 97.2 | 60.4 / 96.6 | 60.4 |
+| Cc at 2/3 (4 of 6 units) | 51.4 / 95.4 | 50.6 / 94.2 | 47.0 / 92.6 | 45.6 / 91.2 | 44.9 / 89.9 | 44.9 |
+| C2 and C4 twice | 70.4 / 111.9 | 67.9 / 109.4 | 63.8 / 107.9 | 62.5 / 105.6 | 59.9 / 102.9 | 59.9 |
+| Cc to va | 99.5 / 104.8 | 98.8 / 105.1 | 94.5 / 103.0 | 88.7 / 100.1 | 87.1 / 99.7 | 87.1 |
+| Cc to va, C1 and C3 at 1/2 | 101.4 / 106.5 | 100.4 / 106.7 | 96.0 / 104.7 | 90.0 / 101.5 | 87.9 / 101.1 | 87.9 |
+| Cc to va, C1 and C3 at 1/2, C2 and C4 twice | 112.6 / 116.9 | 110.1 / 116.8 | 104.7 / 114.6 | 97.0 / 110.5 | 92.1 / 108.7 | 92.1 |
+| Cc to va, without C1 and C3 | 104.6 / 109.1 | 103.1 / 109.5 | 98.5 / 107.3 | 92.3 / 103.8 | 89.0 / 103.2 | 89.0 |
 
