@@ -149,3 +149,13 @@ def test_split_netlist_with_an_empty_group_or_a_stray_instance_fails():
     print("an instance on VIN in no group")
     with pytest.raises(SystemExit, match="XC1 is on VIN and in no group"):
         study.split_netlist(NETLIST, design, (("M1", ("M1",)),))
+
+
+def test_loops_without_a_change_match_the_model():
+    print("loop and Miller loop of the paths against the model's own")
+    design = record.load(SIZES)
+    bias, kit = hand_bias(design), hand_kit(design)
+    for ours, theirs in ((paths.loop, model.loop_gain), (paths.inner_loop, model.inner_loop_gain)):
+        found = ours(design, bias, 500.0, 10e-12, CLOAD, kit).values
+        expected = theirs(design, bias, 500.0, 10e-12, CLOAD, kit=kit, exact=False).values
+        assert np.allclose(found, expected, rtol=1e-9, atol=0)

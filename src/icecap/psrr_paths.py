@@ -162,3 +162,12 @@ def decibels(value):
 
 def degrees(value):
     return math.degrees(np.angle(value))
+
+
+def inner_loop(design, bias, rc, cc, cload, kit, scale=None, extra=(), frequencies=model.LOOP_FREQUENCIES):
+    """Gain of the Miller loop through Rc, probed between VOUT and Rc with VSNS at AC ground, with named branches
+    scaled and `extra` added."""
+    branches = model.elements(design, bias, rc, cc, cload, rename={"VSNS": model.GROUND}, rc_end="vrc", kit=kit)
+    branches = model._scaled(branches, scale) + [replace(element) for element in extra]
+    linear = model.Linear(branches, model._unknowns(branches), probe=("vrc", "VOUT"))
+    return model._tian(linear, "vrc", "VOUT", frequencies, exact=False)
