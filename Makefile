@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 # a sizing that stops leaves no sizes.toml behind
 .DELETE_ON_ERROR:
 
-.PHONY: setup lut lut-benchmark design-lut model model-report design netlist layout signoff sizing-study crossings test clean
+.PHONY: setup lut lut-benchmark design-lut model model-report psrr-paths design netlist layout signoff sizing-study crossings test clean
 
 setup: $(VENV)/.installed
 
@@ -41,6 +41,10 @@ model: design-lut
 
 model-report: design-lut
 	$(PYTHON) doc/small_signal_model.py --tables $(DESIGN_TABLES) --out doc/small_signal_model.md
+
+# the paths by which VIN reaches VOUT at 1 MHz, and the changes they suggest (outside CI)
+psrr-paths: design-lut
+	$(PYTHON) doc/psrr_paths.py --tables $(DESIGN_TABLES) -j $(SIGNOFF_JOBS) --out doc/psrr_paths.md
 
 # sizing from the specification and the tables; icecap lut builds a missing or stale table first and keeps the rest
 LUT_TABLES := $(foreach corner,tt ss ff sf fs,build/lut/sky130A_$(corner).npz)

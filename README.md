@@ -71,7 +71,9 @@ assumption fails, and the tool says so and uses the model. Every resistor and ca
 circuit at the kit's value for the corner, read by one ngspice run, and the resistors carry their DC current in the
 bias search. Rc and Cc are found by name. `make model-report` runs the loop and psrr testbenches
 at the five corners with `signoff sim` and writes doc/small_signal_model.md, which compares the two. The exact
-poles and zeros come from the determinant of the nodal matrix, solved with SymPy.
+poles and zeros come from the determinant of the nodal matrix, solved with SymPy. `make psrr-paths` writes
+doc/psrr_paths.md, which splits VOUT/VIN at 1 MHz by the groups of terminals on VIN in the model and on the
+schematic, and weighs changes to the compensation and the coupling capacitors against the split.
 
 ### Sizing
 
@@ -146,5 +148,5 @@ the maximum load, which the phase margin alone cannot catch (DR2).
 | benchmarks/ | the speed benchmark of the device tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | src/icecap/ | the package |
-| doc/ | the first-cut calculation, the sizing study, the device tables, their speed, the small-signal model and the design review table |
+| doc/ | the first-cut calculation, the sizing study, the device tables, their speed, the small-signal model, the supply paths at 1 MHz and the design review table |
 | tests/ | pytest tests, their inputs (tests/cases) and deliberate test bugs (tests/faults) |
