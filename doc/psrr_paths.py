@@ -5,6 +5,7 @@ import argparse
 import math
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -22,32 +23,44 @@ DECK = Path("doc/psrr_paths.sp")
 CORNERS = ("ss_hot", "ss_cold", "tt", "ff_hot", "ff_cold")
 SPLIT_CORNERS = ("tt", "ss_hot")
 LOADS = (1e-4, 1e-2)
-LOAD_TEXT = {1e-4: "0.1m", 1e-2: "10m"}
+LOAD_TEXT = {1e-4: "0.1m", 1e-3: "1m", 1e-2: "10m"}
 CLOAD = 100e-12
 AGREEMENT_DB = 3.0
 LEDGER = ("Cc", "Cgd of M1", "Cgs and Cgb of M1", "MB7", "M3", "MB3")
 
-# Candidate changes: branch scales, a MIM capacitor from VIN to vg (F at tt), the share of Cc that is moved from vg
-# to va (the source of the cascode M3), and whether the schematic is simulated with the change.
+# Candidate changes: scales of C1 to C4, the units of Cc kept and how many of them go from vg to va (the source of
+# the cascode M3), a MIM capacitor from VIN to vg (F at tt), and whether the schematic is simulated with the change.
+Candidate = namedtuple("Candidate", "name scale units at_va mim schematic", defaults=({}, 6, 0, 0.0, False))
 CANDIDATES = (
-    ("as built", {}, 0.0, 0.0, True),
-    ("Cc at 2/3 (4 of 6 units)", {"C_Cc": 2 / 3}, 0.0, 0.0, True),
-    ("Cc at 1/2 (3 of 6 units)", {"C_Cc": 1 / 2}, 0.0, 0.0, False),
-    ("MIM of 1 pF from VIN to vg", {}, 1e-12, 0.0, False),
-    ("MIM of 2 pF from VIN to vg", {}, 2e-12, 0.0, False),
-    ("MIM of 4 pF from VIN to vg", {}, 4e-12, 0.0, False),
-    ("C1 twice", {"C_C1": 2.0}, 0.0, 0.0, False),
-    ("C3 twice", {"C_C3": 2.0}, 0.0, 0.0, False),
-    ("C1 to C4 twice", {"C_C1": 2.0, "C_C2": 2.0, "C_C3": 2.0, "C_C4": 2.0}, 0.0, 0.0, False),
-    ("C2 and C4 twice", {"C_C2": 2.0, "C_C4": 2.0}, 0.0, 0.0, True),
-    ("Cc at 2/3, Rc three times", {"C_Cc": 2 / 3, "G_Rc": 1 / 3}, 0.0, 0.0, False),
-    ("Cc to va", {"C_Cc": 0.0}, 0.0, 1.0, True),
-    ("Cc at 2/3 to va", {"C_Cc": 0.0}, 0.0, 2 / 3, False),
-    ("Cc to va, C1 and C3 at 1/2", {"C_Cc": 0.0, "C_C1": 0.5, "C_C3": 0.5}, 0.0, 1.0, True),
-    ("Cc to va, C1 and C3 at 1/2, C2 and C4 twice", {"C_Cc": 0.0, "C_C1": 0.5, "C_C3": 0.5, "C_C2": 2.0, "C_C4": 2.0},
-     0.0, 1.0, True),
-    ("Cc to va, without C1 and C3", {"C_Cc": 0.0, "C_C1": 0.0, "C_C3": 0.0}, 0.0, 1.0, True),
+    Candidate("as built", schematic=True),
+    Candidate("Cc at 2/3 (4 of 6 units)", units=4, schematic=True),
+    Candidate("Cc at 1/2 (3 of 6 units)", units=3),
+    Candidate("MIM of 1 pF from VIN to vg", mim=1e-12),
+    Candidate("MIM of 2 pF from VIN to vg", mim=2e-12),
+    Candidate("MIM of 4 pF from VIN to vg", mim=4e-12),
+    Candidate("C1 twice", {"C1": 2.0}),
+    Candidate("C3 twice", {"C3": 2.0}),
+    Candidate("C1 to C4 twice", {"C1": 2.0, "C2": 2.0, "C3": 2.0, "C4": 2.0}),
+    Candidate("C2 and C4 twice", {"C2": 2.0, "C4": 2.0}, schematic=True),
+    Candidate("Cc to va", at_va=6, schematic=True),
+    Candidate("Cc to va, C1 and C3 at 1/2", {"C1": 0.5, "C3": 0.5}, at_va=6, schematic=True),
+    Candidate("Cc to va, without C1 and C3", {"C1": 0.0, "C3": 0.0}, at_va=6, schematic=True),
+    Candidate("2 of 6 units of Cc to va", at_va=2, schematic=True),
+    Candidate("3 of 6 units of Cc to va, C2 and C4 at 1/2", {"C2": 0.5, "C4": 0.5}, at_va=3, schematic=True),
+    Candidate("3 of 6 units of Cc to va, C1 to C4 at 1/2", {"C1": 0.5, "C2": 0.5, "C3": 0.5, "C4": 0.5}, at_va=3,
+              schematic=True),
+    Candidate("3 of 6 units of Cc to va, C1 and C3 at 1/4, C2 and C4 at 1/2",
+              {"C1": 0.25, "C2": 0.5, "C3": 0.25, "C4": 0.5}, at_va=3, schematic=True),
+    Candidate("4 of 6 units of Cc to va, C1 and C3 at 1/2, C2 and C4 at 1/4",
+              {"C1": 0.5, "C2": 0.25, "C3": 0.5, "C4": 0.25}, at_va=4, schematic=True),
 )
+CC_UNITS = 6
+
+# limits of the binding rows that the candidates are held to
+PM_LIMIT_DEG = 45.0
+RING_LIMIT_PCT = 59.7
+STEP_LIMIT_MV = 150.0
+PSRR_10K_LIMIT_DB = 40.0
 PSRR_CASES = ((1e-4, CLOAD), (1e-2, CLOAD), (1e-2, 0.0))
 PM_CASES = (CLOAD, 0.0)
 CLOAD_TEXT = {CLOAD: "100p", 0.0: "0"}
@@ -70,17 +83,17 @@ def model_case(built, design, corner, iload):
     kit = built.kit(corner)
     branches = paths.closed_loop(design, bias, rc, cc, CLOAD, kit)
 
-    # whole and parts, checked to add up
+    # split the whole and check that the parts add up
     whole = paths.whole(branches)
     parts = paths.parts(branches, paths.GROUPS)
     fine = paths.parts(branches, paths.FINE_GROUPS)
     worst = max(paths.check_sum(whole, shares, node) for shares in (parts, fine) for node in ("VOUT", "vg"))
 
-    # cuts of each group and of Cgs of M1
+    # cut each group, and Cgs of M1
     cuts = {group: paths.cut(branches, group, paths.GROUPS) for group in parts}
     cuts[paths.CGS_PATH] = paths.cut(branches, paths.CGS_PATH, paths.FINE_GROUPS)
 
-    # loop gain and output impedance at 1 MHz
+    # find the loop gain and the output impedance at 1 MHz
     loop = paths.loop(design, bias, rc, cc, CLOAD, kit)
     ugf, pm = model.margins(loop.frequencies, loop.values)
     at_1meg = paths.loop(design, bias, rc, cc, CLOAD, kit, frequencies=[1e6]).values[0]
@@ -102,20 +115,25 @@ def ledger_rows(ledger):
     return rows
 
 
-def candidate_figures(built, design, corner, scale, extra_tt, moved, reference):
-    """PSRR at 10 kHz and 1 MHz at each of PSRR_CASES, and the phase margin at 0.1 mA at each CLOAD of PM_CASES."""
+def candidate_branches(candidate, kit, cc, reference):
+    """Scales and extra branches of a candidate at a corner. The added MIM follows the capacitor corner as Cc does."""
+    scale = {f"C_{name}": share for name, share in candidate.scale.items()}
+    scale["C_Cc"] = (candidate.units - candidate.at_va) / CC_UNITS
+    extra = []
+    if candidate.mim:
+        value = candidate.mim * kit[model.CC_NAME].value / reference
+        extra.append(model.Element("c", "C_MIM", ("vg", model.SUPPLY), value))
+    if candidate.at_va:
+        extra.append(model.Element("c", "C_Cc_va", ("va", "vc"), cc * candidate.at_va / CC_UNITS))
+    return scale, extra
+
+
+def candidate_figures(built, design, corner, candidate, reference):
+    """PSRR at 10 kHz and 1 MHz at each of PSRR_CASES, and the phase margins of the loop and of the Miller loop at
+    0.1 mA at each CLOAD of PM_CASES."""
     rc, cc = built.passives(corner)
     kit = built.kit(corner)
-
-    # the added MIM follows the capacitor corner as Cc does
-    extra = ()
-    if extra_tt:
-        value = extra_tt * kit[model.CC_NAME].value / reference
-        extra = (model.Element("c", "C_MIM", ("vg", model.SUPPLY), value),)
-    if moved:
-        extra += (model.Element("c", "C_Cc_va", ("va", "vc"), cc * moved),)
-    scale = dict(scale)
-    rc = rc / scale.pop("G_Rc", 1.0)
+    scale, extra = candidate_branches(candidate, kit, cc, reference)
     found = {}
     for iload, cload in PSRR_CASES:
         bias = built.bias(corner, iload)
@@ -126,72 +144,87 @@ def candidate_figures(built, design, corner, scale, extra_tt, moved, reference):
     for cload in PM_CASES:
         loop = paths.loop(design, bias, rc, cc, cload, kit, scale=scale, extra=extra)
         found[("pm_deg", 1e-4, cload)] = model.margins(loop.frequencies, loop.values)[1]
+        inner = paths.inner_loop(design, bias, rc, cc, cload, kit, scale=scale, extra=extra)
+        found[("inner_pm_deg", 1e-4, cload)] = model.margins(inner.frequencies, inner.values)[1]
     return found
 
 
 def candidates(built, design, corners):
     reference = built.kit(corners["tt"])[model.CC_NAME].value
     found = {}
-    for name, scale, extra, moved, _ in CANDIDATES:
-        log(f"candidate in the model: {name}")
-        found[name] = {corner: candidate_figures(built, design, corners[corner], scale, extra, moved, reference)
-                       for corner in CORNERS}
+    for candidate in CANDIDATES:
+        log(f"candidate in the model: {candidate.name}")
+        found[candidate.name] = {corner: candidate_figures(built, design, corners[corner], candidate, reference)
+                                 for corner in CORNERS}
     return found
 
 
-def candidate_netlist(text, scale, moved):
-    """The schematic netlist with a candidate's change: Cc by whole units, its units moved to va, and C1 to C4 at
-    a share of their width (the kit's MIM capacitance is its area)."""
+def candidate_netlist(text, candidate):
+    """The schematic netlist with a candidate's change: Cc by whole units, the first of them moved to va, and C1 to
+    C4 at a share of their width, because the kit's MIM capacitance is its area."""
+    if candidate.mim:
+        raise SystemExit(f"paths: no schematic form of {candidate.name}")
     units = [line.split()[0] for line in text.splitlines() if line.startswith("XCc_")]
-    keep = len(units) * (moved or scale.get("C_Cc", 1.0))
-    if abs(keep - round(keep)) > 1e-9 or set(scale) - {"C_Cc", "C_C1", "C_C2", "C_C3", "C_C4"}:
-        raise SystemExit(f"paths: no schematic form of the change {scale}")
-    kept = set(units[:round(keep)])
+    if len(units) != CC_UNITS:
+        raise SystemExit(f"paths: the netlist holds {len(units)} units of Cc, not {CC_UNITS}")
     lines = []
     for line in text.splitlines():
         words = line.split()
         name = words[0] if words else ""
         if name in units:
-            if name not in kept:
+            index = units.index(name)
+            if index >= candidate.units:
                 continue
-            if moved:
+            if index < candidate.at_va:
                 words[1] = "va"
-        share = scale.get(f"C_{name[1:]}")
+        share = candidate.scale.get(name[1:])
+        if share == 0:
+            continue
         if share is not None:
-            if share == 0:
-                continue
             words = [f"W={float(word[2:]) * share:.4g}" if word.startswith("W=") else word for word in words]
         lines.append(" ".join(words))
     return "\n".join(lines) + "\n"
 
 
-def simulate_candidate(design, name, scale, moved, corners, jobs):
-    """psrr and loop testbenches on the schematic netlist with a candidate's change, at every corner."""
+def simulate_candidate(design, candidate, corners, jobs):
+    """psrr, loop, ring and load_step testbenches on the schematic netlist with a candidate's change, at every
+    corner. A run whose measurement fails gives its reason in place of the figure."""
     from concurrent.futures import ThreadPoolExecutor
 
-    slug = "".join(character if character.isalnum() else "_" for character in name.lower()).strip("_")
+    slug = "".join(character if character.isalnum() else "_" for character in candidate.name.lower()).strip("_")
     folder = ROOT / RUNS / "candidates" / slug
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "ldo_analog_rail.spice"
-    netlist.write_text(candidate_netlist((ROOT / FOLDER / "ldo_analog_rail.spice").read_text(), scale, moved))
+    netlist.write_text(candidate_netlist((ROOT / FOLDER / "ldo_analog_rail.spice").read_text(), candidate))
     runs = [("psrr", corner, iload, cload) for corner in CORNERS for iload, cload in PSRR_CASES]
-    runs += [("loop", corner, 1e-4, cload) for corner in CORNERS for cload in PM_CASES]
+    runs += [(bench, corner, 1e-4, cload) for bench in ("loop", "ring") for corner in CORNERS for cload in PM_CASES]
+    runs += [("ring", corner, iload, CLOAD) for corner in CORNERS for iload in (1e-3, 1e-2)]
+    runs += [("load_step", corner, None, cload) for corner in CORNERS for cload in PM_CASES]
+    runs += [("line_step", corner, iload, CLOAD) for corner in CORNERS for iload in LOADS]
 
     def run(job):
         bench, corner, iload, cload = job
-        where = folder / f"{bench}_{corner}_cload_{CLOAD_TEXT[cload]}_iload_{LOAD_TEXT[iload]}"
-        figures = spice.run(ROOT / "benches" / f"{bench}.sp", netlist, corners[corner], where,
-                            {"iload": LOAD_TEXT[iload], "cload": CLOAD_TEXT[cload]},
-                            post=["python3", "-m", "icecap.measure", bench])
-        return job, figures
+        params = {"cload": CLOAD_TEXT[cload]}
+        if iload is not None:
+            params["iload"] = LOAD_TEXT[iload]
+        where = folder / f"{bench}_{corner}_cload_{CLOAD_TEXT[cload]}"
+        if iload:
+            where = where.with_name(f"{where.name}_iload_{LOAD_TEXT[iload]}")
+        try:
+            return job, spice.run(ROOT / "benches" / f"{bench}.sp", netlist, corners[corner], where, params,
+                                  post=["python3", "-m", "icecap.measure", bench])
+        except spice.SpiceError as error:
+            return job, str(error)
 
-    log(f"candidate on the schematic: {name}, {len(runs)} runs in {folder.relative_to(ROOT)}")
+    log(f"candidate on the schematic: {candidate.name}, {len(runs)} runs in {folder.relative_to(ROOT)}")
+    names = {"psrr": ("psrr_10k_db", "psrr_1meg_db"), "loop": ("pm_deg",), "ring": ("ring_excess_pct",),
+             "load_step": ("undershoot_mv", "overshoot_mv"), "line_step": ("line_overshoot_mv", "line_undershoot_mv")}
     found = {corner: {} for corner in CORNERS}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for (bench, corner, iload, cload), figures in pool.map(run, runs):
-            names = ("psrr_10k_db", "psrr_1meg_db") if bench == "psrr" else ("pm_deg",)
-            for figure in names:
-                found[corner][(figure, iload, cload)] = figures[figure]
+            for figure in names[bench]:
+                measured = figure.replace("line_", "") if bench == "line_step" else figure
+                found[corner][(figure, iload, cload)] = figures.get(measured) if isinstance(figures, dict) else figures
     return found
 
 
@@ -255,7 +288,7 @@ def deck(design, ports):
     lines = [
         f"supply paths testbench of {design.name}",
         "* Written by doc/psrr_paths.py for the groups of VIN terminals that it names.",
-        "* supplies, load and output capacitor; each group of VIN terminals has a source of its own",
+        "* supplies, load and output capacitor, with a source for each group of VIN terminals",
         "vin VIN 0 dc {vdd} ac 0",
         *(f"v{port.lower()} {port} 0 dc {{vdd}} ac 0" for port in sources),
         "vquiet VIN_QUIET 0 dc {vdd} ac 0",
@@ -282,7 +315,7 @@ def deck(design, ports):
         steps.append(f"alter @iout[acmag] = {1 if impedance else 0}")
         return steps + ["ac dec 2 10k 1meg", f"wrdata {name}.txt {SAVED}"]
 
-    # every group, each alone, each cut
+    # drive every group, then each alone, then all but one
     lines += ["* every group driven", *ac("whole", sources)]
     lines += [f"let cgs_m1 = -{INNER}[cgs] + {INNER}[cgso]", f"let cgb_m1 = -{INNER}[cgb] + {INNER}[cgbo]",
               "print cgs_m1", "print cgb_m1", "set gate = $&cgs_m1"]
@@ -290,7 +323,7 @@ def deck(design, ports):
         lines += [f"* group {index + 1} alone", *ac(f"alone_{index + 1}", [port])]
         lines += [f"* group {index + 1} cut", *ac(f"cut_{index + 1}", [other for other in sources if other != port])]
 
-    # Cgs of M1 cut by -Cgs to its group's source and +Cgs to a quiet source at the same DC level
+    # cut Cgs of M1 by -Cgs to its group's source and +Cgs to a quiet source at the same DC level
     lines += ["* Cgs of M1 cut", "alter @c.xdut.ccutvin[capacitance] = -$gate",
               "alter @c.xdut.ccutquiet[capacitance] = $gate",
               *ac("cut_cgs", sources)]
@@ -425,22 +458,152 @@ def ledger_section(cases):
     return table(header, [[name] + cells for name, cells in rows.items()])
 
 
-def candidate_tables(found, title_of):
+PSRR_TEXT = "at 0.1 mA with 100 pF / 10 mA with 100 pF / 10 mA with none"
+RING_CASES = ((1e-4, CLOAD), (1e-4, 0.0), (1e-3, CLOAD), (1e-2, CLOAD))
+MODEL_FIGURES = (
+    ("psrr_1meg_db", PSRR_CASES, f"PSRR at 1 MHz (dB), {PSRR_TEXT}", max),
+    ("psrr_10k_db", PSRR_CASES, f"PSRR at 10 kHz (dB), {PSRR_TEXT}", max),
+    ("pm_deg", [(1e-4, cload) for cload in PM_CASES], "phase margin at 0.1 mA (deg), with 100 pF / with none", max),
+    ("inner_pm_deg", [(1e-4, cload) for cload in PM_CASES],
+     "phase margin of the Miller loop through Rc at 0.1 mA (deg), with 100 pF / with none", max),
+)
+SIMULATED_FIGURES = MODEL_FIGURES[:3] + (
+    ("ring_excess_pct", RING_CASES,
+     "ring_excess after a load step of a tenth of ILOAD (%), at 0.1 mA with 100 pF / 0.1 mA with none / 1 mA "
+     "with 100 pF / 10 mA with 100 pF", min),
+    ("undershoot_mv", [(None, cload) for cload in PM_CASES],
+     "undershoot of the load step from 0.1 to 10 mA (mV), with 100 pF / with none", min),
+    ("overshoot_mv", [(None, cload) for cload in PM_CASES],
+     "overshoot of the load step back to 0.1 mA (mV), with 100 pF / with none", min),
+    ("line_undershoot_mv", [(iload, CLOAD) for iload in LOADS],
+     "undershoot of the line step from 1.62 to 1.98 V and back with 100 pF (mV), at 0.1 mA / at 10 mA", min),
+    ("line_overshoot_mv", [(iload, CLOAD) for iload in LOADS],
+     "overshoot of the line step with 100 pF (mV), at 0.1 mA / at 10 mA", min),
+)
+
+
+def cell(value):
+    return f"{value:.1f}" if isinstance(value, float) else "fails"
+
+
+def candidate_tables(found, figures, suffix):
+    """One table a figure, a row a candidate, with the worst value over the corners."""
     text = []
-    figures = (
-        ("psrr_1meg_db", PSRR_CASES, "PSRR at 1 MHz (dB), at 0.1 mA with 100 pF / 10 mA with 100 pF / 10 mA with none"),
-        ("psrr_10k_db", PSRR_CASES, "PSRR at 10 kHz (dB), at 0.1 mA with 100 pF / 10 mA with 100 pF / 10 mA with none"),
-        ("pm_deg", [(1e-4, cload) for cload in PM_CASES], "phase margin at 0.1 mA (deg), with 100 pF / with none"),
-    )
-    for figure, conditions, title in figures:
+    for figure, conditions, title, better in figures:
         rows = []
         for name, corners in found.items():
             values = {corner: [corners[corner][(figure, iload, cload)] for iload, cload in conditions]
                       for corner in CORNERS}
-            cells = [" / ".join(f"{value:.1f}" for value in values[corner]) for corner in CORNERS]
-            rows.append([name] + cells + [f"{min(min(row) for row in values.values()):.1f}"])
-        text += [f"{title_of(title)}:", "", table(["change"] + list(CORNERS) + ["least"], rows), ""]
+            cells = [" / ".join(cell(value) for value in values[corner]) for corner in CORNERS]
+            every = [value for row in values.values() for value in row]
+            numbers = [value for value in every if isinstance(value, float)]
+            if len(numbers) < len(every):
+                worst = "fails"
+            else:
+                worst = cell(min(numbers) if better is max else max(numbers))
+            rows.append([name] + cells + [worst])
+        text += [f"{title}, {suffix}:", "", table(["change"] + list(CORNERS) + ["worst"], rows), ""]
     return "\n".join(text)
+
+
+def failures(found):
+    """Reasons of the simulated runs whose measurement failed, one a candidate and figure."""
+    seen = []
+    for name, corners in found.items():
+        for corner, figures in corners.items():
+            for (figure, _, cload), value in figures.items():
+                if isinstance(value, str):
+                    seen.append(f"- {name}, {figure} at {corner} with {CLOAD_TEXT[cload]}F: {value.split(': ', 1)[-1]}")
+    return "\n".join(dict.fromkeys(seen))
+
+
+def worst(found, name, figure, conditions, better=max):
+    """The worst value of a figure of one change over the corners and conditions, or None where a run failed."""
+    values = [found[name][corner][(figure, *condition)] for corner in CORNERS for condition in conditions]
+    if not all(isinstance(value, float) for value in values):
+        return None
+    return min(values) if better is max else max(values)
+
+
+def largest(*values):
+    return None if any(value is None for value in values) else max(values)
+
+
+def candidate_text(found, simulated):
+    psrr = lambda source, name: worst(source, name, "psrr_1meg_db", PSRR_CASES)
+    low = lambda source, name: worst(source, name, "psrr_10k_db", PSRR_CASES)
+    margin = lambda source, name: worst(source, name, "pm_deg", [(1e-4, cload) for cload in PM_CASES])
+    inner = lambda name: worst(found, name, "inner_pm_deg", [(1e-4, cload) for cload in PM_CASES])
+    ring = lambda name: worst(simulated, name, "ring_excess_pct", RING_CASES, min)
+    load = lambda name: largest(*(worst(simulated, name, figure, [(None, cload) for cload in PM_CASES], min)
+                                  for figure in ("undershoot_mv", "overshoot_mv")))
+    line = lambda name: largest(*(worst(simulated, name, figure, [(iload, CLOAD) for iload in LOADS], min)
+                                  for figure in ("line_undershoot_mv", "line_overshoot_mv")))
+    misses = lambda name: [row for row, missed in (
+        ("pm_0p1ma", margin(simulated, name) < PM_LIMIT_DEG),
+        ("ring_excess", ring(name) > RING_LIMIT_PCT),
+        ("the load step", load(name) is None or load(name) > STEP_LIMIT_MV),
+        ("psrr_10k", low(simulated, name) < PSRR_10K_LIMIT_DB)) if missed]
+    missed = lambda name: " and ".join(misses(name)) or "no row"
+    step = lambda name: ("a load step that does not settle in its hold" if load(name) is None
+                         else f"load steps of at most {load(name):.0f} mV")
+    built = "as built"
+    base = psrr(simulated, built)
+    gain = lambda name: f"{psrr(simulated, name) - base:+.1f} dB"
+    two_thirds, half = "Cc at 2/3 (4 of 6 units)", "Cc at 1/2 (3 of 6 units)"
+    mim, c24 = "MIM of 4 pF from VIN to vg", "C2 and C4 twice"
+    lines = [
+        f"As built, the worst PSRR at 1 MHz is {psrr(found, built):.1f} dB in the model and {base:.1f} dB on the "
+        "schematic, both at ss_hot with 0.1 mA. The figures below are the worst over the five corners, on the "
+        "schematic where it was simulated.",
+        "",
+        f"- A smaller Cc raises the loop gain at 1 MHz, but Cc at 2/3 gains only {gain(two_thirds)} and leaves "
+        f"{margin(simulated, two_thirds):.1f} deg of phase margin and a ring_excess of {ring(two_thirds):.0f} %, so "
+        f"it misses {missed(two_thirds)}. Cc at 1/2 leaves {margin(found, half):.1f} deg in the model.",
+        f"- A MIM capacitor from VIN to vg lowers the rejection (by {psrr(found, built) - psrr(found, mim):.1f} dB "
+        f"with 4 pF) and the phase margin (to {margin(found, mim):.1f} deg), because vg already moves with VIN and "
+        "the capacitor only loads it.",
+        f"- C1 twice costs {psrr(found, built) - psrr(found, 'C1 twice'):.1f} dB at 1 MHz and brings PSRR at 10 kHz "
+        f"down to {low(found, 'C1 twice'):.1f} dB, because the C1 path is what cancels most of the M1 path at "
+        f"10 kHz. C3 twice and C1 to C4 twice change 1 MHz by {psrr(found, 'C3 twice') - psrr(found, built):+.1f} and "
+        f"{psrr(found, 'C1 to C4 twice') - psrr(found, built):+.1f} dB.",
+        f"- C2 and C4 twice gain {gain(c24)}, with a ring_excess of {ring(c24):.0f} % and {step(c24)}, so they miss "
+        f"{missed(c24)}.",
+        f"- With every unit of Cc on va, the current of Cc no longer loads vg, and the rejection rises by "
+        f"{gain('Cc to va')}, with {step('Cc to va')}. Without C1 and C3 as well it reaches "
+        f"{psrr(simulated, 'Cc to va, without C1 and C3'):.1f} dB, so once Cc has left vg the C1 and C3 paths set "
+        "the rejection at 1 MHz. The Miller loop through Rc is then nearly unstable, with "
+        f"{inner('Cc to va'):.1f} deg in the model, and ring_excess reaches {ring('Cc to va'):.0f} %, which the "
+        "phase margin at the probe does not show.",
+        "- Moving part of Cc keeps the Miller loop stable. Halving C2 and C4 with it keeps ring_excess below its "
+        "limit, and a smaller C1 and C3 take down the path that is left.",
+        "",
+        "### Three attempts",
+        "",
+        "These are the changes to try on extracted layouts, in this order. None of them reaches 20 dB at ss_hot on "
+        "the schematic, and the sign-off of the extracted cell as built measured less than the schematic (6.3 "
+        f"against {base:.1f} dB).",
+        "",
+    ]
+    attempts = (
+        "3 of 6 units of Cc to va, C1 to C4 at 1/2",
+        "4 of 6 units of Cc to va, C1 and C3 at 1/2, C2 and C4 at 1/4",
+        "3 of 6 units of Cc to va, C1 and C3 at 1/4, C2 and C4 at 1/2",
+    )
+    rows = [[name, f"{psrr(simulated, name):.1f}", f"{low(simulated, name):.1f}", f"{margin(simulated, name):.1f}",
+             f"{inner(name):.1f}", f"{ring(name):.1f}", cell(load(name)), cell(line(name)), missed(name)]
+            for name in (built,) + attempts]
+    lines += [table(["change", "PSRR at 1 MHz (dB)", "at 10 kHz (dB)", "PM (deg)", "PM of the Miller loop, model (deg)",
+                     "ring_excess (%)", "load step (mV)", "line step (mV)", "rows missed"], rows), ""]
+    lines += [
+        "The first keeps coupling_ratio and has the most margin on ring_excess. The second moves one more unit and "
+        "gains more, with the least margin on ring_excess, which extraction can use up. The third keeps the "
+        "coupling from VOUT of the first and cuts the coupling from VIN further. A smaller C1 or C3 also lowers "
+        "the swing that the dynamic biasing gives M13 and M27 in a line step, which the sizer sets for the VIN "
+        "range, and the line-step column shows that the cell still holds its rows. The sizer is not changed here, "
+        "so each attempt edits sizes.toml and the schematic by hand.",
+    ]
+    return "\n".join(lines)
 
 
 def report(design, built, cases, simulated, ports, found, simulated_candidates, commit, args, loop_command):
@@ -448,9 +611,15 @@ def report(design, built, cases, simulated, ports, found, simulated_candidates, 
     names = [name for name, _ in paths.GROUPS]
     largest = lambda case: max(names, key=lambda name: abs(case["parts"][name]["VOUT"][1]))
     worst_sum = max(case["worst"] for case in cases.values())
-    differences = [abs(paths.decibels(simulated_parts(simulated[key]["runs"], ports, paths.GROUPS)[0][name]["VOUT"][1])
-                       - paths.decibels(cases[key]["parts"][name]["VOUT"][1]))
-                   for key in cases if key[0] == "tt" for name in names]
+    difference = lambda key, name: abs(
+        paths.decibels(simulated_parts(simulated[key]["runs"], ports, paths.GROUPS)[0][name]["VOUT"][1])
+        - paths.decibels(cases[key]["parts"][name]["VOUT"][1]))
+    differences = [difference(key, name) for key in cases if key[0] == "tt" for name in names]
+    all_differences = [difference(key, name) for key in cases for name in names]
+    tt_rows = ledger_rows(tt["ledger"])
+    small = [abs(case["parts"][name]["VOUT"][1]) / abs(case["whole"]["VOUT"][1]) for case in cases.values()
+             for name in names[2:]]
+    gm2 = built.bias(built.corners["tt"], 1e-4).points["M2"].gm
     cgs = simulated[("tt", 1e-4)]["cgs_m1"]
     cgb = simulated[("tt", 1e-4)]["cgb_m1"]
     model_cgs = built.bias(built.corners["tt"], 1e-4).points["M1"].cgs
@@ -461,11 +630,13 @@ def report(design, built, cases, simulated, ports, found, simulated_candidates, 
         "",
         "The regulator makes the analog rail from a noisy digital VIN, and at 1 MHz it passes most of that noise to "
         f"VOUT. The small-signal model gives {-paths.decibels(ss_hot['whole']['VOUT'][1]):.1f} dB of rejection at "
-        "ss_hot with 10 mA and 100 pF, where the extracted cell measures 6.3 dB against the stretch target of "
-        "20 dB. This section splits VOUT/VIN at 1 MHz into the paths by which VIN enters the cell, in the model and "
+        "ss_hot with 10 mA and 100 pF, and the sign-off of the extracted cell measured 6.3 dB there, as the "
+        "pending list records, against the stretch target of 20 dB. This section splits VOUT/VIN at 1 MHz into "
+        "the paths by which VIN enters the cell, in the model and "
         "in simulation, and weighs changes to the design against the split.",
         "",
-        f"It was made at commit {commit} by `python3 doc/psrr_paths.py --tables {args.tables}`, on tables made by "
+        f"The section is generated at commit {commit} by `python3 doc/psrr_paths.py --tables {args.tables}`, on "
+        "tables made by "
         "`icecap lut --design build/ldo_analog_rail --corners tt,ss,ff --out build/lut/ldo_analog_rail`, with the "
         "design of `make design` in build/ldo_analog_rail. The script runs these simulations on the schematic netlist:",
         "",
@@ -482,9 +653,11 @@ def report(design, built, cases, simulated, ports, found, simulated_candidates, 
         "",
         loop_section(cases, simulated),
         "",
-        f"The loop gain left at 1 MHz is {paths.decibels(tt['loop']):.1f} dB at tt with 0.1 mA, so the loop can "
-        "do little against VIN there, and the output impedance of the cell is a few hundred ohm, well below the "
-        "impedance of CLOAD.",
+        f"The loop gain left at 1 MHz is {paths.decibels(tt['loop']):.1f} dB at tt with 0.1 mA and "
+        f"{paths.decibels(cases[('ss_hot', 1e-4)]['loop']):.1f} dB at ss_hot, so the loop can do little against VIN "
+        f"there. The output impedance of the cell is {abs(tt['impedance']):.0f} ohm at tt with 0.1 mA and "
+        f"{abs(cases[('tt', 1e-2)]['impedance']):.0f} ohm with 10 mA, well below the impedance of CLOAD, so CLOAD "
+        "changes little at 1 MHz.",
         "",
         "## Paths from VIN",
         "",
@@ -506,9 +679,15 @@ def report(design, built, cases, simulated, ports, found, simulated_candidates, 
         "model, the Cgs branch of M1 takes a rail of its own.",
         "",
         split_section(cases, simulated, ports),
-        f"At tt, model and simulation agree within {max(differences):.1f} dB for every group. "
-        f"{largest(tt)} is the largest part at every case, through the channel of M1: VIN moves the source of M1 "
-        "while vg does not follow it exactly, so the difference is amplified by gm1 into VOUT.",
+        f"At tt, model and simulation agree within {max(differences):.1f} dB for every group, and within "
+        f"{max(all_differences):.1f} dB at ss_hot as well. The M1 group is the largest part "
+        f"{'in every case' if all(largest(case) == names[0] for case in cases.values()) else 'at tt'}, and nearly all "
+        "of it comes through the channel of M1, because its Cgs alone gives "
+        f"{paths.decibels(tt['fine'][paths.CGS_PATH]['VOUT'][1]):.1f} dB at tt and 0.1 mA. VIN moves the source "
+        "of M1, and vg must move with it for M1 to hold its current. C1 is the second part, "
+        f"{paths.decibels(tt['parts']['C1']['VOUT'][1]):.1f} dB at tt and 0.1 mA, and it lies well over 90 deg from "
+        "the M1 part, so it takes a little off the whole. The other dynamic-biasing devices and the pfet mirror each "
+        f"give at most {max(small):.2f} of the whole in magnitude.",
         "",
         "## vg and the paths from VOUT",
         "",
@@ -518,18 +697,41 @@ def report(design, built, cases, simulated, ports, found, simulated_candidates, 
         "",
         ledger_section(cases),
         "",
+        f"At tt and 0.1 mA vg moves by {abs(tt['whole']['vg'][1]):.2f} V per volt of VIN, in phase with it, while "
+        f"vc, the node between Rc and Cc, moves by {abs(tt['whole']['vc'][1]):.2f} V, so Cc draws "
+        f"{abs(tt_rows['Cc']) * 1e6:.0f} uA/V out of vg. The capacitances of M1 to vg carry about 1 uA/V each. The "
+        f"current for Cc comes from M3 ({abs(tt_rows['M3']) * 1e6:.0f} uA/V), which passes the current of M2, and "
+        f"from MB7 ({abs(tt_rows['MB7']) * 1e6:.0f} uA/V), which the C1 path drives through M13 and the mirror. M2 "
+        f"has a gm of {gm2 * 1e6:.0f} uS, so the current of M3 needs {abs(tt_rows['M3']) / gm2:.2f} V per volt of "
+        f"VIN at VOUT, against {abs(tt['whole']['VOUT'][1]):.2f} from the split. The rejection at 1 MHz is therefore "
+        "set by the charge that Cc needs from the error path while vg follows VIN. A smaller Cc, or a Cc whose "
+        "current does not load vg, helps, and a capacitor from VIN to vg does not, because vg already moves with "
+        "VIN.",
+        "",
         "## Candidate changes",
         "",
-        "Each change is made in the model alone, at the five corners, with the rest of the design as built. The "
-        "added MIM capacitor from VIN to vg takes the capacitor corner of Cc. Rc three times its value would fail "
-        "the check of Rc·gm1 at the least load (`python -m icecap.rc_check`), so that row shows what Rc could buy "
-        "and is no candidate as it stands.",
+        "Each change below is made to the design as built, in the model and, where the schematic can take it, on "
+        "a copy of the schematic netlist. Cc is made of six units, so a share of Cc is a number of units, and a "
+        "unit moved to va has its plate on vg moved to va, the source of the cascode M3, which is a low-impedance "
+        "node that passes the current of Cc on to vg through M3. C1 to C4 are scaled by their width, because the "
+        "kit's MIM capacitance is its area. The added MIM capacitor from VIN to vg takes the capacitor corner of "
+        "Cc. Rc is kept, so the check of Rc·gm1 is not moved. The rows that bind here are pm_0p1ma (45 deg), "
+        "psrr_10k (40 dB at 10 mA), ring_excess (59.7 %), the load step and the line step (150 mV each), and the "
+        "stretch row psrr_1meg (20 dB at 10 mA).",
         "",
-        candidate_tables(found, lambda title: f"{title}, model"),
-        "The changes that the schematic can take as they are were also simulated, with benches/psrr.sp and "
-        f"benches/loop.sp on copies of the schematic netlist in {RUNS}/candidates, at the same cases:",
+        candidate_tables(found, MODEL_FIGURES, "model"),
+        "The changes that the schematic can take were simulated with benches/psrr.sp, benches/loop.sp, "
+        "benches/ring.sp, benches/load_step.sp and benches/line_step.sp on copies of the schematic netlist in "
+        f"{RUNS}/candidates, one folder a change, at the same cases:",
         "",
-        candidate_tables(simulated_candidates, lambda title: f"{title}, simulated"),
+        candidate_tables(simulated_candidates, SIMULATED_FIGURES, "simulated"),
+        "These runs failed their measurement, and the tables show them as failing:",
+        "",
+        failures(simulated_candidates),
+        "",
+        "### What the changes buy",
+        "",
+        candidate_text(found, simulated_candidates),
     ]
     return "\n".join(lines) + "\n"
 
@@ -550,14 +752,14 @@ def main():
                            text=True).stdout.strip()
     commit += " with uncommitted changes" if dirty else ""
 
-    # the model's split at tt and ss_hot
+    # split in the model at tt and ss_hot
     cases = {}
     for corner in SPLIT_CORNERS:
         for iload in LOADS:
             log(f"model split at {case_name(corner, iload)}")
             cases[(corner, iload)] = model_case(built, design, corners[corner], iload)
 
-    # the loop testbench, then the split testbench on the schematic netlist
+    # run the loop testbench, then the split testbench on the schematic netlist
     loop_command = ["signoff", "sim", CONFIG, "loop", "--schematic", "--corner", ",".join(SPLIT_CORNERS),
                     "--at", "iload=" + ",".join(LOAD_TEXT[iload] for iload in LOADS), "--out", str(RUNS / "loop"),
                     "-j", str(args.jobs)]
@@ -576,8 +778,8 @@ def main():
         simulated[(corner, iload)]["loop"] = simulated_loop(corner, iload)
 
     found = candidates(built, design, corners)
-    simulated_candidates = {name: simulate_candidate(design, name, scale, moved, corners, args.jobs)
-                            for name, scale, _, moved, schematic in CANDIDATES if schematic}
+    simulated_candidates = {candidate.name: simulate_candidate(design, candidate, corners, args.jobs)
+                            for candidate in CANDIDATES if candidate.schematic}
     write_atomic(ROOT / args.out, report(design, built, cases, simulated, ports, found, simulated_candidates, commit,
                                          args, loop_command))
     log(f"wrote {args.out}")

@@ -18,7 +18,7 @@ GROUPS = (
     ("pfet mirror", ("MB6", "MB7")),
 )
 
-# the same with the gate capacitance of M1 apart from its channel
+# the same groups with the gate-source capacitance of M1 apart from the rest of M1
 CGS_PATH = "Cgs of M1"
 FINE_GROUPS = ((CGS_PATH, ("Cgs_M1",)), ("M1 channel", ("M1",))) + GROUPS[1:]
 
@@ -109,7 +109,8 @@ def cut(branches, group, groups=GROUPS, frequencies=FREQUENCIES):
 
 
 def check_sum(total, shares, node="VOUT", tolerance=AGREEMENT):
-    """Largest relative difference of the shares' sum from the whole at `node`; above `tolerance` it raises."""
+    """Largest relative difference of the shares' sum from the whole at `node`. Above `tolerance` it raises
+    ModelError."""
     if not shares:
         raise ModelError("no parts to add up")
     reference = np.asarray(total[node])
