@@ -427,12 +427,11 @@ def split_section(cases, simulated, ports):
 
 def groups_table(design, ports):
     rows = []
-    for name, selectors in paths.FINE_GROUPS[:1] + paths.GROUPS:
-        if name == paths.CGS_PATH:
-            rows.append([f"of which {name}", "the gate-source capacitance of M1", "cut as described below"])
-            continue
-        members = ", ".join(selectors)
+    for name, selectors in paths.GROUPS:
+        members = "M1 (source and bulk)" if selectors == ("M1",) else ", ".join(selectors)
         rows.append([name, members, ports[name]])
+        if name == "M1":
+            rows.append([f"of which {paths.CGS_PATH}", "the gate-source capacitance of M1", "cut as described below"])
     return table(["group", "devices with a pin on VIN", "source in the simulation"], rows)
 
 
@@ -543,6 +542,7 @@ def candidate_text(found, simulated):
         ("pm_0p1ma", margin(simulated, name) < PM_LIMIT_DEG),
         ("ring_excess", ring(name) > RING_LIMIT_PCT),
         ("the load step", load(name) is None or load(name) > STEP_LIMIT_MV),
+        ("the line step", line(name) is None or line(name) > STEP_LIMIT_MV),
         ("psrr_10k", low(simulated, name) < PSRR_10K_LIMIT_DB)) if missed]
     missed = lambda name: " and ".join(misses(name)) or "no row"
     step = lambda name: ("a load step that does not settle in its hold" if load(name) is None
@@ -594,7 +594,10 @@ def candidate_text(found, simulated):
              f"{inner(name):.1f}", f"{ring(name):.1f}", cell(load(name)), cell(line(name)), missed(name)]
             for name in (built,) + attempts]
     lines += [table(["change", "PSRR at 1 MHz (dB)", "at 10 kHz (dB)", "PM (deg)", "PM of the Miller loop, model (deg)",
-                     "ring_excess (%)", "load step (mV)", "line step (mV)", "rows missed"], rows), ""]
+                     "ring_excess (%)", "load step (mV)", "line step (mV)", "rows missed"], rows), "",
+              "The load and line steps give the larger of the undershoot and the overshoot, and the last column "
+              "names the binding rows listed above that the change misses on the schematic. The other rows, such "
+              "as start-up and the other ring figures, were not run for the candidates.", ""]
     lines += [
         "The first keeps coupling_ratio and has the most margin on ring_excess. The second moves one more unit and "
         "gains more, with the least margin on ring_excess, which extraction can use up. The third keeps the "
@@ -638,7 +641,8 @@ def report(design, built, cases, simulated, ports, found, simulated_candidates, 
         f"The section is generated at commit {commit} by `python3 doc/psrr_paths.py --tables {args.tables}`, on "
         "tables made by "
         "`icecap lut --design build/ldo_analog_rail --corners tt,ss,ff --out build/lut/ldo_analog_rail`, with the "
-        "design of `make design` in build/ldo_analog_rail. The script runs these simulations on the schematic netlist:",
+        "design of `make design` in build/ldo_analog_rail. You can make it again with `make psrr-paths`, which runs "
+        "the same command. The script runs these simulations on the schematic netlist:",
         "",
         f"- `{run_text(loop_command)}`, for the loop gain",
         f"- ngspice on doc/psrr_paths.sp, which the script writes, with a copy of the schematic netlist whose VIN "
@@ -748,8 +752,8 @@ def main():
     built = model.Model(design, corners, ROOT / args.tables, ROOT / RUNS / "model")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", f":!{args.out}",
+                            f":!{DECK}"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     commit += " with uncommitted changes" if dirty else ""
 
     # split in the model at tt and ss_hot
