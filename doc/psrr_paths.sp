@@ -1,6 +1,6 @@
 supply paths testbench of ldo_analog_rail
 * Written by doc/psrr_paths.py for the groups of VIN terminals that it names.
-* supplies, load and output capacitor; each group of VIN terminals has a source of its own
+* supplies, load and output capacitor, with a source for each group of VIN terminals
 vin VIN 0 dc {vdd} ac 0
 vvin_1 VIN_1 0 dc {vdd} ac 0
 vvin_2 VIN_2 0 dc {vdd} ac 0
