@@ -512,7 +512,8 @@ def failures(found):
         for corner, figures in corners.items():
             for (figure, _, cload), value in figures.items():
                 if isinstance(value, str):
-                    seen.append(f"- {name}, {figure} at {corner} with {CLOAD_TEXT[cload]}F: {value.split(': ', 1)[-1]}")
+                    seen.append(f"- {name}, {figure} at {corner} with {cload * 1e12:g} pF of CLOAD: "
+                                f"{value.split(': ', 1)[-1]}")
     return "\n".join(dict.fromkeys(seen))
 
 
@@ -575,8 +576,8 @@ def candidate_text(found, simulated):
         "the rejection at 1 MHz. The Miller loop through Rc is then nearly unstable, with "
         f"{inner('Cc to va'):.1f} deg in the model, and ring_excess reaches {ring('Cc to va'):.0f} %, which the "
         "phase margin at the probe does not show.",
-        "- Moving part of Cc keeps the Miller loop stable. Halving C2 and C4 with it keeps ring_excess below its "
-        "limit, and a smaller C1 and C3 take down the path that is left.",
+        "- Moving part of Cc leaves the Miller loop most of its phase margin. Halving C2 and C4 with it keeps "
+        "ring_excess below its limit, and a smaller C1 and C3 take down the path that is left.",
         "",
         "### Three attempts",
         "",
