@@ -4,7 +4,7 @@
 
 The regulator makes the analog rail from a noisy digital VIN, and at 1 MHz it passes most of that noise to VOUT. The small-signal model gives 7.9 dB of rejection at ss_hot with 10 mA and 100 pF, and the sign-off of the extracted cell measured 6.3 dB there, as the pending list records, against the stretch target of 20 dB. This section splits VOUT/VIN at 1 MHz into the paths by which VIN enters the cell, in the model and in simulation, and weighs changes to the design against the split.
 
-The section is generated at commit 803101b by `python3 doc/psrr_paths.py --tables build/lut/ldo_analog_rail`, on tables made by `icecap lut --design build/ldo_analog_rail --corners tt,ss,ff --out build/lut/ldo_analog_rail`, with the design of `make design` in build/ldo_analog_rail. You can make it again with `make psrr-paths`, which runs the same command. The script runs these simulations on the schematic netlist:
+The section is generated at commit c91c233 by `python3 doc/psrr_paths.py --tables build/lut/ldo_analog_rail`, on tables made by `icecap lut --design build/ldo_analog_rail --corners tt,ss,ff --out build/lut/ldo_analog_rail`, with the design of `make design` in build/ldo_analog_rail. You can make it again with `make psrr-paths`, which runs the same command. The script runs these simulations on the schematic netlist:
 
 - `signoff sim signoff/ldo_analog_rail.toml loop --schematic --corner tt,ss_hot --at iload=0.1m,10m --out build/psrr-paths/loop -j 2`, for the loop gain
 - ngspice on doc/psrr_paths.sp, which the script writes, with a copy of the schematic netlist whose VIN pins are split by group (build/psrr-paths/split/ldo_analog_rail_paths.spice), one run at each corner and load in build/psrr-paths/split
@@ -330,10 +330,10 @@ overshoot of the line step with 100 pF (mV), at 0.1 mA / at 10 mA, simulated:
 
 These runs failed their measurement, and the tables show them as failing:
 
-- C2 and C4 twice, undershoot_mv at ss_hot with 100pF: measure load_step: load step: VOUT moves by 0.121 mV in the second half of the hold ending at 8 us, not settled
-- C2 and C4 twice, overshoot_mv at ss_hot with 100pF: measure load_step: load step: VOUT moves by 0.121 mV in the second half of the hold ending at 8 us, not settled
-- C2 and C4 twice, undershoot_mv at ss_hot with 0F: measure load_step: load step: VOUT moves by 0.118 mV in the second half of the hold ending at 8 us, not settled
-- C2 and C4 twice, overshoot_mv at ss_hot with 0F: measure load_step: load step: VOUT moves by 0.118 mV in the second half of the hold ending at 8 us, not settled
+- C2 and C4 twice, undershoot_mv at ss_hot with 100 pF of CLOAD: measure load_step: load step: VOUT moves by 0.121 mV in the second half of the hold ending at 8 us, not settled
+- C2 and C4 twice, overshoot_mv at ss_hot with 100 pF of CLOAD: measure load_step: load step: VOUT moves by 0.121 mV in the second half of the hold ending at 8 us, not settled
+- C2 and C4 twice, undershoot_mv at ss_hot with 0 pF of CLOAD: measure load_step: load step: VOUT moves by 0.118 mV in the second half of the hold ending at 8 us, not settled
+- C2 and C4 twice, overshoot_mv at ss_hot with 0 pF of CLOAD: measure load_step: load step: VOUT moves by 0.118 mV in the second half of the hold ending at 8 us, not settled
 
 ### What the changes buy
 
@@ -344,7 +344,7 @@ As built, the worst PSRR at 1 MHz is 6.7 dB in the model and 6.8 dB on the schem
 - C1 twice costs 1.6 dB at 1 MHz and brings PSRR at 10 kHz down to 45.2 dB, because the C1 path is what cancels most of the M1 path at 10 kHz. C3 twice and C1 to C4 twice change 1 MHz by -0.2 and -0.7 dB.
 - C2 and C4 twice gain +0.9 dB, with a ring_excess of 68 % and a load step that does not settle in its hold, so they miss ring_excess and the load step.
 - With every unit of Cc on va, the current of Cc no longer loads vg, and the rejection rises by +7.4 dB, with load steps of at most 43 mV. Without C1 and C3 as well it reaches 39.7 dB, so once Cc has left vg the C1 and C3 paths set the rejection at 1 MHz. The Miller loop through Rc is then nearly unstable, with 24.0 deg in the model, and ring_excess reaches 30280 %, which the phase margin at the probe does not show.
-- Moving part of Cc keeps the Miller loop stable. Halving C2 and C4 with it keeps ring_excess below its limit, and a smaller C1 and C3 take down the path that is left.
+- Moving part of Cc leaves the Miller loop most of its phase margin. Halving C2 and C4 with it keeps ring_excess below its limit, and a smaller C1 and C3 take down the path that is left.
 
 ### Three attempts
 
