@@ -49,7 +49,7 @@ model-report: design-lut
 
 # the paths by which VIN reaches VOUT at 1 MHz, and the changes they suggest (outside CI)
 psrr-paths: design-lut
-	$(PYTHON) doc/psrr_paths.py --tables $(DESIGN_TABLES) -j $(SIGNOFF_JOBS) --out doc/psrr_paths.md
+	$(PYTHON) doc/psrr_paths.py --tables $(DESIGN_TABLES) -j $(SIGNOFF_JOBS) --out doc/dynamic_bias.md
 
 # sizing from the specification and the tables; icecap lut builds a missing or stale table first and keeps the rest
 LUT_TABLES := $(foreach corner,tt ss ff sf fs,build/lut/sky130A_$(corner).npz)

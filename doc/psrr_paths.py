@@ -741,10 +741,29 @@ def report(design, built, cases, simulated, ports, found, simulated_candidates, 
     return "\n".join(lines) + "\n"
 
 
+BEGIN = "<!-- Begin of the section written by doc/psrr_paths.py. Edit the script, not this section. -->"
+END = "<!-- End of the section written by doc/psrr_paths.py. -->"
+
+
+def inserted(document, section):
+    """The document with the text between its two markers replaced by the section, whose title the document gives
+    and whose other headings go one level down."""
+    if document.count(BEGIN) != 1 or document.count(END) != 1 or document.index(BEGIN) > document.index(END):
+        raise SystemExit("psrr_paths: the document has no single pair of markers for the section")
+    lines = section.strip("\n").splitlines()
+    if lines and lines[0].startswith("# "):
+        lines = lines[1:]
+    lines = [("#" + line if line.startswith("#") else line) for line in lines
+             if "Edit the script, not this file" not in line]
+    head, rest = document.split(BEGIN)
+    tail = rest.split(END)[1]
+    return head + BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + END + tail
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", default="build/lut/ldo_analog_rail")
-    parser.add_argument("--out", default="doc/psrr_paths.md")
+    parser.add_argument("--out", default="doc/dynamic_bias.md")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args()
 
@@ -785,8 +804,8 @@ def main():
     found = candidates(built, design, corners)
     simulated_candidates = {candidate.name: simulate_candidate(design, candidate, corners, args.jobs)
                             for candidate in CANDIDATES if candidate.schematic}
-    write_atomic(ROOT / args.out, report(design, built, cases, simulated, ports, found, simulated_candidates, commit,
-                                         args, loop_command))
+    section = report(design, built, cases, simulated, ports, found, simulated_candidates, commit, args, loop_command)
+    write_atomic(ROOT / args.out, inserted((ROOT / args.out).read_text(), section))
     log(f"wrote {args.out}")
 
 

@@ -159,3 +159,37 @@ def test_loops_without_a_change_match_the_model():
         found = ours(design, bias, 500.0, 10e-12, CLOAD, kit).values
         expected = theirs(design, bias, 500.0, 10e-12, CLOAD, kit=kit, exact=False).values
         assert np.allclose(found, expected, rtol=1e-9, atol=0)
+
+
+# Section of the study in its document
+
+def study_script():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("psrr_paths_study", ROOT / "doc" / "psrr_paths.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_section_replaces_only_the_text_between_the_markers():
+    print("section written between the two markers, headings one level down, title left to the document")
+    study = study_script()
+    document = f"# Title\n\nbefore\n\n{study.BEGIN}\nold text\n{study.END}\n\nafter\n"
+    written = study.inserted(document, "# Study\n\n## Part\n\nnew text\n")
+    assert written.startswith("# Title\n\nbefore\n\n") and written.endswith(f"{study.END}\n\nafter\n")
+    assert "old text" not in written and "### Part" in written and "new text" in written
+    assert "# Study" not in written
+
+
+def test_committed_document_holds_one_section_of_the_study():
+    study = study_script()
+    text = (ROOT / "doc" / "dynamic_bias.md").read_text()
+    assert text.count(study.BEGIN) == 1 and text.count(study.END) == 1
+
+
+@pytest.mark.parametrize("document", ["no markers\n", "<!-- End of the section written by doc/psrr_paths.py. -->\n"
+                                      "<!-- Begin of the section written by doc/psrr_paths.py. Edit the script, not "
+                                      "this section. -->\n"])
+def test_document_without_a_pair_of_markers_fails(document):
+    with pytest.raises(SystemExit, match="no single pair of markers"):
+        study_script().inserted(document, "# Study\n")

@@ -76,8 +76,8 @@ circuit at the kit's value for the corner, read by one ngspice run, and the resi
 bias search. Rc and Cc are found by name. `make model-report` runs the loop and psrr testbenches
 at the five corners with `signoff sim` and writes doc/small_signal_model.md, which compares the two. The exact
 poles and zeros come from the determinant of the nodal matrix, solved with SymPy. `make psrr-paths` writes
-doc/psrr_paths.md, which splits VOUT/VIN at 1 MHz by the groups of terminals on VIN in the model and on the
-schematic, and weighs changes to the compensation and the coupling capacitors against the split.
+the section of doc/dynamic_bias.md that splits VOUT/VIN at 1 MHz by the groups of terminals on VIN in the model and
+on the schematic, and weighs changes to the compensation and the coupling capacitors against the split.
 
 ### Sizing
 
@@ -99,9 +99,9 @@ corner and the bias has no state without current). Rc is 1/gm1 at the least load
 capacitor that meets the phase-margin limit plus the design margin by expression 3 with no credit for z2, at
 every corner, load and CLOAD, with the capacitor corners applied. A share of that capacitance (cc_miller_share) is
 drawn from Rc to `vg` as Cc, and another (cc_cascode_share) from Rc to `va`, the source of M3, as Ca. The current of
-Ca reaches `vg` through M3, so the loop keeps its bandwidth while less capacitance ties `vg` to VOUT, and `vg`
-follows VIN more closely at 1 MHz, which is where M1 passes the ripple of VIN to VOUT. The part on `vg` damps the
-pole pair near 30 MHz that Ca alone leaves at 1 and 10 mA. The dynamic biasing of Fig. 2 follows: C1
+Ca reaches `vg` through M3, so the loop keeps its bandwidth. At 1 MHz `vg` follows VIN, and a capacitor from `vg`
+to VOUT draws a current that the error path can supply only by letting VOUT move, while on `va`, which does not
+follow VIN, it draws none. The part on `vg` damps the pole pair near 30 MHz that Ca alone leaves at 1 and 10 mA. The dynamic biasing of Fig. 2 follows: C1
 and C3 give the gates of M13 and M27 the swing that raises IBIAS2 by the current that slews Cc and Cgd of M1 with
 a line step of the VIN range in 1 us, and IBIAS3 by ibias3_boost_ua. Each C is the response of its RC network to
 a ramp, dVgate = (dVin/dt) R C (1 - exp(-dt/RC)), solved for C with R1 or R2 at the kit's value. Expression 1 as
