@@ -525,8 +525,10 @@ A pending row is named where the part is not built yet.
    * - R14-14
      - ring_quiet is 0.149 % at the crossing ff_hot_1v62 with 0.1 mA and 100 pF on the schematic, against 0.1 %.
      - low
-     - None in this issue; VOUT is still settling from the start of the transient in the quiet window.
-     - pending row icecap:crossing:ring_quiet; doc/crossings.md
+     - None in the issue of the dynamic biasing; VOUT was still settling from the start of the transient in the
+       quiet window. With the split of Cc (R15-3) the crossing gives 0.013 %, and no crossing misses a binding row.
+     - `make crossings` on the design with the split of Cc, 2026-12-25 10:39 UTC ("Corner crossings of
+       ldo_analog_rail")
    * - R14-15
      - The small-signal model took one resistor and one capacitor. With the new devices, the roots of the RC
        networks lie below the UGF, not at the very high frequency that section 3 of the paper gives (at tt, R3 with
@@ -597,8 +599,8 @@ A pending row is named where the part is not built yet.
      - high
      - The sizer draws cc_miller_share of the Cc of expression 3 to `vg` (Cc) and cc_cascode_share of it to `va`
        (Ca), each independent of Rc as DR2 asks, and expression 1 now sizes C1 and C3 for the smaller Cc on `vg`.
-       After extraction PSRR at 1 MHz is SPLIT_PSRR_SHORT, the phase margin at 0.1 mA 71.9 deg at ff_hot with 100 pF
-       and ring_excess 45.0 % at ff_hot with 100 pF, 0.1 mA.
+       After extraction PSRR at 1 MHz is 11.0 dB at ss_hot with 100 pF (6.3 dB before), the phase margin at
+       0.1 mA 71.9 deg at ff_hot with 100 pF, and ring_excess 45.0 % at ff_hot with 100 pF and 0.1 mA.
      - tests/test_size.py (each part is its share of the need, Cc and Ca do not move when Rc is tripled, a missing or
        garbled share stops); the sign-off rows in CI
 

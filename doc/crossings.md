@@ -10,7 +10,7 @@ command:
 
     signoff sim signoff/crossings.toml load_reg dc loop psrr startup ring load_step line_step --schematic --samples 0 --corner CROSSING --out build/signoff/crossings/CROSSING -j 2, once for each crossing
 
-The run ended at 2026-12-25 06:37 UTC. Each figure is the worst value over the conditions of its row at that crossing.
+The run ended at 2026-12-25 10:39 UTC. Each figure is the worst value over the conditions of its row at that crossing.
 Rows of testbenches that the command does not name are not covered here.
 
 ## Crossings
@@ -29,301 +29,301 @@ Rows of testbenches that the command does not name are not covered here.
 | ss_rclow_hot | ss | 1.62 | 125 | low | every binding row met |
 | ff_rchigh_cold | ff | 1.98 | -40 | high | every binding row met |
 | ff_rchigh_hot | ff | 1.98 | 125 | high | every binding row met |
-| ff_hot_1v62 | ff | 1.62 | 125 | low | failed: ring_quiet |
+| ff_hot_1v62 | ff | 1.62 | 125 | low | every binding row met |
 
 ## Worst figures
 
 | crossing | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|---|
 | sf_1v62_cold | iq | at most 60 | 54.97 | uA | iload=0.1m | met |
-| sf_1v62_cold | pm_0p1ma | at least 45 | 65.451 | deg | cload=100p iload=0.1m | met |
-| sf_1v62_cold | pm_1ma | at least 45 | 97.264 | deg | cload=100p iload=1m | met |
-| sf_1v62_cold | pm_10ma | at least 45 | 103.27 | deg | cload=100p iload=10m | met |
-| sf_1v62_cold | load_step_undershoot | at most 150 | 65.693 | mV | cload=100p | met |
-| sf_1v62_cold | load_step_overshoot | at most 150 | 61.773 | mV | cload=0 | met |
-| sf_1v62_cold | psrr_10k | at least 40 | 57.262 | dB | cload=0 iload=10m | met |
+| sf_1v62_cold | pm_0p1ma | at least 45 | 81.723 | deg | cload=100p iload=0.1m | met |
+| sf_1v62_cold | pm_1ma | at least 45 | 93.543 | deg | cload=100p iload=1m | met |
+| sf_1v62_cold | pm_10ma | at least 45 | 94.986 | deg | cload=100p iload=10m | met |
+| sf_1v62_cold | load_step_undershoot | at most 150 | 38.47 | mV | cload=100p | met |
+| sf_1v62_cold | load_step_overshoot | at most 150 | 50.151 | mV | cload=0 | met |
+| sf_1v62_cold | psrr_10k | at least 40 | 57.114 | dB | cload=0 iload=10m | met |
 | sf_1v62_cold | load_regulation | at most 0.5 | 0.056452 | mV/mA |  | met |
 | sf_1v62_cold | line_regulation | at most 5 | 1.2351 | mV/V | iload=10m | met |
-| sf_1v62_cold | dropout | at most 200 | 129.83 | mV | iload=10m | met (stretch) |
-| sf_1v62_cold | psrr_1meg | at least 20 | 11.494 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v62_cold | ring_excess | at most 59.7 | 39.695 | % | cload=100p iload=0.1m | met |
+| sf_1v62_cold | dropout | at most 200 | 129.84 | mV | iload=10m | met (stretch) |
+| sf_1v62_cold | psrr_1meg | at least 20 | 16.925 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v62_cold | ring_excess | at most 59.7 | 28.439 | % | cload=100p iload=0.1m | met |
 | sf_1v62_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v62_cold | ring_residual | at most 5 | 0.0024298 | % | cload=100p iload=0.1m | met |
-| sf_1v62_cold | ring_quiet | at most 0.1 | 2.2252e-06 | % | cload=100p iload=1m | met |
+| sf_1v62_cold | ring_residual | at most 5 | 0.00024467 | % | cload=100p iload=0.1m | met |
+| sf_1v62_cold | ring_quiet | at most 0.1 | 2.2955e-06 | % | cload=100p iload=1m | met |
 | sf_1v62_cold | ring_shift | at most 1 | 0.022954 | mV | cload=0 iload=10m | met |
-| sf_1v62_cold | startup_settle | at most 20 | 10.426 | us | cload=0 iload=10m | met |
-| sf_1v62_cold | startup_overshoot | at most 24 | 6.9309e-09 | mV | cload=0 iload=0.1m | met |
-| sf_1v62_cold | line_step_overshoot | at most 150 | 15.226 | mV | cload=100p iload=0.1m | met |
-| sf_1v62_cold | line_step_undershoot | at most 150 | 19.803 | mV | cload=100p iload=0.1m | met |
+| sf_1v62_cold | startup_settle | at most 20 | 10.251 | us | cload=0 iload=10m | met |
+| sf_1v62_cold | startup_overshoot | at most 24 | 4.9505e-09 | mV | cload=0 iload=0.1m | met |
+| sf_1v62_cold | line_step_overshoot | at most 150 | 8.6322 | mV | cload=100p iload=0.1m | met |
+| sf_1v62_cold | line_step_undershoot | at most 150 | 9.5061 | mV | cload=100p iload=0.1m | met |
 | sf_1v62_cold | vref_current | at most 2 | 1.6476 | uA | iload=0.1m | met |
 | sf_1v62_cold | vout_dc | 1.188 to 1.212 | 1.1946 | V | iload=10m | met |
 | sf_1v62_hot | iq | at most 60 | 56.311 | uA | iload=0.1m | met |
-| sf_1v62_hot | pm_0p1ma | at least 45 | 66.492 | deg | cload=100p iload=0.1m | met |
-| sf_1v62_hot | pm_1ma | at least 45 | 97.965 | deg | cload=100p iload=1m | met |
-| sf_1v62_hot | pm_10ma | at least 45 | 104.21 | deg | cload=100p iload=10m | met |
-| sf_1v62_hot | load_step_undershoot | at most 150 | 125.27 | mV | cload=100p | met |
-| sf_1v62_hot | load_step_overshoot | at most 150 | 119.99 | mV | cload=0 | met |
-| sf_1v62_hot | psrr_10k | at least 40 | 53.917 | dB | cload=0 iload=10m | met |
+| sf_1v62_hot | pm_0p1ma | at least 45 | 80.038 | deg | cload=100p iload=0.1m | met |
+| sf_1v62_hot | pm_1ma | at least 45 | 91.508 | deg | cload=100p iload=1m | met |
+| sf_1v62_hot | pm_10ma | at least 45 | 92.983 | deg | cload=100p iload=10m | met |
+| sf_1v62_hot | load_step_undershoot | at most 150 | 71.09 | mV | cload=100p | met |
+| sf_1v62_hot | load_step_overshoot | at most 150 | 99.249 | mV | cload=0 | met |
+| sf_1v62_hot | psrr_10k | at least 40 | 56.03 | dB | cload=0 iload=10m | met |
 | sf_1v62_hot | load_regulation | at most 0.5 | 0.11428 | mV/mA |  | met |
 | sf_1v62_hot | line_regulation | at most 5 | 1.2659 | mV/V | iload=10m | met |
-| sf_1v62_hot | dropout | at most 200 | 80.915 | mV | iload=10m | met (stretch) |
-| sf_1v62_hot | psrr_1meg | at least 20 | 8.6993 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v62_hot | ring_excess | at most 59.7 | 38.546 | % | cload=100p iload=0.1m | met |
+| sf_1v62_hot | dropout | at most 200 | 80.944 | mV | iload=10m | met (stretch) |
+| sf_1v62_hot | psrr_1meg | at least 20 | 14.149 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v62_hot | ring_excess | at most 59.7 | 28.905 | % | cload=100p iload=0.1m | met |
 | sf_1v62_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v62_hot | ring_residual | at most 5 | 0.0049657 | % | cload=100p iload=0.1m | met |
-| sf_1v62_hot | ring_quiet | at most 0.1 | 0.0070362 | % | cload=100p iload=0.1m | met |
-| sf_1v62_hot | ring_shift | at most 1 | 0.035289 | mV | cload=0 iload=10m | met |
-| sf_1v62_hot | startup_settle | at most 20 | 12.558 | us | cload=100p iload=10m | met |
-| sf_1v62_hot | startup_overshoot | at most 24 | 1.2871e-08 | mV | cload=0 iload=0.1m | met |
-| sf_1v62_hot | line_step_overshoot | at most 150 | 22.086 | mV | cload=100p iload=0.1m | met |
-| sf_1v62_hot | line_step_undershoot | at most 150 | 25.665 | mV | cload=100p iload=0.1m | met |
+| sf_1v62_hot | ring_residual | at most 5 | 0.00031823 | % | cload=100p iload=0.1m | met |
+| sf_1v62_hot | ring_quiet | at most 0.1 | 0.0015363 | % | cload=100p iload=0.1m | met |
+| sf_1v62_hot | ring_shift | at most 1 | 0.035273 | mV | cload=0 iload=10m | met |
+| sf_1v62_hot | startup_settle | at most 20 | 12.414 | us | cload=100p iload=10m | met |
+| sf_1v62_hot | startup_overshoot | at most 24 | 8.9107e-09 | mV | cload=0 iload=0.1m | met |
+| sf_1v62_hot | line_step_overshoot | at most 150 | 12.463 | mV | cload=100p iload=0.1m | met |
+| sf_1v62_hot | line_step_undershoot | at most 150 | 12.563 | mV | cload=100p iload=0.1m | met |
 | sf_1v62_hot | vref_current | at most 2 | 1.759 | uA | iload=0.1m | met |
 | sf_1v62_hot | vout_dc | 1.188 to 1.212 | 1.1884 | V | iload=10m | met |
 | sf_1v98_cold | iq | at most 60 | 55.052 | uA | iload=0.1m | met |
-| sf_1v98_cold | pm_0p1ma | at least 45 | 64.936 | deg | cload=100p iload=0.1m | met |
-| sf_1v98_cold | pm_1ma | at least 45 | 97.23 | deg | cload=100p iload=1m | met |
-| sf_1v98_cold | pm_10ma | at least 45 | 103.3 | deg | cload=100p iload=10m | met |
-| sf_1v98_cold | load_step_undershoot | at most 150 | 66.329 | mV | cload=100p | met |
-| sf_1v98_cold | load_step_overshoot | at most 150 | 62.209 | mV | cload=0 | met |
-| sf_1v98_cold | psrr_10k | at least 40 | 59.172 | dB | cload=0 iload=10m | met |
+| sf_1v98_cold | pm_0p1ma | at least 45 | 81.526 | deg | cload=100p iload=0.1m | met |
+| sf_1v98_cold | pm_1ma | at least 45 | 93.585 | deg | cload=100p iload=1m | met |
+| sf_1v98_cold | pm_10ma | at least 45 | 95.091 | deg | cload=100p iload=10m | met |
+| sf_1v98_cold | load_step_undershoot | at most 150 | 38.503 | mV | cload=100p | met |
+| sf_1v98_cold | load_step_overshoot | at most 150 | 50.647 | mV | cload=0 | met |
+| sf_1v98_cold | psrr_10k | at least 40 | 59.058 | dB | cload=0 iload=10m | met |
 | sf_1v98_cold | load_regulation | at most 0.5 | 0.051829 | mV/mA |  | met |
 | sf_1v98_cold | line_regulation | at most 5 | 1.2351 | mV/V | iload=10m | met |
-| sf_1v98_cold | dropout | at most 200 | 129.83 | mV | iload=10m | met (stretch) |
-| sf_1v98_cold | psrr_1meg | at least 20 | 11.619 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v98_cold | ring_excess | at most 59.7 | 40.944 | % | cload=100p iload=0.1m | met |
+| sf_1v98_cold | dropout | at most 200 | 129.84 | mV | iload=10m | met (stretch) |
+| sf_1v98_cold | psrr_1meg | at least 20 | 17.147 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v98_cold | ring_excess | at most 59.7 | 30.681 | % | cload=100p iload=0.1m | met |
 | sf_1v98_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v98_cold | ring_residual | at most 5 | 0.0024378 | % | cload=100p iload=0.1m | met |
+| sf_1v98_cold | ring_residual | at most 5 | 0.00024281 | % | cload=100p iload=0.1m | met |
 | sf_1v98_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v98_cold | ring_shift | at most 1 | 0.019022 | mV | cload=0 iload=10m | met |
-| sf_1v98_cold | startup_settle | at most 20 | 10.435 | us | cload=0 iload=10m | met |
-| sf_1v98_cold | startup_overshoot | at most 24 | 3.9602e-09 | mV | cload=0 iload=10m | met |
-| sf_1v98_cold | line_step_overshoot | at most 150 | 15.226 | mV | cload=100p iload=0.1m | met |
-| sf_1v98_cold | line_step_undershoot | at most 150 | 19.803 | mV | cload=100p iload=0.1m | met |
+| sf_1v98_cold | ring_shift | at most 1 | 0.019024 | mV | cload=0 iload=10m | met |
+| sf_1v98_cold | startup_settle | at most 20 | 10.26 | us | cload=100p iload=10m | met |
+| sf_1v98_cold | startup_overshoot | at most 24 | 2.9701e-09 | mV | cload=0 iload=10m | met |
+| sf_1v98_cold | line_step_overshoot | at most 150 | 8.6322 | mV | cload=100p iload=0.1m | met |
+| sf_1v98_cold | line_step_undershoot | at most 150 | 9.5061 | mV | cload=100p iload=0.1m | met |
 | sf_1v98_cold | vref_current | at most 2 | 1.6476 | uA | iload=0.1m | met |
 | sf_1v98_cold | vout_dc | 1.188 to 1.212 | 1.195 | V | iload=10m | met |
 | sf_1v98_hot | iq | at most 60 | 56.369 | uA | iload=0.1m | met |
-| sf_1v98_hot | pm_0p1ma | at least 45 | 66.023 | deg | cload=100p iload=0.1m | met |
-| sf_1v98_hot | pm_1ma | at least 45 | 97.785 | deg | cload=100p iload=1m | met |
-| sf_1v98_hot | pm_10ma | at least 45 | 104.13 | deg | cload=100p iload=10m | met |
-| sf_1v98_hot | load_step_undershoot | at most 150 | 125.99 | mV | cload=100p | met |
-| sf_1v98_hot | load_step_overshoot | at most 150 | 120.81 | mV | cload=0 | met |
-| sf_1v98_hot | psrr_10k | at least 40 | 55.057 | dB | cload=0 iload=10m | met |
+| sf_1v98_hot | pm_0p1ma | at least 45 | 79.923 | deg | cload=100p iload=0.1m | met |
+| sf_1v98_hot | pm_1ma | at least 45 | 91.524 | deg | cload=100p iload=1m | met |
+| sf_1v98_hot | pm_10ma | at least 45 | 93.08 | deg | cload=100p iload=10m | met |
+| sf_1v98_hot | load_step_undershoot | at most 150 | 70.882 | mV | cload=100p | met |
+| sf_1v98_hot | load_step_overshoot | at most 150 | 99.724 | mV | cload=0 | met |
+| sf_1v98_hot | psrr_10k | at least 40 | 57.453 | dB | cload=0 iload=10m | met |
 | sf_1v98_hot | load_regulation | at most 0.5 | 0.11143 | mV/mA |  | met |
 | sf_1v98_hot | line_regulation | at most 5 | 1.2659 | mV/V | iload=10m | met |
-| sf_1v98_hot | dropout | at most 200 | 80.915 | mV | iload=10m | met (stretch) |
-| sf_1v98_hot | psrr_1meg | at least 20 | 8.8693 | dB | cload=100p iload=10m | missed (stretch) |
-| sf_1v98_hot | ring_excess | at most 59.7 | 39.524 | % | cload=100p iload=0.1m | met |
+| sf_1v98_hot | dropout | at most 200 | 80.944 | mV | iload=10m | met (stretch) |
+| sf_1v98_hot | psrr_1meg | at least 20 | 14.389 | dB | cload=100p iload=10m | missed (stretch) |
+| sf_1v98_hot | ring_excess | at most 59.7 | 30.334 | % | cload=100p iload=0.1m | met |
 | sf_1v98_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| sf_1v98_hot | ring_residual | at most 5 | 0.0049455 | % | cload=100p iload=0.1m | met |
-| sf_1v98_hot | ring_quiet | at most 0.1 | 0.039636 | % | cload=100p iload=0.1m | met |
-| sf_1v98_hot | ring_shift | at most 1 | 0.032082 | mV | cload=0 iload=10m | met |
-| sf_1v98_hot | startup_settle | at most 20 | 11.818 | us | cload=0 iload=10m | met |
-| sf_1v98_hot | startup_overshoot | at most 24 | 6.0396e-08 | mV | cload=100p iload=10m | met |
-| sf_1v98_hot | line_step_overshoot | at most 150 | 22.086 | mV | cload=100p iload=0.1m | met |
-| sf_1v98_hot | line_step_undershoot | at most 150 | 25.665 | mV | cload=100p iload=0.1m | met |
+| sf_1v98_hot | ring_residual | at most 5 | 0.00031032 | % | cload=100p iload=0.1m | met |
+| sf_1v98_hot | ring_quiet | at most 0.1 | 0.0054726 | % | cload=100p iload=0.1m | met |
+| sf_1v98_hot | ring_shift | at most 1 | 0.032076 | mV | cload=0 iload=10m | met |
+| sf_1v98_hot | startup_settle | at most 20 | 11.616 | us | cload=100p iload=10m | met |
+| sf_1v98_hot | startup_overshoot | at most 24 | 5.6436e-08 | mV | cload=100p iload=10m | met |
+| sf_1v98_hot | line_step_overshoot | at most 150 | 12.463 | mV | cload=100p iload=0.1m | met |
+| sf_1v98_hot | line_step_undershoot | at most 150 | 12.563 | mV | cload=100p iload=0.1m | met |
 | sf_1v98_hot | vref_current | at most 2 | 1.759 | uA | iload=0.1m | met |
 | sf_1v98_hot | vout_dc | 1.188 to 1.212 | 1.1889 | V | iload=10m | met |
 | fs_1v62_cold | iq | at most 60 | 56.453 | uA | iload=0.1m | met |
-| fs_1v62_cold | pm_0p1ma | at least 45 | 62.466 | deg | cload=100p iload=0.1m | met |
-| fs_1v62_cold | pm_1ma | at least 45 | 94.358 | deg | cload=100p iload=1m | met |
-| fs_1v62_cold | pm_10ma | at least 45 | 100.87 | deg | cload=100p iload=10m | met |
-| fs_1v62_cold | load_step_undershoot | at most 150 | 62.844 | mV | cload=100p | met |
-| fs_1v62_cold | load_step_overshoot | at most 150 | 59.77 | mV | cload=0 | met |
-| fs_1v62_cold | psrr_10k | at least 40 | 58.694 | dB | cload=0 iload=10m | met |
+| fs_1v62_cold | pm_0p1ma | at least 45 | 78.207 | deg | cload=100p iload=0.1m | met |
+| fs_1v62_cold | pm_1ma | at least 45 | 91.648 | deg | cload=100p iload=1m | met |
+| fs_1v62_cold | pm_10ma | at least 45 | 93.311 | deg | cload=100p iload=10m | met |
+| fs_1v62_cold | load_step_undershoot | at most 150 | 37.818 | mV | cload=100p | met |
+| fs_1v62_cold | load_step_overshoot | at most 150 | 48.876 | mV | cload=0 | met |
+| fs_1v62_cold | psrr_10k | at least 40 | 58.505 | dB | cload=0 iload=10m | met |
 | fs_1v62_cold | load_regulation | at most 0.5 | 0.05197 | mV/mA |  | met |
 | fs_1v62_cold | line_regulation | at most 5 | 1.1068 | mV/V | iload=10m | met |
-| fs_1v62_cold | dropout | at most 200 | 74.921 | mV | iload=10m | met (stretch) |
-| fs_1v62_cold | psrr_1meg | at least 20 | 12.017 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v62_cold | ring_excess | at most 59.7 | 42.344 | % | cload=100p iload=0.1m | met |
+| fs_1v62_cold | dropout | at most 200 | 74.933 | mV | iload=10m | met (stretch) |
+| fs_1v62_cold | psrr_1meg | at least 20 | 17.469 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v62_cold | ring_excess | at most 59.7 | 39.075 | % | cload=100p iload=0.1m | met |
 | fs_1v62_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v62_cold | ring_residual | at most 5 | 0.0017149 | % | cload=100p iload=0.1m | met |
-| fs_1v62_cold | ring_quiet | at most 0.1 | 0.019558 | % | cload=100p iload=0.1m | met |
-| fs_1v62_cold | ring_shift | at most 1 | 0.020133 | mV | cload=0 iload=10m | met |
-| fs_1v62_cold | startup_settle | at most 20 | 9.9646 | us | cload=0 iload=10m | met |
-| fs_1v62_cold | startup_overshoot | at most 24 | 1.2871e-08 | mV | cload=0 iload=0.1m | met |
-| fs_1v62_cold | line_step_overshoot | at most 150 | 14.619 | mV | cload=100p iload=0.1m | met |
-| fs_1v62_cold | line_step_undershoot | at most 150 | 18.498 | mV | cload=100p iload=0.1m | met |
+| fs_1v62_cold | ring_residual | at most 5 | 0.00023126 | % | cload=100p iload=0.1m | met |
+| fs_1v62_cold | ring_quiet | at most 0.1 | 0.015671 | % | cload=100p iload=0.1m | met |
+| fs_1v62_cold | ring_shift | at most 1 | 0.020143 | mV | cload=100p iload=10m | met |
+| fs_1v62_cold | startup_settle | at most 20 | 9.9398 | us | cload=100p iload=10m | met |
+| fs_1v62_cold | startup_overshoot | at most 24 | 1.1881e-08 | mV | cload=0 iload=0.1m | met |
+| fs_1v62_cold | line_step_overshoot | at most 150 | 8.4436 | mV | cload=100p iload=0.1m | met |
+| fs_1v62_cold | line_step_undershoot | at most 150 | 9.0998 | mV | cload=100p iload=0.1m | met |
 | fs_1v62_cold | vref_current | at most 2 | 1.538 | uA | iload=0.1m | met |
 | fs_1v62_cold | vout_dc | 1.188 to 1.212 | 1.2109 | V | iload=0.1m | met |
 | fs_1v62_hot | iq | at most 60 | 57.212 | uA | iload=0.1m | met |
-| fs_1v62_hot | pm_0p1ma | at least 45 | 63.562 | deg | cload=100p iload=0.1m | met |
-| fs_1v62_hot | pm_1ma | at least 45 | 95.599 | deg | cload=100p iload=1m | met |
-| fs_1v62_hot | pm_10ma | at least 45 | 102.4 | deg | cload=100p iload=10m | met |
-| fs_1v62_hot | load_step_undershoot | at most 150 | 122.62 | mV | cload=100p | met |
-| fs_1v62_hot | load_step_overshoot | at most 150 | 118.49 | mV | cload=0 | met |
-| fs_1v62_hot | psrr_10k | at least 40 | 54.337 | dB | cload=0 iload=10m | met |
+| fs_1v62_hot | pm_0p1ma | at least 45 | 77.614 | deg | cload=100p iload=0.1m | met |
+| fs_1v62_hot | pm_1ma | at least 45 | 90.425 | deg | cload=100p iload=1m | met |
+| fs_1v62_hot | pm_10ma | at least 45 | 92.103 | deg | cload=100p iload=10m | met |
+| fs_1v62_hot | load_step_undershoot | at most 150 | 71.01 | mV | cload=100p | met |
+| fs_1v62_hot | load_step_overshoot | at most 150 | 98.374 | mV | cload=0 | met |
+| fs_1v62_hot | psrr_10k | at least 40 | 56.632 | dB | cload=0 iload=10m | met |
 | fs_1v62_hot | load_regulation | at most 0.5 | 0.12377 | mV/mA |  | met |
 | fs_1v62_hot | line_regulation | at most 5 | 1.2294 | mV/V | iload=10m | met |
-| fs_1v62_hot | dropout | at most 200 | 60.78 | mV | iload=10m | met (stretch) |
-| fs_1v62_hot | psrr_1meg | at least 20 | 8.9885 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v62_hot | ring_excess | at most 59.7 | 41.493 | % | cload=100p iload=0.1m | met |
+| fs_1v62_hot | dropout | at most 200 | 60.822 | mV | iload=10m | met (stretch) |
+| fs_1v62_hot | psrr_1meg | at least 20 | 14.39 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v62_hot | ring_excess | at most 59.7 | 36.554 | % | cload=100p iload=0.1m | met |
 | fs_1v62_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v62_hot | ring_residual | at most 5 | 0.0038425 | % | cload=100p iload=0.1m | met |
-| fs_1v62_hot | ring_quiet | at most 0.1 | 0.013357 | % | cload=100p iload=1m | met |
-| fs_1v62_hot | ring_shift | at most 1 | 0.034511 | mV | cload=100p iload=10m | met |
-| fs_1v62_hot | startup_settle | at most 20 | 9.9873 | us | cload=0 iload=10m | met |
-| fs_1v62_hot | startup_overshoot | at most 24 | 7.2278e-08 | mV | cload=0 iload=10m | met |
-| fs_1v62_hot | line_step_overshoot | at most 150 | 21.52 | mV | cload=100p iload=0.1m | met |
-| fs_1v62_hot | line_step_undershoot | at most 150 | 24.863 | mV | cload=100p iload=0.1m | met |
+| fs_1v62_hot | ring_residual | at most 5 | 0.00028213 | % | cload=100p iload=0.1m | met |
+| fs_1v62_hot | ring_quiet | at most 0.1 | 0.010642 | % | cload=100p iload=1m | met |
+| fs_1v62_hot | ring_shift | at most 1 | 0.034754 | mV | cload=100p iload=10m | met |
+| fs_1v62_hot | startup_settle | at most 20 | 9.9849 | us | cload=0 iload=10m | met |
+| fs_1v62_hot | startup_overshoot | at most 24 | 6.8317e-08 | mV | cload=100p iload=10m | met |
+| fs_1v62_hot | line_step_overshoot | at most 150 | 12.382 | mV | cload=100p iload=0.1m | met |
+| fs_1v62_hot | line_step_undershoot | at most 150 | 12.441 | mV | cload=100p iload=0.1m | met |
 | fs_1v62_hot | vref_current | at most 2 | 1.6245 | uA | iload=0.1m | met |
 | fs_1v62_hot | vout_dc | 1.188 to 1.212 | 1.2076 | V | iload=0.1m | met |
 | fs_1v98_cold | iq | at most 60 | 56.536 | uA | iload=0.1m | met |
-| fs_1v98_cold | pm_0p1ma | at least 45 | 61.858 | deg | cload=100p iload=0.1m | met |
-| fs_1v98_cold | pm_1ma | at least 45 | 94.261 | deg | cload=100p iload=1m | met |
-| fs_1v98_cold | pm_10ma | at least 45 | 100.8 | deg | cload=100p iload=10m | met |
-| fs_1v98_cold | load_step_undershoot | at most 150 | 63.572 | mV | cload=100p | met |
-| fs_1v98_cold | load_step_overshoot | at most 150 | 60.313 | mV | cload=0 | met |
-| fs_1v98_cold | psrr_10k | at least 40 | 59.952 | dB | cload=0 iload=10m | met |
+| fs_1v98_cold | pm_0p1ma | at least 45 | 77.867 | deg | cload=100p iload=0.1m | met |
+| fs_1v98_cold | pm_1ma | at least 45 | 91.636 | deg | cload=100p iload=1m | met |
+| fs_1v98_cold | pm_10ma | at least 45 | 93.381 | deg | cload=100p iload=10m | met |
+| fs_1v98_cold | load_step_undershoot | at most 150 | 38.727 | mV | cload=100p | met |
+| fs_1v98_cold | load_step_overshoot | at most 150 | 49.36 | mV | cload=0 | met |
+| fs_1v98_cold | psrr_10k | at least 40 | 59.789 | dB | cload=0 iload=10m | met |
 | fs_1v98_cold | load_regulation | at most 0.5 | 0.049419 | mV/mA |  | met |
 | fs_1v98_cold | line_regulation | at most 5 | 1.1068 | mV/V | iload=10m | met |
-| fs_1v98_cold | dropout | at most 200 | 74.921 | mV | iload=10m | met (stretch) |
-| fs_1v98_cold | psrr_1meg | at least 20 | 12.161 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v98_cold | ring_excess | at most 59.7 | 43.639 | % | cload=100p iload=0.1m | met |
+| fs_1v98_cold | dropout | at most 200 | 74.933 | mV | iload=10m | met (stretch) |
+| fs_1v98_cold | psrr_1meg | at least 20 | 17.661 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v98_cold | ring_excess | at most 59.7 | 41.48 | % | cload=100p iload=0.1m | met |
 | fs_1v98_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v98_cold | ring_residual | at most 5 | 0.0017287 | % | cload=100p iload=0.1m | met |
-| fs_1v98_cold | ring_quiet | at most 0.1 | 0.00019808 | % | cload=100p iload=0.1m | met |
-| fs_1v98_cold | ring_shift | at most 1 | 0.018041 | mV | cload=0 iload=10m | met |
-| fs_1v98_cold | startup_settle | at most 20 | 9.965 | us | cload=0 iload=10m | met |
-| fs_1v98_cold | startup_overshoot | at most 24 | 4.3565e-08 | mV | cload=0 iload=0.1m | met |
-| fs_1v98_cold | line_step_overshoot | at most 150 | 14.619 | mV | cload=100p iload=0.1m | met |
-| fs_1v98_cold | line_step_undershoot | at most 150 | 18.498 | mV | cload=100p iload=0.1m | met |
+| fs_1v98_cold | ring_residual | at most 5 | 0.00024039 | % | cload=100p iload=0.1m | met |
+| fs_1v98_cold | ring_quiet | at most 0.1 | 4.3708e-05 | % | cload=100p iload=0.1m | met |
+| fs_1v98_cold | ring_shift | at most 1 | 0.018054 | mV | cload=0 iload=10m | met |
+| fs_1v98_cold | startup_settle | at most 20 | 9.9382 | us | cload=0 iload=10m | met |
+| fs_1v98_cold | startup_overshoot | at most 24 | 4.4555e-08 | mV | cload=0 iload=0.1m | met |
+| fs_1v98_cold | line_step_overshoot | at most 150 | 8.4436 | mV | cload=100p iload=0.1m | met |
+| fs_1v98_cold | line_step_undershoot | at most 150 | 9.0998 | mV | cload=100p iload=0.1m | met |
 | fs_1v98_cold | vref_current | at most 2 | 1.538 | uA | iload=0.1m | met |
 | fs_1v98_cold | vout_dc | 1.188 to 1.212 | 1.2113 | V | iload=0.1m | met |
 | fs_1v98_hot | iq | at most 60 | 57.27 | uA | iload=0.1m | met |
-| fs_1v98_hot | pm_0p1ma | at least 45 | 63.12 | deg | cload=100p iload=0.1m | met |
-| fs_1v98_hot | pm_1ma | at least 45 | 95.399 | deg | cload=100p iload=1m | met |
-| fs_1v98_hot | pm_10ma | at least 45 | 102.27 | deg | cload=100p iload=10m | met |
-| fs_1v98_hot | load_step_undershoot | at most 150 | 123.53 | mV | cload=100p | met |
-| fs_1v98_hot | load_step_overshoot | at most 150 | 119.54 | mV | cload=0 | met |
-| fs_1v98_hot | psrr_10k | at least 40 | 55.373 | dB | cload=0 iload=10m | met |
+| fs_1v98_hot | pm_0p1ma | at least 45 | 77.46 | deg | cload=100p iload=0.1m | met |
+| fs_1v98_hot | pm_1ma | at least 45 | 90.422 | deg | cload=100p iload=1m | met |
+| fs_1v98_hot | pm_10ma | at least 45 | 92.189 | deg | cload=100p iload=10m | met |
+| fs_1v98_hot | load_step_undershoot | at most 150 | 70.759 | mV | cload=100p | met |
+| fs_1v98_hot | load_step_overshoot | at most 150 | 98.971 | mV | cload=0 | met |
+| fs_1v98_hot | psrr_10k | at least 40 | 57.849 | dB | cload=0 iload=10m | met |
 | fs_1v98_hot | load_regulation | at most 0.5 | 0.1221 | mV/mA |  | met |
 | fs_1v98_hot | line_regulation | at most 5 | 1.2294 | mV/V | iload=10m | met |
-| fs_1v98_hot | dropout | at most 200 | 60.78 | mV | iload=10m | met (stretch) |
-| fs_1v98_hot | psrr_1meg | at least 20 | 9.1748 | dB | cload=100p iload=10m | missed (stretch) |
-| fs_1v98_hot | ring_excess | at most 59.7 | 42.504 | % | cload=100p iload=0.1m | met |
+| fs_1v98_hot | dropout | at most 200 | 60.822 | mV | iload=10m | met (stretch) |
+| fs_1v98_hot | psrr_1meg | at least 20 | 14.635 | dB | cload=100p iload=10m | missed (stretch) |
+| fs_1v98_hot | ring_excess | at most 59.7 | 38.169 | % | cload=100p iload=0.1m | met |
 | fs_1v98_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| fs_1v98_hot | ring_residual | at most 5 | 0.0038363 | % | cload=100p iload=0.1m | met |
-| fs_1v98_hot | ring_quiet | at most 0.1 | 0.0015599 | % | cload=100p iload=10m | met |
-| fs_1v98_hot | ring_shift | at most 1 | 0.032662 | mV | cload=0 iload=10m | met |
-| fs_1v98_hot | startup_settle | at most 20 | 9.9776 | us | cload=0 iload=10m | met |
-| fs_1v98_hot | startup_overshoot | at most 24 | 3.0693e-08 | mV | cload=0 iload=0.1m | met |
-| fs_1v98_hot | line_step_overshoot | at most 150 | 21.52 | mV | cload=100p iload=0.1m | met |
-| fs_1v98_hot | line_step_undershoot | at most 150 | 24.863 | mV | cload=100p iload=0.1m | met |
+| fs_1v98_hot | ring_residual | at most 5 | 0.00028135 | % | cload=100p iload=0.1m | met |
+| fs_1v98_hot | ring_quiet | at most 0.1 | 0.001276 | % | cload=100p iload=10m | met |
+| fs_1v98_hot | ring_shift | at most 1 | 0.032721 | mV | cload=0 iload=10m | met |
+| fs_1v98_hot | startup_settle | at most 20 | 9.9784 | us | cload=0 iload=10m | met |
+| fs_1v98_hot | startup_overshoot | at most 24 | 2.4752e-08 | mV | cload=0 iload=0.1m | met |
+| fs_1v98_hot | line_step_overshoot | at most 150 | 12.382 | mV | cload=100p iload=0.1m | met |
+| fs_1v98_hot | line_step_undershoot | at most 150 | 12.441 | mV | cload=100p iload=0.1m | met |
 | fs_1v98_hot | vref_current | at most 2 | 1.6245 | uA | iload=0.1m | met |
 | fs_1v98_hot | vout_dc | 1.188 to 1.212 | 1.208 | V | iload=0.1m | met |
 | ss_rclow_cold | iq | at most 60 | 56.27 | uA | iload=0.1m | met |
-| ss_rclow_cold | pm_0p1ma | at least 45 | 57.912 | deg | cload=100p iload=0.1m | met |
-| ss_rclow_cold | pm_1ma | at least 45 | 91.074 | deg | cload=100p iload=1m | met |
-| ss_rclow_cold | pm_10ma | at least 45 | 98.468 | deg | cload=100p iload=10m | met |
-| ss_rclow_cold | load_step_undershoot | at most 150 | 63.03 | mV | cload=100p | met |
-| ss_rclow_cold | load_step_overshoot | at most 150 | 58.25 | mV | cload=0 | met |
-| ss_rclow_cold | psrr_10k | at least 40 | 57.572 | dB | cload=0 iload=10m | met |
+| ss_rclow_cold | pm_0p1ma | at least 45 | 74.358 | deg | cload=100p iload=0.1m | met |
+| ss_rclow_cold | pm_1ma | at least 45 | 89.677 | deg | cload=100p iload=1m | met |
+| ss_rclow_cold | pm_10ma | at least 45 | 91.58 | deg | cload=100p iload=10m | met |
+| ss_rclow_cold | load_step_undershoot | at most 150 | 37.593 | mV | cload=100p | met |
+| ss_rclow_cold | load_step_overshoot | at most 150 | 47.65 | mV | cload=0 | met |
+| ss_rclow_cold | psrr_10k | at least 40 | 57.743 | dB | cload=0 iload=10m | met |
 | ss_rclow_cold | load_regulation | at most 0.5 | 0.052836 | mV/mA |  | met |
 | ss_rclow_cold | line_regulation | at most 5 | 1.1255 | mV/V | iload=10m | met |
-| ss_rclow_cold | dropout | at most 200 | 114.1 | mV | iload=10m | met (stretch) |
-| ss_rclow_cold | psrr_1meg | at least 20 | 13.45 | dB | cload=100p iload=10m | missed (stretch) |
-| ss_rclow_cold | ring_excess | at most 59.7 | 51.294 | % | cload=100p iload=0.1m | met |
+| ss_rclow_cold | dropout | at most 200 | 114.12 | mV | iload=10m | met (stretch) |
+| ss_rclow_cold | psrr_1meg | at least 20 | 18.997 | dB | cload=100p iload=10m | missed (stretch) |
+| ss_rclow_cold | ring_excess | at most 59.7 | 43.714 | % | cload=100p iload=0.1m | met |
 | ss_rclow_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| ss_rclow_cold | ring_residual | at most 5 | 0.00032876 | % | cload=100p iload=0.1m | met |
+| ss_rclow_cold | ring_residual | at most 5 | 9.9346e-05 | % | cload=100p iload=0.1m | met |
 | ss_rclow_cold | ring_quiet | at most 0.1 | 0 | % | cload=0 iload=0.1m | met |
-| ss_rclow_cold | ring_shift | at most 1 | 0.02158 | mV | cload=0 iload=10m | met |
-| ss_rclow_cold | startup_settle | at most 20 | 9.976 | us | cload=0 iload=10m | met |
+| ss_rclow_cold | ring_shift | at most 1 | 0.021605 | mV | cload=0 iload=10m | met |
+| ss_rclow_cold | startup_settle | at most 20 | 9.9662 | us | cload=0 iload=10m | met |
 | ss_rclow_cold | startup_overshoot | at most 24 | -2.2204e-13 | mV | cload=0 iload=0.1m | met |
-| ss_rclow_cold | line_step_overshoot | at most 150 | 13.823 | mV | cload=100p iload=0.1m | met |
-| ss_rclow_cold | line_step_undershoot | at most 150 | 15.877 | mV | cload=100p iload=0.1m | met |
+| ss_rclow_cold | line_step_overshoot | at most 150 | 7.9813 | mV | cload=100p iload=0.1m | met |
+| ss_rclow_cold | line_step_undershoot | at most 150 | 8.0209 | mV | cload=100p iload=0.1m | met |
 | ss_rclow_cold | vref_current | at most 2 | 1.5927 | uA | iload=0.1m | met |
 | ss_rclow_cold | vout_dc | 1.188 to 1.212 | 1.2033 | V | iload=0.1m | met |
 | ss_rclow_hot | iq | at most 60 | 57.114 | uA | iload=0.1m | met |
-| ss_rclow_hot | pm_0p1ma | at least 45 | 59.896 | deg | cload=100p iload=0.1m | met |
-| ss_rclow_hot | pm_1ma | at least 45 | 92.544 | deg | cload=100p iload=1m | met |
-| ss_rclow_hot | pm_10ma | at least 45 | 100.2 | deg | cload=100p iload=10m | met |
-| ss_rclow_hot | load_step_undershoot | at most 150 | 121.08 | mV | cload=100p | met |
-| ss_rclow_hot | load_step_overshoot | at most 150 | 112.73 | mV | cload=0 | met |
-| ss_rclow_hot | psrr_10k | at least 40 | 53.045 | dB | cload=0 iload=10m | met |
+| ss_rclow_hot | pm_0p1ma | at least 45 | 74.501 | deg | cload=100p iload=0.1m | met |
+| ss_rclow_hot | pm_1ma | at least 45 | 88.697 | deg | cload=100p iload=1m | met |
+| ss_rclow_hot | pm_10ma | at least 45 | 90.599 | deg | cload=100p iload=10m | met |
+| ss_rclow_hot | load_step_undershoot | at most 150 | 69.281 | mV | cload=100p | met |
+| ss_rclow_hot | load_step_overshoot | at most 150 | 94.37 | mV | cload=0 | met |
+| ss_rclow_hot | psrr_10k | at least 40 | 55.814 | dB | cload=0 iload=10m | met |
 | ss_rclow_hot | load_regulation | at most 0.5 | 0.11067 | mV/mA |  | met |
 | ss_rclow_hot | line_regulation | at most 5 | 1.1811 | mV/V | iload=10m | met |
-| ss_rclow_hot | dropout | at most 200 | 76.933 | mV | iload=10m | met (stretch) |
-| ss_rclow_hot | psrr_1meg | at least 20 | 10.126 | dB | cload=100p iload=10m | missed (stretch) |
-| ss_rclow_hot | ring_excess | at most 59.7 | 47.58 | % | cload=100p iload=0.1m | met |
+| ss_rclow_hot | dropout | at most 200 | 76.954 | mV | iload=10m | met (stretch) |
+| ss_rclow_hot | psrr_1meg | at least 20 | 15.537 | dB | cload=100p iload=10m | missed (stretch) |
+| ss_rclow_hot | ring_excess | at most 59.7 | 39.972 | % | cload=100p iload=0.1m | met |
 | ss_rclow_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| ss_rclow_hot | ring_residual | at most 5 | 0.00074202 | % | cload=100p iload=0.1m | met |
-| ss_rclow_hot | ring_quiet | at most 0.1 | 0.070141 | % | cload=100p iload=0.1m | met |
-| ss_rclow_hot | ring_shift | at most 1 | 0.034433 | mV | cload=0 iload=10m | met |
-| ss_rclow_hot | startup_settle | at most 20 | 10.179 | us | cload=100p iload=10m | met |
-| ss_rclow_hot | startup_overshoot | at most 24 | 4.9505e-09 | mV | cload=0 iload=10m | met |
-| ss_rclow_hot | line_step_overshoot | at most 150 | 20.221 | mV | cload=100p iload=0.1m | met |
-| ss_rclow_hot | line_step_undershoot | at most 150 | 23.116 | mV | cload=100p iload=0.1m | met |
+| ss_rclow_hot | ring_residual | at most 5 | 3.3777e-05 | % | cload=100p iload=0.1m | met |
+| ss_rclow_hot | ring_quiet | at most 0.1 | 0.0061512 | % | cload=100p iload=0.1m | met |
+| ss_rclow_hot | ring_shift | at most 1 | 0.034503 | mV | cload=0 iload=10m | met |
+| ss_rclow_hot | startup_settle | at most 20 | 10.067 | us | cload=0 iload=10m | met |
+| ss_rclow_hot | startup_overshoot | at most 24 | 2.9705e-09 | mV | cload=0 iload=10m | met |
+| ss_rclow_hot | line_step_overshoot | at most 150 | 11.626 | mV | cload=100p iload=0.1m | met |
+| ss_rclow_hot | line_step_undershoot | at most 150 | 11.701 | mV | cload=100p iload=0.1m | met |
 | ss_rclow_hot | vref_current | at most 2 | 1.6784 | uA | iload=0.1m | met |
 | ss_rclow_hot | vout_dc | 1.188 to 1.212 | 1.1984 | V | iload=10m | met |
 | ff_rchigh_cold | iq | at most 60 | 55.243 | uA | iload=0.1m | met |
-| ff_rchigh_cold | pm_0p1ma | at least 45 | 70.103 | deg | cload=100p iload=0.1m | met |
-| ff_rchigh_cold | pm_1ma | at least 45 | 100.02 | deg | cload=100p iload=1m | met |
-| ff_rchigh_cold | pm_10ma | at least 45 | 105.18 | deg | cload=100p iload=10m | met |
-| ff_rchigh_cold | load_step_undershoot | at most 150 | 64.728 | mV | cload=100p | met |
-| ff_rchigh_cold | load_step_overshoot | at most 150 | 63.077 | mV | cload=0 | met |
-| ff_rchigh_cold | psrr_10k | at least 40 | 57.171 | dB | cload=0 iload=10m | met |
+| ff_rchigh_cold | pm_0p1ma | at least 45 | 84.494 | deg | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | pm_1ma | at least 45 | 95.073 | deg | cload=100p iload=1m | met |
+| ff_rchigh_cold | pm_10ma | at least 45 | 96.415 | deg | cload=100p iload=10m | met |
+| ff_rchigh_cold | load_step_undershoot | at most 150 | 39.057 | mV | cload=100p | met |
+| ff_rchigh_cold | load_step_overshoot | at most 150 | 51.284 | mV | cload=0 | met |
+| ff_rchigh_cold | psrr_10k | at least 40 | 58.137 | dB | cload=0 iload=10m | met |
 | ff_rchigh_cold | load_regulation | at most 0.5 | 0.05264 | mV/mA |  | met |
 | ff_rchigh_cold | line_regulation | at most 5 | 1.2351 | mV/V | iload=10m | met |
-| ff_rchigh_cold | dropout | at most 200 | 80.294 | mV | iload=10m | met (stretch) |
-| ff_rchigh_cold | psrr_1meg | at least 20 | 10.335 | dB | cload=100p iload=10m | missed (stretch) |
-| ff_rchigh_cold | ring_excess | at most 59.7 | 31.99 | % | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | dropout | at most 200 | 80.306 | mV | iload=10m | met (stretch) |
+| ff_rchigh_cold | psrr_1meg | at least 20 | 15.698 | dB | cload=100p iload=10m | missed (stretch) |
+| ff_rchigh_cold | ring_excess | at most 59.7 | 26.914 | % | cload=100p iload=0.1m | met |
 | ff_rchigh_cold | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| ff_rchigh_cold | ring_residual | at most 5 | 0.011706 | % | cload=100p iload=0.1m | met |
-| ff_rchigh_cold | ring_quiet | at most 0.1 | 0.013554 | % | cload=100p iload=0.1m | met |
-| ff_rchigh_cold | ring_shift | at most 1 | 0.01919 | mV | cload=0 iload=10m | met |
-| ff_rchigh_cold | startup_settle | at most 20 | 10.437 | us | cload=0 iload=10m | met |
-| ff_rchigh_cold | startup_overshoot | at most 24 | 6.703e-07 | mV | cload=0 iload=0.1m | met |
-| ff_rchigh_cold | line_step_overshoot | at most 150 | 17.242 | mV | cload=100p iload=0.1m | met |
-| ff_rchigh_cold | line_step_undershoot | at most 150 | 25.519 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | ring_residual | at most 5 | 0.00081834 | % | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | ring_quiet | at most 0.1 | 0.0067906 | % | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | ring_shift | at most 1 | 0.019029 | mV | cload=0 iload=10m | met |
+| ff_rchigh_cold | startup_settle | at most 20 | 10.225 | us | cload=100p iload=10m | met |
+| ff_rchigh_cold | startup_overshoot | at most 24 | 6.4356e-07 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | line_step_overshoot | at most 150 | 10.824 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_cold | line_step_undershoot | at most 150 | 12.457 | mV | cload=100p iload=0.1m | met |
 | ff_rchigh_cold | vref_current | at most 2 | 1.6182 | uA | iload=0.1m | met |
 | ff_rchigh_cold | vout_dc | 1.188 to 1.212 | 1.2018 | V | iload=0.1m | met |
 | ff_rchigh_hot | iq | at most 60 | 56.457 | uA | iload=0.1m | met |
-| ff_rchigh_hot | pm_0p1ma | at least 45 | 70.107 | deg | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | pm_1ma | at least 45 | 100.39 | deg | cload=100p iload=1m | met |
-| ff_rchigh_hot | pm_10ma | at least 45 | 105.86 | deg | cload=100p iload=10m | met |
-| ff_rchigh_hot | load_step_undershoot | at most 150 | 126.03 | mV | cload=100p | met |
-| ff_rchigh_hot | load_step_overshoot | at most 150 | 125.88 | mV | cload=0 | met |
-| ff_rchigh_hot | psrr_10k | at least 40 | 56.723 | dB | cload=0 iload=10m | met |
+| ff_rchigh_hot | pm_0p1ma | at least 45 | 82.391 | deg | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | pm_1ma | at least 45 | 92.933 | deg | cload=100p iload=1m | met |
+| ff_rchigh_hot | pm_10ma | at least 45 | 94.335 | deg | cload=100p iload=10m | met |
+| ff_rchigh_hot | load_step_undershoot | at most 150 | 72.289 | mV | cload=100p | met |
+| ff_rchigh_hot | load_step_overshoot | at most 150 | 102.98 | mV | cload=0 | met |
+| ff_rchigh_hot | psrr_10k | at least 40 | 58.025 | dB | cload=0 iload=10m | met |
 | ff_rchigh_hot | load_regulation | at most 0.5 | 0.12718 | mV/mA |  | met |
 | ff_rchigh_hot | line_regulation | at most 5 | 1.3319 | mV/V | iload=0.1m | met |
-| ff_rchigh_hot | dropout | at most 200 | 62.197 | mV | iload=10m | met (stretch) |
-| ff_rchigh_hot | psrr_1meg | at least 20 | 7.7357 | dB | cload=100p iload=10m | missed (stretch) |
-| ff_rchigh_hot | ring_excess | at most 59.7 | 32.702 | % | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | dropout | at most 200 | 62.222 | mV | iload=10m | met (stretch) |
+| ff_rchigh_hot | psrr_1meg | at least 20 | 13.196 | dB | cload=100p iload=10m | missed (stretch) |
+| ff_rchigh_hot | ring_excess | at most 59.7 | 27.474 | % | cload=100p iload=0.1m | met |
 | ff_rchigh_hot | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| ff_rchigh_hot | ring_residual | at most 5 | 0.02228 | % | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | ring_quiet | at most 0.1 | 0.00082374 | % | cload=100p iload=10m | met |
-| ff_rchigh_hot | ring_shift | at most 1 | 0.034119 | mV | cload=0 iload=10m | met |
-| ff_rchigh_hot | startup_settle | at most 20 | 10.643 | us | cload=0 iload=10m | met |
-| ff_rchigh_hot | startup_overshoot | at most 24 | 1.3713e-06 | mV | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | line_step_overshoot | at most 150 | 23.686 | mV | cload=100p iload=0.1m | met |
-| ff_rchigh_hot | line_step_undershoot | at most 150 | 27.851 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | ring_residual | at most 5 | 0.0016891 | % | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | ring_quiet | at most 0.1 | 0.00079139 | % | cload=100p iload=10m | met |
+| ff_rchigh_hot | ring_shift | at most 1 | 0.033688 | mV | cload=0 iload=10m | met |
+| ff_rchigh_hot | startup_settle | at most 20 | 10.404 | us | cload=0 iload=10m | met |
+| ff_rchigh_hot | startup_overshoot | at most 24 | 1.2762e-06 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | line_step_overshoot | at most 150 | 13.434 | mV | cload=100p iload=0.1m | met |
+| ff_rchigh_hot | line_step_undershoot | at most 150 | 13.508 | mV | cload=100p iload=0.1m | met |
 | ff_rchigh_hot | vref_current | at most 2 | 1.7005 | uA | iload=0.1m | met |
 | ff_rchigh_hot | vout_dc | 1.188 to 1.212 | 1.1971 | V | iload=10m | met |
 | ff_hot_1v62 | iq | at most 60 | 56.696 | uA | iload=0.1m | met |
-| ff_hot_1v62 | pm_0p1ma | at least 45 | 61.889 | deg | cload=100p iload=0.1m | met |
-| ff_hot_1v62 | pm_1ma | at least 45 | 94.012 | deg | cload=100p iload=1m | met |
-| ff_hot_1v62 | pm_10ma | at least 45 | 100.89 | deg | cload=100p iload=10m | met |
-| ff_hot_1v62 | load_step_undershoot | at most 150 | 121.04 | mV | cload=100p | met |
-| ff_hot_1v62 | load_step_overshoot | at most 150 | 113.87 | mV | cload=0 | met |
-| ff_hot_1v62 | psrr_10k | at least 40 | 52.165 | dB | cload=0 iload=10m | met |
+| ff_hot_1v62 | pm_0p1ma | at least 45 | 74.896 | deg | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | pm_1ma | at least 45 | 88.916 | deg | cload=100p iload=1m | met |
+| ff_hot_1v62 | pm_10ma | at least 45 | 90.748 | deg | cload=100p iload=10m | met |
+| ff_hot_1v62 | load_step_undershoot | at most 150 | 69.948 | mV | cload=100p | met |
+| ff_hot_1v62 | load_step_overshoot | at most 150 | 95.768 | mV | cload=0 | met |
+| ff_hot_1v62 | psrr_10k | at least 40 | 55.042 | dB | cload=0 iload=10m | met |
 | ff_hot_1v62 | load_regulation | at most 0.5 | 0.1257 | mV/mA |  | met |
 | ff_hot_1v62 | line_regulation | at most 5 | 1.3425 | mV/V | iload=0.1m | met |
-| ff_hot_1v62 | dropout | at most 200 | 62.254 | mV | iload=10m | met (stretch) |
-| ff_hot_1v62 | psrr_1meg | at least 20 | 9.6932 | dB | cload=100p iload=10m | missed (stretch) |
-| ff_hot_1v62 | ring_excess | at most 59.7 | 42.877 | % | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | dropout | at most 200 | 62.235 | mV | iload=10m | met (stretch) |
+| ff_hot_1v62 | psrr_1meg | at least 20 | 15.133 | dB | cload=100p iload=10m | missed (stretch) |
+| ff_hot_1v62 | ring_excess | at most 59.7 | 34.58 | % | cload=100p iload=0.1m | met |
 | ff_hot_1v62 | ring_decay | at most 25 | 0 | % | cload=0 iload=0.1m | met |
-| ff_hot_1v62 | ring_residual | at most 5 | 0.00066756 | % | cload=100p iload=0.1m | met |
-| ff_hot_1v62 | ring_quiet | at most 0.1 | 0.14872 | % | cload=100p iload=0.1m | missed |
-| ff_hot_1v62 | ring_shift | at most 1 | 0.035622 | mV | cload=0 iload=10m | met |
-| ff_hot_1v62 | startup_settle | at most 20 | 10.232 | us | cload=0 iload=10m | met |
+| ff_hot_1v62 | ring_residual | at most 5 | 5.534e-05 | % | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | ring_quiet | at most 0.1 | 0.01289 | % | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | ring_shift | at most 1 | 0.035655 | mV | cload=0 iload=10m | met |
+| ff_hot_1v62 | startup_settle | at most 20 | 10.115 | us | cload=0 iload=10m | met |
 | ff_hot_1v62 | startup_overshoot | at most 24 | 0 | mV | cload=0 iload=0.1m | met |
-| ff_hot_1v62 | line_step_overshoot | at most 150 | 21.081 | mV | cload=100p iload=0.1m | met |
-| ff_hot_1v62 | line_step_undershoot | at most 150 | 24.315 | mV | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | line_step_overshoot | at most 150 | 12.128 | mV | cload=100p iload=0.1m | met |
+| ff_hot_1v62 | line_step_undershoot | at most 150 | 12.243 | mV | cload=100p iload=0.1m | met |
 | ff_hot_1v62 | vref_current | at most 2 | 1.8376 | uA | iload=0.1m | met |
 | ff_hot_1v62 | vout_dc | 1.188 to 1.212 | 1.197 | V | iload=10m | met |
 
 ## Misses
 
-At ff_hot_1v62, ring_quiet is 0.14872 % (cload=100p iload=0.1m) against at most 0.1 %, 0.0487 % outside. A crossing with a miss must be mended and kept as a corner, or listed as pending.
+Every binding row was met at every crossing.
 
 Stretch rows not met at some crossing, which gate nothing: psrr_1meg.

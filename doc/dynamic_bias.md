@@ -19,13 +19,27 @@ case that gives it. The columns are:
 
 | column | design | run |
 |---|---|---|
-| static | the cell before the dynamic biasing: MB3 and MB4 fed from IBIAS, MB8 feeding MB9, MB10's gate on VREF, no M13, M21 to M27, R1 to R3 or C1 to C5 (`make static`) | `signoff sim signoff/ldo_analog_rail.toml dc psrr loop load_step line_step --corner CORNER` at ss_hot, tt, ff_hot and ss_cold on the layout of `make static`, STATIC_RUN |
+| static | the cell before the dynamic biasing: MB3 and MB4 fed from IBIAS, MB8 feeding MB9, MB10's gate on VREF, no M13, M21 to M27, R1 to R3 or C1 to C5 (`make static`) | `signoff sim signoff/ldo_analog_rail.toml dc psrr loop load_step line_step --corner CORNER` at ss_hot, tt, ff_hot and ss_cold on the layout of `make static`, at commit f51aff9 of the variant, in /work/runs/static_variant/sim |
 | dynamic | the dynamic biasing as sized at commit ce654ea, with all of Cc on `vg` | the sign-off run of `.ci/run` on a clean clone of commit ce654ea (five corners) |
 | C1, C3 half | as dynamic, with C1 and C3 at half their area (side times 0.707) | `signoff sim signoff/ldo_analog_rail.toml dc psrr loop load_step line_step --samples 0 --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` on the layout drawn by `icecap layout` from the sizes of commit ce654ea so changed |
 | C1, C3 twice | as dynamic, with C1 and C3 at twice their area (side times 1.414) | the same command on that layout |
-| split | the design of this issue: Cc split between `vg` and the cascode source `va`, C1 to C4 from expression 1 for the smaller Cc on `vg` | SPLIT_RUN |
+| split | the design of this issue: Cc split between `vg` and the cascode source `va`, C1 to C4 from expression 1 for the smaller Cc on `vg` | `signoff sim signoff/ldo_analog_rail.toml psrr loop` and then `dc load_step line_step`, `--samples 0 --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`, on the layout of commit d2ed82c, the sizer's output with the split |
 
-TABLE_PARTS
+| figure | static | dynamic | C1, C3 half | C1, C3 twice | split |
+|---|---|---|---|---|---|
+| line-step overshoot | 32.5 mV (ss_hot 100p 0.1m) | 25.5 mV (ss_hot 100p 0.1m) | 26.8 mV (ss_hot 100p 0.1m) | 37.3 mV (ss_hot 100p 0.1m) | 19.8 mV (ss_cold 100p 0.1m) |
+| line-step undershoot | 44.7 mV (ss_hot 100p 10m) | 39.1 mV (ss_cold 100p 0.1m) | 32.0 mV (ss_hot 100p 0.1m) | 99.3 mV (ss_cold 100p 0.1m) | 27.7 mV (ss_cold 100p 0.1m) |
+| load-step undershoot | 140.6 mV (ss_hot 100p) | 135.1 mV (ss_hot 100p) | 134.6 mV (ss_hot 100p) | not run | 78.3 mV (ss_hot 100p) |
+| load-step overshoot | 136.5 mV (ss_hot 0) | 132.9 mV (ss_hot 0) | 132.5 mV (ss_hot 0) | not run | 103.6 mV (ss_hot 0) |
+| PSRR at 10 kHz | 44.2 dB (ss_hot 0 10m) | 51.9 dB (ss_cold 0 10m) | 50.3 dB (ff_hot 0 10m) | 42.6 dB (ss_cold 0 10m) | 51.1 dB (ss_cold 0 10m) |
+| PSRR at 1 MHz | 5.6 dB (ss_hot 100p 10m) | 6.3 dB (ss_hot 100p 10m) | 7.0 dB (ss_hot 100p 10m) | 5.0 dB (ss_hot 100p 10m) | 11.0 dB (ss_hot 100p 10m) |
+| phase margin at 0.1 mA | 54.3 deg (ff_hot 100p 0.1m) | 57.4 deg (ff_hot 100p 0.1m) | 58.2 deg (ff_hot 100p 0.1m) | 56.7 deg (ff_hot 100p 0.1m) | 71.9 deg (ff_hot 100p 0.1m) |
+| quiescent current | 55.3 uA (ff_hot 0.1m) | 57.2 uA (ff_hot 0.1m) | 57.2 uA (ff_hot 0.1m) | 57.2 uA (ff_hot 0.1m) | 57.2 uA (ff_hot 0.1m) |
+
+The static column was run at ss_hot, tt, ff_hot and ss_cold only, and its dc bench ran with the mismatch samples
+of its rows as well; the other columns cover the five corners. A case in parentheses gives the corner, CLOAD and
+ILOAD of the worst figure. For C1 and C3 at twice their area the load step at ss_hot with no CLOAD gives no figure
+(see below).
 
 The dynamic biasing buys most at 10 kHz, where PSRR rises by 7.7 dB over the static cell. The line step improves by
 7 mV in overshoot and 5.6 mV in undershoot, the load step by 3.6 to 5.5 mV, and the phase margin at 0.1 mA by
@@ -443,9 +457,14 @@ the schematic with ring_excess at 48.0 % against 59.7 %, and this split went int
 and sizing.cc_cascode_share, README section on sizing) and the design. It costs three MIM units (area 41137 um²
 against 34942 um², within the 50000 um² of the area row).
 
-After extraction the split gives PSRR at 1 MHz of SPLIT_PSRR. The stretch row of 20 dB is still missed at every
+After extraction the split gives PSRR at 1 MHz of 11.0 dB at ss_hot with 100 pF and 10 mA, 12.8 dB at ss_cold, 13.0 dB at tt and ff_hot and 15.2 dB at ff_cold, against 6.3 dB at ss_hot before it (the split column above). The same split also takes the load step from 135.1 to 78.3 mV of undershoot and from 132.9 to 103.6 mV of overshoot at ss_hot, the line step to 19.8 and 27.7 mV, and the phase margin at 0.1 mA to 71.9 deg, while ring_excess is 45.0 % at ff_hot with 100 pF and 0.1 mA (the ring bench at ff_hot and ff_cold, the corners where it peaks, on the same layout), and the quiescent current does not move. The stretch row of 20 dB is still missed at every
 corner, and signoff/pending keeps it with this figure, the three attempts and the study above.
 
 ## Crossings
 
-CROSSINGS
+`make crossings` ran once on the design with the split of Cc, with every bench of the crossing run (load_reg, dc,
+loop, psrr, startup, ring, load_step and line_step) on the schematic at the 13 crossings of process, supply,
+temperature and passives, and ended at 2026-12-25 10:39 UTC ("Corner crossings of ldo_analog_rail"). Every binding
+row is met at every crossing. The ring_quiet miss of 0.149 % at ff_hot_1v62 of the run before, at commit 353bb49, is
+gone: that crossing now gives 0.013 %. PSRR at 1 MHz, a stretch row, lies between 13.2 dB (ff_rchigh_hot) and
+19.0 dB (ss_rclow_cold) on the schematic.
