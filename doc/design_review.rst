@@ -603,4 +603,75 @@ A pending row is named where the part is not built yet.
        0.1 mA 71.9 deg at ff_hot with 100 pF, and ring_excess 45.0 % at ff_hot with 100 pF and 0.1 mA.
      - tests/test_size.py (each part is its share of the need, Cc and Ca do not move when Rc is tripled, a missing or
        garbled share stops); the sign-off rows in CI
+   * - R15-4
+     - The two tests of a CLOAD range of 0 to 200 pF expected the sizer to stop at C3 and read the count of Cc units
+       from one line; with the split C3's swing is 52.4 mV and the sizer goes on past the ring, load-step and
+       line-step checks, and the count is printed on the next line.
+     - high
+     - The test of the wider CLOAD range runs the sizer's steps up to the schematic load step and checks what is
+       printed, drawn (more units of Cc and Ca) and judged at 200 pF; the second test, which existed because the
+       first stopped at C3, is gone. A design margin of 12 deg no longer stops on the load step, so the test of a
+       larger margin asks 30 deg, which still does.
+     - tests/test_size.py (the two tests of the wider CLOAD range)
+   * - R15-5
+     - Cc and Ca together are 1.5 times the need of expression 3, and the UGF at ff_hot, 0.1 mA and no CLOAD falls
+       from 2.03 to 1.42 MHz on the schematic (1.53 against 2.28 MHz at tt in the model), while the README said the
+       loop keeps its bandwidth; the phase margin at 0.1 mA rises from 61.4 to 74.7 deg at ff_hot with 100 pF.
+     - medium
+     - The README says what the split costs in bandwidth. Shares that add up to 1 were not tried in this issue; PSRR
+       at 1 MHz rose by 4.7 dB after extraction in spite of the lower UGF, because the gain is in the current that
+       Cc on `vg` draws from the error path, not in the loop gain.
+     - pending row icecap:size:cc_rule
+   * - R15-6
+     - The shares are not checked beyond being positive: a share of 0 for Ca stops, so a plain Miller design
+       cannot be written, and low shares (a third each, or a sixth on `vg`) ring past the ring_excess limit (102 %
+       and 129 % on the schematic), which the sizer's ring check at the least load and the greatest CLOAD catches
+       only after the netlist is written. A tiny share would ask for a MIM side below the kit's 2 um.
+     - medium
+     - None in this issue; the ring check stops such a design with one line before anything is written.
+     - tests/test_dynamic_bias.py (a fifth of Cc on `vg` stops the sizer on ring_excess); pending row
+       icecap:size:cc_shares
+   * - R15-7
+     - The inner loop through Ca and M3, swept on the schematic over the five corners, 0.1 to 10 mA and 0 to 100 pF,
+       rings 37.5 % at worst (ff_cold, 0.1 mA, 100 pF), with a second peak of 30.8 % at 10 pF and 10 mA at
+       ss_cold, between the rows' points; after extraction ring_excess is 45.0 % at ff_hot.
+     - low
+     - None needed; the rows' points sample the peak at 100 pF.
+     - the ring rows in CI
+   * - R15-8
+     - The planted Rc faults still escape pm_0p1ma with the split (75.9 deg clean, 70.5 deg with Rc shorted and
+       70.6 deg with Rc at full load, ff_cold with 100 pF on the schematic), and the pending fault rows quoted the
+       figures of the design before it.
+     - medium
+     - LVS and the Rc·gm1 check still catch both, and every fault patch still applies. The pending fault rows give
+       the figures of the split on the schematic; the closing note of the issue gives those of its sign-off run.
+     - the [[fault]] entries in CI
+   * - R15-9
+     - The study quoted 13.9 dB at ss_hot and ring_excess 48.0 % on the schematic for the split, which a rerun on
+       the sizer's design gives as 13.35 dB and 36.2 %: the figures of the study came from the candidate with C2 and
+       C4 at their old size, while the sizer halves them with C1 and C3 through coupling_ratio.
+     - low
+     - The document says which design each figure comes from; after extraction the sizer's design gives 11.0 dB.
+     - "Dynamic biasing and the rejection of VIN", the section on the attempts
+   * - R15-10
+     - The paper's expressions 3, 6 and 7 and the naming of z2 in the model take Cc on `vg` alone, while the
+       dominant pole is now set by Cc and Ca together (expression 6 gives 63.3 MHz against a model z2 of 202 MHz at
+       tt), and the model moves the phase margin at tt by about a tenth of the simulated change when Rc is shorted.
+     - medium
+     - None in this issue; the model's own loop gain includes Ca, and its z2 at 0.1 mA now agrees with the fit of the
+       simulated loop gain within 30 %.
+     - tests/test_model_agreement.py (the fault change as xfail); pending row icecap:model:split_cc
+   * - R15-11
+     - Start-up, the line step and the load step with the split: 71.7 and 101.1 mV of load-step undershoot and
+       overshoot and 12.8 mV of line step at ss_hot on the schematic, against 125.3, 124.5 and 26.4 mV before, and
+       start-up settles in 10.34 us with no overshoot.
+     - low
+     - None needed.
+     - the sign-off rows in CI
+   * - R15-12
+     - The area grows from 34942 to 41137 um², and a CLOAD range of 0 to 200 pF draws 18 units, about 49800 um²
+       against the 50000 um² of the area row.
+     - low
+     - The README gives the area of the split.
+     - the stretch row area
 

@@ -124,8 +124,10 @@ def test_start_up_settles_at_the_slow_fast_hot_crossing(tmp_path):
 
 # Sizer choices and conditions
 
-def test_coupling_ratio_that_rings_stops_the_sizer(tmp_path):
-    spec_path = spec_with(tmp_path, r"^coupling_ratio = .*$", "coupling_ratio = 2")
+def test_share_of_cc_that_rings_stops_the_sizer(tmp_path):
+    # With a fifth of Cc on vg the pole pair that Ca leaves near 30 MHz is no longer damped. Before the split of Cc
+    # coupling_ratio = 2 rang past the limit, and with the split it no longer does.
+    spec_path = spec_with(tmp_path, r"^cc_miller_share = .*$", "cc_miller_share = 0.2")
     sizer, design = front(spec_path, tmp_path)
     sizing = size.Sizing(replace(design, name="ldo_analog_rail"), {}, sizer.choice)
     folder = tmp_path / "written"

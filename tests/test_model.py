@@ -198,7 +198,7 @@ def test_paper_table_says_which_figures_are_used(case, used):
 def coupled_design():
     """The committed design with two resistors (R1 and Rc) and three capacitors (C1, C2 and Cc)."""
     design = record.load(SIZES)
-    kept = [device for device in design.devices if device.name not in ("R2", "R3", "RB1", "C3", "C4", "C5")]
+    kept = [device for device in design.devices if device.name not in ("R2", "R3", "RB1", "C3", "C4", "C5", "Ca")]
     return replace(design, devices=kept)
 
 

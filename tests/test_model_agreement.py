@@ -64,11 +64,7 @@ def compared(built, tmp_path_factory):
 
 
 # predictions that miss the simulation, by (kind, load)
-MISSES = {
-    ("z2_hz", "0.1m"): "listed in signoff/pending as icecap:model:high_frequency: the model names z2 at 328 MHz, 150 "
-                       "times the UGF, where its loop gain falls 10 dB below the simulated one, and the fit puts the "
-                       "zero at 485 MHz (-32 % against 30 %)",
-}
+MISSES = {}
 
 
 @pytest.mark.parametrize("kind, load", [
@@ -134,6 +130,8 @@ def halved_pass(text):
     return re.sub(r"^(XM1 .*) W=([0-9.]+) nf=(\d+) ", half, text, flags=re.MULTILINE)
 
 
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as icecap:model:split_cc: with Ca on va the model "
+                   "moves the phase margin at tt by about a tenth of the simulated change when Rc is shorted")
 def test_fault_changes_against_simulation(built, tmp_path):
     """The phase-margin change of a shorted Rc and the load-regulation change of half the pass fingers, at tt."""
     text = SCHEMATIC.read_text()

@@ -142,7 +142,9 @@ def test_sizes_are_put_in():
     assert (f"XM1 VOUT vg VIN VIN sky130_fd_pr__pfet_01v8 L={pass_device.l:g} W={pass_device.w * pass_device.nf:g} "
             f"nf={pass_device.nf} ") in text
     assert f" VOUT vc VSS {resistor.model} L={resistor.l:g}" in text
-    assert text.count(f" sky130_fd_pr__cap_mim_m3_1 W={capacitor.w:g} L={capacitor.l:g}") == capacitor.parallel
+    cascode = sizes.device("Ca")
+    assert text.count(f" vg vc sky130_fd_pr__cap_mim_m3_1 W={capacitor.w:g} L={capacitor.l:g}") == capacitor.parallel
+    assert text.count(f" va vc sky130_fd_pr__cap_mim_m3_1 W={cascode.w:g} L={cascode.l:g}") == cascode.parallel
 
 
 def test_ports_out_of_order_refused():

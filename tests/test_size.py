@@ -115,8 +115,8 @@ def test_cc_is_shared_between_vg_and_the_cascode_source(sized):
     sizer, design, _, _, _ = sized
     cc, ca = design.device("Cc"), design.device("Ca")
     assert cc.pins == {"top": "vg", "bottom": "vc"} and ca.pins == {"top": "va", "bottom": "vc"}
-    farad = lambda device: sizer.passive_values(sizer.typical, design.device("Rc"), device)[1]
-    need = sizer.cc_need["farad"]
+    need, corner = sizer.cc_need["farad"], sizer.corners[sizer.cc_need["corner"]]
+    farad = lambda device: sizer.passive_values(corner, design.device("Rc"), replace(device, name="Cc"))[1]
     miller, cascode = sizer.choice["cc_miller_share"], sizer.choice["cc_cascode_share"]
     assert miller * need <= farad(cc) < miller * need * 1.2
     assert cascode * need <= farad(ca) < cascode * need * 1.2
@@ -286,16 +286,16 @@ def test_output_folder_that_is_a_file_stops(tmp_path):
 # are reused
 
 def test_psrr_row_above_the_model_stops_and_leaves_nothing(tmp_path):
-    path = spec_with(tmp_path, r"^min = 40$", "min = 54")
-    stops(icecap_size(path, tmp_path, model_tables=TABLES / "ldo_analog_rail"), "psrr_10k (model)", "below 54")
+    path = spec_with(tmp_path, r"^min = 40$", "min = 57")
+    stops(icecap_size(path, tmp_path, model_tables=TABLES / "ldo_analog_rail"), "psrr_10k (model)", "below 57")
     assert not (tmp_path / "out" / ".staged").exists()
 
 
 def test_larger_design_margin_misses_the_load_step_and_stops(tmp_path):
-    # 12 deg of margin takes Cc to 8 units, and the load step at ss_hot on the schematic no longer settles within
-    # 0.1 mV in its 5 us holds
-    path = spec_with(tmp_path, r"^pm_margin_deg = .*$", "pm_margin_deg = 12")
-    stops(icecap_size(path, tmp_path, model_tables=TABLES / "ldo_analog_rail"), "load_step.sp at ss_hot",
+    # 30 deg of margin takes Cc to 10 units on vg and 20 on va, and the load step at tt on the schematic no longer
+    # settles within 0.1 mV in its holds; with the split of Cc a margin of 12 deg still settles
+    path = spec_with(tmp_path, r"^pm_margin_deg = .*$", "pm_margin_deg = 30")
+    stops(icecap_size(path, tmp_path, model_tables=TABLES / "ldo_analog_rail"), "load_step.sp at tt",
           "not settled")
 
 
@@ -429,28 +429,38 @@ def test_load_step_runs_between_the_ends_of_the_load_range(tmp_path):
     assert max(loads) == pytest.approx(20e-3, rel=1e-6) and min(loads) == pytest.approx(1e-4, rel=1e-6)
 
 
-# Runs of icecap size on a wider CLOAD range; the transistors are those of the default, so its tables are reused.
+# A wider CLOAD range, through the sizer's steps up to the schematic runs; the model is left out, because it adds
+# minutes and judges nothing that the range changes here
 
-def test_wider_cload_range_is_printed_compensated_and_judged(tmp_path):
+def test_wider_cload_range_is_printed_compensated_and_judged(tmp_path, capsys):
     path = spec_with(tmp_path, r"^cload_pf = .*$", "cload_pf = [0, 200]")
-    result = icecap_size(path, tmp_path, model_tables=TABLES / "ldo_analog_rail")
-    print(result.stdout[-3000:])
-    # twice the Cc needs twice the slewing current, of which IBIAS3's share asks more of the pair than C3 can give
-    stops(result, "expression 1 for C3 at the gate of M27", "not below the 180 mV")
-    assert "CLOAD        0, 100, 200 pF, the rows' points and the ends of 0 to 200 pF" in result.stdout
+    spec = specification.load(path)
+    corners = spice.corners(LIMITS)
+    loads, cloads = size.loop_cases(spec)
+    size.print_conditions(spec, corners, loads, cloads, size.check_conditions(spec, corners))
+    assert "CLOAD        0, 100, 200 pF, the rows' points and the ends of 0 to 200 pF" in capsys.readouterr().out
 
+    print("sizing for CLOAD up to 200 pF, then the load step on its schematic netlist")
+    chosen = size.choices(spec)
+    tables = size.Tables(TABLES, corners, {chosen[key] for key in chosen if key.endswith("_l")})
+    sizer = size.Sizer(spec, tables, corners, tmp_path / "sizer")
+    transistors, _ = sizer.size()
+    design = sizer.couple(sizer.compensate(replace(transistors, name=spec.name)))
+    assert sizer.cc_need["cload_f"] == pytest.approx(200e-12)
+    committed = record.load(SIZES)
+    for name in ("Cc", "Ca"):
+        assert design.device(name).parallel > committed.device(name).parallel
 
-def test_wider_cload_range_with_a_smaller_ibias3_share_is_compensated_and_judged(tmp_path):
-    path = spec_with(tmp_path, r"^cload_pf = .*$", "cload_pf = [0, 200]",
-                     r"^ibias3_boost_share = .*$", "ibias3_boost_share = 0.06")
-    result = icecap_size(path, tmp_path, model_tables=TABLES / "ldo_analog_rail")
-    print(result.stdout[-3000:])
-
-    # Cc of 12 units slows the load step at ss_hot past the 0.1 mV that a settled hold allows
-    stops(result, "load_step.sp at ss_hot", "not settled")
-    needed = re.search(r"^Cc .* needed \(expression 3 .* 0\.1 mA, 200 pF\)\n  .* \(Cc\): (\d+) x ", result.stdout, re.M)
-    assert needed and int(needed[1]) > record.load(SIZES).device("Cc").parallel
-    assert "load step from 0.1 to 10 mA on the schematic netlist at 5 corners and CLOAD 0, 100, 200 pF" in result.stdout
+    folder = tmp_path / "written"
+    folder.mkdir()
+    size.write_outputs(size.Sizing(design, {}, sizer.choice), folder, "spec.toml", folder / "sizes.toml")
+    checks = size.load_step_checks(spec, folder / "ldo_analog_rail.spice", corners, tmp_path / "work", 2)
+    assert "load step from 0.1 to 10 mA on the schematic netlist at 5 corners and CLOAD 0, 100, 200 pF" in \
+        capsys.readouterr().out
+    for check in checks:
+        print(f"  {check.what} {check.value:.1f} at {check.corner}")
+        assert check.margin > 0
+    assert any("200pF" in check.corner for check in checks)
 
 
 # Dynamic biasing

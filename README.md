@@ -99,9 +99,11 @@ corner and the bias has no state without current). Rc is 1/gm1 at the least load
 capacitor that meets the phase-margin limit plus the design margin by expression 3 with no credit for z2, at
 every corner, load and CLOAD, with the capacitor corners applied. A share of that capacitance (cc_miller_share) is
 drawn from Rc to `vg` as Cc, and another (cc_cascode_share) from Rc to `va`, the source of M3, as Ca. The current of
-Ca reaches `vg` through M3, so the loop keeps its bandwidth. At 1 MHz `vg` follows VIN, and a capacitor from `vg`
-to VOUT draws a current that the error path can supply only by letting VOUT move, while on `va`, which does not
-follow VIN, it draws none. The part on `vg` damps the pole pair near 30 MHz that Ca alone leaves at 1 and 10 mA. The dynamic biasing of Fig. 2 follows: C1
+Ca reaches `vg` through M3. At 1 MHz `vg` follows VIN, and a capacitor from `vg` to VOUT draws a current that the
+error path can supply only by letting VOUT move, while on `va`, which does not follow VIN, it draws none. The part
+on `vg` damps the pole pair near 30 MHz that Ca alone leaves at 1 and 10 mA. With the default shares the two take
+1.5 times the capacitance of expression 3, which lowers the UGF by about a third and raises the phase margin, and
+the cell grows to 41137 um² against 34942 um² with all of Cc on `vg`. The dynamic biasing of Fig. 2 follows: C1
 and C3 give the gates of M13 and M27 the swing that raises IBIAS2 by the current that slews Cc and Cgd of M1 with
 a line step of the VIN range in 1 us, and IBIAS3 by ibias3_boost_ua. Each C is the response of its RC network to
 a ramp, dVgate = (dVin/dt) R C (1 - exp(-dt/RC)), solved for C with R1 or R2 at the kit's value. Expression 1 as

@@ -452,12 +452,15 @@ why it helps: at 1 MHz `vg` follows VIN, so a Cc from `vg` to VOUT draws a curre
 error transistor sees VOUT move, while `va` does not follow VIN and a capacitor there draws none. It gives more than 20 dB at every corner on the
 schematic, but with all of Cc on `va` a pole pair near 30 MHz crosses the loop gain at 1 and 10 mA (-12 deg of phase
 margin at ff_cold). A part of Cc on `vg` damps that pair, and the rest of the capacitance on `va` sets how much PSRR
-is kept. With half of the Cc of expression 3 on `vg` and the whole of it again on `va`, every binding row holds on
-the schematic with ring_excess at 48.0 % against 59.7 %, and this split went into the sizer (sizing.cc_miller_share
+is kept. With half of the Cc of expression 3 on `vg` and the whole of it again on `va` (attempt 6, with C2 and C4 at
+their old size), every binding row holds on the schematic with ring_excess at 48.0 % against 59.7 %, and this split
+went into the sizer (sizing.cc_miller_share
 and sizing.cc_cascode_share, README section on sizing) and the design. It costs three MIM units (area 41137 um²
 against 34942 um², within the 50000 um² of the area row).
 
-After extraction the split gives PSRR at 1 MHz of 11.0 dB at ss_hot with 100 pF and 10 mA, 12.8 dB at ss_cold, 13.0 dB at tt and ff_hot and 15.2 dB at ff_cold, against 6.3 dB at ss_hot before it (the split column above). The same split also takes the load step from 135.1 to 78.3 mV of undershoot and from 132.9 to 103.6 mV of overshoot at ss_hot, the line step to 19.8 and 27.7 mV, and the phase margin at 0.1 mA to 71.9 deg, while ring_excess is 45.0 % at ff_hot with 100 pF and 0.1 mA (the ring bench at ff_hot and ff_cold, the corners where it peaks, on the same layout), and the quiescent current does not move. The stretch row of 20 dB is still missed at every
+The sizer's design differs from attempt 6 in C2 and C4, which coupling_ratio halves with C1 and C3; on the
+schematic it gives 13.35 dB at ss_hot and ring_excess 36.2 % (the fresh review of the change, R15-9 of the design
+review). After extraction the split gives PSRR at 1 MHz of 11.0 dB at ss_hot with 100 pF and 10 mA, 12.8 dB at ss_cold, 13.0 dB at tt and ff_hot and 15.2 dB at ff_cold, against 6.3 dB at ss_hot before it (the split column above). The same split also takes the load step from 135.1 to 78.3 mV of undershoot and from 132.9 to 103.6 mV of overshoot at ss_hot, the line step to 19.8 and 27.7 mV, and the phase margin at 0.1 mA to 71.9 deg, while ring_excess is 45.0 % at ff_hot with 100 pF and 0.1 mA (the ring bench at ff_hot and ff_cold, the corners where it peaks, on the same layout), and the quiescent current does not move. The stretch row of 20 dB is still missed at every
 corner, and signoff/pending keeps it with this figure, the three attempts and the study above.
 
 ## Crossings
