@@ -109,26 +109,17 @@ TOPOLOGY = [
 
 # the cell before the dynamic biasing: IBIAS3 and the pfet-mirror feed mirrored from IBIAS, vcn fed by MB8, and
 # MB10's gate on VREF
-STATIC_TOPOLOGY = [
-    ("M1", "pfet_01v8", {"d": "VOUT", "g": "vg", "s": "VIN", "b": "VIN"}, "", "pass"),
-    ("M2", "pfet_01v8", {"d": "va", "g": "vset", "s": "VSNS", "b": "VSNS"}, "", "error"),
-    ("MR", "pfet_01v8", {"d": "vset", "g": "vset", "s": "VREF", "b": "VREF"}, "", "replica"),
-    ("M3", "nfet_01v8", {"d": "vg", "g": "vcn", "s": "va", "b": "VSS"}, "", "cascode"),
-    ("MB1", "nfet_01v8", {"d": "IBIAS", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "reference"),
-    ("MB2", "nfet_01v8", {"d": "va", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "ibias1"),
+DYNAMIC = {entry[0]: entry for entry in TOPOLOGY}
+STATIC_TOPOLOGY = [DYNAMIC[entry] if isinstance(entry, str) else entry for entry in (
+    "M1", "M2", "MR", "M3", "MB1", "MB2",
     ("MB3", "nfet_01v8", {"d": "vg", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "ibias3"),
     ("MB4", "nfet_01v8", {"d": "vbn", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "pfet mirror feed"),
-    ("MB5", "nfet_01v8", {"d": "vset", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "replica sink"),
-    ("MB11", "nfet_01v8", {"d": "VOUT", "g": "IBIAS", "s": "VSS", "b": "VSS"}, "nmirror", "output bleeder"),
-    ("MB6", "pfet_01v8", {"d": "vbp", "g": "vbp", "s": "VIN", "b": "VIN"}, "pmirror", "pfet mirror reference"),
-    ("MB7", "pfet_01v8", {"d": "vg", "g": "vbp", "s": "VIN", "b": "VIN"}, "pmirror", "ibias2"),
+    "MB5", "MB11", "MB6", "MB7",
     ("MB8", "pfet_01v8", {"d": "vcn", "g": "vbp", "s": "VIN", "b": "VIN"}, "pmirror", "cascode bias feed"),
-    ("MB9", "nfet_01v8", {"d": "vcn", "g": "vcn", "s": "VSS", "b": "VSS"}, "", "cascode bias diode"),
+    "MB9",
     ("MB10", "nfet_01v8", {"d": "vbp", "g": "VREF", "s": "vbn", "b": "VSS"}, "", "pfet mirror feed cascode"),
-    ("Rc", "res_xhigh_po", {"p": "VOUT", "n": "vc"}, "", ""),
-    ("Cc", "cap_mim_m3_1", {"top": "vg", "bottom": "vc"}, "", ""),
-    ("Ca", "cap_mim_m3_1", {"top": "va", "bottom": "vc"}, "", "cascode compensation"),
-]
+    "Rc", "Cc", "Ca",
+)]
 TOPOLOGIES = {"dynamic": TOPOLOGY, "static": STATIC_TOPOLOGY}
 MOS_KINDS = ("pfet_01v8", "nfet_01v8")
 COMMENTS = {"M1": "Core", "MB1": "Bias mirrors from IBIAS, one unit current a finger", "MB9": "Cascode bias",

@@ -19,7 +19,7 @@ case that gives it. The columns are:
 
 | column | design | run |
 |---|---|---|
-| static | the cell before the dynamic biasing: MB3 and MB4 fed from IBIAS, MB8 feeding MB9, MB10's gate on VREF, no M13, M21 to M27, R1 to R3 or C1 to C5 (`make static`) | `signoff sim signoff/ldo_analog_rail.toml dc psrr loop load_step line_step --corner CORNER` at ss_hot, tt, ff_hot and ss_cold on the layout of `make static`, at commit f51aff9 of the variant, in /work/runs/static_variant/sim |
+| static | the cell before the dynamic biasing: MB3 and MB4 fed from IBIAS, MB8 feeding MB9, MB10's gate on VREF, no M13, M21 to M27, R1 to R3 or C1 to C5 (`make static`) | `signoff sim signoff/ldo_analog_rail.toml dc psrr loop load_step line_step --corner CORNER` at ss_hot, tt, ff_hot and ss_cold on the layout of `make static`, at commit f51aff9 of the variant, with all of Cc on `vg` |
 | dynamic | the dynamic biasing as sized at commit ce654ea, with all of Cc on `vg` | the sign-off run of `.ci/run` on a clean clone of commit ce654ea (five corners) |
 | C1, C3 half | as dynamic, with C1 and C3 at half their area (side times 0.707) | `signoff sim signoff/ldo_analog_rail.toml dc psrr loop load_step line_step --samples 0 --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` on the layout drawn by `icecap layout` from the sizes of commit ce654ea so changed |
 | C1, C3 twice | as dynamic, with C1 and C3 at twice their area (side times 1.414) | the same command on that layout |
@@ -29,8 +29,8 @@ case that gives it. The columns are:
 |---|---|---|---|---|---|
 | line-step overshoot | 32.5 mV (ss_hot 100p 0.1m) | 25.5 mV (ss_hot 100p 0.1m) | 26.8 mV (ss_hot 100p 0.1m) | 37.3 mV (ss_hot 100p 0.1m) | 19.8 mV (ss_cold 100p 0.1m) |
 | line-step undershoot | 44.7 mV (ss_hot 100p 10m) | 39.1 mV (ss_cold 100p 0.1m) | 32.0 mV (ss_hot 100p 0.1m) | 99.3 mV (ss_cold 100p 0.1m) | 27.7 mV (ss_cold 100p 0.1m) |
-| load-step undershoot | 140.6 mV (ss_hot 100p) | 135.1 mV (ss_hot 100p) | 134.6 mV (ss_hot 100p) | not run | 78.3 mV (ss_hot 100p) |
-| load-step overshoot | 136.5 mV (ss_hot 0) | 132.9 mV (ss_hot 0) | 132.5 mV (ss_hot 0) | not run | 103.6 mV (ss_hot 0) |
+| load-step undershoot | 140.6 mV (ss_hot 100p) | 135.1 mV (ss_hot 100p) | 134.6 mV (ss_hot 100p) | no value (ss_hot 0 not settled) | 78.3 mV (ss_hot 100p) |
+| load-step overshoot | 136.5 mV (ss_hot 0) | 132.9 mV (ss_hot 0) | 132.5 mV (ss_hot 0) | no value (ss_hot 0 not settled) | 103.6 mV (ss_hot 0) |
 | PSRR at 10 kHz | 44.2 dB (ss_hot 0 10m) | 51.9 dB (ss_cold 0 10m) | 50.3 dB (ff_hot 0 10m) | 42.6 dB (ss_cold 0 10m) | 51.1 dB (ss_cold 0 10m) |
 | PSRR at 1 MHz | 5.6 dB (ss_hot 100p 10m) | 6.3 dB (ss_hot 100p 10m) | 7.0 dB (ss_hot 100p 10m) | 5.0 dB (ss_hot 100p 10m) | 11.0 dB (ss_hot 100p 10m) |
 | phase margin at 0.1 mA | 54.3 deg (ff_hot 100p 0.1m) | 57.4 deg (ff_hot 100p 0.1m) | 58.2 deg (ff_hot 100p 0.1m) | 56.7 deg (ff_hot 100p 0.1m) | 71.9 deg (ff_hot 100p 0.1m) |
@@ -43,7 +43,7 @@ ILOAD of the worst figure. For C1 and C3 at twice their area the load step at ss
 
 The dynamic biasing buys most at 10 kHz, where PSRR rises by 7.7 dB over the static cell. The line step improves by
 7 mV in overshoot and 5.6 mV in undershoot, the load step by 3.6 to 5.5 mV, and the phase margin at 0.1 mA by
-3.1 deg. It costs 1.9 uA of quiescent current (M13's feed, the tail and the reference branch of IBIAS3) and 674 um²
+3.1 deg. It costs 1.9 uA of quiescent current and 674 um²
 of MIM capacitor in C1 to C5, and at 1 MHz it buys only 0.7 dB.
 
 Halving C1 and C3 leaves every binding row met and moves each figure by less than 2 mV or 2 dB, except the line-step
