@@ -604,8 +604,8 @@ def candidate_text(found, simulated):
         "gains more, with the least margin on ring_excess, which extraction can use up. The third keeps the "
         "coupling from VOUT of the first and cuts the coupling from VIN further. A smaller C1 or C3 also lowers "
         "the swing that the dynamic biasing gives M13 and M27 in a line step, which the sizer sets for the VIN "
-        "range, and the line-step column shows that the cell still holds its rows. The sizer is not changed here, "
-        "so each attempt edits sizes.toml and the schematic by hand.",
+        "range, and the line-step column shows that the cell still holds its rows. The sizer was not changed for "
+        "these candidates, so each runs on a copy of sizes.toml and of the schematic netlist changed to match.",
     ]
     return "\n".join(lines)
 

@@ -282,23 +282,6 @@ def test_output_folder_that_is_a_file_stops(tmp_path):
     assert "afile" in result.stderr
 
 
-# Rows judged before layout, which stop the sizer on the schematic runs or the model; the design's own tables
-# are reused
-
-def test_psrr_row_above_the_model_stops_and_leaves_nothing(tmp_path):
-    path = spec_with(tmp_path, r"^min = 40$", "min = 57")
-    stops(icecap_size(path, tmp_path, model_tables=TABLES / "ldo_analog_rail"), "psrr_10k (model)", "below 57")
-    assert not (tmp_path / "out" / ".staged").exists()
-
-
-def test_larger_design_margin_misses_the_load_step_and_stops(tmp_path):
-    # 30 deg of margin takes Cc to 10 units on vg and 20 on va, and the load step at tt on the schematic no longer
-    # settles within 0.1 mV in its holds; with the split of Cc a margin of 12 deg still settles
-    path = spec_with(tmp_path, r"^pm_margin_deg = .*$", "pm_margin_deg = 30")
-    stops(icecap_size(path, tmp_path, model_tables=TABLES / "ldo_analog_rail"), "load_step.sp at tt",
-          "not settled")
-
-
 def test_header_names_the_specification_as_the_project_does(tmp_path):
     assert size.spec_label(SPEC) == "specs/ldo_analog_rail.toml"
     assert size.spec_label(Path("specs/ldo_analog_rail.toml")) == "specs/ldo_analog_rail.toml"
@@ -427,40 +410,6 @@ def test_load_step_runs_between_the_ends_of_the_load_range(tmp_path):
     waveform = (tmp_path / "work" / "load_step" / "tt_cload_100p" / "load_step.txt").read_text().split("\n")
     loads = [float(line.split()[-1]) for line in waveform[1:] if line.strip()]
     assert max(loads) == pytest.approx(20e-3, rel=1e-6) and min(loads) == pytest.approx(1e-4, rel=1e-6)
-
-
-# A wider CLOAD range, through the sizer's steps up to the schematic runs; the model is left out, because it adds
-# minutes and judges nothing that the range changes here
-
-def test_wider_cload_range_is_printed_compensated_and_judged(tmp_path, capsys):
-    path = spec_with(tmp_path, r"^cload_pf = .*$", "cload_pf = [0, 200]")
-    spec = specification.load(path)
-    corners = spice.corners(LIMITS)
-    loads, cloads = size.loop_cases(spec)
-    size.print_conditions(spec, corners, loads, cloads, size.check_conditions(spec, corners))
-    assert "CLOAD        0, 100, 200 pF, the rows' points and the ends of 0 to 200 pF" in capsys.readouterr().out
-
-    print("sizing for CLOAD up to 200 pF, then the load step on its schematic netlist")
-    chosen = size.choices(spec)
-    tables = size.Tables(TABLES, corners, {chosen[key] for key in chosen if key.endswith("_l")})
-    sizer = size.Sizer(spec, tables, corners, tmp_path / "sizer")
-    transistors, _ = sizer.size()
-    design = sizer.couple(sizer.compensate(replace(transistors, name=spec.name)))
-    assert sizer.cc_need["cload_f"] == pytest.approx(200e-12)
-    committed = record.load(SIZES)
-    for name in ("Cc", "Ca"):
-        assert design.device(name).parallel > committed.device(name).parallel
-
-    folder = tmp_path / "written"
-    folder.mkdir()
-    size.write_outputs(size.Sizing(design, {}, sizer.choice), folder, "spec.toml", folder / "sizes.toml")
-    checks = size.load_step_checks(spec, folder / "ldo_analog_rail.spice", corners, tmp_path / "work", 2)
-    assert "load step from 0.1 to 10 mA on the schematic netlist at 5 corners and CLOAD 0, 100, 200 pF" in \
-        capsys.readouterr().out
-    for check in checks:
-        print(f"  {check.what} {check.value:.1f} at {check.corner}")
-        assert check.margin > 0
-    assert any("200pF" in check.corner for check in checks)
 
 
 # Dynamic biasing

@@ -420,7 +420,7 @@ These are the changes to try on extracted layouts, in this order. None of them r
 
 The load and line steps give the larger of the undershoot and the overshoot, and the last column names the binding rows listed above that the change misses on the schematic. The other rows, such as start-up and the other ring figures, were not run for the candidates.
 
-The first keeps coupling_ratio and has the most margin on ring_excess. The second moves one more unit and gains more, with the least margin on ring_excess, which extraction can use up. The third keeps the coupling from VOUT of the first and cuts the coupling from VIN further. A smaller C1 or C3 also lowers the swing that the dynamic biasing gives M13 and M27 in a line step, which the sizer sets for the VIN range, and the line-step column shows that the cell still holds its rows. The sizer is not changed here, so each attempt edits sizes.toml and the schematic by hand.
+The first keeps coupling_ratio and has the most margin on ring_excess. The second moves one more unit and gains more, with the least margin on ring_excess, which extraction can use up. The third keeps the coupling from VOUT of the first and cuts the coupling from VIN further. A smaller C1 or C3 also lowers the swing that the dynamic biasing gives M13 and M27 in a line step, which the sizer sets for the VIN range, and the line-step column shows that the cell still holds its rows. The sizer was not changed for these candidates, so each runs on a copy of sizes.toml and of the schematic netlist changed to match.
 
 <!-- End of the section written by doc/psrr_paths.py. -->
 
@@ -430,7 +430,8 @@ Each attempt was first run on the schematic at the five corners, 10 mA and 0 and
 testbench where the row could move. The table gives PSRR at 1 MHz at each corner (the worse of the two CLOAD) and the
 binding rows each attempt misses. The runs were made with `signoff sim signoff/ldo_analog_rail.toml BENCHES
 --schematic --samples 0 --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` on copies of the schematic netlist of commit
-ce654ea so changed.
+ce654ea so changed. Attempts 3 and 4 ran the loop and PSRR benches alone, because 3 lowered PSRR and 4 already
+missed two binding rows of the loop.
 
 | attempt | ss_hot | ss_cold | tt | ff_hot | ff_cold | benches run | binding rows missed (worst) |
 |---|---|---|---|---|---|---|---|
@@ -446,22 +447,27 @@ ce654ea so changed.
 Fewer Cc units raise the loop gain at 1 MHz, but the ringing of the loop at 0.1 mA with 100 pF grows past the
 ring_excess limit before PSRR gains 2 dB. A capacitor from VIN to `vg` should make `vg` follow VIN, but four units
 (about 7 pF) lower PSRR at 1 MHz by 0.3 dB on the schematic, and in the model 1 to 4 pF lower it as well, with the
-phase margin falling by up to 4.2 deg, because the capacitor loads `vg` and costs loop gain at 1 MHz. Moving Cc to the source of the cascode M3 (`va`) is the classic cascode
-compensation: the current of Cc reaches `vg` through M3, so the loop keeps its bandwidth. The path study above shows
-why it helps: at 1 MHz `vg` follows VIN, so a Cc from `vg` to VOUT draws a current that M3 can supply only when the
-error transistor sees VOUT move, while `va` does not follow VIN and a capacitor there draws none. It gives more than 20 dB at every corner on the
+phase margin falling by up to 4.2 deg, because the capacitor loads `vg` and costs loop gain at 1 MHz. Moving Cc to
+the source of the cascode M3 (`va`) is the classic cascode compensation: the current of Cc reaches `vg` through M3,
+so moving Cc there keeps the loop's bandwidth. The path study above shows why it helps: at 1 MHz `vg` follows VIN,
+so a Cc from `vg` to VOUT draws a current that M3 can supply only when the error transistor sees VOUT move, while
+`va` does not follow VIN and a capacitor there draws none. It gives more than 20 dB at every corner on the
 schematic, but with all of Cc on `va` a pole pair near 30 MHz crosses the loop gain at 1 and 10 mA (-12 deg of phase
 margin at ff_cold). A part of Cc on `vg` damps that pair, and the rest of the capacitance on `va` sets how much PSRR
 is kept. With half of the Cc of expression 3 on `vg` and the whole of it again on `va` (attempt 6, with C2 and C4 at
 their old size), every binding row holds on the schematic with ring_excess at 48.0 % against 59.7 %, and this split
-went into the sizer (sizing.cc_miller_share
-and sizing.cc_cascode_share, README section on sizing) and the design. It costs three MIM units (area 41137 um²
-against 34942 um², within the 50000 um² of the area row).
+went into the sizer (sizing.cc_miller_share and sizing.cc_cascode_share, README section on sizing) and the design.
+It costs three MIM units (area 41137 um² against 34942 um², within the 50000 um² of the area row).
 
-The sizer's design differs from attempt 6 in C2 and C4, which coupling_ratio halves with C1 and C3; on the
-schematic it gives 13.35 dB at ss_hot and ring_excess 36.2 % (the fresh review of the change, R15-9 of the design
-review). After extraction the split gives PSRR at 1 MHz of 11.0 dB at ss_hot with 100 pF and 10 mA, 12.8 dB at ss_cold, 13.0 dB at tt and ff_hot and 15.2 dB at ff_cold, against 6.3 dB at ss_hot before it (the split column above). The same split also takes the load step from 135.1 to 78.3 mV of undershoot and from 132.9 to 103.6 mV of overshoot at ss_hot, the line step to 19.8 and 27.7 mV, and the phase margin at 0.1 mA to 71.9 deg, while ring_excess is 45.0 % at ff_hot with 100 pF and 0.1 mA (the ring bench at ff_hot and ff_cold, the corners where it peaks, on the same layout), and the quiescent current does not move. The stretch row of 20 dB is still missed at every
-corner, and signoff/pending keeps it with this figure, the three attempts and the study above.
+The sizer's design differs from attempt 6 in C2 and C4, which coupling_ratio halves with C1 and C3; on the schematic
+it gives 13.35 dB at ss_hot and ring_excess 36.2 % (the fresh review of the change, R15-9 of the design review).
+After extraction the split gives PSRR at 1 MHz of 11.0 dB at ss_hot with 100 pF and 10 mA, 12.8 dB at ss_cold, 13.0
+dB at tt and ff_hot and 15.2 dB at ff_cold, against 6.3 dB at ss_hot before it (the split column above). The same
+split also takes the load step from 135.1 to 78.3 mV of undershoot and from 132.9 to 103.6 mV of overshoot at
+ss_hot, the line step to 19.8 and 27.7 mV, and the phase margin at 0.1 mA to 71.9 deg, while ring_excess is 45.0 %
+at ff_hot with 100 pF and 0.1 mA (the ring bench at ff_hot and ff_cold, the corners where it peaks, on the same
+layout), and the quiescent current does not move. The stretch row of 20 dB is still missed at every corner, and
+signoff/pending keeps it with this figure, the three attempts and the study above.
 
 ## Crossings
 
