@@ -4,7 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from icecap.layout import tech
-from icecap.layout.guard_ring import guard_ring
+from icecap.layout.guard_ring import CONTACT_PITCH, guard_ring
 from icecap.layout.mirror import mirror
 from icecap.layout.mos_array import mos_array
 
@@ -294,10 +294,14 @@ def test_ring_closed_and_contacted(kind):
         assert (tap.sized(tech.um(tech.NWELL_ENCLOSURE)) - region(block, "nwell")).is_empty()
     else:
         assert region(block, "nwell").is_empty()
+    # every side contacted, the cuts along a side one contact pitch apart
+    pitch = tech.um(CONTACT_PITCH)
     for name in ("licon1", "mcon"):
         cuts = region(block, name)
         for side in block.pins:
-            assert cuts.interacting(kdb.Region(side.box)).count() >= 5, f"{name} missing on a side"
+            assert cuts.interacting(kdb.Region(side.box)).count() >= 1, f"{name} missing on a side"
+        bottom = sorted(cut.bbox().left for cut in cuts.interacting(kdb.Region(block.pins[0].box)).each())
+        assert {right - left for left, right in zip(bottom, bottom[1:])} == {pitch}
     assert {pin.net for pin in block.pins} == {"NET"} and all(pin.layer == "met1" for pin in block.pins)
 
 

@@ -9,6 +9,12 @@ from icecap.layout.mos_array import new_cell
 RING_WIDTH = 0.5  # tap, li1 and met1 alike
 CLEARANCE = 0.34  # inner box to the tap
 
+# Contact the tap every 3 um rather than at the least pitch. Magic's resistance extraction joins every tap contact
+# to the substrate sheet, and at the least pitch the rings put thousands of resistors on the extracted body nets,
+# which slowed every extracted run. The tap from a contact to the midpoint between two is about 600 ohm, against
+# 4.4 kohm a square of substrate.
+CONTACT_PITCH = 3.0
+
 
 def _frame(outer, width):
     """Four overlapping sides of a closed ring whose outer edge is outer."""
@@ -53,9 +59,8 @@ def guard_ring(layout, name, inner, kind, net):
     # Contact it all round
     put("li1", ring)
     put("met1", ring)
-    for size, space, layer_name in ((tech.LICON_SIZE, tech.LICON_SPACE, "licon1"),
-                                    (tech.MCON_SIZE, tech.MCON_SPACE, "mcon")):
-        size, space = tech.um(size), tech.um(space)
+    for size, layer_name in ((tech.LICON_SIZE, "licon1"), (tech.MCON_SIZE, "mcon")):
+        size, space = tech.um(size), tech.um(CONTACT_PITCH - size)
         offset = (width - size) // 10 * 5
         cuts = kdb.Region()
         for y in (outer.bottom + offset, outer.top - width + offset):
