@@ -631,7 +631,13 @@ class Transfer:
         """Poles and zeros in rad/s, sorted by magnitude."""
         if self.numerator is None:
             raise ModelError("the transfer was solved without its rational function")
-        return _roots(self.denominator), _roots(self.numerator)
+        return _roots(self.denominator), self.zeros()
+
+    def zeros(self):
+        """Zeros in rad/s, sorted by magnitude."""
+        if self.numerator is None:
+            raise ModelError("the transfer was solved without its rational function")
+        return _roots(self.numerator)
 
 
 def _roots(polynomial):
@@ -942,7 +948,7 @@ class Model:
         for name, branch in (("z2", f"C_{CC_NAME}"), ("z1", f"Cgd_{_role(design, 'pass')}")):
             nudged = dict(scale or {})
             nudged[branch] = nudged.get(branch, 1.0) * (1 + step)
-            moved = loop_gain(design, bias, rc, cc, cload, scale=nudged, kit=kit).roots()[1]
+            moved = loop_gain(design, bias, rc, cc, cload, scale=nudged, kit=kit).zeros()
             roots[name] = owner(zeros, moved, step, taken=[roots["z2"]] if name == "z1" else [])
         found.update({f"{name}_hz": hertz(root) for name, root in roots.items()})
         found["z1_right_half"] = roots["z1"] is not None and roots["z1"].real > 0
