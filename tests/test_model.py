@@ -67,6 +67,39 @@ def test_output_pole_and_gain_of_resistive_load_without_cc():
     assert abs(poles[0]) == pytest.approx(output / CLOAD, rel=1e-6)
 
 
+@pytest.mark.parametrize("roots", [
+    (-1e2, -1e6, -1e9 + 9.95e9j, -1e9 - 9.95e9j, 3e11),
+    (0, -5e3, -2e8),
+    (-1e-3, -1e-2),
+])
+def test_roots_over_many_decades_and_at_zero(roots):
+    import sympy
+
+    print(f"roots of a polynomial built from {roots} rad/s")
+    s = sympy.Symbol("s")
+    polynomial = sympy.Poly(1, s, domain="QQ")
+    for root in roots:
+        if isinstance(root, complex) and root.imag < 0:
+            continue
+        if isinstance(root, complex):
+            real, imaginary = sympy.Rational(root.real), sympy.Rational(root.imag)
+            factor = sympy.Poly(s ** 2 - 2 * real * s + real ** 2 + imaginary ** 2, s, domain="QQ")
+        else:
+            factor = sympy.Poly(s - sympy.Rational(root), s, domain="QQ")
+        polynomial *= factor
+    found = model._roots(polynomial)
+    assert len(found) == len(roots)
+    assert list(np.abs(found)) == sorted(np.abs(found))
+    for want in roots:
+        assert np.min(np.abs(found - want)) <= 1e-12 * max(abs(want), 1.0)
+
+
+def test_roots_of_a_constant_are_none():
+    import sympy
+
+    assert len(model._roots(sympy.Poly(7, sympy.Symbol("s")))) == 0
+
+
 def test_pick_takes_poles_by_magnitude_in_either_order():
     print("pick: unequal poles given in both orders")
     low, high, third = -2 * math.pi * 1e3, -2 * math.pi * 1e6, -2 * math.pi * 1e8

@@ -641,10 +641,37 @@ class Transfer:
 
 
 def _roots(polynomial):
+    """Roots of a polynomial in s, sorted by magnitude.
+
+    The variable is stretched first by the power of ten nearest the geometric mean of the roots, because the
+    root iteration takes about five times as many steps where the roots span nine decades around 1 rad/s.
+    """
     if polynomial.degree() < 1:
         return np.array([], dtype=complex)
-    found = np.array([complex(root) for root in polynomial.nroots(n=15, maxsteps=500)])
+    import sympy
+
+    coefficients = polynomial.all_coeffs()
+    degree = len(coefficients) - 1
+    scale = sympy.Integer(10) ** _decade(coefficients)
+    stretched = sympy.Poly.from_list([value * scale ** (degree - index) for index, value in enumerate(coefficients)],
+                                     polynomial.gens[0], domain=polynomial.domain)
+    found = np.array([complex(root) * float(scale) for root in stretched.nroots(n=15, maxsteps=500)])
     return found[np.argsort(np.abs(found))]
+
+
+def _decade(coefficients):
+    """Power of ten nearest the geometric mean of the magnitudes of the nonzero roots, from the outer nonzero
+    coefficients, read exactly because they can lie beyond the range of a float."""
+    nonzero = [index for index, value in enumerate(coefficients) if value != 0]
+    if len(nonzero) < 2:
+        return 0
+
+    def log10(value):
+        value = abs(value)
+        return math.log10(value.numerator) - math.log10(value.denominator)
+
+    first, last = nonzero[0], nonzero[-1]
+    return round((log10(coefficients[last]) - log10(coefficients[first])) / (last - first))
 
 
 def _unknowns(branches):
