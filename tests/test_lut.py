@@ -250,6 +250,17 @@ def test_ratios_by_hand(table):
     assert table.value("nfet_01v8", "ft", 0.5, 1.0, TEMP, 0.6, 0.9) == pytest.approx(ft, rel=1e-5)
 
 
+def test_repeated_lookup_is_the_same_and_other_points_still_checked(table):
+    print("the same bias twice, a nearby bias, then a bias off the table")
+    first = table.value("nfet_01v8", "gm_id", 0.5, 1.0, TEMP, 0.6137, 0.9, 0.1)
+    assert table.value("nfet_01v8", "gm_id", 0.5, 1.0, TEMP, 0.6137, 0.9, 0.1) == first
+    assert table.value("nfet_01v8", "gm_id", 0.5, 1.0, TEMP, 0.6138, 0.9, 0.1) != first
+    with pytest.raises(lut.LutError):
+        table.value("nfet_01v8", "gm_id", 0.5, 1.0, TEMP, 2.5, 0.9, 0.1)
+    with pytest.raises(lut.LutError):
+        table.value("nfet_01v8", "gm_id", 0.7, 1.0, TEMP, 0.6137, 0.9, 0.1)
+
+
 def test_weak_inversion_current_between_points_follows_the_exponential(table):
     # halfway between two VGS points 25 mV apart, a straight line would read 6 % high; the logarithm is close
     current = float(model(0.2125, 0.9, 0.0)[0])

@@ -296,6 +296,7 @@ class Table:
         self.arrays = arrays
         self.meta = meta
         self._interpolators = {}
+        self._values = {}
 
     def _index(self, values, value, what, unit):
         for index, known in enumerate(values):
@@ -346,13 +347,21 @@ class Table:
         clip = lambda value, axis: min(max(value, axis[0]), axis[-1])
         return np.array([[clip(vsb, self.grid.vsb), clip(vds, self.grid.vds), clip(vgs, self.grid.vgs)]])
 
+    def _stored(self, device, name, length, width, temp, point):
+        """A stored quantity at a point, each point looked up once, since the sizer's searches come back to the
+        same biases."""
+        key = (device, name, length, width, temp, *point[0])
+        if key not in self._values:
+            self._values[key] = self._slice(device, name, length, width, temp)(point)
+        return self._values[key]
+
     def _ratio(self, device, name, length, width, temp, point):
         """A stored quantity or a ratio at a point; a ratio over a figure that is not positive is NaN."""
         if name not in RATIOS:
-            return self._slice(device, name, length, width, temp)(point)
-        numerator = self._slice(device, "gm", length, width, temp)(point)
+            return self._stored(device, name, length, width, temp, point)
+        numerator = self._stored(device, "gm", length, width, temp, point)
         denominator = {"gm_id": ("id", 1.0), "gm_gds": ("gds", 1.0), "ft": ("cgg", 2 * math.pi)}[name]
-        below = self._slice(device, denominator[0], length, width, temp)(point) * denominator[1]
+        below = self._stored(device, denominator[0], length, width, temp, point) * denominator[1]
         return numerator / below if below > 0 else math.nan
 
     def value(self, device, name, length, width, temp, vgs, vds, vsb=0.0):

@@ -446,6 +446,7 @@ class Sizer:
         self.ibias = condition(spec, "ibias_ua") * 1e-6
         self.loads = [value * RANGES["iload_ma"][0] for value in ranges(spec)["iload_ma"]]
         self.reached = {}
+        self.kit_values = {}
 
     def device(self, name, **sizes):
         return _device(name, self.topology, **sizes)
@@ -812,14 +813,18 @@ class Sizer:
     # Miller compensation
 
     def passive_values(self, corner, rc, cc):
-        """Rc in ohm and Cc in F at a corner, from the kit's models."""
+        """Rc in ohm and Cc in F at a corner, from the kit's models, each set of sizes read once."""
         from icecap import model
-        trial = Design("passives", record.PORTS, [rc, cc], Path(self.spec.path))
-        folder = self.work / "passives" / f"{corner.name}-{rc.w:g}-{rc.l:g}-{rc.parallel}-{cc.w:g}-{cc.parallel}"
-        try:
-            return model.passives(trial, corner, folder)
-        except model.ModelError as error:
-            raise SizingError(str(error)) from None
+        key = (corner.name, rc.w, rc.l, rc.series, rc.parallel, cc.w, cc.l, cc.parallel)
+        if key not in self.kit_values:
+            trial = Design("passives", record.PORTS, [rc, cc], Path(self.spec.path))
+            folder = self.work / "passives" / f"{corner.name}-{rc.w:g}-{rc.l:g}-{rc.series}-{rc.parallel}-{cc.w:g}-" \
+                f"{cc.l:g}-{cc.parallel}"
+            try:
+                self.kit_values[key] = model.passives(trial, corner, folder)
+            except model.ModelError as error:
+                raise SizingError(str(error)) from None
+        return self.kit_values[key]
 
     def rc_device(self, resistance):
         """Rc drawn as parallel res_xhigh_po segments of one length, the fewest that reach the kit's least length."""
