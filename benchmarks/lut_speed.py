@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from icecap import lut, lut_build, pdk, spice
+from sections import SectionError, inserted
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "benchmark"
@@ -131,11 +132,7 @@ def main():
 def write_report(path, figures, commit, jobs):
     machine = f"{os.cpu_count()} cores"
     rows = "\n".join(f"| {name} | {value} |" for name, value in figures.items())
-    text = f"""# Performance of the device tables
-
-<!-- Written by benchmarks/lut_speed.py; run `make lut-benchmark` to write it again. -->
-
-`icecap lut` starts one ngspice a corner, which includes the files of the corner's section of the combined
+    text = f"""`icecap lut` starts one ngspice a corner, which includes the files of the corner's section of the combined
 library once and sweeps every device, length and width in that process. The benchmark below builds the default
 tables at the five corners (`icecap lut --force -j {jobs}`) and, in the same run, the same grid the way mosplot
 and the gm/ID starter kit sweep, with one ngspice start a device and length that reads the corner through
@@ -151,7 +148,10 @@ The targets are a ratio of at least 5 and under 2 minutes for the five corners o
 {datetime.now(timezone.utc).strftime('%Y-%m-%d %H:%M UTC')}. Wall times on this shared virtual machine vary
 from run to run, so compare the ratios rather than single times.
 """
-    path.write_text(text)
+    try:
+        path.write_text(inserted(path.read_text(), "benchmarks/lut_speed.py", text))
+    except (SectionError, OSError) as error:
+        sys.exit(f"benchmark: {path}: {error}")
     print(f"benchmark: wrote {path}")
 
 

@@ -1,6 +1,10 @@
-# Performance of the device tables
+# Performance
 
-<!-- Written by benchmarks/lut_speed.py; run `make lut-benchmark` to write it again. -->
+## Device tables
+
+You can write this section again with `make lut-benchmark`.
+
+<!-- Begin of the section written by benchmarks/lut_speed.py. Edit the script, not this section. -->
 
 `icecap lut` starts one ngspice a corner, which includes the files of the corner's section of the combined
 library once and sweeps every device, length and width in that process. The benchmark below builds the default
@@ -25,3 +29,11 @@ The targets are a ratio of at least 5 and under 2 minutes for the five corners o
 `make lut-benchmark` at commit 14bb7fb, on this machine (8 cores), on
 2026-12-24 10:27 UTC. Wall times on this shared virtual machine vary
 from run to run, so compare the ratios rather than single times.
+
+<!-- End of the section written by benchmarks/lut_speed.py. -->
+
+## Time of a CI run on two cores
+
+<!-- Begin of the section written by benchmarks/ci_time.py. Edit the script, not this section. -->
+
+<!-- End of the section written by benchmarks/ci_time.py. -->
