@@ -300,6 +300,7 @@ class Tables:
     def __init__(self, folder, corners, lengths):
         self.folder = Path(folder)
         self.tables = {}
+        self.gates = {}
         for corner in corners.values():
             if corner.process not in self.tables:
                 self.tables[corner.process] = lut.load(corner.process, self.folder)
@@ -327,6 +328,15 @@ class Tables:
 
     def vgs(self, corner, kind, length, width, density, vds, vsb=0.0, diode=False):
         """VGS at which a finger carries `density` A/um; a diode has VDS equal to VGS."""
+        # Keep each bisection once found, because the feed of the pfet mirror asks again for the same diodes at
+        # every width of MB10 that it tries.
+        key = (repr(corner), kind, length, width, density, vds, vsb, diode)
+        if key not in self.gates:
+            self.gates[key] = self.bisect_vgs(corner, kind, length, width, density, vds, vsb, diode)
+        return self.gates[key]
+
+    def bisect_vgs(self, corner, kind, length, width, density, vds, vsb, diode):
+        """VGS by bisection of the drain current read from the tables."""
         grid = self.tables[corner.process].grid
         low, high = grid.vgs[0], grid.vgs[-1]
         current = lambda gate: self.figure(corner, kind, "id", length, width, gate, gate if diode else vds, vsb)
@@ -446,6 +456,7 @@ class Sizer:
         self.ibias = condition(spec, "ibias_ua") * 1e-6
         self.loads = [value * RANGES["iload_ma"][0] for value in ranges(spec)["iload_ma"]]
         self.reached = {}
+        self.passives = {}
 
     def device(self, name, **sizes):
         return _device(name, self.topology, **sizes)
@@ -814,12 +825,19 @@ class Sizer:
     def passive_values(self, corner, rc, cc):
         """Rc in ohm and Cc in F at a corner, from the kit's models."""
         from icecap import model
+
+        # Keep each pair once found, because the capacitor search asks for the same pair at every load and CLOAD
+        # of a corner and the deck reads the same values each time.
+        key = (repr(corner), repr(rc), repr(cc))
+        if key in self.passives:
+            return self.passives[key]
         trial = Design("passives", record.PORTS, [rc, cc], Path(self.spec.path))
         folder = self.work / "passives" / f"{corner.name}-{rc.w:g}-{rc.l:g}-{rc.parallel}-{cc.w:g}-{cc.parallel}"
         try:
-            return model.passives(trial, corner, folder)
+            self.passives[key] = model.passives(trial, corner, folder)
         except model.ModelError as error:
             raise SizingError(str(error)) from None
+        return self.passives[key]
 
     def rc_device(self, resistance):
         """Rc drawn as parallel res_xhigh_po segments of one length, the fewest that reach the kit's least length."""
