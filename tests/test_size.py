@@ -47,7 +47,7 @@ def stops(result, *words):
     assert len(lines) == 1, result.stderr
     for word in words:
         assert word in lines[0], lines[0]
-    assert not (Path(result.args[5]) / "sizes.toml").exists()
+    assert not (Path(result.args[result.args.index("-o") + 1]) / "sizes.toml").exists()
 
 
 @pytest.fixture(scope="module")
