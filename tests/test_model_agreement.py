@@ -48,7 +48,7 @@ def built():
 
 
 @pytest.fixture(scope="module")
-def compared(built, tmp_path_factory):
+def compared(built, built_prediction, tmp_path_factory):
     """Predicted and simulated figures at tt with 100 pF, {load: (predicted, simulated)}."""
     found = {}
     for name, iload in CASES.items():
@@ -57,7 +57,7 @@ def compared(built, tmp_path_factory):
         simulated = bench("loop", SCHEMATIC, name, folder)
         simulated["a0_db"] = simulated.pop("gain_db")
         simulated.update(bench("psrr", SCHEMATIC, name, tmp_path_factory.mktemp(f"psrr_{name}")))
-        predicted = built.predict(corner(), iload, 100e-12)
+        predicted = built_prediction.case("tt", iload, 100e-12)
         simulated.update(model.simulated_roots(folder, predicted["p2_hz"], predicted["z2_hz"]))
         found[name] = (predicted, simulated)
     return found
@@ -86,10 +86,14 @@ def test_simulated_loop_gain_is_fitted_closely(compared):
 
 
 @pytest.fixture(scope="module")
-def every_case(built):
-    """The model's figures at every corner, load and CLOAD, {(corner, iload, cload): figures}."""
-    return {(name, iload, cload): built.predict(found, iload, cload)
-            for name, found in spice.corners(LIMITS).items() for iload in model.LOADS for cload in model.CLOADS}
+def every_case(built_prediction):
+    """The model's figures at every corner, load and CLOAD, {(corner, iload, cload): figures}.
+
+    They are those that make design wrote to prediction.json for the committed design with the same tables.
+    """
+    assert built_prediction.loads == list(model.LOADS) and built_prediction.cloads == list(model.CLOADS)
+    return {(name, iload, cload): built_prediction.case(name, iload, cload)
+            for name in spice.corners(LIMITS) for iload in model.LOADS for cload in model.CLOADS}
 
 
 @pytest.mark.parametrize("name", ["z1", "z2", "p1", "p2"])
