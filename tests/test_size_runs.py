@@ -1,20 +1,40 @@
 """Sizer runs of several minutes"""
 
+import subprocess
+import sys
 from dataclasses import replace
 
 import pytest
 
-from icecap import design as record
+from icecap import cli, design as record
 from icecap import size, spec as specification, spice
-from test_size import LIMITS, SIZES, TABLES, icecap_size, spec_with, stops
+from test_size import LIMITS, ROOT, SIZES, TABLES, icecap_size, spec_with, stops
+
+
+def icecap_size_here(spec_path, tmp_path, capsys, monkeypatch, model_tables):
+    """Run `icecap size` from the project's root in the test's process, so that a step of it can be replaced."""
+    words = ["size", str(spec_path), "-o", str(tmp_path / "out"), "--tables", str(TABLES),
+             "--model-tables", str(model_tables), "-j", "2"]
+    monkeypatch.chdir(ROOT)
+    capsys.readouterr()
+    status = cli.main(words)
+    output, errors = capsys.readouterr()
+    print(f"icecap size on {spec_path.name}, run in the test's process, ended with status {status}")
+    return subprocess.CompletedProcess([sys.executable, "-m", "icecap.cli", *words], status, output, errors)
 
 
 # Rows judged before layout, which stop the sizer on the schematic runs or the model; the design's own tables
 # are reused
 
-def test_psrr_row_above_the_model_stops_and_leaves_nothing(tmp_path):
+def test_psrr_row_above_the_model_stops_and_leaves_nothing(tmp_path, monkeypatch, capsys, built_prediction):
     path = spec_with(tmp_path, r"^min = 40$", "min = 57")
-    stops(icecap_size(path, tmp_path, model_tables=TABLES / "ldo_analog_rail"), "psrr_10k (model)", "below 57")
+
+    # Take the model's cases from what make design predicted for the committed design, because the psrr limit is
+    # no input of the sizing. The stand-in checks that the sizer drew the committed design again.
+    monkeypatch.setattr(size, "predict", built_prediction.predict)
+    result = icecap_size_here(path, tmp_path, capsys, monkeypatch, TABLES / "ldo_analog_rail")
+    stops(result, "psrr_10k (model)", "below 57")
+    assert "taking the model's cases from build/ldo_analog_rail/prediction.json" in result.stdout
     assert not (tmp_path / "out" / ".staged").exists()
 
 
