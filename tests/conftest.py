@@ -16,6 +16,17 @@ MODEL_TABLES = ROOT / "build" / "lut" / "ldo_analog_rail"
 # modules whose code computes the model's predictions, each a prerequisite of sizes.toml in the Makefile
 PREDICTED_BY = ("model", "paper", "lut", "measure", "poles", "spice")
 
+# Files that size the design for minutes, handed to the workers first, because a worker that takes one of them
+# last keeps the whole run waiting on it. pyproject.toml turns off the order of xdist, which hands out the files
+# with the most tests first. make test prints the longest tests, by which the list is kept.
+LONG_FILES = ("test_size.py", "test_size_runs.py", "test_dynamic_bias.py")
+
+
+def pytest_collection_modifyitems(config, items):
+    # move the long files to the front, every other file and every test of a file keeping its order
+    rank = {name: index for index, name in enumerate(LONG_FILES)}
+    items.sort(key=lambda item: rank.get(item.path.name, len(LONG_FILES)))
+
 
 class BuiltPrediction:
     """The model's cases and faults that `icecap size` wrote to prediction.json when make design built the
