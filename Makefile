@@ -98,7 +98,7 @@ crossings: design
 
 # two workers, each taking whole test files, so that a module's fixtures and work folders stay in one process
 test: lut design design-lut
-	$(PYTHON) -m pytest -n 2 --dist loadfile
+	$(PYTHON) -m pytest -n 2 --dist loadfile --durations=20
 
 clean:
 	rm -rf build
