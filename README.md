@@ -21,6 +21,12 @@ Both commands create a Python virtual environment in build/venv and install the 
 sign-off run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in signoff/pending, which is the list of what is not met or not built yet.
 
+`make test` builds the device tables and the design before it runs the tests, because the tests read them. The
+tests take the model's predictions at every corner, load and CLOAD from build/ldo_analog_rail/prediction.json,
+which `icecap size` wrote for the committed sizes, rather than run the model again. A test that finds that file
+older than the model's code, or the build of other sizes, fails and asks you to run `make design`. The run ends
+with a list of its 20 longest tests.
+
 ## What you need
 
 | tool | used for |
