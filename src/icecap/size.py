@@ -300,6 +300,7 @@ class Tables:
     def __init__(self, folder, corners, lengths):
         self.folder = Path(folder)
         self.tables = {}
+        self.gates = {}
         for corner in corners.values():
             if corner.process not in self.tables:
                 self.tables[corner.process] = lut.load(corner.process, self.folder)
@@ -327,6 +328,15 @@ class Tables:
 
     def vgs(self, corner, kind, length, width, density, vds, vsb=0.0, diode=False):
         """VGS at which a finger carries `density` A/um; a diode has VDS equal to VGS."""
+        # Keep each bisection once found, because the feed of the pfet mirror asks again for the same diodes at
+        # every width of MB10 that it tries.
+        key = (repr(corner), kind, length, width, density, vds, vsb, diode)
+        if key not in self.gates:
+            self.gates[key] = self.bisect_vgs(corner, kind, length, width, density, vds, vsb, diode)
+        return self.gates[key]
+
+    def bisect_vgs(self, corner, kind, length, width, density, vds, vsb, diode):
+        """VGS by bisection of the drain current read from the tables."""
         grid = self.tables[corner.process].grid
         low, high = grid.vgs[0], grid.vgs[-1]
         current = lambda gate: self.figure(corner, kind, "id", length, width, gate, gate if diode else vds, vsb)
