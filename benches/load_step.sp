@@ -22,16 +22,19 @@ xdut VIN VOUT VOUT VREF IBIAS 0 ldo_analog_rail
 
 * Use Gear integration, because the trapezoidal rule rings on VOUT from step to step with no CLOAD.
 * Use KLU, because the default sparse solver takes three to five times as long on the extracted netlist.
-.options method=gear klu
+* Set trtol to 0.25 from its default of 7, so the truncation error keeps the steps short where VOUT moves after
+* an edge and lets them grow in the holds.
+.options method=gear klu trtol=0.25
 
 .control
 set wr_vecnames
 set wr_singlescale
 
-* Keep every step within 10 ns, which agrees with 2 ns steps to 0.4 mV on both excursions, while 20 ns steps
-* are up to 1.1 mV off.
+* Let the steps grow to 100 ns. After extraction the excursions then agree with those of 1 ns steps to 0.3 mV at
+* ss_hot, ss_cold and ff_hot, while steps held within 10 ns are up to 1.5 mV off, because the overshoot with no
+* CLOAD peaks about 1 ns after the falling edge ends.
 save v(VOUT) @iload[current]
-tran 10n 14u 0 10n
+tran 10n 14u 0 100n
 wrdata load_step.txt v(VOUT) @iload[current]
 .endc
 .end
