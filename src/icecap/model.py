@@ -978,8 +978,8 @@ class Model:
             moved = loop_gain(design, bias, rc, cc, cload, scale=nudged, kit=kit).zeros()
             roots[name] = owner(zeros, moved, step, taken=[roots["z2"]] if name == "z1" else [])
         found.update({f"{name}_hz": hertz(root) for name, root in roots.items()})
-        found["z1_right_half"] = roots["z1"] is not None and roots["z1"].real > 0
-        found["z2_right_half"] = roots["z2"] is not None and roots["z2"].real > 0
+        found["z1_right_half"] = bool(roots["z1"] is not None and roots["z1"].real > 0)
+        found["z2_right_half"] = bool(roots["z2"] is not None and roots["z2"].real > 0)
         p1, p2, p3 = (abs(roots[name]) if roots[name] is not None else None for name in ("p1", "p2", "p3"))
         found["apart"] = bool(p1 and p2 and p3 and p2 / p1 >= APART and p3 / p2 >= APART)
 
