@@ -163,14 +163,6 @@ def test_loops_without_a_change_match_the_model():
 
 # Section of the study in its document
 
-def study_script():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("psrr_paths_study", ROOT / "doc" / "psrr_paths.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_section_replaces_only_the_text_between_the_markers():
     print("section written between the two markers, headings one level down, title left to the document")
     study = study_script()
