@@ -18,8 +18,7 @@ xdut VIN VOUT VOUT VREF IBIAS 0 ldo_analog_rail
 + v(xdut.vbn)=0.28 v(IBIAS)=0.6
 .options reltol=1e-4
 
-* Use Gear integration and KLU, as in the load step. Set trtol to 0.25 from its default of 7, so the truncation
-* error keeps the steps short where VOUT moves after an edge and lets them grow in the holds.
+* Use Gear integration, KLU and a trtol of 0.25, as in the load step.
 .options method=gear klu trtol=0.25
 
 .control

@@ -100,8 +100,8 @@ def test_line_step_rows_run_at_every_corner(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="with C1 to C4 removed the line step at ss_hot, 10 mA and 100 pF gives "
-                                       "41.6 mV of undershoot against the 150 mV limit, so both rows pass a cell "
-                                       "whose dynamic biasing is dead")
+                                       "19.2 mV of undershoot against the 150 mV limit (10.2 mV with them), so both "
+                                       "rows pass a cell whose dynamic biasing is dead")
 def test_line_step_rows_catch_a_cell_without_coupling(tmp_path):
     copy = project(tmp_path, drop=COUPLING)
     result = signoff_sim(copy, "line_step", "--corner", "ss_hot", "--at", "iload=10m", "--at", "cload=100p")

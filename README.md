@@ -145,7 +145,9 @@ pins are strapped down to. The pass device takes the bottom row. The pfet and nf
 core inside a ring of p-tap on VSS, and the resistors and MIM capacitors fill the rows above it. Each mirror group
 is a block in a guard ring of its own. The other MOS devices of one kind and body net, apart from the pass device,
 are placed side by side in one shared guard ring, because every further ring on VSS adds a mesh of taps that
-swells the extracted VSS net. Every row is filled tallest part first, and a resistor that would stand taller than
+swells the extracted VSS net. The rings are contacted every 3 um rather than at the least pitch of the cuts. Magic's
+resistance extraction joins each tap contact to the substrate sheet, and at the least pitch the rings put about
+8500 resistors on the extracted VSS net, which made every extracted simulation about twice as slow. Every row is filled tallest part first, and a resistor that would stand taller than
 every capacitor is laid on its side. A res_xhigh_po terminal that is too narrow for a strap is given a wider met1
 landing pad.
 
