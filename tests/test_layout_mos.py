@@ -275,9 +275,11 @@ def test_mirror_unknown_kind():
 
 
 @pytest.mark.parametrize("kind", ["p", "n"])
-def test_ring_closed_and_contacted(kind):
+@pytest.mark.parametrize("inner", [kdb.Box(-1000, -2000, 6000, 3000), kdb.Box(0, 0, 4300, 4770),
+                                   kdb.Box(0, 0, 1000, 1000)])
+def test_ring_closed_and_contacted(kind, inner):
+    print(f"{kind} ring around {inner.width() / 1000:g} x {inner.height() / 1000:g} um")
     layout = new_layout()
-    inner = kdb.Box(-1000, -2000, 6000, 3000)
     block = guard_ring(layout, "ring", inner, kind, "NET")
     check_grid(block)
     for name in ("tap", "li1", "met1"):
@@ -298,10 +300,16 @@ def test_ring_closed_and_contacted(kind):
     pitch = tech.um(CONTACT_PITCH)
     for name in ("licon1", "mcon"):
         cuts = region(block, name)
+        corners = kdb.Region()
+        for first in block.pins:
+            for second in block.pins:
+                if first is not second:
+                    corners.insert(first.box & second.box)
         for side in block.pins:
-            assert cuts.interacting(kdb.Region(side.box)).count() >= 1, f"{name} missing on a side"
+            own = (kdb.Region(side.box) - corners) & cuts
+            assert own.count() >= 1, f"{name} missing on a side"
         bottom = sorted(cut.bbox().left for cut in cuts.interacting(kdb.Region(block.pins[0].box)).each())
-        assert {right - left for left, right in zip(bottom, bottom[1:])} == {pitch}
+        assert {right - left for left, right in zip(bottom, bottom[1:])} <= {pitch}
     assert {pin.net for pin in block.pins} == {"NET"} and all(pin.layer == "met1" for pin in block.pins)
 
 

@@ -59,16 +59,20 @@ def guard_ring(layout, name, inner, kind, net):
     # Contact it all round
     put("li1", ring)
     put("met1", ring)
-    for size, layer_name in ((tech.LICON_SIZE, "licon1"), (tech.MCON_SIZE, "mcon")):
-        size, space = tech.um(size), tech.um(CONTACT_PITCH - size)
+    for size, least, layer_name in ((tech.LICON_SIZE, tech.LICON_SPACE, "licon1"),
+                                    (tech.MCON_SIZE, tech.MCON_SPACE, "mcon")):
+        size, least, space = tech.um(size), tech.um(least), tech.um(CONTACT_PITCH - size)
         offset = (width - size) // 10 * 5
         cuts = kdb.Region()
         for y in (outer.bottom + offset, outer.top - width + offset):
             for x in tech.cuts(outer.left + offset, outer.right - offset, size, space):
                 cuts.insert(kdb.Box(x, y, x + size, y + size))
+
+        # Keep the side cuts the least spacing clear of the cut rows of the top and bottom, so that a side shorter
+        # than two pitches still takes one.
         for x in (outer.left + offset, outer.right - width + offset):
-            low = outer.bottom + offset + size + space
-            for y in tech.cuts(low, outer.top - offset - size - space, size, space):
+            low = outer.bottom + offset + size + least
+            for y in tech.cuts(low, outer.top - offset - size - least, size, space):
                 cuts.insert(kdb.Box(x, y, x + size, y + size))
         put(layer_name, cuts)
 
