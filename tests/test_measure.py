@@ -931,6 +931,20 @@ def line_figures(rising, falling):
     return measure.line_step_figures(time, vin, line_vout(time, vin, rising, falling))
 
 
+@pytest.mark.parametrize("gap, passes", [(100e-9, True), (100.2e-9, False)])
+def test_step_benches_refuse_a_step_past_100_ns(gap, passes):
+    print(f"a gap of {gap * 1e9:g} ns in the hold after the second edge of the load and line steps")
+    for figures, time, columns in (
+            (measure.load_step_figures, step_time(), lambda time: (step_vout(time), step_load(time))),
+            (measure.line_step_figures, line_time(), lambda time: (line_vin(time), line_vout(time, line_vin(time))))):
+        time = np.concatenate([time[time <= 12e-6], [12e-6 + gap], time[time >= 12e-6 + gap + 5e-9]])
+        if passes:
+            figures(time, *columns(time))
+        else:
+            with pytest.raises(MeasureError, match="coarser than 100 ns"):
+                figures(time, *columns(time))
+
+
 def test_line_step_matches_hand_calculation():
     print("checking lobes of known size after both edges of the line step")
     figures = line_figures(rising=(30e-3, 5e-3), falling=(12e-3, 40e-3))

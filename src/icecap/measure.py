@@ -28,6 +28,7 @@ STEP_LOW_A = 0.1e-3
 STEP_HIGH_A = 10e-3
 STEP_EDGE_S = 1e-6
 STEP_SETTLED_V = 0.1e-3
+STEP_COARSEST_S = 100e-9
 STEP_BAND_FRACTION = 0.01
 
 
@@ -445,6 +446,14 @@ def _settle_time(time, vout, start, target):
     return float(window_time[index] + share * (window_time[index + 1] - window_time[index]) - start)
 
 
+def _fine(time, what):
+    """Refuse a run whose steps grew past those of the testbench, which Gear integration would damp ringing in."""
+    coarsest = float(np.max(np.diff(time)))
+    if coarsest > STEP_COARSEST_S * 1.001:
+        raise MeasureError(f"{what}: a time step of {coarsest * 1e9:.3g} ns, coarser than "
+                           f"{STEP_COARSEST_S * 1e9:g} ns")
+
+
 def load_step_figures(time, vout, load, low_a=STEP_LOW_A, high_a=STEP_HIGH_A):
     """Excursions and settling of VOUT after each edge of the load step.
 
@@ -457,6 +466,7 @@ def load_step_figures(time, vout, load, low_a=STEP_LOW_A, high_a=STEP_HIGH_A):
     vout = np.asarray(vout, dtype=float)
     if len(time) < 10 or np.any(np.diff(time) <= 0):
         raise MeasureError("load step: time does not rise over at least ten points")
+    _fine(time, "load step")
     (rise_start, rise_end), (fall_start, fall_end) = step_edges(time, load, low_a, high_a)
     if np.ptp(vout) < 1e-6:
         raise MeasureError("load step: VOUT does not move, so it is not the loaded output")
@@ -492,6 +502,7 @@ def line_step_figures(time, vin, vout, low_v=LINE_LOW_V, high_v=LINE_HIGH_V):
     vout = np.asarray(vout, dtype=float)
     if len(time) < 10 or np.any(np.diff(time) <= 0):
         raise MeasureError("line step: time does not rise over at least ten points")
+    _fine(time, "line step")
     (rise_start, rise_end), (fall_start, fall_end) = step_edges(time, vin, low_v, high_v, "line step", "VIN",
                                                                 ("V", 1.0))
     if np.ptp(vout) < 1e-6:
