@@ -94,6 +94,16 @@ def test_roots_over_many_decades_and_at_zero(roots):
         assert np.min(np.abs(found - want)) <= 1e-12 * max(abs(want), 1.0)
 
 
+@pytest.mark.parametrize("domain", ["ZZ", "QQ", "RR"])
+def test_roots_whatever_the_domain_of_the_coefficients(domain):
+    import sympy
+
+    print(f"roots of 1000 s^2 + 110 s + 1 over {domain}")
+    s = sympy.Symbol("s")
+    found = model._roots(sympy.Poly(1000 * s ** 2 + 110 * s + 1, s, domain=domain))
+    assert np.allclose(sorted(found.real), [-0.1, -0.01], rtol=1e-12)
+
+
 def test_roots_of_a_constant_are_none():
     import sympy
 

@@ -650,6 +650,7 @@ def _roots(polynomial):
         return np.array([], dtype=complex)
     import sympy
 
+    polynomial = polynomial.set_domain(sympy.QQ)
     coefficients = polynomial.all_coeffs()
     degree = len(coefficients) - 1
     scale = sympy.Integer(10) ** _decade(coefficients)
