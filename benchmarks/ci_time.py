@@ -18,7 +18,7 @@ PARTS = [
     ("whole run", r"^ci: whole run took (\d+) s$"),
 ]
 CHECK = re.compile(r"^(?:PASS|FAIL|OPEN|N/A)\s+(\w+)\s+.*, (\d+) s$")
-DURATION = re.compile(r"^([\d.]+)s (call|setup|teardown)\s+(\S+)$")
+DURATION = re.compile(r"^([\d.]+)s (call|setup|teardown)\s+(\S.*)$")
 
 
 class TimeError(Exception):
@@ -90,8 +90,10 @@ def read_runs(folder):
     if not benches:
         raise TimeError(f"{spec}: no bench folders")
 
+    if not (folder / "faults").is_dir():
+        raise TimeError(f"{folder}: no faults folder, so the run was not a whole sign-off")
     faults = {}
-    for fault in sorted(path for path in (folder / "faults").glob("*") if path.is_dir()):
+    for fault in sorted(path for path in (folder / "faults").iterdir() if path.is_dir()):
         start, build = fault / "patch.log.cmd", fault / "build.log"
         if not start.is_file() or not build.is_file():
             raise TimeError(f"{fault}: no patch or build log, so the fault's time is unknown")

@@ -14,9 +14,10 @@ import sections  # noqa: E402
 LOG = """ci: device tables
 ci: make lut took 120 s
 ci: make design took 270 s
-============================= slowest 3 durations ==============================
+============================= slowest 4 durations ==============================
 52.31s call     tests/test_size.py::test_sized
 3.10s setup    tests/test_lut.py::test_table
+1.40s call     tests/test_size.py::test_stops[^pm_margin_deg = .*$-pm_margin_deg = 50-words9]
 0.20s call     tests/test_lut.py::test_round
 ================= 851 passed, 16 xfailed in 601.91s (0:10:01) ==================
 ci: sign-off
@@ -57,6 +58,7 @@ def test_log_parts_checks_and_tests(tmp_path):
     assert parts["whole run"] == 3662 and parts["design (make design)"] == 270
     assert checks == {"lvs": 5, "spec": 2069, "faults": 594}
     assert tests == {"tests/test_size.py::test_sized (call)": 52.31, "tests/test_lut.py::test_table (setup)": 3.10,
+                     "tests/test_size.py::test_stops[^pm_margin_deg = .*$-pm_margin_deg = 50-words9] (call)": 1.40,
                      "tests/test_lut.py::test_round (call)": 0.20}
 
 
@@ -104,6 +106,16 @@ def test_missing_log_and_folders_fail(tmp_path):
         ci_time.read_log(tmp_path / "none.log")
     with pytest.raises(ci_time.TimeError):
         ci_time.read_runs(tmp_path / "none")
+
+
+def test_sign_off_without_faults_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    for path in sorted((folder / "faults").rglob("*"), reverse=True):
+        path.rmdir() if path.is_dir() else path.unlink()
+    (folder / "faults").rmdir()
+    with pytest.raises(ci_time.TimeError) as error:
+        ci_time.read_runs(folder)
+    assert "faults" in str(error.value)
 
 
 def test_run_without_a_log_fails(tmp_path):
