@@ -14,7 +14,7 @@ SIZES = ROOT / "design" / "ldo_analog_rail" / "sizes.toml"
 MODEL_TABLES = ROOT / "build" / "lut" / "ldo_analog_rail"
 
 # modules whose code computes the model's predictions, each a prerequisite of sizes.toml in the Makefile
-PREDICTED_BY = ("model", "paper", "lut", "measure", "poles", "spice")
+PREDICTED_BY = ("model", "paper", "lut", "measure", "poles", "spice", "size")
 
 # Files that size the design for minutes, handed to the workers first, because a worker that takes one of them
 # last keeps the whole run waiting on it. pyproject.toml turns off the order of xdist, which hands out the files
@@ -74,6 +74,7 @@ def built_prediction():
     sources = [ROOT / "src" / "icecap" / f"{name}.py" for name in PREDICTED_BY] + sorted(MODEL_TABLES.glob("*.npz"))
     newer = [source for source in sources if source.stat().st_mtime > path.stat().st_mtime]
     if newer:
-        pytest.fail(f"{newer[0].relative_to(ROOT)} is newer than {path.relative_to(ROOT)}; run `make design`")
+        pytest.fail(f"{newer[0].relative_to(ROOT)} is newer than {path.relative_to(ROOT)}; remove "
+                    f"{(BUILT / 'sizes.toml').relative_to(ROOT)} and run `make design`")
     print(f"reading the model's {len(found.cases)} cases from {path.relative_to(ROOT)}")
     return found
