@@ -31,8 +31,8 @@ set wr_vecnames
 set wr_singlescale
 
 * Let the steps grow to 100 ns. After extraction the excursions then agree with those of 1 ns steps to 0.3 mV at
-* ss_hot, ss_cold and ff_hot, while steps held within 10 ns are up to 1.5 mV off, because the overshoot with no
-* CLOAD peaks about 1 ns after the falling edge ends.
+* ss_hot with either CLOAD, ss_cold with 100 pF and ff_hot with none, while steps held within 10 ns are up to 1.5 mV
+* off, because the overshoot with no CLOAD peaks about 1 ns after the falling edge ends.
 save v(VOUT) @iload[current]
 tran 10n 14u 0 100n
 wrdata load_step.txt v(VOUT) @iload[current]

@@ -473,8 +473,8 @@ A pending row is named where the part is not built yet.
      - The 150 mV line-step rows pass a cell whose coupling capacitors are gone: 41.6 mV of undershoot at ss_hot,
        10 mA and 100 pF on the schematic without C1 to C4, against 26.4 mV with them.
      - medium
-     - None in this issue; VOUT at the end of the rising ramp tells the two apart (+1.25 against +21.5 mV at tt),
-       and the study of what the dynamic biasing buys is where a row belongs. With the split of Cc the undershoot
+     - None in this issue; VOUT at the end of the rising ramp told the two apart before the split of Cc (+1.25
+       against +21.5 mV at tt), and the study of what the dynamic biasing buys is where a row belongs. With the split of Cc the undershoot
        is 19.2 mV without C1 to C4 against 10.2 mV with them (signoff sim of line_step on the schematic at commit
        b1614fc), and the rows still pass both cells.
      - pending row icecap:dynamic:dead_coupling; tests/test_dynamic_bias.py as an expected failure
