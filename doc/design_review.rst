@@ -10,7 +10,8 @@ grid points, found R13-1 to R13-4, and mending R13-2 brought out R13-5. A fresh 
 through on that change (R13-6 and up). Building the dynamic biasing of Fig. 2 raised R14-1 to R14-4 and R14-15 to
 R14-17, and a fresh reviewer's cases on that change are R14-5 to R14-14; R14-18 came from the sign-off run of the change.
 The study of PSRR at 1 MHz gave R15-1 to R15-3, and a fresh reviewer's cases on the split of Cc that came of it are
-R15-4 and up. Each
+R15-4 and up. The change that brought CI back within its hour on two cores is under R14-17, and a fresh reviewer's
+cases on it are R22-1 and up. Each
 finding is kept here with the case that fails, its severity, the fix or the reason for none, and the test, run or pending row that covers it.
 A pending row is named where the part is not built yet.
 
@@ -562,8 +563,16 @@ A pending row is named where the part is not built yet.
        to each (528 s), and the sizer judges its schematic runs before the model, so a design that misses a load
        step stops before the longest step. The whole CI run at commit 8b699ae took 3388 s on two cores (sign-off
        1941 s of simulation and 426 s of faults); it stopped on the line-step rows, whose 5 us holds had not
-       settled after extraction (R14-18).
-     - .ci/run on a clean clone pinned to two cores (closing note of the issue of the dynamic biasing)
+       settled after extraction (R14-18). CI then took 3662 s on two cores at commit 80eec15. The guard rings are
+       now contacted every 3 um, because Magic's resistance extraction joins each tap contact to the substrate
+       sheet (the extracted VSS net falls from 8468 to 5285 resistors and a ring run from 64.8 s to 38.4 s). The
+       line and load steps let their steps grow to 100 ns with trtol at 0.25, within 0.113 mV of 10 ns steps for
+       the line step and nearer 1 ns steps for the load step, and their measures refuse a coarser step. The sizer's
+       model finds its roots on a stretched polynomial, five times faster, and the sizer reads kit values and table
+       points once. The tests read the model's predictions from the build. CI took 1837 s on two cores at commit
+       50126c4.
+     - .ci/run on a clean clone pinned to two cores (closing note of the issue of the dynamic biasing); the CI
+       runs at 80eec15 and 50126c4 in the performance document, section on the time of a CI run
    * - R14-18
      - After extraction VOUT still drifted by 0.100 to 0.116 mV in the second half of the 5 us holds of the line
        step at tt and ff_hot, so the measure refused 8 of the 20 runs and both line-step rows had no value; on the
@@ -677,3 +686,61 @@ A pending row is named where the part is not built yet.
      - The README gives the area of the split.
      - the stretch row area
 
+   * - R22-1
+     - The CI time table could not read the log of the run it was written for: a test name with spaces in its
+       parameters (test_garbled_specification_stops[^pm_margin_deg = .*$-...]) was taken for an unreadable line.
+     - high
+     - The test name runs to the end of the line.
+     - tests/test_ci_time.py (a parametrized name with spaces)
+   * - R22-2
+     - With the contacts 3 um apart, a ring side shorter than about 6.5 um took no contact, because the side cuts
+       kept a whole pitch from the corner rows: the rings of MR and M2 (6.45 um tall) had none on either side.
+     - medium
+     - The side cuts keep only the least cut spacing from the corner rows, so every side takes at least one.
+       DRC and LVS pass.
+     - tests/test_layout_mos.py (rings of 7 x 5, 4.3 x 4.77 and 1 x 1 um inside, each side with a contact of its
+       own); the CI run of this change
+   * - R22-3
+     - With steps of up to 100 ns, Gear integration damps a mode at 3 to 10 MHz by orders of magnitude per
+       microsecond, and the step measures accepted any step, so a later change could coarsen them unseen.
+     - medium
+     - The load-step and line-step measures refuse a step coarser than 100 ns. A variant that rings past the
+       ring_excess limit gave the same step figures within 0.04 mV (line step) and 1.3 mV (load step) as with
+       10 ns steps. The ring bench, with its 1 ns steps, stays the bench that judges ringing.
+     - tests/test_measure.py (a gap of 100 ns passes, 100.2 ns fails); the runs in the performance document,
+       section on coarser steps
+   * - R22-4
+     - The performance document described tables that were not yet written, and gave the line step's time at
+       10 ns steps as 743 s where its runs add up to 713 s.
+     - low
+     - The tables are written from the two CI runs, and the figure is 713 s.
+     - the performance document
+   * - R22-5
+     - The stretched root search failed on a polynomial with integer or float coefficients (a coercion error, or
+       no numerator), which the model never builds but a caller could.
+     - low
+     - The polynomial is taken as rational first.
+     - tests/test_model.py (the same roots over ZZ, QQ and RR)
+   * - R22-6
+     - The tests' check of the build's predictions did not count the sizer's own code, and asked for `make
+       design` where that does nothing after a design table is made again.
+     - low
+     - size.py is among the sources, and the message says to remove the built sizes.toml first.
+     - tests/conftest.py
+   * - R22-7
+     - The load-step comment named three corners as compared with 1 ns steps where four cases were.
+     - low
+     - The comment names the cases.
+     - benches/load_step.sp
+   * - R22-8
+     - The pending list kept the old CI time, and R14-6 spoke in the present of a figure from before the split of
+       Cc.
+     - low
+     - The CI time row is gone, since CI takes 1837 s, and R14-6 is in the past tense.
+     - signoff/pending
+   * - R22-9
+     - The CI time table read a sign-off folder with no faults, such as one of `signoff run --only spec`, as a run
+       whose faults took no time.
+     - low
+     - A folder with no faults is refused.
+     - tests/test_ci_time.py

@@ -56,7 +56,9 @@ a device for a gm/ID and a current, from the command line:
     icecap lookup tt pfet_01v8 --L 0.15 --W 8 --vds 0.3 --gm-id 10 --id 1e-3
 
 doc/device_tables.md describes the tables and how far they agree with second simulations, and
-doc/performance.md gives the speed of `icecap lut` (`make lut-benchmark`, outside CI).
+doc/performance.md gives the speed of `icecap lut` (`make lut-benchmark`, outside CI) and where the time of a CI
+run on two cores goes, with the table that `benchmarks/ci_time.py` writes from a saved CI log and its sign-off
+folder.
 
 The look-up interpolates with SciPy (`RegularGridInterpolator` and `PchipInterpolator`). pygmid on PyPI was not
 used: going by its documentation, its look-up reads one table of a single width and temperature in its own MATLAB
@@ -145,9 +147,10 @@ pins are strapped down to. The pass device takes the bottom row. The pfet and nf
 core inside a ring of p-tap on VSS, and the resistors and MIM capacitors fill the rows above it. Each mirror group
 is a block in a guard ring of its own. The other MOS devices of one kind and body net, apart from the pass device,
 are placed side by side in one shared guard ring, because every further ring on VSS adds a mesh of taps that
-swells the extracted VSS net. The rings are contacted every 3 um rather than at the least pitch of the cuts. Magic's
-resistance extraction joins each tap contact to the substrate sheet, and at the least pitch the rings put about
-8500 resistors on the extracted VSS net, which made every extracted simulation about twice as slow. Every row is filled tallest part first, and a resistor that would stand taller than
+swells the extracted VSS net. The rings are contacted every 3 um rather than at the least pitch of the cuts,
+because Magic's resistance extraction joins each tap contact to the substrate sheet: at the least pitch the VSS net
+of the extracted netlist held 8468 resistors against 5285 now, and every extracted simulation took up to twice as
+long (doc/performance.md). Every row is filled tallest part first, and a resistor that would stand taller than
 every capacitor is laid on its side. A res_xhigh_po terminal that is too narrow for a strap is given a wider met1
 landing pad.
 
@@ -165,7 +168,7 @@ the maximum load, which the phase margin alone cannot catch (DR2).
 | xschem/ | the schematics of the dynamic and the static biasing, and the script that wrote them |
 | views/ | the committed LEF abstract, held equal to the rebuilt one at sign-off |
 | benches/ | ngspice testbenches |
-| benchmarks/ | the speed benchmark of the device tables |
+| benchmarks/ | the speed benchmark of the device tables and the time table of a CI run |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | src/icecap/ | the package |
 | doc/ | the first-cut calculation, the sizing study, the device tables, their speed, the small-signal model, the supply paths at 1 MHz and the design review table |
