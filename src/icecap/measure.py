@@ -211,6 +211,13 @@ def load_regulation_mv_per_ma(load, vout):
     return abs(high - low) * 1e3 / ((LOAD_HIGH_A - LOAD_LOW_A) * 1e3)
 
 
+def _fine(time, what, coarsest_s):
+    """Refuse a run whose steps grew past those of the testbench, which Gear integration would damp ringing in."""
+    coarsest = float(np.max(np.diff(time)))
+    if coarsest > coarsest_s * 1.001:
+        raise MeasureError(f"{what}: a time step of {coarsest * 1e9:.3g} ns, coarser than {coarsest_s * 1e9:g} ns")
+
+
 # Ringing after a small load step
 
 def swing(values, start, band):
@@ -262,9 +269,7 @@ def ring_figures(time, vout, edge):
         raise MeasureError(f"ring: {(edge - time[0]) * 1e6:.3g} us before the step, less than 1 us")
     if time[-1] - edge < RING_AFTER_S * (1 - 1e-6):
         raise MeasureError(f"ring: {(time[-1] - edge) * 1e6:.3g} us after the step, less than 4 us")
-    coarsest = float(np.max(np.diff(time)))
-    if coarsest > RING_STEP_S * 1.001:
-        raise MeasureError(f"ring: a time step of {coarsest * 1e9:.3g} ns, coarser than 1 ns")
+    _fine(time, "ring", RING_STEP_S)
 
     # take the level and noise before the step
     quiet = (time >= edge - RING_QUIET_S / 2) & (time <= edge)
@@ -446,14 +451,6 @@ def _settle_time(time, vout, start, target):
     return float(window_time[index] + share * (window_time[index + 1] - window_time[index]) - start)
 
 
-def _fine(time, what):
-    """Refuse a run whose steps grew past those of the testbench, which Gear integration would damp ringing in."""
-    coarsest = float(np.max(np.diff(time)))
-    if coarsest > STEP_COARSEST_S * 1.001:
-        raise MeasureError(f"{what}: a time step of {coarsest * 1e9:.3g} ns, coarser than "
-                           f"{STEP_COARSEST_S * 1e9:g} ns")
-
-
 def load_step_figures(time, vout, load, low_a=STEP_LOW_A, high_a=STEP_HIGH_A):
     """Excursions and settling of VOUT after each edge of the load step.
 
@@ -466,7 +463,7 @@ def load_step_figures(time, vout, load, low_a=STEP_LOW_A, high_a=STEP_HIGH_A):
     vout = np.asarray(vout, dtype=float)
     if len(time) < 10 or np.any(np.diff(time) <= 0):
         raise MeasureError("load step: time does not rise over at least ten points")
-    _fine(time, "load step")
+    _fine(time, "load step", STEP_COARSEST_S)
     (rise_start, rise_end), (fall_start, fall_end) = step_edges(time, load, low_a, high_a)
     if np.ptp(vout) < 1e-6:
         raise MeasureError("load step: VOUT does not move, so it is not the loaded output")
@@ -502,7 +499,7 @@ def line_step_figures(time, vin, vout, low_v=LINE_LOW_V, high_v=LINE_HIGH_V):
     vout = np.asarray(vout, dtype=float)
     if len(time) < 10 or np.any(np.diff(time) <= 0):
         raise MeasureError("line step: time does not rise over at least ten points")
-    _fine(time, "line step")
+    _fine(time, "line step", STEP_COARSEST_S)
     (rise_start, rise_end), (fall_start, fall_end) = step_edges(time, vin, low_v, high_v, "line step", "VIN",
                                                                 ("V", 1.0))
     if np.ptp(vout) < 1e-6:
