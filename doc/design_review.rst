@@ -744,3 +744,8 @@ A pending row is named where the part is not built yet.
      - low
      - A folder with no faults is refused.
      - tests/test_ci_time.py
+   * - R29-1
+     - IBIAS had no stated tolerance, and iq exceeds 60 uA at ff_hot once IBIAS is about 5 % high.
+     - low
+     - The description of the circuit gives the bound, 4.8 %.
+     - "First cut of ldo_analog_rail", section "Circuit"

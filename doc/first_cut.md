@@ -38,7 +38,9 @@ and its drain current is folded through the cascode M3 into the gate node `vg` o
 one source-gate voltage below VREF at the current density of M2, so VOUT settles at VREF. Rc and Cc form the
 Miller network from VOUT to `vg` (section 3 of the paper).
 
-Every bias current is mirrored from the 2 uA that you feed into IBIAS. The nfet mirror (MB1 to MB5, MB11) and the
+Every bias current is mirrored from the 2 uA that you feed into IBIAS, so the quiescent current scales with it. At
+ff_hot (57.2 uA at 0.1 mA, the worst figure of the sign-off run of CI at commit 9ce66fa) the iq row holds only while
+IBIAS stays within 4.8 % above 2 uA (2.096 uA). The nfet mirror (MB1 to MB5, MB11) and the
 pfet mirror (MB6 to MB8) are built from identical fingers that carry 1 uA each, so every current is set by a finger
 count.
 
